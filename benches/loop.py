@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Closed-loop bench, cold start."""
+
+import argparse
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cosal import measure  # noqa: E402
+
+KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+CORNERS = {"tt": (1.8, 25), "ss": (1.71, 125), "ff": (1.89, -40)}
+BLOCKS = ["rx", "coarse", "tdc", "codereg", "mux", "fine", "outbuf", "pd", "div8"]
+
+RELEASE = 10e-9
+LOCKED_CYCLES = 32
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+# The co-simulation reports a missing or mismatched controller only as a warning.
+FAILURE = re.compile(r"^\s*error|unable to open|mismatched xspice|interrupted due to error", re.I)
+
+WAVES = ["v(clk)", "v(clkb)", "v(clk_smp)", "v(lock)", "v(vdd)", "i(vsupply)"]
+CODES = ["v(clk_ctl)", "v(tdc_en)", "v(early_q)", "v(late_q)"] + \
+    [f"v(cg{i})" for i in range(5)] + [f"v(ft{i})" for i in range(15)]
+
+
+def log(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+def bus(name, count, reverse=False):
+    order = range(count - 1, -1, -1) if reverse else range(count)
+    return " ".join(f"{name}{i}" for i in order)
+
+
+def wrap(text, width=78):
+    """Fold a long SPICE line onto continuation lines."""
+    lines, line = [], ""
+    for token in text.split():
+        if line and len(line) + 1 + len(token) > width:
+            lines.append(line)
+            line = "+ " + token
+        else:
+            line = f"{line} {token}" if line else token
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def deck(args, vdd, vvp, tstop):
+    period = 1 / args.frequency
+    edge = args.edge / 0.6
+    lines = ["Cosal loop, cold start", ""]
+
+    # Models, supply and cells
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        lines.append(f".include {header}")
+    else:
+        lines += [f".lib {KIT_LIB} {args.corner}",
+                  f".param vdd={vdd}", f".temp {CORNERS[args.corner][1]}"]
+    lines.append(".options method=trap" + ("" if args.model else " klu"))
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        lines.append(f".include {netlist}")
+    if args.model:
+        lines.append(f".include {pathlib.Path(args.params).resolve()}")
+        for block in BLOCKS + ["analog"]:
+            lines.append(f".include {ROOT / 'model' / f'cosal_{block}_model.sp'}")
+        top = "cosal_analog_model"
+    else:
+        if not netlist:
+            for block in BLOCKS:
+                lines.append(f".include {ROOT / 'spice' / f'cosal_{block}.sp'}")
+        lines.append(f".include {ROOT / 'spice' / 'cosal_analog.sp'}")
+        top = "cosal_analog"
+
+    # Supply
+    lines += ["", "Vsupply vdd 0 {vdd}"]
+
+    # Differential clock through 50 ohm per side into 100 fF pads
+    high = period / 2 - edge
+    lines += [
+        "",
+        "* forwarded clock, 400 mV p-p a side around 0.9 V",
+        f"Vclk_p source_p 0 PULSE(0.7 1.1 {args.start:g} {edge:g} {edge:g} {high:g} {period:g})",
+        f"Vclk_n source_n 0 PULSE(1.1 0.7 {args.start:g} {edge:g} {edge:g} {high:g} {period:g})",
+        "XRsource_p source_p in_p sky130_fd_pr__res_generic_po w=2 l=2.02",
+        "XRsource_n source_n in_n sky130_fd_pr__res_generic_po w=2 l=2.02",
+        "XCpad_p in_p 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92",
+        "XCpad_n in_n 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92",
+    ]
+
+    # DLL and the 200 fF sampler load
+    lines += [
+        "",
+        wrap(f"Xdut in_p in_n clk_smp clk clkb clk_ctl early_q late_q tdc_en "
+             f"{bus('q', 32)} {bus('cg', 5)} {bus('ft', 15)} vdd 0 {top}"),
+        "XCload clk_smp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
+    ]
+
+    # Controller in Icarus, released from reset at a fixed time
+    inputs = f"ctl_clk ctl_rst ctl_early ctl_late {bus('ctl_q', 32, True)}"
+    outputs = f"ctl_tdc_en ctl_lock {bus('ctl_cg', 5, True)} {bus('ctl_ft', 15, True)}"
+    lines += [
+        "",
+        "* controller",
+        f"Vrst rst_n 0 PWL(0 0 {RELEASE:g} 0 {RELEASE + 50e-12:g} {{vdd}})",
+        wrap(f"Actl_in [clk_ctl rst_n early_q late_q {bus('q', 32, True)}] [{inputs}] ctl_in"),
+        ".model ctl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        wrap(f"Actl [{inputs}] [{outputs}] ctl"),
+        f'.model ctl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
+        wrap(f"Actl_out [{outputs}] [tdc_en lock {bus('cg', 5, True)} {bus('ft', 15, True)}] ctl_out"),
+        ".model ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+    ]
+
+    # Run until lock, then 32 more reference cycles and a margin
+    tail = (LOCKED_CYCLES + 2) * period
+    lines += [
+        "",
+        ".control",
+        wrap("save " + " ".join(WAVES + CODES)),
+        f"stop when v(lock) > {vdd / 2:g}",
+        f"tran {args.step:g} {tstop:g} 0 {args.step:g}",
+        "let t_now = time[length(time) - 1]",
+        f"if t_now < {tstop * 0.9999:g}",
+        f"  let t_end = t_now + {tail:g}",
+        "  delete all",
+        "  stop when time > $&t_end",
+        "  resume",
+        "end",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        wrap("wrdata loop.txt " + " ".join(WAVES)),
+        wrap("wrdata codes.txt " + " ".join(CODES)) if args.codes else "",
+        "rusage everything",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def analysis_seconds(text):
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
+    if not found:
+        raise measure.MeasureError("ngspice printed no analysis time")
+    return float(found[-1])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model", action="store_true", help="use the behavioural stand-ins")
+    parser.add_argument("--params", default=str(ROOT / "model" / "cosal_params.sp"),
+                        help="stand-in parameters, for --model")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default=None,
+                        help="kit corner when run outside signoff (default tt)")
+    parser.add_argument("--frequency", type=float, default=800e6)
+    parser.add_argument("--max-cycles", type=int, default=256,
+                        help="reference cycles allowed from release to lock")
+    parser.add_argument("--step", type=float, default=None,
+                        help="largest time step (default 2 ps, 1 ps with --model)")
+    parser.add_argument("--edge", type=float, default=60e-12, help="20-80%% input edge")
+    parser.add_argument("--start", type=float, default=0.2e-9, help="first input edge")
+    parser.add_argument("--dir", help="work folder outside signoff")
+    parser.add_argument("--codes", action="store_true",
+                        help="also write the controller signals to codes.txt")
+    args = parser.parse_args()
+
+    # Pick the corner and the work folder
+    if os.environ.get("SIGNOFF_DIR"):
+        work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        corner = args.corner or "tt"
+        vdd = CORNERS[corner][0]
+        form = "model" if args.model else "schematic"
+        work = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "loop" / f"{corner}-{form}"
+    work = work.resolve()
+    args.corner = corner
+
+    # Bridges see a crossing up to one step late, so the stand-ins take a finer step.
+    if args.step is None:
+        args.step = 1e-12 if args.model else 5e-12
+    work.mkdir(parents=True, exist_ok=True)
+    period = 1 / args.frequency
+    tstop = RELEASE + (args.max_cycles + LOCKED_CYCLES + 4) * period
+
+    # Build the controller from source
+    vvp = work / "cosal_ctrl_cosim.vvp"
+    log("compiling the controller")
+    sources = [str(ROOT / "model" / "cosal_ctrl_cosim.sv")] + \
+        sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + sources,
+                            capture_output=True, text=True)
+    if result.returncode:
+        sys.stderr.write(result.stdout + result.stderr)
+        log("controller does not compile")
+        return 1
+
+    # Simulate
+    (work / ".spiceinit").write_text(SPICEINIT)
+    (work / "loop.cir").write_text(deck(args, vdd, vvp, tstop))
+    form = "stand-ins" if args.model else "transistors"
+    log(f"running ngspice, {form}, {corner}, {args.frequency / 1e6:g} MHz, "
+        f"up to {tstop * 1e9:.0f} ns")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(work / "ngspice.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "loop.cir"], cwd=work,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = (work / "ngspice.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if FAILURE.search(line)]
+    if result.returncode or errors:
+        sys.stderr.write("\n".join(errors[:20]) + "\n")
+        log(f"ngspice failed (exit {result.returncode}), see {work / 'ngspice.log'}")
+        return 1
+
+    # Measure
+    try:
+        time, (clk, clkb, smp, lock, supply, current) = measure.read_wrdata(
+            work / "loop.txt", vectors=len(WAVES))
+        half = vdd / 2
+        clock_rises = measure.edge_times(time, clk, half, "rise")
+        log(f"simulated to {time[-1] * 1e9:.1f} ns")
+        cycles = measure.lock_cycles(time, lock, half, RELEASE, clock_rises, once=True)
+        locked_at = measure.lock_time(time, lock, half, RELEASE, once=True)
+        log(f"lock at {locked_at * 1e9:.2f} ns")
+        sampler_rises = measure.edge_times(time, smp, half, "rise", locked_at)
+        error, peak = measure.phase_error(clock_rises, sampler_rises, period, locked_at,
+                                          LOCKED_CYCLES)
+        window = (sampler_rises[-1] - LOCKED_CYCLES * period, sampler_rises[-1])
+        high, low = measure.shortest_pulses(time, smp, half, locked_at, time[-1])
+        extra = measure.count_edges(time, smp, half, "rise", locked_at, time[-1]) - \
+            measure.count_edges(time, clk, half, "rise", locked_at - period / 2,
+                                time[-1] - period / 2)
+        log(f"clk_smp in lock: shortest high {high * 1e12:.0f} ps, shortest low "
+            f"{low * 1e12:.0f} ps, {extra} rising edges more than clk")
+        log(f"ngspice analysis time {analysis_seconds(text):.1f} s, CPU time {cpu:.1f} s")
+    except measure.MeasureError as problem:
+        log(f"measurement failed: {problem}")
+        return 1
+
+    print(f"lock_cycles = {cycles}")
+    print(f"phase_error_ps = {error * 1e12:.2f}")
+    print(f"phase_error_peak_ps = {peak * 1e12:.2f}")
+    if args.model:
+        log("the stand-ins draw no supply current, so power is not measured")
+    else:
+        try:
+            power = measure.average_power(time, supply, current, *window)
+        except measure.MeasureError as problem:
+            log(f"measurement failed: {problem}")
+            return 1
+        print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

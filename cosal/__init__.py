@@ -1,0 +1,1 @@
+"""Cosal measurement helpers."""

@@ -1,0 +1,273 @@
+"""Waveform measurements for the Cosal benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform is missing, garbled or does not show what was asked for."""
+
+
+def _check_trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.ndim != 1:
+        raise MeasureError("time and value must be one-dimensional")
+    if time.size != value.size:
+        raise MeasureError(f"time has {time.size} points, value has {value.size}")
+    if time.size < 2:
+        raise MeasureError("a trace needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("trace holds NaN or infinite values")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    return time, value
+
+
+def _check_window(time, start, stop):
+    start = time[0] if start is None else float(start)
+    stop = time[-1] if stop is None else float(stop)
+    if not (math.isfinite(start) and math.isfinite(stop)):
+        raise MeasureError("window bounds must be finite")
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} lies outside the trace "
+            f"({time[0]:g} to {time[-1]:g})")
+    return start, stop
+
+
+def read_wrdata(path, vectors=None):
+    """Read an ngspice wrdata file into (time, values).
+
+    The file holds time and value pairs (the default), or one time column
+    and then values (wr_singlescale), with an optional header line of
+    vector names (wr_vecnames). values is a list of arrays in file order.
+    Pass vectors, the number of vectors written, to have a wrong column
+    count rejected.
+    """
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+
+    # Drop a header line of names
+    names = None
+    try:
+        float(rows[0][0])
+    except ValueError:
+        names = [name.lower() for name in rows.pop(0)]
+    if not rows:
+        raise MeasureError(f"{path} has a header and no data")
+
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path} has rows of unequal length")
+    if width < 2:
+        raise MeasureError(f"{path} has a single column, no values")
+    if names is not None and len(names) != width:
+        raise MeasureError(f"{path} names {len(names)} columns and holds {width}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a non-numeric value") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds NaN or infinite values")
+
+    # Tell time and value pairs from a single time column
+    time = data[:, 0]
+    if names is not None:
+        paired = names.count(names[0]) > 1
+    elif vectors is not None:
+        paired = width == 2 * vectors
+    else:
+        paired = width % 2 == 0 and all(
+            np.array_equal(data[:, i], time) for i in range(2, width, 2))
+    if paired:
+        if width % 2:
+            raise MeasureError(f"{path} has an odd column count for time and value pairs")
+        for i in range(2, width, 2):
+            if not np.array_equal(data[:, i], time):
+                raise MeasureError(f"{path} column {i + 1} is not the time scale")
+        columns = range(1, width, 2)
+    else:
+        columns = range(1, width)
+    if vectors is not None and len(columns) != vectors:
+        raise MeasureError(f"{path} holds {len(columns)} vectors, {vectors} expected")
+
+    time, _ = _check_trace(time, data[:, 1])
+    return time, [data[:, column] for column in columns]
+
+
+def crossings(time, value, threshold, edge="rise"):
+    """Times where value crosses threshold, linearly interpolated.
+
+    edge is "rise", "fall" or "both". Returns a possibly empty array.
+    """
+    time, value = _check_trace(time, value)
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    below = value < threshold
+    rising = below[:-1] & ~below[1:]
+    falling = ~below[:-1] & below[1:]
+    if edge == "rise":
+        index = np.nonzero(rising)[0]
+    elif edge == "fall":
+        index = np.nonzero(falling)[0]
+    else:
+        index = np.nonzero(rising | falling)[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edge_times(time, value, threshold, edge="rise", start=None, stop=None):
+    """Crossing times inside [start, stop]; raises if there is none."""
+    time, value = _check_trace(time, value)
+    start, stop = _check_window(time, start, stop)
+    found = crossings(time, value, threshold, edge)
+    found = found[(found >= start) & (found <= stop)]
+    if found.size == 0:
+        raise MeasureError(f"no {edge} edge through {threshold:g} from {start:g} to {stop:g}")
+    return found
+
+
+def count_edges(time, value, threshold, edge="rise", start=None, stop=None):
+    """Number of crossings inside [start, stop].
+
+    A window without edges counts 0, but a trace that never crosses the
+    threshold anywhere raises, because that is a dead node and not a count.
+    """
+    time, value = _check_trace(time, value)
+    start, stop = _check_window(time, start, stop)
+    found = crossings(time, value, threshold, "both")
+    if found.size == 0:
+        raise MeasureError(f"trace never crosses {threshold:g}")
+    found = crossings(time, value, threshold, edge)
+    return int(np.count_nonzero((found >= start) & (found <= stop)))
+
+
+def lock_time(time, lock, threshold, release, stop=None, once=False):
+    """Time at which lock rises for the last time after release.
+
+    Lock must rise after release and be high at stop (default: end of
+    trace), otherwise MeasureError is raised. A lock that drops and comes
+    back counts from its last rise, or raises when once is set.
+    """
+    time, lock = _check_trace(time, lock)
+    start, stop = _check_window(time, release, stop)
+    if np.interp(stop, time, lock) < threshold:
+        raise MeasureError("lock is not asserted at the end of the window")
+    rises = crossings(time, lock, threshold, "rise")
+    rises = rises[(rises > start) & (rises <= stop)]
+    if rises.size == 0:
+        raise MeasureError("lock never rises")
+    if once and rises.size > 1:
+        raise MeasureError(f"lock rises {rises.size} times")
+    return float(rises[-1])
+
+
+def lock_cycles(time, lock, threshold, release, reference_edges, stop=None, once=False):
+    """Reference cycles from reset release until lock stays asserted.
+
+    Counts the reference edges from release up to the rise of lock found
+    by lock_time, so the edge that sets lock is counted.
+    """
+    locked_at = lock_time(time, lock, threshold, release, stop, once)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if reference_edges.ndim != 1 or reference_edges.size == 0:
+        raise MeasureError("no reference edges")
+    if not np.all(np.isfinite(reference_edges)):
+        raise MeasureError("reference edges hold NaN")
+    if reference_edges[-1] < locked_at:
+        raise MeasureError("reference edges end before lock")
+    return int(np.count_nonzero((reference_edges >= release) & (reference_edges <= locked_at)))
+
+
+def phase_error(clock_rises, sampler_rises, period, start, cycles=32):
+    """Phase error of the sampler clock against the clock plus half a period.
+
+    Each sampler rise after start is paired with the clock rise that
+    precedes it by about half a period (within a quarter period). The last
+    `cycles` pairs give error = t(sampler) - (t(clock) + period / 2).
+    Returns (|mean error|, peak |error|).
+    """
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    sampler_rises = np.asarray(sampler_rises, dtype=float)
+    for name, array in (("clock", clock_rises), ("sampler", sampler_rises)):
+        if array.ndim != 1 or array.size == 0:
+            raise MeasureError(f"no {name} edges")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError(f"{name} edges hold NaN")
+        if np.any(np.diff(array) <= 0):
+            raise MeasureError(f"{name} edges are not increasing")
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasureError(f"bad period {period!r}")
+    if cycles < 1:
+        raise MeasureError("need at least one cycle")
+
+    # Pair each sampler rise with its clock rise
+    sampler_rises = sampler_rises[sampler_rises >= start]
+    if sampler_rises.size < cycles:
+        raise MeasureError(
+            f"{sampler_rises.size} sampler edges after {start:g}, {cycles} needed")
+    sampler_rises = sampler_rises[-cycles:]
+    target = sampler_rises - period / 2
+    index = np.clip(np.searchsorted(clock_rises, target), 1, clock_rises.size - 1)
+    before, after = clock_rises[index - 1], clock_rises[index]
+    paired = np.where(np.abs(target - before) <= np.abs(target - after), before, after)
+    error = sampler_rises - (paired + period / 2)
+    if np.any(np.abs(error) > period / 4):
+        worst = float(np.max(np.abs(error)))
+        raise MeasureError(f"a sampler edge lies {worst:g} from its clock edge plus half a period")
+    return abs(float(np.mean(error))), float(np.max(np.abs(error)))
+
+
+def average_power(time, voltage, current, start=None, stop=None):
+    """Mean power delivered by a supply over [start, stop].
+
+    current is the SPICE branch current of the source (into its positive
+    terminal), so a source delivering power has negative current.
+    """
+    time, voltage = _check_trace(time, voltage)
+    _, current = _check_trace(time, current)
+    start, stop = _check_window(time, start, stop)
+    power = -voltage * current
+
+    # Integrate over the window, with its ends interpolated
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    p = np.concatenate(([np.interp(start, time, power)], power[inside],
+                        [np.interp(stop, time, power)]))
+    return float(np.sum((p[1:] + p[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def shortest_pulses(time, value, threshold, start=None, stop=None):
+    """Shortest complete high and low pulses inside [start, stop].
+
+    Returns (shortest high, shortest low). Raises unless the window holds
+    at least one complete pulse of each level.
+    """
+    time, value = _check_trace(time, value)
+    start, stop = _check_window(time, start, stop)
+    rises = crossings(time, value, threshold, "rise")
+    falls = crossings(time, value, threshold, "fall")
+    edges = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
+    order = np.argsort(edges, kind="stable")
+    edges, rising = edges[order], rising[order]
+    inside = (edges >= start) & (edges <= stop)
+    edges, rising = edges[inside], rising[inside]
+    if edges.size < 3:
+        raise MeasureError("fewer than three edges, no complete high and low pulse")
+    widths = np.diff(edges)
+    high = widths[rising[:-1]]
+    low = widths[~rising[:-1]]
+    if high.size == 0 or low.size == 0:
+        raise MeasureError("window lacks a complete high or low pulse")
+    return float(np.min(high)), float(np.min(low))

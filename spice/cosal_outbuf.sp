@@ -1,0 +1,7 @@
+* Cosal output clock buffer
+.subckt cosal_outbuf in out vdd vss
+
+XMP0 out in vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ rising edge 140 ps 20-80% into 230 fF at ss
+XMN0 out in vss vss sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ skewed low, only the rising edge is timed
+
+.ends cosal_outbuf

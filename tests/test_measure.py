@@ -1,0 +1,349 @@
+"""Tests of the waveform measurements."""
+
+import numpy as np
+import pytest
+
+from cosal import measure
+from cosal.measure import MeasureError
+
+PS = 1e-12
+NS = 1e-9
+
+
+def square(period, high, delay, stop, step=1 * PS, edge=10 * PS, low=0.0, top=1.8):
+    """Trapezoidal clock sampled every step, rising at delay + n * period."""
+    time = np.arange(0.0, stop, step)
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / edge, 0.0, 1.0)
+    fall = np.clip((phase - high) / edge, 0.0, 1.0)
+    value = low + (top - low) * (rise - fall)
+    value[time < delay] = low
+    return time, value
+
+
+def write(path, rows, header=None):
+    with open(path, "w") as handle:
+        if header:
+            handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{x:.8e}" for x in row) + "\n")
+    return path
+
+
+# wrdata reading
+
+def test_read_pairs(tmp_path):
+    time = np.linspace(0, 1 * NS, 5)
+    rows = np.column_stack((time, time * 2, time, time * 3))
+    read_time, values = measure.read_wrdata(write(tmp_path / "pairs.txt", rows), vectors=2)
+    assert np.allclose(read_time, time)
+    assert np.allclose(values[0], time * 2)
+    assert np.allclose(values[1], time * 3)
+
+
+def test_read_named_single_scale(tmp_path):
+    time = np.linspace(0, 1 * NS, 5)
+    rows = np.column_stack((time, time * 2, -time))
+    path = write(tmp_path / "single.txt", rows, ["time", "v(a)", "v(b)"])
+    _, values = measure.read_wrdata(path, vectors=2)
+    assert np.allclose(values[1], -time)
+
+
+def test_read_named_pairs(tmp_path):
+    time = np.linspace(0, 1 * NS, 5)
+    rows = np.column_stack((time, time + 1, time, time + 2))
+    path = write(tmp_path / "named.txt", rows, ["time", "v(a)", "time", "v(b)"])
+    _, values = measure.read_wrdata(path)
+    assert len(values) == 2
+    assert np.allclose(values[1], time + 2)
+
+
+def test_read_empty_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_read_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_read_nan_fails(tmp_path):
+    path = tmp_path / "nan.txt"
+    path.write_text("0 1 0 2\n1e-12 1 1e-12 nan\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrong_column_count_fails(tmp_path):
+    time = np.linspace(0, 1 * NS, 5)
+    rows = np.column_stack((time, time, time, time, time))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(write(tmp_path / "five.txt", rows), vectors=2)
+
+
+def test_read_ragged_fails(tmp_path):
+    path = tmp_path / "ragged.txt"
+    path.write_text("0 1 0 2\n1e-12 1 1e-12\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_read_garbled_text_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("0 1 0 2\n1e-12 abc 1e-12 2\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_read_mismatched_time_columns_fail(tmp_path):
+    time = np.linspace(0, 1 * NS, 5)
+    rows = np.column_stack((time, time, time * 2, time))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(write(tmp_path / "skew.txt", rows), vectors=2)
+
+
+# Edges
+
+def test_rising_and_falling_edges_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 0.0, 1.8, 1.8, 0.0])
+    assert measure.crossings(time, value, 0.9, "rise") == pytest.approx([1.5])
+    assert measure.crossings(time, value, 0.45, "rise") == pytest.approx([1.25])
+    assert measure.crossings(time, value, 0.45, "fall") == pytest.approx([3.75])
+
+
+def test_edge_times_on_clock():
+    time, value = square(1 * NS, 0.5 * NS, 0.2 * NS, 5 * NS)
+    rises = measure.edge_times(time, value, 0.9, "rise")
+    falls = measure.edge_times(time, value, 0.9, "fall")
+    assert rises == pytest.approx(0.205 * NS + np.arange(5) * NS, abs=0.01 * PS)
+    assert falls == pytest.approx(0.705 * NS + np.arange(5) * NS, abs=0.01 * PS)
+
+
+def test_edge_times_without_edges_fail():
+    time = np.linspace(0, 1 * NS, 100)
+    with pytest.raises(MeasureError):
+        measure.edge_times(time, np.full(100, 1.8), 0.9)
+
+
+def test_edge_times_nan_fails():
+    time = np.linspace(0, 1 * NS, 100)
+    value = np.where(time > 0.5 * NS, 1.8, 0.0)
+    value[50] = np.nan
+    with pytest.raises(MeasureError):
+        measure.edge_times(time, value, 0.9)
+
+
+def test_edge_times_length_mismatch_fails():
+    with pytest.raises(MeasureError):
+        measure.edge_times(np.arange(10.0), np.arange(9.0), 3.0)
+
+
+def test_count_edges_in_window():
+    time, value = square(1 * NS, 0.5 * NS, 0.2 * NS, 10 * NS)
+    assert measure.count_edges(time, value, 0.9, "rise", 2 * NS, 6 * NS) == 4
+    assert measure.count_edges(time, value, 0.9, "both", 2 * NS, 6 * NS) == 8
+
+
+def test_count_edges_dead_node_fails():
+    time = np.linspace(0, 10 * NS, 1000)
+    with pytest.raises(MeasureError):
+        measure.count_edges(time, np.zeros(1000), 0.9, "rise", 2 * NS, 6 * NS)
+
+
+def test_count_edges_window_outside_trace_fails():
+    time, value = square(1 * NS, 0.5 * NS, 0.2 * NS, 10 * NS)
+    with pytest.raises(MeasureError):
+        measure.count_edges(time, value, 0.9, "rise", 2 * NS, 12 * NS)
+
+
+# Lock
+
+def lock_trace(rise, fall=None, stop=50 * NS):
+    time = np.arange(0.0, stop, 10 * PS)
+    lock = np.where(time >= rise, 1.8, 0.0)
+    if fall is not None:
+        lock[time >= fall] = 0.0
+    return time, lock
+
+
+def test_lock_cycles_counts_reference_edges():
+    time, lock = lock_trace(15.2 * NS + 5 * PS)
+    reference = 0.5 * NS + np.arange(50) * NS
+    cycles = measure.lock_cycles(time, lock, 0.9, 10 * NS, reference)
+    assert cycles == 5
+
+
+def test_lock_cycles_after_relock():
+    time, lock = lock_trace(12.0 * NS + 5 * PS)
+    lock[(time > 20 * NS) & (time < 30.3 * NS)] = 0.0
+    reference = 0.5 * NS + np.arange(50) * NS
+    assert measure.lock_cycles(time, lock, 0.9, 10 * NS, reference) == 20
+
+
+def test_lock_lost_and_regained_fails_when_once():
+    time, lock = lock_trace(12.0 * NS + 5 * PS)
+    lock[(time > 20 * NS) & (time < 30.3 * NS)] = 0.0
+    reference = 0.5 * NS + np.arange(50) * NS
+    with pytest.raises(MeasureError):
+        measure.lock_cycles(time, lock, 0.9, 10 * NS, reference, once=True)
+
+
+def test_lock_never_rises_fails():
+    time = np.arange(0.0, 50 * NS, 10 * PS)
+    with pytest.raises(MeasureError):
+        measure.lock_cycles(time, np.zeros(time.size), 0.9, 10 * NS, np.arange(50) * NS)
+
+
+def test_lock_dropping_at_the_end_fails():
+    time, lock = lock_trace(15 * NS, fall=40 * NS)
+    with pytest.raises(MeasureError):
+        measure.lock_cycles(time, lock, 0.9, 10 * NS, np.arange(50) * NS)
+
+
+def test_lock_high_at_release_fails():
+    time, lock = lock_trace(5 * NS)
+    with pytest.raises(MeasureError):
+        measure.lock_cycles(time, lock, 0.9, 10 * NS, np.arange(50) * NS)
+
+
+# Phase error
+
+def test_phase_error_mean_and_peak():
+    period = 1.25 * NS
+    clock = 0.3 * NS + np.arange(100) * period
+    error = np.full(100, 7 * PS)
+    error[90] = -12 * PS
+    sampler = clock + period / 2 + error
+    mean, peak = measure.phase_error(clock, sampler, period, 0.0)
+    assert mean == pytest.approx((31 * 7 - 12) / 32 * PS, abs=1e-3 * PS)
+    assert peak == pytest.approx(12 * PS, abs=1e-3 * PS)
+
+
+def test_phase_error_peak_either_order():
+    period = 1.25 * NS
+    clock = np.arange(40) * period
+    for first, second in ((-9 * PS, 4 * PS), (4 * PS, -9 * PS)):
+        error = np.zeros(40)
+        error[-5], error[-3] = first, second
+        sampler = clock + period / 2 + error
+        _, peak = measure.phase_error(clock, sampler, period, 0.0)
+        assert peak == pytest.approx(9 * PS, abs=1e-3 * PS)
+
+
+def test_phase_error_magnitude_of_late_and_early():
+    period = 1.25 * NS
+    clock = np.arange(40) * period
+    late = measure.phase_error(clock, clock + period / 2 + 5 * PS, period, 0.0)
+    early = measure.phase_error(clock, clock + period / 2 - 5 * PS, period, 0.0)
+    assert late[0] == pytest.approx(5 * PS, abs=1e-3 * PS)
+    assert early[0] == pytest.approx(5 * PS, abs=1e-3 * PS)
+
+
+def test_phase_error_uses_last_cycles_only():
+    period = 1.25 * NS
+    clock = np.arange(80) * period
+    error = np.where(np.arange(80) < 48, 100 * PS, 2 * PS)
+    mean, peak = measure.phase_error(clock, clock + period / 2 + error, period, 0.0)
+    assert mean == pytest.approx(2 * PS, abs=1e-3 * PS)
+    assert peak == pytest.approx(2 * PS, abs=1e-3 * PS)
+
+
+def test_phase_error_missing_clock_edge_fails():
+    period = 1.25 * NS
+    clock = np.arange(40) * period
+    sampler = clock + period / 2 - 3 * PS
+    with pytest.raises(MeasureError):
+        measure.phase_error(np.delete(clock, 30), sampler, period, 0.0)
+
+
+def test_phase_error_on_wrong_edge_fails():
+    period = 1.25 * NS
+    clock = np.arange(40) * period
+    with pytest.raises(MeasureError):
+        measure.phase_error(clock, clock + 5 * PS, period, 0.0)
+
+
+def test_phase_error_too_few_cycles_fails():
+    period = 1.25 * NS
+    clock = np.arange(40) * period
+    with pytest.raises(MeasureError):
+        measure.phase_error(clock, clock + period / 2, period, 30 * NS)
+
+
+def test_phase_error_empty_fails():
+    with pytest.raises(MeasureError):
+        measure.phase_error(np.arange(40) * NS, [], 1 * NS, 0.0)
+
+
+def test_phase_error_nan_fails():
+    period = 1.25 * NS
+    clock = np.arange(40) * period
+    sampler = clock + period / 2
+    sampler[-1] = np.nan
+    with pytest.raises(MeasureError):
+        measure.phase_error(clock, sampler, period, 0.0)
+
+
+# Power
+
+def test_average_power_sign_and_scale():
+    time = np.linspace(0, 10 * NS, 1001)
+    voltage = np.full(time.size, 1.8)
+    current = np.where(time < 5 * NS, -1e-3, -3e-3)
+    assert measure.average_power(time, voltage, current) == pytest.approx(3.6e-3, rel=1e-3)
+    assert measure.average_power(time, voltage, current, 6 * NS, 8 * NS) == pytest.approx(5.4e-3)
+    assert measure.average_power(time, voltage, -current, 1 * NS, 3 * NS) == pytest.approx(-1.8e-3)
+
+
+def test_average_power_window_outside_fails():
+    time = np.linspace(0, 10 * NS, 101)
+    with pytest.raises(MeasureError):
+        measure.average_power(time, np.ones(101), np.ones(101), 5 * NS, 11 * NS)
+
+
+def test_average_power_nan_fails():
+    time = np.linspace(0, 10 * NS, 101)
+    current = np.full(101, -1e-3)
+    current[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.average_power(time, np.ones(101), current)
+
+
+# Pulse widths
+
+def test_shortest_pulses_high_and_low():
+    time, value = square(1 * NS, 0.3 * NS, 0.2 * NS, 6 * NS)
+    high, low = measure.shortest_pulses(time, value, 0.9)
+    assert high == pytest.approx(0.3 * NS, abs=0.01 * PS)
+    assert low == pytest.approx(0.7 * NS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("order", [(0.15, 0.40), (0.40, 0.15)])
+def test_shortest_pulses_worst_in_either_order(order):
+    # Two high pulses of different widths, in both orders
+    time = np.arange(0.0, 4 * NS, 1 * PS)
+    value = np.zeros(time.size)
+    value[(time >= 0.5 * NS) & (time < (0.5 + order[0]) * NS)] = 1.8
+    value[(time >= 2.0 * NS) & (time < (2.0 + order[1]) * NS)] = 1.8
+    high, low = measure.shortest_pulses(time, value, 0.9)
+    assert high == pytest.approx(0.15 * NS, abs=1.1 * PS)
+    assert low == pytest.approx((1.5 - order[0]) * NS, abs=1.1 * PS)
+
+
+def test_shortest_pulses_find_runt():
+    time, value = square(1 * NS, 0.5 * NS, 0.2 * NS, 6 * NS, edge=1 * PS)
+    value[(time > 3.0 * NS) & (time < 3.08 * NS)] = 1.8
+    high, low = measure.shortest_pulses(time, value, 0.9)
+    assert high == pytest.approx(0.079 * NS, abs=0.01 * PS)
+    assert low == pytest.approx(0.121 * NS, abs=0.01 * PS)
+
+
+def test_shortest_pulses_without_pulse_fails():
+    time = np.linspace(0, 1 * NS, 100)
+    value = np.where(time > 0.5 * NS, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        measure.shortest_pulses(time, value, 0.9)

@@ -1,0 +1,60 @@
+# Cosal
+
+Cosal is a forwarded-clock deskew DLL for the receive side of a die-to-die link on SKY130. The transmitter forwards a differential clock of 500 to 800 MHz, centred in the data eye. Cosal delays that clock so that the edge reaching the data samplers' clock pins (`clk_smp`, 200 fF) lands exactly half a period after the edge at its input, which cancels the delay of the clock buffer across process, voltage and temperature. It runs from one 1.8 V supply (5% either way) over -40 to 125 °C.
+
+Locking is coarse-fine and all digital. A TDC samples the 32 taps of a coarse line on the edge of the complement clock, a thermometer coder finds the first transition, and the controller subtracts an insertion offset to set the coarse code. A SAR then sets a 4-bit switched-load fine stage. Tracking moves one fine LSB per controller cycle and carries into the coarse code at either end of the fine range. The analog blocks are hand-written SPICE on the SKY130 PDK, and the controller is synthesisable SystemVerilog.
+
+```
+rx_p ─┐      clk (= tap 0) ┌────────┐ tap[31:0] ┌─────┐ mux_out ┌──────┐     ┌────────┐ clk_smp
+rx_n ─┴─[rx]──┬───────────▶│ coarse │──────────▶│ mux │────┬───▶│ fine │────▶│ outbuf │───┬──▶ samplers
+              │            └────────┘──┐        └──▲──┘    │    └──▲───┘     └────────┘   │   (200 fF)
+              │                        ▼ tap[31:0] │ sel   ▼ rclk  │ ftq                   │
+              │      clkb ───────────▶[tdc]        └──[codereg]────┘                       │
+              │                          │ q[31:0]      ▲ cg[4:0], ft[14:0], ld            │
+              └──▶[div8]── clk_ctl ──▶┌────────────┐────┘                                 │
+                      ▲  early_q,     │ controller │                                       │
+                      │  late_q ─────▶└────────────┘                                       │
+                      └──── early, late ◀── [pd] ◀── ref = clkb, fb = clk_smp ◀─────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Getting started
+
+You need the tools of this machine: ngspice 45 with its XSPICE code models and `ivlng` (the Icarus Verilog link of `d_cosim`), Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`. The project needs `signoff` as a tool: it judges every figure against the specification's limits, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Run the typical-corner closed loop on transistors (it prints `lock_cycles` and `phase_error_ps`):
+
+```
+make loop
+```
+
+Run the tests (build from source, unit tests, lint, controller smoke bench, then `signoff run` on every configuration in `signoff/`, then the pending list):
+
+```
+make test
+```
+
+Both commands first make a Python environment in `build/venv` with numpy, scipy, matplotlib and pytest.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a file for the nine analog blocks, and the composite `cosal_analog` |
+| `rtl/` | the controller, one module a file |
+| `model/` | behavioural stand-ins of the analog blocks, their parameters, and the controller's `d_cosim` wrapper |
+| `benches/` | ngspice decks and the loop bench command |
+| `cosal/` | measurement code used by the benches |
+| `tb/` | the controller's smoke testbench |
+| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `doc/` | design review, failure notes |
+| `tests/` | unit tests, cases, fixtures and fault patches |
+
+## Loop bench
+
+`benches/loop.py` is a command bench. Under `signoff` it builds its deck from `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `spice/cosal_analog.sp`, compiles the controller from `rtl/` with Icarus for `d_cosim`, and starts from reset release at 800 MHz. The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. The run stops 34 reference cycles after lock. It prints `lock_cycles` (reference cycles from reset release to lock), `phase_error_ps` (the mean over the last 32 locked cycles of the time from the rise of `clk` plus half a period to the rise of `clk_smp`, as a magnitude), `phase_error_peak_ps`, `power_mw` (analog supply power over the same window) and `cpu_s` (ngspice's CPU time). `python3 benches/loop.py --model` runs the same loop on the behavioural stand-ins.
