@@ -19,6 +19,7 @@ CORNERS = {"tt": (1.8, 25), "ss": (1.71, 125), "ff": (1.89, -40)}
 BLOCKS = ["rx", "coarse", "tdc", "codereg", "mux", "fine", "outbuf", "pd", "div8"]
 
 RELEASE = 10e-9
+CHUNK = 10e-9
 LOCKED_CYCLES = 32
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -103,40 +104,56 @@ def deck(args, vdd, vvp, tstop):
     # DLL and the 200 fF sampler load
     lines += [
         "",
-        wrap(f"Xdut in_p in_n clk_smp clk clkb clk_ctl early_q late_q tdc_en "
+        wrap(f"Xdut in_p in_n clk_smp clk clkb clk_ctl early_q late_q tdc_en code_init "
              f"{bus('q', 32)} {bus('cg', 5)} {bus('ft', 15)} vdd 0 {top}"),
         "XCload clk_smp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
     ]
 
     # Controller in Icarus, released from reset at a fixed time
     inputs = f"ctl_clk ctl_rst ctl_early ctl_late {bus('ctl_q', 32, True)}"
-    outputs = f"ctl_tdc_en ctl_lock {bus('ctl_cg', 5, True)} {bus('ctl_ft', 15, True)}"
+    outputs = f"ctl_init ctl_tdc_en ctl_lock {bus('ctl_cg', 5, True)} {bus('ctl_ft', 15, True)}"
     lines += [
         "",
         "* controller",
-        f"Vrst rst_n 0 PWL(0 0 {RELEASE:g} 0 {RELEASE + 50e-12:g} {{vdd}})",
+        f"Vrst rst_n 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.55n 0 {RELEASE:g} 0 {RELEASE + 50e-12:g} {{vdd}})",
         wrap(f"Actl_in [clk_ctl rst_n early_q late_q {bus('q', 32, True)}] [{inputs}] ctl_in"),
         ".model ctl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         wrap(f"Actl [{inputs}] [{outputs}] ctl"),
         f'.model ctl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
-        wrap(f"Actl_out [{outputs}] [tdc_en lock {bus('cg', 5, True)} {bus('ft', 15, True)}] ctl_out"),
+        wrap(f"Actl_out [{outputs}] [code_init tdc_en lock {bus('cg', 5, True)} {bus('ft', 15, True)}] ctl_out"),
         ".model ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
     ]
 
-    # Run until lock, then 32 more reference cycles and a margin
+    # Run in chunks until lock, then 32 more reference cycles and a margin
     tail = (LOCKED_CYCLES + 2) * period
     lines += [
         "",
         ".control",
         wrap("save " + " ".join(WAVES + CODES)),
-        f"stop when v(lock) > {vdd / 2:g}",
+        f"let t_end = {tstop:g}",
+        "let locked = 0",
+        f"let t_next = {CHUNK:g}",
+        "stop when time > $&t_next",
         f"tran {args.step:g} {tstop:g} 0 {args.step:g}",
         "let t_now = time[length(time) - 1]",
-        f"if t_now < {tstop * 0.9999:g}",
-        f"  let t_end = t_now + {tail:g}",
+        "while t_now < t_end - 1e-12",
+        "  let lk = v(lock)[length(time) - 1]",
+        "  if locked = 0",
+        f"    if lk > {vdd / 2:g}",
+        "      let locked = 1",
+        f"      let t_end = t_now + {tail:g}",
+        "    end",
+        "  end",
+        "  let t_ns = t_now * 1e9",
+        "  echo progress $&t_ns ns lock $&lk",
+        f"  let t_next = t_now + {CHUNK:g}",
+        "  if t_next > t_end",
+        "    let t_next = t_end",
+        "  end",
         "  delete all",
-        "  stop when time > $&t_end",
+        "  stop when time > $&t_next",
         "  resume",
+        "  let t_now = time[length(time) - 1]",
         "end",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -215,7 +232,7 @@ def main():
         f"up to {tstop * 1e9:.0f} ns")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(work / "ngspice.log", "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "loop.cir"], cwd=work,
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "loop.cir"], cwd=work,
                                 stdout=handle, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

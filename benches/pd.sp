@@ -116,6 +116,7 @@ repeat 10
   let sample_t = ref_t + per/2 + hold
   meas tran early_v find v(early) at=$&sample_t
   let delta = fb_t - ref_t
+  echo "dbg $&delta $&early_v"
   if early_v gt vh
     set low = "$&delta"
   else
@@ -141,6 +142,7 @@ repeat 10
   let sample_t = ref_t + per/2 + hold
   meas tran late_v find v(late) at=$&sample_t
   let delta = fb_t - ref_t
+  echo "dbg $&delta $&late_v"
   if late_v gt vh
     set high = "$&delta"
   else

@@ -1,5 +1,5 @@
 * Analog top from stand-ins
-.subckt cosal_analog_model in_p in_n clk_smp clk clkb clk_ctl early_q late_q tdc_en
+.subckt cosal_analog_model in_p in_n clk_smp clk clkb clk_ctl early_q late_q tdc_en code_init
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
 + q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23
 + q24 q25 q26 q27 q28 q29 q30 q31
@@ -36,7 +36,7 @@ Xmux clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 Xcodereg cg0 cg1 cg2 cg3 cg4
 + ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11
 + ft12 ft13 ft14
-+ mux_out ld tdc_en
++ mux_out ld code_init
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
 + sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23
 + sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31

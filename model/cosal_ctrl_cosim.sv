@@ -5,7 +5,7 @@
 module cosal_ctrl_cosim (
     input  wire [3:0]  din,
     input  wire [31:0] tdc_q,
-    output wire [21:0] dout
+    output wire [22:0] dout
 );
 
     // The Icarus shim keeps each port in one 32-bit word, so the 36 inputs
@@ -19,6 +19,7 @@ module cosal_ctrl_cosim (
         .early     (din[1]),
         .late      (din[0]),
         .tdc_q     (tdc_q),
+        .code_init (dout[22]),
         .tdc_en    (dout[21]),
         .lock      (dout[20]),
         .cg        (dout[19:15]),

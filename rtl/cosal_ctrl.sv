@@ -10,6 +10,7 @@ module cosal_ctrl #(
     input  logic        late,
     input  logic [31:0] tdc_q,
     output logic        tdc_en,
+    output logic        code_init,
     output logic [4:0]  cg,
     output logic [14:0] ft,
     output logic        lock,
@@ -230,6 +231,7 @@ module cosal_ctrl #(
             coarse     <= 5'd0;
             fine       <= 4'd0;
             tdc_en     <= 1'b0;
+            code_init  <= 1'b1;
             lock       <= 1'b0;
             cal_fail   <= 1'b0;
             lost_count <= 8'd0;
@@ -248,6 +250,9 @@ module cosal_ctrl #(
             coarse     <= coarse_next;
             fine       <= fine_next;
             tdc_en     <= tdc_en_next;
+            // Open the code register bank until the TDC has run once, so its
+            // selects leave any power-up state before the line is used.
+            code_init  <= phase_next == RESET || tdc_en_next;
             lock       <= lock_next;
             cal_fail   <= fail_next;
             lost_count <= lost_next;

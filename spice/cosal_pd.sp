@@ -11,22 +11,22 @@ XMd2p fb_d fb_n vdd vdd sky130_fd_pr__pfet_01v8 W=3.0 L=0.15 ad=0.87 as=0.87 pd=
 XMb1 vss ref_n vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98 mult=1e6
 XXAe1a early_fb fb_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=1e6
 XXAe1b early_fb early_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=1e6
-XXAe1c early_fb early_ref early_fb_s vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
-XXAe1d early_fb_s fb_d vss vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XXAe1c early_fb fb_d early_fb_s vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXAe1d early_fb_s early_ref vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
 XXAe2a early_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=1e6
 XXAe2b early_ref early_fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=1e6
-XXAe2c early_ref early_fb early_ref_s vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
-XXAe2d early_ref_s ref_d vss vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XXAe2c early_ref ref_d early_ref_s vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXAe2d early_ref_s early_fb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
 XXAl1a late_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=1e6
 XXAl1b late_ref late_fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=1e6
-XXAl1c late_ref late_fb late_ref_s vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
-XXAl1d late_ref_s ref_d vss vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XXAl1c late_ref ref_d late_ref_s vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXAl1d late_ref_s late_fb vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
 XXAl2a late_fb fb_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=1e6
 XXAl2b late_fb late_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=1e6
-XXAl2c late_fb late_ref late_fb_s vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
-XXAl2d late_fb_s fb_d vss vss sky130_fd_pr__nfet_01v8 W=4.0 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XXAed vss early_ref vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=1e6
-XXAld vss late_fb vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=1e6
+XXAl2c late_fb fb_d late_fb_s vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXAl2d late_fb_s late_ref vss vss sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
+XXAed vss early_ref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1e6
+XXAld vss late_fb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1e6
 XMw1 window ref_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1e6
 XMw2 window fb_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1e6
 XMw3 window_s ref_n vdd vdd sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1e6
