@@ -86,7 +86,11 @@ def deck(args, vdd, vvp, tstop):
         top = "cosal_analog"
 
     # Supply
-    lines += ["", "Vsupply vdd 0 {vdd}"]
+    # Supply, ramped from zero in a power-up run
+    if args.power_up:
+        lines += ["", "Vsupply vdd 0 PWL(0 0 1n {vdd})"]
+    else:
+        lines += ["", "Vsupply vdd 0 {vdd}"]
 
     # Differential clock through 50 ohm per side into 100 fF pads
     high = period / 2 - edge
@@ -134,7 +138,7 @@ def deck(args, vdd, vvp, tstop):
         "let locked = 0",
         f"let t_next = {CHUNK:g}",
         "stop when time > $&t_next",
-        f"tran {args.step:g} {tstop:g} 0 {args.step:g}",
+        f"tran {args.step:g} {tstop:g} 0 {args.step:g}" + (" uic" if args.power_up else ""),
         "let t_now = time[length(time) - 1]",
         "while t_now < t_end - 1e-12",
         "  let lk = v(lock)[length(time) - 1]",
@@ -188,6 +192,8 @@ def main():
     parser.add_argument("--edge", type=float, default=60e-12, help="20-80%% input edge")
     parser.add_argument("--start", type=float, default=0.2e-9, help="first input edge")
     parser.add_argument("--dir", help="work folder outside signoff")
+    parser.add_argument("--power-up", action="store_true",
+                        help="start from every node at 0 V and ramp the supply, with no operating point")
     parser.add_argument("--codes", action="store_true",
                         help="also write the controller signals to codes.txt")
     args = parser.parse_args()

@@ -1,8 +1,11 @@
 // Cosal loop controller
 
+// The carry value is 16 less the typical coarse step in fine LSBs (68 ps over
+// 8.8 ps at tt), not 15 less, so a carry moves the edge by one LSB like any
+// other step instead of repeating the old delay.
 module cosal_ctrl #(
     parameter logic [4:0] OFFSET_RESET = 5'd8,
-    parameter logic [3:0] CARRY_RESET  = 4'd5
+    parameter logic [3:0] CARRY_RESET  = 4'd8
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -2,7 +2,7 @@
 
 module cosal_regs #(
     parameter logic [4:0] OFFSET_RESET = 5'd8,
-    parameter logic [3:0] CARRY_RESET  = 4'd5
+    parameter logic [3:0] CARRY_RESET  = 4'd8
 ) (
     input  logic       clk,
     input  logic       rst_n,

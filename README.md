@@ -19,7 +19,21 @@ rx_n ─┴─[rx]──┬───────────▶│ coarse │─
 
 ## Results
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|---|
+| Lock after reset release, 800 MHz | 256 cycles or less | 99 | LOOP_SS | LOOP_FF | `loop` bench | schematic |
+| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 6.1 | PE_SS | PE_FF | `loop` bench | schematic |
+| Analog power, 800 MHz, locked | 8 mW or less | 4.69 | | | `loop` bench | schematic |
+| Loop delay at minimum code | 575 ps or less at ss | 355 | 493 | 247 | `line` bench | schematic |
+| Loop delay at maximum code, 500 MHz | 1,100 ps or more at ff | 2,641 | 3,508 | 2,000 | `line` bench | schematic |
+| Fine range over the largest coarse step | 1.2 steps or more | 1.93 | 1.69 | 2.11 | `line` bench | schematic |
+| Fine LSB (mean) | 13 ps or less | 8.8 | 10.5 | 7.3 | `line` bench | schematic |
+| Coarse step | | 68 | 90 to 93 | 52 | `line` bench | schematic |
+| Receiver half-period error | 4 ps or less | 1.6 | 2.3 | 0.9 | `line` bench | schematic |
+| Lock after reset release, behavioural loop | | 97 | | | `python3 benches/loop.py --model` | model |
+| Loop bench CPU time | | 1,361 s | CPU_SS | CPU_FF | `loop` bench | schematic |
+
+The `line` figures come from `signoff sim signoff/cosal.toml line --corner C`, and the `loop` figures from `signoff sim signoff/cosal.toml loop --corner C`, both on this version of the netlists. The behavioural loop uses first-cut typical parameters that are not fitted yet, so its figure only shows that the controller and the stand-ins close the loop.
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -57,4 +71,4 @@ Both commands first make a Python environment in `build/venv` with numpy, scipy,
 
 ## Loop bench
 
-`benches/loop.py` is a command bench. Under `signoff` it builds its deck from `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `spice/cosal_analog.sp`, compiles the controller from `rtl/` with Icarus for `d_cosim`, and starts from reset release at 800 MHz. The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. The run stops 34 reference cycles after lock. It prints `lock_cycles` (reference cycles from reset release to lock), `phase_error_ps` (the mean over the last 32 locked cycles of the time from the rise of `clk` plus half a period to the rise of `clk_smp`, as a magnitude), `phase_error_peak_ps`, `power_mw` (analog supply power over the same window) and `cpu_s` (ngspice's CPU time). `python3 benches/loop.py --model` runs the same loop on the behavioural stand-ins.
+`benches/loop.py` is a command bench. Under `signoff` it builds its deck from `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `spice/cosal_analog.sp`, compiles the controller from `rtl/` with Icarus for `d_cosim`, and starts cold at 800 MHz: every node begins at 0 V, the supply ramps up in 1 ns with no operating point, the controller is held in reset and released at 10 ns, and the code register is opened by the controller's `code_init` until the first TDC sample. The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. The run stops 34 reference cycles after lock. It prints `lock_cycles` (reference cycles from reset release to lock), `phase_error_ps` (the mean over the last 32 locked cycles of the time from the rise of `clk` plus half a period to the rise of `clk_smp`, as a magnitude), `phase_error_peak_ps`, `power_mw` (analog supply power over the same window) and `cpu_s` (ngspice's CPU time). `python3 benches/loop.py --model` runs the same loop on the behavioural stand-ins.
