@@ -25,10 +25,6 @@
 .csparam rise_offset={rise_offset}
 .csparam rise_window={rise_window}
 .csparam fall_span={fall_span}
-.param load_from={20*step-10p}
-.param load_to={20*step+per/2-20p}
-.csparam load_from={load_from}
-.csparam load_to={load_to}
 
 vdd vdd 0 {vdd}
 vtdc vdd_tdc 0 {vdd}
@@ -183,14 +179,14 @@ let runt = pulse_top lt high
 echo "runt_pulses = $&runt"
 
 * clkb to sampling clock, first enabled edge
-meas tran clock_delay trig v(clkb) val=half rise=1 td=$&en_rise targ v(xtdc.sample0) val=half rise=1
+meas tran clock_delay trig v(clkb) val=half rise=1 td=$&en_rise targ v(xtdc.sample0) val=half rise=1 td=$&en_rise
 let clock_delay_ps = clock_delay * 1e12
 echo "clock_delay_ps = $&clock_delay_ps"
-meas tran skew_a trig v(xtdc.sample0) val=half rise=1 targ v(xtdc.sample24) val=half rise=1
+meas tran skew_a trig v(xtdc.sample0) val=half rise=1 td=$&en_rise targ v(xtdc.sample24) val=half rise=1 td=$&en_rise
 let clock_skew_ps = abs(skew_a) * 1e12
 echo "clock_skew_ps = $&clock_skew_ps"
-meas tran clock_rise_a when v(xtdc.sample0)=low rise=1
-meas tran clock_rise_b when v(xtdc.sample0)=high rise=1
+meas tran clock_rise_a when v(xtdc.sample0)=low rise=1 td=$&en_rise
+meas tran clock_rise_b when v(xtdc.sample0)=high rise=1 td=$&en_rise
 let clock_rise_ps = (clock_rise_b - clock_rise_a) * 1e12
 echo "clock_rise_ps = $&clock_rise_ps"
 
@@ -267,11 +263,13 @@ end
 echo "expected word $expected_word"
 echo "held word     $held_word"
 echo "k_expected = $&k_expected"
+* the front may move one tap when the last 1 or the first 0 sits in its window
 let front = k_expected
 if front > 31
   let front = 31
 end
-let slack = near[$&front] gt 0
+let last_one = front - 1
+let slack = (near[$&front] + near[$&last_one]) gt 0
 if abs(k_held - k_expected) > slack
   echo "transition check FAILED"
   let transition_ok = 0
@@ -305,7 +303,10 @@ meas tran clkb_charge integ i(vclkb) from=$&clkb_from to=$&clkb_to
 let clkb_load_ff = abs(clkb_charge) / (2 * half) * 1e15
 echo "clkb_load_ff = $&clkb_load_ff"
 
-* charge into one tap over its first rising edge
+* charge into one tap over a rising edge while held
+meas tran tap_rise when v(tap20)=half rise=last
+let load_from = tap_rise - 80p
+let load_to = tap_rise + 150p
 meas tran tap_charge integ i(vt20) from=$&load_from to=$&load_to
 let tap_load_ff = abs(tap_charge) / (2 * half) * 1e15
 echo "tap_load_ff = $&tap_load_ff"

@@ -46,8 +46,8 @@ XMcount1n6 count1_n2 count1_z vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0
 * the unused eight-state loop. Any start state joins the count within five
 * reference cycles.
 XMcount2p1 count2_p1 count1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMcount2p7 count2_p3 count0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMcount2p8 count2_p1 count3 count2_p3 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMcount2p7 count2_p3 count0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three-high with the clock device, half a cycle to settle
+XMcount2p8 count2_p1 count3 count2_p3 vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three-high with the clock device, half a cycle to settle
 XMcount2p2 count2_x ck count2_p1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcount2n1 count2_x count1 count2_n3 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMcount2n7 count2_n3 count0 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -79,7 +79,7 @@ XMcount3bp count3b count3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.243
 XMcount3bn count3b count3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * controller clock, high in states 0 to 3
-XMctlp clk_ctl count1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sets the rise after in, 150 to 450 ps at every corner
+XMctlp clk_ctl count1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ puts the rise 230 to 385 ps after in over all corners
 XMctln clk_ctl count1 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falls into 25 fF
 Cwctl clk_ctl vss 15f $ wire, estimate
 

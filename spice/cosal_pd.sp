@@ -8,9 +8,9 @@ XMd1n ref_d ref_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435
 XMd1p ref_d ref_n vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMd2n fb_d fb_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMd2p fb_d fb_n vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMb1 vss ref_n vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XXAa1a a_fb fb_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XXAa1b a_fb a_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMb1 vss ref_n vss vss sky130_fd_pr__nfet_01v8 W=0.67 L=0.7 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+XXAa1a a_fb fb_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XXAa1b a_fb a_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XXAa1c a_fb fb_d a_fb_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XXAa1d a_fb_s a_ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XXAa2a a_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -21,8 +21,8 @@ XXAb1a b_fb fb_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 
 XXAb1b b_fb b_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XXAb1c b_fb fb_d b_fb_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XXAb1d b_fb_s b_ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXAb2a b_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XXAb2b b_ref b_fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XXAb2a b_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XXAb2b b_ref b_fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XXAb2c b_ref ref_d b_ref_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XXAb2d b_ref_s b_fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMw1 window ref_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
