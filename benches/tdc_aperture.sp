@@ -9,7 +9,7 @@
 .param spacing=3p
 .param fall_first=-250p
 .param fall_spacing=10p
-.param stop={1.5*per+1n}
+.param stop={2.5*per+1n}
 .param half={vdd/2}
 .param check={0.5*per}
 .csparam half={half}
@@ -19,6 +19,7 @@
 .csparam fall_first={fall_first}
 .csparam fall_spacing={fall_spacing}
 .csparam check={check}
+.csparam per={per}
 
 vdd vdd 0 {vdd}
 
@@ -27,13 +28,13 @@ vclkb clkb_src 0 pulse(0 {vdd} {per/2} {edge} {edge} {per/2-edge} {per})
 xrclkb clkb_src clkb sky130_fd_pr__res_generic_po w=1 l=10
 xren vdd en sky130_fd_pr__res_generic_po w=1 l=20
 
-* The second sampling edge follows the rise of clkb at 1.5 periods. shift moves the
+* The swept sampling edge follows the rise of clkb at 2.5 periods. shift moves the
 * rising edges of taps 16 and 17 across it, shift_fall the falling edges of taps 18
-* and 19. The first edge sets q to the opposite of the value that the second one
-* should take.
-.param t2={1.5*per+shift}
-.param t2_fall={1.5*per+shift_fall}
-.param t1={per}
+* and 19. The edge before it sets q to the opposite of the value that it should take,
+* and is the first one that the enable latches pass whatever their power-up state.
+.param t2={2.5*per+shift}
+.param t2_fall={2.5*per+shift_fall}
+.param t1={2*per}
 vrise0 src16 0 pwl(0 0 {t2} 0 {t2+edge} {vdd})
 vrise1 src17 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd})
 vfall0 src18 0 pwl(0 {vdd} {t2_fall} {vdd} {t2_fall+edge} 0)
@@ -94,9 +95,11 @@ xl19 q19 vdd 0 logic_input
 
 .control
 * centre the sweeps on the sampling edge
+let t_swept_now = 2.25 * per
+set t_swept = "$&t_swept_now"
 run
-meas tran clock2 when v(xtdc.sample16)=half rise=2
-meas tran clkb2 when v(clkb)=half rise=2
+meas tran clock2 when v(xtdc.sample16)=half rise=1 td=$t_swept
+meas tran clkb2 when v(clkb)=half rise=1 td=$t_swept
 let clock_delay_now = clock2 - clkb2
 set clock_delay = "$&clock_delay_now"
 meas tran data_edge when v(tap16)=half rise=1
@@ -117,12 +120,12 @@ while $run_index < $size
   reset
   run
 
-  meas tran clock2 when v(xtdc.sample16)=half rise=2
+  meas tran clock2 when v(xtdc.sample16)=half rise=1 td=$t_swept
   let late = clock2 + check
   meas tran edge16 when v(tap16)=half rise=1
-  meas tran edge17 when v(tap17)=half rise=1
+  meas tran edge17 when v(tap17)=half rise=1 td=$t_swept
   meas tran edge18 when v(tap18)=half fall=1
-  meas tran edge19 when v(tap19)=half fall=1
+  meas tran edge19 when v(tap19)=half fall=1 td=$t_swept
   foreach bit 16 17 18 19
     meas tran q_end find v(q$bit) at=$&late
     meas tran q_start find v(q$bit) at=$&clock2

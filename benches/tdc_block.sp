@@ -9,19 +9,21 @@
 .param en_fall={(10+fall_phase)*per}
 .param hold_time=20.5n
 .param stop={en_fall+per+hold_time}
-.csparam per={per}
 .param half={vdd/2}
-.csparam half={half}
-.csparam en_rise={en_rise}
-.csparam en_fall={en_fall}
 .param low={0.2*vdd}
 .param high={0.8*vdd}
-.csparam low={low}
-.csparam high={high}
-.csparam stop={stop}
 .param rise_offset=25p
 .param rise_window=35p
 .param fall_span=300p
+
+* values used by the checks
+.csparam per={per}
+.csparam half={half}
+.csparam en_rise={en_rise}
+.csparam en_fall={en_fall}
+.csparam low={low}
+.csparam high={high}
+.csparam stop={stop}
 .csparam rise_offset={rise_offset}
 .csparam rise_window={rise_window}
 .csparam fall_span={fall_span}
@@ -190,11 +192,11 @@ meas tran clock_rise_b when v(xtdc.sample0)=high rise=1 td=$&en_rise
 let clock_rise_ps = (clock_rise_b - clock_rise_a) * 1e12
 echo "clock_rise_ps = $&clock_rise_ps"
 
-* ideal word at each group's last edge against the word held on q
-* A bit caught near its decision instant may still be resolving one cycle after en
-* falls, so the droop of q is checked on the other bits.
-* A rising tap is decided a little after the sampling clock crosses half supply, and
-* a falling one well before it. Taps that cross near either instant may read either way.
+* compare the ideal word at each group's last edge with the word held on q
+* A rising tap is decided just after the sampling clock crosses half supply and a
+* falling one well before it. Taps that cross near either instant may read either way
+* and may still be resolving one cycle after en falls, so they are left out of the
+* droop check.
 let hold_from = en_fall + per
 let expected = vector(32)
 let held = vector(32)
@@ -249,6 +251,7 @@ let wrong = mean(abs(expected - held) * (near eq 0)) * 32
 let marginal = mean(near gt 0) * 32
 let droop_mv = vecmax(droop) * 1e3
 let hold_ns = (stop - hold_from) * 1e9
+
 * print both words, bit 0 first
 set expected_word = ""
 set held_word = ""

@@ -19,7 +19,7 @@ Serious
      - Tap buffer, flat 32:1 mux, two-stage fine line and a three-stage buffer add up to 750 to 820 ps at the slow corner against 575 ps.
      - serious
      - Tap 0 is the receiver output, the mux has two levels, and exactly two inverting stages follow it, with nfet_01v8_lvt only there.
-     - Row ``delay_min`` (``line`` bench, every corner).
+     - Row ``delay_min`` (``line`` bench, every corner): 493 ps at ss on the schematic.
    * - DR2
      - MIM unit loads grow at the slow corner while the stages slow down less, so the fine LSB and the phase error grow there.
      - serious
@@ -34,7 +34,7 @@ Serious
      - The TDC samples half a period plus its own clock path after the edge enters, so the coarse code came out about three steps long at 800 MHz FF.
      - serious
      - Offset reset value from the typical line bench, TDC clock driver made of line stages, two SAR retries in the lock budget.
-     - Project row ``offset_error`` (``line`` bench, every corner), rows ``lock`` and ``lock_500``.
+     - Row ``lock`` on transistors at every corner (98 to 139 cycles). The ``steps`` deck's ``offset_error_taps`` is written but is not a sign-off bench yet (pending), and row ``lock_500`` needs the model (pending).
    * - DR5
      - Two lock rules gave relock counts 33% apart depending on where lock fell within an LSB.
      - serious
@@ -44,7 +44,7 @@ Serious
      - ``ft`` acted at once while ``cg`` waited for the mux, so a carry sent one edge out a whole step early.
      - serious
      - Both codes retimed together in ``cosal_codereg`` on one edge.
-     - ``line`` bench step and carry cases in both directions at several phases.
+     - The ``steps`` deck's step and carry cases in both directions at three ``ld`` phases. The deck is written but is not a sign-off bench yet (pending).
    * - DR7
      - Loss of lock during an override restarted the search and ended in ``cal_fail``.
      - serious
@@ -54,7 +54,7 @@ Serious
      - Multi-tap code jumps in override put runts on ``clk_smp``.
      - serious
      - Fields carried by a strobe toggle, codes walked one step a cycle, runts only while a search runs.
-     - ``line`` bench step cases (shortest pulse). The logic bench check is not built yet.
+     - The controller smoke bench checks that every code change in lock is a single step. The ``steps`` deck's shortest-pulse check and the logic bench are not done yet (pending).
    * - DR9
      - Release from override near 1.5 periods could lock on a harmonic.
      - serious
@@ -82,12 +82,12 @@ Minor
      - The detector's outputs were captured while they changed, at TT 800 MHz and SS 500 MHz.
      - minor
      - ``cosal_div8`` captures the decision on the rising edge of ``clk`` two reference cycles before ``clk_ctl`` rises.
-     - ``cosal_div8`` block bench capture margins. The flow's input constraint is not built yet.
+     - ``cosal_div8`` block bench: a 100 ps window either side of the capture edge is captured at tt, ss, ff and two crossings. The flow's input constraint is not built yet.
    * - DR12
      - TDC reach at 500 MHz FF was one tap, and no transition was undefined.
      - minor
      - Span at least two taps past the sampling instant, and k is 32 when there is no transition.
-     - Controller smoke bench (all-ones and all-zeros TDC words). The line bench's reach margin.
+     - Controller smoke bench (all-ones and all-zeros TDC words). The ``steps`` deck's reach margin at 500 MHz is pending.
    * - DR13
      - The supply jitter margin was about 5 ps, not 14.
      - minor
@@ -120,7 +120,7 @@ Second review
      - Retiming on the fine stage's output plus a flip-flop and a Gray decoder changed the tap selects about 985 ps after the selected tap rose at SS 550 MHz, while the next tap was still high, so a carry in lock put a runt on the sampler clock.
      - serious
      - The code register decodes first and retimes the one-hot selects on the falling edge of the mux output, with no fine stage or decoder in that path.
-     - ``line`` bench step and carry cases (edges counted, shortest pulse).
+     - The ``steps`` deck (edges counted, shortest pulse), not a sign-off bench yet (pending).
    * - DR17
      - Two register loads written while ``clk_ctl`` is stopped toggle the strobe twice, so neither reaches the controller.
      - serious
@@ -135,7 +135,7 @@ Second review
      - The codes crossed into the ``rclk`` domain with no timing window, so a carry could be captured in two parts one reference cycle apart.
      - serious
      - ``cosal_div8`` drives ``ld`` for one reference cycle two cycles after ``clk_ctl`` rises, and ``cosal_codereg`` captures only in the ``rclk`` low phase that a latch-based clock gate passes during ``ld``.
-     - ``cosal_codereg`` block bench, ``line`` bench carry cases.
+     - ``cosal_codereg`` block bench and ``cosal_div8`` block bench (one ``ld`` pulse a controller cycle, in state 2). The ``steps`` deck's carry cases are pending.
    * - DR20
      - Lock stays set through an override, so a relock count taken from the release can be zero in both model and transistors.
      - serious
