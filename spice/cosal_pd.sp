@@ -1,4 +1,4 @@
-* phase detector (exploration D)
+* Cosal phase detector
 .subckt cosal_pd ref fb early late vdd vss
 XMi1n ref_n ref vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMi1p ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
