@@ -12,23 +12,14 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cosal import measure  # noqa: E402
+from cosal import bench, measure  # noqa: E402
+from cosal.bench import bus, wrap  # noqa: E402
 
-KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS = {"tt": (1.8, 25), "ss": (1.71, 125), "ff": (1.89, -40)}
 BLOCKS = ["rx", "coarse", "tdc", "codereg", "mux", "fine", "outbuf", "pd", "div8"]
 
 RELEASE = 10e-9
 CHUNK = 10e-9
 LOCKED_CYCLES = 32
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
-
-# The co-simulation reports a missing or mismatched controller only as a warning.
-FAILURE = re.compile(r"^\s*error|unable to open|mismatched xspice|interrupted due to error", re.I)
 
 WAVES = ["v(clk)", "v(clkb)", "v(clk_smp)", "v(lock)", "v(vdd)", "i(vsupply)"]
 CODES = ["v(clk_ctl)", "v(tdc_en)", "v(early_q)", "v(late_q)"] + \
@@ -39,25 +30,22 @@ def log(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
 
 
-def bus(name, count, reverse=False):
-    order = range(count - 1, -1, -1) if reverse else range(count)
-    return " ".join(f"{name}{i}" for i in order)
+def mixed_top(transistor, work):
+    """The stand-in top, with the named blocks swapped for their transistors."""
+    source = ROOT / "model" / "cosal_analog_model.sp"
+    if not transistor:
+        return source
+    text = source.read_text()
+    for block in transistor:
+        text, found = re.subn(rf"\bcosal_{block}_model\b", f"cosal_{block}", text)
+        if found != 1:
+            raise ValueError(f"the stand-in top places cosal_{block}_model {found} times")
+    path = work / "cosal_analog_mixed.sp"
+    path.write_text(text)
+    return path
 
 
-def wrap(text, width=78):
-    """Fold a long SPICE line onto continuation lines."""
-    lines, line = [], ""
-    for token in text.split():
-        if line and len(line) + 1 + len(token) > width:
-            lines.append(line)
-            line = "+ " + token
-        else:
-            line = f"{line} {token}" if line else token
-    lines.append(line)
-    return "\n".join(lines)
-
-
-def deck(args, vdd, vvp, tstop):
+def deck(args, vdd, vvp, tstop, work):
     period = 1 / args.frequency
     edge = args.edge / 0.6
     lines = ["Cosal loop, cold start", ""]
@@ -67,16 +55,20 @@ def deck(args, vdd, vvp, tstop):
     if header:
         lines.append(f".include {header}")
     else:
-        lines += [f".lib {KIT_LIB} {args.corner}",
-                  f".param vdd={vdd}", f".temp {CORNERS[args.corner][1]}"]
+        lines += [f".lib {bench.KIT_LIB} {args.corner}",
+                  f".param vdd={vdd}", f".temp {bench.CORNERS[args.corner][1]}"]
     lines.append(".options method=trap" + ("" if args.model else " klu"))
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         lines.append(f".include {netlist}")
     if args.model:
         lines.append(f".include {pathlib.Path(args.params).resolve()}")
-        for block in BLOCKS + ["analog"]:
-            lines.append(f".include {ROOT / 'model' / f'cosal_{block}_model.sp'}")
+        for block in BLOCKS:
+            if block in args.transistor:
+                lines.append(f".include {ROOT / 'spice' / f'cosal_{block}.sp'}")
+            else:
+                lines.append(f".include {ROOT / 'model' / f'cosal_{block}_model.sp'}")
+        lines.append(f".include {mixed_top(args.transistor, work)}")
         top = "cosal_analog_model"
     else:
         if not netlist:
@@ -170,19 +162,14 @@ def deck(args, vdd, vvp, tstop):
     return "\n".join(lines) + "\n"
 
 
-def analysis_seconds(text):
-    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
-    if not found:
-        raise measure.MeasureError("ngspice printed no analysis time")
-    return float(found[-1])
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", action="store_true", help="use the behavioural stand-ins")
+    parser.add_argument("--transistor", action="append", default=[], choices=BLOCKS,
+                        help="with --model, use this block's transistors (repeatable)")
     parser.add_argument("--params", default=str(ROOT / "model" / "cosal_params.sp"),
                         help="stand-in parameters, for --model")
-    parser.add_argument("--corner", choices=sorted(CORNERS), default=None,
+    parser.add_argument("--corner", choices=sorted(bench.CORNERS), default=None,
                         help="kit corner when run outside signoff (default tt)")
     parser.add_argument("--frequency", type=float, default=800e6)
     parser.add_argument("--max-cycles", type=int, default=256,
@@ -197,6 +184,8 @@ def main():
     parser.add_argument("--codes", action="store_true",
                         help="also write the controller signals to codes.txt")
     args = parser.parse_args()
+    if args.transistor and not args.model:
+        parser.error("--transistor swaps blocks into the stand-in loop, so it needs --model")
 
     # Pick the corner and the work folder
     if os.environ.get("SIGNOFF_DIR"):
@@ -205,8 +194,8 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
         corner = args.corner or "tt"
-        vdd = CORNERS[corner][0]
-        form = "model" if args.model else "schematic"
+        vdd = bench.CORNERS[corner][0]
+        form = "-".join(["model"] + args.transistor) if args.model else "schematic"
         work = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "loop" / f"{corner}-{form}"
     work = work.resolve()
     args.corner = corner
@@ -231,9 +220,11 @@ def main():
         return 1
 
     # Simulate
-    (work / ".spiceinit").write_text(SPICEINIT)
-    (work / "loop.cir").write_text(deck(args, vdd, vvp, tstop))
-    form = "stand-ins" if args.model else "transistors"
+    (work / ".spiceinit").write_text(bench.SPICEINIT)
+    (work / "loop.cir").write_text(deck(args, vdd, vvp, tstop, work))
+    form = "transistors"
+    if args.model:
+        form = "stand-ins" + "".join(f", {block} on transistors" for block in args.transistor)
     log(f"running ngspice, {form}, {corner}, {args.frequency / 1e6:g} MHz, "
         f"up to {tstop * 1e9:.0f} ns")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -243,7 +234,7 @@ def main():
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = (work / "ngspice.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if FAILURE.search(line)]
+    errors = [line for line in text.splitlines() if bench.FAILURE.search(line)]
     if result.returncode or errors:
         sys.stderr.write("\n".join(errors[:20]) + "\n")
         log(f"ngspice failed (exit {result.returncode}), see {work / 'ngspice.log'}")
@@ -269,7 +260,7 @@ def main():
                                 time[-1] - period / 2)
         log(f"clk_smp in lock: shortest high {high * 1e12:.0f} ps, shortest low "
             f"{low * 1e12:.0f} ps, {extra} rising edges more than clk")
-        log(f"ngspice analysis time {analysis_seconds(text):.1f} s, CPU time {cpu:.1f} s")
+        log(f"ngspice analysis time {bench.analysis_seconds(text):.1f} s, CPU time {cpu:.1f} s")
     except measure.MeasureError as problem:
         log(f"measurement failed: {problem}")
         return 1

@@ -271,3 +271,122 @@ def shortest_pulses(time, value, threshold, start=None, stop=None):
     if high.size == 0 or low.size == 0:
         raise MeasureError("window lacks a complete high or low pulse")
     return float(np.min(high)), float(np.min(low))
+
+
+def thermometer_code(bits):
+    """Lowest tap that reads 0 just above a tap that reads 1, or 32 when none does.
+
+    bits[i] is the TDC output of tap i, as 0 or 1, for the 32 taps.
+    """
+    bits = list(bits)
+    if len(bits) != 32:
+        raise MeasureError(f"a TDC word has 32 bits, got {len(bits)}")
+    if any(bit not in (0, 1) for bit in bits):
+        raise MeasureError("a TDC bit is neither 0 nor 1")
+    for i in range(1, 32):
+        if bits[i - 1] == 1 and bits[i] == 0:
+            return i
+    return 32
+
+
+def nearest_code(delays, target):
+    """Index of the delay nearest the target; the lower index wins a tie."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size == 0:
+        raise MeasureError("no delays to choose from")
+    if not (np.all(np.isfinite(delays)) and math.isfinite(target)):
+        raise MeasureError("delays or target hold NaN or infinite values")
+    return int(np.argmin(np.abs(delays - target)))
+
+
+def load_case(time, clock, sampler, threshold, period, start, stop):
+    """Edges, pulses and delay moves at the sampler across one code load.
+
+    Each clock rise inside [start, stop] opens a window one period wide,
+    centred on the rise plus the delay of the first clock rise (the delay
+    before the load). A sound load leaves exactly one sampler rise in every
+    window. The delays of those rises give the move at each edge, the total
+    move (last delay less the first), and the intermediate figure: how far
+    the delay of any edge between the first and the last lies from both of
+    them, which is 0 when the whole move happens at one edge. Both are NaN
+    when the first or last window holds no single rise.
+    """
+    time, clock = _check_trace(time, clock)
+    _, sampler = _check_trace(time, sampler)
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasureError(f"bad period {period!r}")
+    clock_rises = edge_times(time, clock, threshold, "rise", start, stop)
+    if clock_rises.size < 3:
+        raise MeasureError(f"{clock_rises.size} clock rises in the load window, 3 needed")
+    sampler_rises = crossings(time, sampler, threshold, "rise")
+    if sampler_rises.size == 0:
+        raise MeasureError("the sampler clock never rises")
+
+    # Take the delay before the load from the rise nearest half a period on
+    first = clock_rises[0]
+    before = sampler_rises[np.argmin(np.abs(sampler_rises - first - period / 2))] - first
+    if abs(before - period / 2) >= period / 2:
+        raise MeasureError("no sampler rise within half a period of the first clock rise")
+    if first + before - period / 2 < time[0] or clock_rises[-1] + before + period / 2 > time[-1]:
+        raise MeasureError("the load window reaches past the trace")
+
+    # Count and time the sampler rises edge by edge
+    counts, delays = [], []
+    for rise in clock_rises:
+        low, high = rise + before - period / 2, rise + before + period / 2
+        inside = sampler_rises[(sampler_rises >= low) & (sampler_rises < high)]
+        counts.append(int(inside.size))
+        delays.append(float(inside[0] - rise) if inside.size == 1 else math.nan)
+    delays = np.array(delays)
+    single = np.isfinite(delays)
+    moves = np.diff(delays[single])
+
+    # Leave the moves undefined when either end has no single rise
+    total, intermediate = math.nan, math.nan
+    if single[0] and single[-1]:
+        total = float(delays[-1] - delays[0])
+        middle = delays[1:-1][single[1:-1]]
+        intermediate = 0.0
+        if middle.size:
+            intermediate = float(np.max(np.minimum(np.abs(middle - delays[0]),
+                                                   np.abs(middle - delays[-1]))))
+
+    # Walk every pulse from the first rise to the last
+    last = delays[-1] if single[-1] else before
+    high, low = shortest_pulses(time, sampler, threshold, first + before - period / 4,
+                                clock_rises[-1] + last + period / 4)
+    return {"edges": int(sum(counts)), "expected": int(clock_rises.size),
+            "delays": delays, "moves": moves, "total": total,
+            "intermediate": intermediate, "high": high, "low": low}
+
+
+def worst_of_loads(cases, signs):
+    """The worst figures over load cases from load_case.
+
+    Each case also carries its "kind" and its "frequency" (Hz). signs gives,
+    for each kind, the sign that its total move must have. Kinds that start
+    with "carry" are carries and the rest coarse steps. A case whose move is
+    undefined counts only through its edges, which load_case already found
+    wrong.
+    """
+    if not cases:
+        raise MeasureError("no load cases")
+    if any(case["kind"] not in signs for case in cases):
+        raise MeasureError("a load case has a kind with no expected sign")
+    measured = [case for case in cases if math.isfinite(case["total"])]
+    carries = [case["total"] * signs[case["kind"]] for case in measured
+               if case["kind"].startswith("carry")]
+    steps = [abs(case["total"]) for case in measured if not case["kind"].startswith("carry")]
+    if not (carries and steps):
+        raise MeasureError("no carry or no coarse step has a defined move")
+    return {
+        "edge_count_errors": sum(abs(case["edges"] - case["expected"]) for case in cases),
+        "shortest_pulse_ratio": min(min(case["high"], case["low"]) * case["frequency"]
+                                    for case in cases),
+        "intermediate_delay": max(case["intermediate"] for case in measured),
+        "wrong_way_moves": sum(1 for case in measured
+                               if case["total"] * signs[case["kind"]] <= 0),
+        "carry_move_min": min(carries),
+        "step_move_min": min(steps),
+        "step_move_max": max(steps),
+    }

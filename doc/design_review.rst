@@ -34,7 +34,7 @@ Serious
      - The TDC samples half a period plus its own clock path after the edge enters, so the coarse code came out about three steps long at 800 MHz FF.
      - serious
      - Offset reset value from the typical line bench, TDC clock driver made of line stages, two SAR retries in the lock budget.
-     - Row ``lock`` on transistors at every corner (98 to 139 cycles). The ``steps`` deck's ``offset_error_taps`` is written but is not a sign-off bench yet (pending), and row ``lock_500`` needs the model (pending).
+     - Row ``lock`` on transistors at every corner, and project row ``offset_error`` (``steps`` bench, 500, 650 and 800 MHz at every corner). The offset's reset value is 9 taps, the reading the ``steps`` bench gives at tt and 800 MHz. Row ``lock_500`` needs the model (pending).
    * - DR5
      - Two lock rules gave relock counts 33% apart depending on where lock fell within an LSB.
      - serious
@@ -44,7 +44,7 @@ Serious
      - ``ft`` acted at once while ``cg`` waited for the mux, so a carry sent one edge out a whole step early.
      - serious
      - Both codes retimed together in ``cosal_codereg`` on one edge.
-     - The ``steps`` deck's step and carry cases in both directions at three ``ld`` phases. The deck is written but is not a sign-off bench yet (pending).
+     - Project rows ``step_edges`` and ``step_single_edge`` (``steps`` bench): carries and coarse steps in both directions at four ``ld`` phases and three frequencies, at every corner.
    * - DR7
      - Loss of lock during an override restarted the search and ended in ``cal_fail``.
      - serious
@@ -54,7 +54,7 @@ Serious
      - Multi-tap code jumps in override put runts on ``clk_smp``.
      - serious
      - Fields carried by a strobe toggle, codes walked one step a cycle, runts only while a search runs.
-     - The controller smoke bench checks that every code change in lock is a single step. The ``steps`` deck's shortest-pulse check and the logic bench are not done yet (pending).
+     - The controller smoke bench checks that every code change in lock is a single step, and project row ``step_pulse`` (``steps`` bench) holds the shortest pulse at ``clk_smp``. That row is not met yet, because the line itself leaves a high time of 0.36 to 0.37 of the period (pending, see the failure note on the sampler clock's duty cycle). The logic bench is not built yet.
    * - DR9
      - Release from override near 1.5 periods could lock on a harmonic.
      - serious
@@ -87,7 +87,7 @@ Minor
      - TDC reach at 500 MHz FF was one tap, and no transition was undefined.
      - minor
      - Span at least two taps past the sampling instant, and k is 32 when there is no transition.
-     - Controller smoke bench (all-ones and all-zeros TDC words). The ``steps`` deck's reach margin at 500 MHz is pending.
+     - Controller smoke bench (all-ones and all-zeros TDC words), and project row ``tdc_reach`` (``steps`` bench, taps past the first unreached one at 500 MHz, at least 2).
    * - DR13
      - The supply jitter margin was about 5 ps, not 14.
      - minor
@@ -120,7 +120,7 @@ Second review
      - Retiming on the fine stage's output plus a flip-flop and a Gray decoder changed the tap selects about 985 ps after the selected tap rose at SS 550 MHz, while the next tap was still high, so a carry in lock put a runt on the sampler clock.
      - serious
      - The code register decodes first and retimes the one-hot selects on the falling edge of the mux output, with no fine stage or decoder in that path.
-     - The ``steps`` deck (edges counted, shortest pulse), not a sign-off bench yet (pending).
+     - Project rows ``step_edges``, ``step_pulse`` and ``step_single_edge`` (``steps`` bench, carries in both directions at four ``ld`` phases, at 500, 650 and 800 MHz, at every corner). No edge is missing or extra at any corner. At ss and 800 MHz a load between coarse codes 0 and 1 still lands over two edges (pending).
    * - DR17
      - Two register loads written while ``clk_ctl`` is stopped toggle the strobe twice, so neither reaches the controller.
      - serious
@@ -135,7 +135,7 @@ Second review
      - The codes crossed into the ``rclk`` domain with no timing window, so a carry could be captured in two parts one reference cycle apart.
      - serious
      - ``cosal_div8`` drives ``ld`` for one reference cycle two cycles after ``clk_ctl`` rises, and ``cosal_codereg`` captures only in the ``rclk`` low phase that a latch-based clock gate passes during ``ld``.
-     - ``cosal_codereg`` block bench and ``cosal_div8`` block bench (one ``ld`` pulse a controller cycle, in state 2). The ``steps`` deck's carry cases are pending.
+     - ``cosal_codereg`` block bench and ``cosal_div8`` block bench (one ``ld`` pulse a controller cycle, in state 2), and project row ``step_single_edge`` (``steps`` bench). The codes must be settled before ``ld`` rises and held for a reference cycle after it falls, because the bank may still capture in the ``rclk`` low phase that follows. A first form of the bench, with ``ld`` rising half a period after the change and the next change 0.75 of a period after ``ld`` fell, saw a carry at the latest ``ld`` phase land in parts at tt and 800 MHz. The bench now gives the codes a period before ``ld`` and 1.25 periods after it, and the controller gives them two and five.
    * - DR20
      - Lock stays set through an override, so a relock count taken from the release can be zero in both model and transistors.
      - serious

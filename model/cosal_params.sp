@@ -9,10 +9,10 @@
 .param rx_delay=150p rx_skew=0
 
 * coarse line and TDC
-* The TDC clock delay puts the first transition 8 taps past the locked
+* The TDC clock delay puts the first transition 9 taps past the locked
 * coarse code at 500 and 800 MHz, to match the offset register's reset value.
 .param coarse_stage=60p
-.param tdc_clock_delay=125p tdc_q_delay=80p
+.param tdc_clock_delay=185p tdc_q_delay=80p
 
 * code register, tap multiplexer, fine stage, output stage
 .param codereg_delay=100p

@@ -1,10 +1,12 @@
 // Cosal loop controller
 
-// The carry value is 16 less the typical coarse step in fine LSBs (68 ps over
-// 8.8 ps at tt), not 15 less, so a carry moves the edge by one LSB like any
-// other step instead of repeating the old delay.
+// The offset is the TDC reading less the coarse code whose path at fine code 8
+// lies nearest half a period, 9 or 10 taps from 500 to 800 MHz at every corner
+// in the steps bench. The carry value is 16 less the typical coarse step in
+// fine LSBs (66 ps over 8.7 ps at tt), not 15 less, so a carry moves the edge
+// by about one LSB like any other step instead of repeating the old delay.
 module cosal_ctrl #(
-    parameter logic [4:0] OFFSET_RESET = 5'd8,
+    parameter logic [4:0] OFFSET_RESET = 5'd9,
     parameter logic [3:0] CARRY_RESET  = 4'd8
 ) (
     input  logic        clk,

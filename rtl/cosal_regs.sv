@@ -1,7 +1,7 @@
 // Controller register fields
 
 module cosal_regs #(
-    parameter logic [4:0] OFFSET_RESET = 5'd8,
+    parameter logic [4:0] OFFSET_RESET = 5'd9,
     parameter logic [3:0] CARRY_RESET  = 4'd8
 ) (
     input  logic       clk,

@@ -62,6 +62,10 @@ XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 
 XMbalance_n balance clk vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Cwbalance clk vss 4f
 
+* balance the divider's clock input on clk with a dummy on clkb
+XMbalance_div_p balance_div clkb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMbalance_div_n balance_div clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * sampler clock route
 Cwsmp clk_smp vss 20f
 

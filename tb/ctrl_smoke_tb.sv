@@ -38,7 +38,8 @@ module ctrl_smoke_tb;
     logic [2:0]  state;
     logic [7:0]  lost_count;
 
-    cosal_ctrl dut (
+    // Pin the offset, which the load checks below assume
+    cosal_ctrl #(.OFFSET_RESET(5'd8)) dut (
         .clk       (clk),
         .rst_n     (rst_n),
         .early     (early),

@@ -1,5 +1,7 @@
 """Tests of the waveform measurements."""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -347,3 +349,219 @@ def test_shortest_pulses_without_pulse_fails():
     value = np.where(time > 0.5 * NS, 1.8, 0.0)
     with pytest.raises(MeasureError):
         measure.shortest_pulses(time, value, 0.9)
+
+
+# TDC word and lock code
+
+def word(ones):
+    bits = [0] * 32
+    for i in ones:
+        bits[i] = 1
+    return bits
+
+
+def test_thermometer_first_falling_transition():
+    assert measure.thermometer_code(word(range(1, 11))) == 11
+    assert measure.thermometer_code(word(list(range(1, 11)) + list(range(20, 30)))) == 11
+
+
+def test_thermometer_takes_lowest_transition_not_highest():
+    assert measure.thermometer_code(word([0, 1, 5, 6, 7])) == 2
+
+
+def test_thermometer_without_transition_reads_32():
+    assert measure.thermometer_code([1] * 32) == 32
+    assert measure.thermometer_code([0] * 32) == 32
+    assert measure.thermometer_code(word(range(20, 32))) == 32
+
+
+def test_thermometer_wrong_length_fails():
+    with pytest.raises(MeasureError):
+        measure.thermometer_code([1] * 31)
+
+
+def test_thermometer_garbled_bit_fails():
+    bits = word(range(1, 11))
+    bits[4] = 0.5
+    with pytest.raises(MeasureError):
+        measure.thermometer_code(bits)
+
+
+@pytest.mark.parametrize("delays, code", [
+    ([400e-12, 500e-12, 600e-12, 700e-12], 2),
+    ([700e-12, 600e-12, 500e-12, 400e-12], 1),
+    ([300e-12, 610e-12, 660e-12], 1),
+    ([300e-12, 660e-12, 610e-12], 2),
+])
+def test_nearest_code_either_order(delays, code):
+    assert measure.nearest_code(delays, 625e-12) == code
+
+
+def test_nearest_code_empty_or_nan_fails():
+    with pytest.raises(MeasureError):
+        measure.nearest_code([], 625e-12)
+    with pytest.raises(MeasureError):
+        measure.nearest_code([600e-12, np.nan], 625e-12)
+
+
+# Code loads at the sampler
+
+def delayed_clock(period, delays, stop, step=1 * PS, edge=20 * PS, start=1 * NS,
+                  extra=None):
+    """Clock rising at start + n * period, and a sampler rising delays[n] later.
+
+    Each sampler pulse is half a period high. extra adds a runt (rise, width).
+    """
+    time = np.arange(0.0, stop, step)
+    clock = np.zeros_like(time)
+    sampler = np.zeros_like(time)
+    pulses = []
+    for n, delay in enumerate(delays):
+        rise = start + n * period
+        clock += np.clip((time - rise) / edge, 0, 1) - np.clip((time - rise - period / 2) / edge, 0, 1)
+        pulses.append((rise + delay, period / 2))
+    if extra:
+        pulses.append(extra)
+    for rise, width in pulses:
+        sampler += np.clip((time - rise) / edge, 0, 1) - np.clip((time - rise - width) / edge, 0, 1)
+    return time, 1.8 * clock, 1.8 * np.clip(sampler, 0, 1)
+
+
+PERIOD = 1.25 * NS
+
+
+def test_load_case_single_move():
+    delays = [625 * PS] * 4 + [693 * PS] * 5
+    time, clock, sampler = delayed_clock(PERIOD, delays, 14 * NS)
+    case = measure.load_case(time, clock, sampler, 0.9, PERIOD, 3.5 * NS, 11.5 * NS)
+    assert case["expected"] == 7 and case["edges"] == 7
+    assert case["total"] == pytest.approx(68 * PS, abs=0.5 * PS)
+    assert case["intermediate"] == pytest.approx(0, abs=0.5 * PS)
+    assert np.count_nonzero(np.abs(case["moves"]) > 1 * PS) == 1
+    assert case["high"] == pytest.approx(PERIOD / 2, abs=2 * PS)
+    assert case["low"] == pytest.approx(PERIOD / 2, abs=2 * PS)
+
+
+def test_load_case_sign_of_move():
+    delays = [693 * PS] * 4 + [625 * PS] * 5
+    time, clock, sampler = delayed_clock(PERIOD, delays, 14 * NS)
+    case = measure.load_case(time, clock, sampler, 0.9, PERIOD, 3.5 * NS, 11.5 * NS)
+    assert case["total"] == pytest.approx(-68 * PS, abs=0.5 * PS)
+    assert case["high"] == pytest.approx(PERIOD / 2, abs=2 * PS)
+    assert case["low"] == pytest.approx(PERIOD / 2 - 68 * PS, abs=2 * PS)
+
+
+def test_load_case_split_move():
+    delays = [625 * PS] * 4 + [693 * PS] + [634 * PS] * 4
+    time, clock, sampler = delayed_clock(PERIOD, delays, 14 * NS)
+    case = measure.load_case(time, clock, sampler, 0.9, PERIOD, 3.5 * NS, 11.5 * NS)
+    assert case["total"] == pytest.approx(9 * PS, abs=0.5 * PS)
+    assert case["intermediate"] == pytest.approx(59 * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("width", [100 * PS, 300 * PS])
+def test_load_case_extra_edge_and_runt(width):
+    delays = [625 * PS] * 9
+    time, clock, sampler = delayed_clock(PERIOD, delays, 14 * NS,
+                                         extra=(6 * NS + 625 * PS + 0.8 * NS, width))
+    case = measure.load_case(time, clock, sampler, 0.9, PERIOD, 3.5 * NS, 11.5 * NS)
+    assert case["edges"] == case["expected"] + 1
+    assert min(case["high"], case["low"]) < width + 5 * PS
+
+
+def test_load_case_missing_edge():
+    delays = [625 * PS] * 4 + [None] + [625 * PS] * 4
+    time, clock, sampler = delayed_clock(PERIOD, [d or 0 for d in delays], 14 * NS)
+    # Remove the fifth sampler pulse
+    rise = 1 * NS + 4 * PERIOD + 625 * PS
+    sampler[(time > rise - 30 * PS) & (time < rise + PERIOD / 2 + 30 * PS)] = 0
+    case = measure.load_case(time, clock, sampler, 0.9, PERIOD, 3.5 * NS, 11.5 * NS)
+    assert case["edges"] == case["expected"] - 1
+
+
+def test_load_case_dead_sampler_fails():
+    time, clock, _ = delayed_clock(PERIOD, [625 * PS] * 9, 14 * NS)
+    with pytest.raises(MeasureError):
+        measure.load_case(time, clock, np.zeros_like(time), 0.9, PERIOD, 3.5 * NS, 11.5 * NS)
+
+
+def test_load_case_window_past_trace_fails():
+    time, clock, sampler = delayed_clock(PERIOD, [625 * PS] * 9, 12 * NS)
+    with pytest.raises(MeasureError):
+        measure.load_case(time, clock, sampler, 0.9, PERIOD, 3.5 * NS, 11.9 * NS)
+
+
+def test_load_case_extra_edge_in_last_window_leaves_moves_undefined():
+    delays = [625 * PS] * 9
+    time, clock, sampler = delayed_clock(PERIOD, delays, 14 * NS,
+                                         extra=(1 * NS + 8 * PERIOD + 0.2 * NS, 100 * PS))
+    case = measure.load_case(time, clock, sampler, 0.9, PERIOD, 3.5 * NS, 11.5 * NS)
+    assert case["edges"] == case["expected"] + 1
+    assert np.isnan(case["total"]) and np.isnan(case["intermediate"])
+
+
+
+# Worst over load cases
+
+SIGNS = {"carry up": 1, "step down": -1, "step up": 1, "carry down": -1}
+
+
+def load(kind, total, edges=4, high=600 * PS, low=650 * PS, intermediate=0.0,
+         frequency=800e6):
+    return {"kind": kind, "total": total, "edges": edges, "expected": 4, "high": high,
+            "low": low, "intermediate": intermediate, "frequency": frequency}
+
+
+def cases_pair():
+    return [load("carry up", 12 * PS, high=480 * PS, intermediate=0.2 * PS),
+            load("carry down", -1 * PS, low=700 * PS, intermediate=9.0 * PS),
+            load("step up", 68 * PS, edges=5),
+            load("step down", -66 * PS, frequency=500e6, high=900 * PS, low=900 * PS)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_loads_either_order(reverse):
+    cases = cases_pair()
+    if reverse:
+        cases.reverse()
+    worst = measure.worst_of_loads(cases, SIGNS)
+    assert worst["edge_count_errors"] == 1
+    assert worst["shortest_pulse_ratio"] == pytest.approx(480 * PS * 800e6)
+    assert worst["intermediate_delay"] == pytest.approx(9.0 * PS)
+    assert worst["wrong_way_moves"] == 0
+    assert worst["carry_move_min"] == pytest.approx(1 * PS)
+    assert worst["step_move_min"] == pytest.approx(66 * PS)
+    assert worst["step_move_max"] == pytest.approx(68 * PS)
+
+
+def test_worst_of_loads_counts_wrong_way_carry():
+    cases = cases_pair()
+    cases[1]["total"] = 1.5 * PS
+    worst = measure.worst_of_loads(cases, SIGNS)
+    assert worst["wrong_way_moves"] == 1
+    assert worst["carry_move_min"] == pytest.approx(-1.5 * PS)
+
+
+def test_worst_of_loads_pulse_in_periods():
+    cases = cases_pair()
+    cases[3]["high"] = 700 * PS
+    cases[3]["low"] = 790 * PS
+    cases[0]["high"] = 600 * PS
+    worst = measure.worst_of_loads(cases, SIGNS)
+    assert worst["shortest_pulse_ratio"] == pytest.approx(0.35)
+
+
+def test_worst_of_loads_skips_undefined_moves():
+    cases = cases_pair() + [load("step up", math.nan, edges=6, intermediate=math.nan)]
+    worst = measure.worst_of_loads(cases, SIGNS)
+    assert worst["edge_count_errors"] == 3
+    assert worst["intermediate_delay"] == pytest.approx(9.0 * PS)
+
+
+def test_worst_of_loads_empty_or_unknown_kind_fails():
+    with pytest.raises(MeasureError):
+        measure.worst_of_loads([], SIGNS)
+    with pytest.raises(MeasureError):
+        measure.worst_of_loads([load("hop", 1 * PS)], SIGNS)
+    with pytest.raises(MeasureError):
+        measure.worst_of_loads([load("carry up", 1 * PS)], SIGNS)

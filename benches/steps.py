@@ -1,0 +1,338 @@
+#!/usr/bin/env python3
+"""Code step and carry bench."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cosal import bench, measure  # noqa: E402
+
+BLOCKS = ["rx", "coarse", "tdc", "codereg", "mux", "fine", "outbuf", "pd"]
+FREQUENCIES = [500e6, 650e6, 800e6]
+PHASES = [0.0, 0.25, 0.5, 0.75]
+START = 0.2e-9
+SETTLE = 4
+SLOT = 4
+CODE_EDGE = 100e-12
+STEP = 10e-12
+
+# Case kinds, with the sign of the move that each must give
+MOVES = {"carry up": 1, "step down": -1, "step up": 1, "carry down": -1}
+
+
+def controller_reset(name):
+    """A reset value of the controller, read from its source."""
+    text = (ROOT / "rtl" / "cosal_ctrl.sv").read_text()
+    found = re.search(rf"\b{name}\s*=\s*\d+'d(\d+)", text)
+    if not found:
+        raise measure.MeasureError(f"rtl/cosal_ctrl.sv gives no {name}")
+    return int(found.group(1))
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def code_levels(coarse, fine):
+    """Levels of cg[4:0] and ft[14:0] for a pair of codes."""
+    levels = {f"cg{i}": (gray(coarse) >> i) & 1 for i in range(5)}
+    levels.update({f"ft{i}": int(i < fine) for i in range(15)})
+    return levels
+
+
+def pwl(vdd, first, changes, edge=CODE_EDGE):
+    """PWL text for a logic level that starts at first and changes at the given times."""
+    points = [(0.0, first)]
+    level = first
+    for when, new in changes:
+        if new != level:
+            points += [(when, level), (when + edge, new)]
+            level = new
+    return "PWL(" + " ".join(f"{t:.6g} {vdd * v:g}" for t, v in points) + ")"
+
+
+def inverter(name, node, pmos, nmos):
+    """An inverter whose gates load node, with junctions as the cells draw them."""
+    def device(kind, width, rail):
+        area = 0.29 * width
+        return (f"XM{name}_{kind[0]} {name} {node} {rail} {rail} sky130_fd_pr__{kind}_01v8 "
+                f"W={width:g} L=0.15 ad={area:.4g} as={area:.4g} pd={2 * width + 0.58:.4g} "
+                f"ps={2 * width + 0.58:.4g}")
+    return [device("pfet", pmos, "vdd"), device("nfet", nmos, "0")]
+
+
+def netlist(corner, vdd, period, sources, tdc=True):
+    """The line, its code register and its loads, with every control from a source.
+
+    Without tdc, the TDC is replaced by copies of its input gates on every tap
+    and on clkb, which load the line alike and cost a tenth of the devices.
+    """
+    lines, from_signoff = bench.models(corner, vdd)
+    lines.insert(0, ".options method=trap klu")
+    if not from_signoff:
+        lines += bench.cells(BLOCKS)
+    edge = 60e-12 / 0.6
+    high = period / 2 - edge
+    taps = "clk " + " ".join(f"tap{i}" for i in range(1, 32))
+    lines += [
+        "",
+        "Vsupply vdd 0 {vdd}",
+        "",
+        "* forwarded clock, 400 mV p-p a side around 0.9 V, 50 ohm and 100 fF pads",
+        f"Vclk_p source_p 0 PULSE(0.7 1.1 {START:g} {edge:g} {edge:g} {high:g} {period:g})",
+        f"Vclk_n source_n 0 PULSE(1.1 0.7 {START:g} {edge:g} {edge:g} {high:g} {period:g})",
+        "XRsource_p source_p in_p sky130_fd_pr__res_generic_po w=2 l=2.02",
+        "XRsource_n source_n in_n sky130_fd_pr__res_generic_po w=2 l=2.02",
+        "XCpad_p in_p 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92",
+        "XCpad_n in_n 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92",
+        "",
+        "* blocks as placed in cosal_analog, with ld from a source",
+        "Xrx in_p in_n clk clkb vdd 0 cosal_rx",
+        bench.wrap(f"Xcoarse {taps} vdd 0 cosal_coarse"),
+        bench.wrap(f"Xmux {taps} {bench.bus('sel', 32)} mux_out vdd 0 cosal_mux"),
+        bench.wrap(f"Xcodereg {bench.bus('cg', 5)} {bench.bus('ft', 15)} mux_out ld code_init "
+                   f"{bench.bus('sel', 32)} {bench.bus('ftq', 15)} vdd 0 cosal_codereg"),
+        bench.wrap(f"Xfine mux_out {bench.bus('ftq', 15)} fine_out vdd 0 cosal_fine"),
+        "Xoutbuf fine_out clk_smp vdd 0 cosal_outbuf",
+        "Xpd clkb clk_smp early late vdd 0 cosal_pd",
+        "",
+        "* divider clock input and its balance dummy",
+    ] + inverter("divider_input", "clk", 0.84, 0.42) + \
+        inverter("divider_balance", "clkb", 0.84, 0.42) + [
+        "",
+        "* wires and balance load of cosal_analog, and 200 fF of samplers",
+        "Cwclk clk 0 12f",
+        "Cwclkb clkb 0 12f",
+        "XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 "
+        "as=0.2436 pd=2.26 ps=2.26",
+        "XMbalance_n balance clk 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.35 ad=0.435 as=0.435 "
+        "pd=3.58 ps=3.58",
+        "Cwbalance clk 0 4f",
+        "Cwsmp clk_smp 0 20f",
+        "Cwref clkb 0 4f",
+        "Cwfb clk_smp 0 4f",
+        "Cwearly early 0 5f",
+        "Cwlate late 0 5f",
+        "XCload clk_smp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
+        "",
+    ]
+    if tdc:
+        lines.append(bench.wrap(f"Xtdc {taps} clkb tdc_en {bench.bus('q', 32)} vdd 0 cosal_tdc"))
+    else:
+        lines.append("* TDC sense inputs, its clock gate and its latch clocks")
+        for i, tap in enumerate(taps.split()):
+            lines += inverter(f"tdc_input{i}", tap, 0.42, 0.42)
+        lines += inverter("tdc_gate", "clkb", 3, 2.4) + inverter("tdc_clock", "clkb", 0.42, 0.42)
+        lines += inverter("tdc_latch", "clkb", 0.84, 0.42)
+    lines += ["", "* controller outputs through 1 kohm"]
+    for name, text in sources.items():
+        lines.append(f"V{name} {name}_source 0 {text}")
+        lines.append(f"XR{name} {name}_source {name} sky130_fd_pr__res_generic_po w=1 l=20")
+    return lines
+
+
+def tdc_deck(corner, vdd, period, step):
+    """Hold codes (1, 8) open through init, and let the TDC sample a few edges."""
+    levels = code_levels(1, 8)
+    sources = {name: pwl(vdd, level, []) for name, level in levels.items()}
+    sources["code_init"] = pwl(vdd, 1, [])
+    sources["ld"] = pwl(vdd, 0, [])
+    sources["tdc_en"] = pwl(vdd, 1, [(START + 2.35 * period, 0)])
+    stop = START + 6 * period
+    waves = ["v(clk)", "v(clk_smp)"] + [f"v(tap{i})" for i in range(1, 32)] + \
+        [f"v(q{i})" for i in range(32)]
+    lines = [f"Cosal steps, TDC sample, {1e-6 / period:g} MHz"]
+    lines += netlist(corner, vdd, period, sources)
+    lines += ["", ".control", bench.wrap("save " + " ".join(waves)),
+              f"tran {step:g} {stop:g} 0 {step:g}",
+              "set wr_singlescale", "set wr_vecnames",
+              bench.wrap("wrdata tdc.txt " + " ".join(waves)), "rusage everything",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", len(waves)
+
+
+def schedule(coarse):
+    """The code loads after the start code (coarse, 15), each with its ld phase.
+
+    Each phase runs carry up, step down, step up and carry down, with untested
+    loads between them that set up the next case.
+    """
+    loads = []
+    for index, phase in enumerate(PHASES):
+        if index:
+            loads.append(("setup", phase, coarse, 15))
+        loads += [("carry up", phase, coarse + 1, 8),
+                  ("step down", phase, coarse, 8),
+                  ("step up", phase, coarse + 1, 8),
+                  ("setup", phase, coarse + 1, 0),
+                  ("carry down", phase, coarse, 7)]
+    return loads
+
+
+def steps_deck(corner, vdd, period, coarse, step):
+    """Walk the loads of the schedule.
+
+    The codes change 0.35 of a period after an input edge and ld rises one
+    period plus the phase later, for one period. The next load follows four
+    periods after the change, so the codes are held at least 1.25 periods
+    after ld falls, while cosal_codereg may still be capturing.
+    """
+    loads = schedule(coarse)
+    start_levels = code_levels(coarse, 15)
+    changes = {name: [] for name in start_levels}
+    ld = []
+    slots = []
+    for number, (kind, phase, new_coarse, new_fine) in enumerate(loads):
+        when = START + (SETTLE + SLOT * number + 0.35) * period
+        for name, level in code_levels(new_coarse, new_fine).items():
+            changes[name].append((when, level))
+        ld += [(when + (1 + phase) * period, 1), (when + (2 + phase) * period, 0)]
+        slots.append((when, kind, phase, new_coarse, new_fine))
+    sources = {name: pwl(vdd, start_levels[name], changes[name]) for name in start_levels}
+    sources["ld"] = pwl(vdd, 0, ld)
+    sources["code_init"] = pwl(vdd, 1, [(START + 2.35 * period, 0)])
+    sources["tdc_en"] = pwl(vdd, 0, [])
+    stop = START + (SETTLE + SLOT * len(loads) + 1.5) * period
+    waves = ["v(clk)", "v(clk_smp)"]
+    lines = [f"Cosal steps, loads, {1e-6 / period:g} MHz"]
+    lines += netlist(corner, vdd, period, sources, tdc=False)
+    lines += ["", ".control", bench.wrap("save " + " ".join(waves)),
+              f"tran {step:g} {stop:g} 0 {step:g}",
+              "set wr_singlescale", "set wr_vecnames",
+              bench.wrap("wrdata steps.txt " + " ".join(waves)), "rusage everything",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", slots
+
+
+def log(message):
+    print(f"steps: {message}", file=sys.stderr, flush=True)
+
+
+def read_tdc(folder, vdd, period, count):
+    """TDC reading and the coarse code whose delay at fine 8 is nearest half a period."""
+    time, values = measure.read_wrdata(folder / "tdc.txt", vectors=count)
+    clk, smp, taps, q = values[0], values[1], values[2:33], values[33:]
+    half = vdd / 2
+    sample = START + 5.5 * period
+    bits = [int(np.interp(sample, time, bit) > half) for bit in q]
+    k = measure.thermometer_code(bits)
+
+    # Time the taps on the fourth edge and the path from tap 1 at code (1, 8)
+    clock = measure.edge_times(time, clk, half, "rise", START + 3 * period)[0]
+    tap_times = [clock]
+    for tap in taps:
+        tap_times.append(measure.edge_times(time, tap, half, "rise", tap_times[-1])[0])
+    sampler = measure.edge_times(time, smp, half, "rise", tap_times[1])[0]
+    insertion = sampler - tap_times[1]
+    delays = [t - clock + insertion for t in tap_times]
+    code = measure.nearest_code(delays, period / 2)
+    return k, code, delays[code], "".join(str(bit) for bit in reversed(bits))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(bench.CORNERS), default=None,
+                        help="kit corner when run outside signoff (default tt)")
+    parser.add_argument("--dir", help="work folder outside signoff")
+    parser.add_argument("--step", type=float, default=STEP, help="largest time step")
+    parser.add_argument("--frequency", type=float, action="append",
+                        help="clock frequency in Hz (repeatable, default 500, 650 and 800 MHz)")
+    args = parser.parse_args()
+    corner, vdd, work = bench.setting(args.corner, args.dir,
+                                      lambda corner: ROOT / "build" / "steps" / corner)
+    frequencies = args.frequency or FREQUENCIES
+    offset_reset = controller_reset("OFFSET_RESET")
+    carry_reset = controller_reset("CARRY_RESET")
+    if carry_reset != 8:
+        log(f"the schedule assumes a carry value of 8, the controller resets to {carry_reset}")
+        return 1
+    cpu = 0.0
+
+    try:
+        # Sample the TDC at every frequency side by side
+        log(f"TDC sample at {', '.join(f'{f / 1e6:g}' for f in frequencies)} MHz, {corner}")
+        runs = []
+        for frequency in frequencies:
+            text, count = tdc_deck(corner, vdd, 1 / frequency, args.step)
+            runs.append((frequency, count, bench.start_ngspice(work, f"tdc{frequency / 1e6:g}",
+                                                               text)))
+        readings = {}
+        for frequency, count, run in runs:
+            _, seconds = bench.finish_ngspice(*run)
+            cpu += seconds
+            readings[frequency] = read_tdc(run[0], vdd, 1 / frequency, count)
+
+        # Report the offset error at each frequency
+        offset_error = 0
+        for frequency, (k, code, delay, word) in readings.items():
+            error = abs(k - code - offset_reset)
+            offset_error = max(offset_error, error)
+            log(f"{frequency / 1e6:g} MHz: TDC word {word}, k = {k}, lock code {code} "
+                f"(path {delay * 1e12:.1f} ps at fine 8), offset {k - code} taps, "
+                f"error {error} against {offset_reset}")
+        reach = 32 - readings[min(frequencies)][0]
+
+        # Run the loads around each lock code side by side
+        log("loads: carry up, step down, step up and carry down at "
+            f"{len(PHASES)} ld phases")
+        runs = []
+        for frequency in frequencies:
+            coarse = min(readings[frequency][1], 30)
+            text, slots = steps_deck(corner, vdd, 1 / frequency, coarse, args.step)
+            runs.append((frequency, coarse, slots,
+                         bench.start_ngspice(work, f"steps{frequency / 1e6:g}", text)))
+        results = []
+        for frequency, coarse, slots, run in runs:
+            _, seconds = bench.finish_ngspice(*run)
+            cpu += seconds
+            period = 1 / frequency
+            time, (clk, smp) = measure.read_wrdata(run[0] / "steps.txt", vectors=2)
+            for when, kind, phase, new_coarse, new_fine in slots:
+                if kind == "setup":
+                    continue
+                case = measure.load_case(time, clk, smp, vdd / 2, period, when - period,
+                                         when + (SLOT + 0.5) * period)
+                case.update(frequency=frequency, kind=kind, phase=phase, coarse=coarse)
+                results.append(case)
+                moves = " ".join(f"{m * 1e12:+.1f}" for m in case["moves"]) or "none"
+                log(f"{frequency / 1e6:g} MHz, ld phase {phase:g}, {kind} to "
+                    f"({new_coarse}, {new_fine}): edges {case['edges']} of "
+                    f"{case['expected']}, shortest high {case['high'] * 1e12:.0f} ps, low "
+                    f"{case['low'] * 1e12:.0f} ps, moves {moves} ps, total "
+                    f"{case['total'] * 1e12:+.1f} ps, intermediate "
+                    f"{case['intermediate'] * 1e12:.1f} ps")
+    except measure.MeasureError as problem:
+        log(f"failed: {problem}")
+        for *_, (_, process, _) in runs:
+            if process.returncode is None:
+                process.kill()
+        return 1
+
+    # Keep the worst of every case
+    try:
+        worst = measure.worst_of_loads(results, MOVES)
+    except measure.MeasureError as problem:
+        log(f"failed: {problem}")
+        return 1
+    log(f"{len(results)} cases, ngspice CPU time {cpu:.1f} s")
+    print(f"offset_error_taps = {offset_error}")
+    print(f"tdc_reach_taps = {reach}")
+    print(f"edge_count_errors = {worst['edge_count_errors']}")
+    print(f"shortest_pulse_ratio = {worst['shortest_pulse_ratio']:.3f}")
+    print(f"intermediate_delay_ps = {worst['intermediate_delay'] * 1e12:.2f}")
+    print(f"wrong_way_moves = {worst['wrong_way_moves']}")
+    print(f"carry_move_min_ps = {worst['carry_move_min'] * 1e12:.2f}")
+    print(f"step_move_min_ps = {worst['step_move_min'] * 1e12:.2f}")
+    print(f"step_move_max_ps = {worst['step_move_max'] * 1e12:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -60,6 +60,8 @@ make test
 
 Both commands first make a Python environment in `build/venv` with numpy, scipy, matplotlib and pytest.
 
+Two more targets run outside CI. `make steps` runs the code step and carry bench at the typical corner, and `make swaps` repeats the loop's bring-up on the stand-ins with one block at a time on transistors (`doc/block-swaps.md`).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -67,13 +69,19 @@ Both commands first make a Python environment in `build/venv` with numpy, scipy,
 | `spice/` | one subcircuit a file for the nine analog blocks, and the composite `cosal_analog` |
 | `rtl/` | the controller, one module a file |
 | `model/` | behavioural stand-ins of the analog blocks, their parameters, and the controller's `d_cosim` wrapper |
-| `benches/` | ngspice decks and the loop bench command |
-| `cosal/` | measurement code used by the benches |
+| `benches/` | ngspice decks and the loop and steps bench commands |
+| `cosal/` | measurement code and the shared parts of the command benches |
 | `tb/` | the controller's smoke testbench |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
-| `doc/` | design review, failure notes |
+| `doc/` | design review, failure notes, the record of the loop's block-by-block bring-up |
 | `tests/` | unit tests, cases, fixtures and fault patches |
 
 ## Loop bench
 
 `benches/loop.py` is a command bench. Under `signoff` it builds its deck from `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `spice/cosal_analog.sp`, compiles the controller from `rtl/` with Icarus for `d_cosim`, and starts cold at 800 MHz: every node begins at 0 V, the supply ramps up in 1 ns with no operating point, the controller is held in reset and released at 10 ns, and the code register is opened by the controller's `code_init` until the first TDC sample. The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. The run stops 34 reference cycles after lock. It prints `lock_cycles` (reference cycles from reset release to lock), `phase_error_ps` (the mean over the last 32 locked cycles of the time from the rise of `clk` plus half a period to the rise of `clk_smp`, as a magnitude), `phase_error_peak_ps`, `power_mw` (analog supply power over the same window) and `cpu_s` (ngspice's CPU time). `python3 benches/loop.py --model` runs the same loop on the behavioural stand-ins.
+
+## Steps bench
+
+`benches/steps.py` is a command bench that checks how the code register lands a code change on `clk_smp`. It places the receiver, coarse line, multiplexer, code register, fine stage and output stage as `cosal_analog` does, with the detector and copies of the divider's and TDC's input gates as their loads, and drives `cg`, `ft`, `ld` and `code_init` from sources through 1 kohm kit resistors with 100 ps edges. At 500, 650 and 800 MHz it first lets the TDC sample the line with the codes held at (1, 8), and takes the lock code as the coarse code whose delay at fine code 8 lies nearest half a period (the tap times plus the path from tap 1). The offset error is the TDC reading less the lock code, against the offset register's reset value in `rtl/cosal_ctrl.sv`.
+
+It then runs, around the lock code c, a carry up from (c, 15) to (c + 1, 8), a coarse step down and up between (c + 1, 8) and (c, 8), and a carry down from (c + 1, 0) to (c, 7), each with `ld` at four phases a quarter period apart. The codes change 0.35 of a period after an input edge, `ld` rises one period plus the phase later and lasts one period, and the next change follows four periods later. For each case it counts the rising edges at `clk_smp` against those of `clk` (one in each period-wide window around the old delay), takes the shortest high and low pulse, and prints the delay's move at every edge. It prints `offset_error_taps` (worst of the three frequencies), `tdc_reach_taps` (taps past the first unreached one at 500 MHz), `edge_count_errors`, `shortest_pulse_ratio` (shortest pulse over the period), `intermediate_delay_ps` (how far any edge between the old and new delay lies from both), `wrong_way_moves`, `carry_move_min_ps` and `cpu_s`. The three frequencies run side by side, one ngspice process each.
