@@ -19,7 +19,7 @@ Serious
      - Tap buffer, flat 32:1 mux, two-stage fine line and a three-stage buffer add up to 750 to 820 ps at the slow corner against 575 ps.
      - serious
      - Tap 0 is the receiver output, the mux has two levels, and exactly two inverting stages follow it, with nfet_01v8_lvt only there.
-     - Row ``delay_min`` (``line`` bench, every corner): 493 ps at ss on the schematic.
+     - Row ``delay_min`` (``line`` bench, every corner): 494 ps at ss on the schematic.
    * - DR2
      - MIM unit loads grow at the slow corner while the stages slow down less, so the fine LSB and the phase error grow there.
      - serious
@@ -34,7 +34,7 @@ Serious
      - The TDC samples half a period plus its own clock path after the edge enters, so the coarse code came out about three steps long at 800 MHz FF.
      - serious
      - Offset reset value from the typical line bench, TDC clock driver made of line stages, two SAR retries in the lock budget.
-     - Row ``lock`` on transistors at every corner, and project row ``offset_error`` (``steps`` bench, 500, 650 and 800 MHz at every corner). The offset's reset value is 9 taps, the reading the ``steps`` bench gives at tt and 800 MHz. Row ``lock_500`` needs the model (pending).
+     - Row ``lock`` on transistors at every corner (98 cycles at tt, ss and ff), and project row ``offset_error`` (``steps`` bench, 500, 650 and 800 MHz at every corner). The offset's reset value is 9 taps, the reading the ``steps`` bench gives at tt and 800 MHz. Row ``lock_500`` needs the model (pending).
    * - DR5
      - Two lock rules gave relock counts 33% apart depending on where lock fell within an LSB.
      - serious
