@@ -43,7 +43,7 @@ rx_n ─┴─[rx]──┬───────────▶│ coarse │─
 | Loop bench CPU time | | 1,213 s | 1,114 s | 1,239 s | `loop` bench | schematic |
 | Steps bench CPU time, three runs side by side | | 1,482 s | 1,345 s | 1,629 s | `steps` bench | schematic |
 
-The transistor figures come from one CI run of `signoff run signoff/cosal.toml` on commit bc84985, and `signoff sim signoff/cosal.toml BENCH --corner C` gives the same numbers. The loop figures are from the power-up cold start at every corner. At ss the loop locks at coarse code 0, where the selected mux switch loads `clk` itself and delays it by about 40 ps. `clk_smp` is then aligned with `clkb`, as intended, but lies 47 ps after `clk` plus half a period, which is how the static phase error is defined, so the row is unmet there and stands in `signoff/pending`. A code load between coarse codes 0 and 1 there moves the edge over two reference cycles, partly because `clk` itself moves with that load.
+The transistor figures come from one CI run of `signoff run signoff/cosal.toml` on commit bc84985, and `signoff sim signoff/cosal.toml BENCH --corner C` gives the same numbers. The loop figures are from the power-up cold start at every corner. At ss the loop locks at coarse code 0, where the selected mux switch loads `clk` itself and delays it by about 40 ps. `clk_smp` is then aligned with `clkb`, as intended, but lies 47 ps after `clk` plus half a period, which is how the static phase error is defined, so the row is unmet there and stands in `signoff/pending`. A code load between coarse codes 0 and 1 there moves the edge over two reference cycles, partly because `clk` itself moves with that load, and at 650 MHz a load at ss leaves up to 3.6 ps of its move on the following edge.
 
 The shortest pulse at `clk_smp` is a high pulse of the steady clock, not a runt of a code load (in every waveform of the CI run's `steps` bench, the shortest high pulse equals a steady value that repeats through the run). The coarse line, fine stage and output stage shorten the high time to 0.36 to 0.41 of the period (`doc/failures/clock-duty.md`), and the loop bench sees the same in lock (485 ps at tt and ss, 800 MHz). At ff a carry down moves the edge 3.7 to 4.2 ps later instead of earlier, because seven fine LSBs there exceed the coarse step. CPU times are ngspice's, measured while the CI run's other simulations shared the machine's eight cores.
 
