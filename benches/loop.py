@@ -2,7 +2,6 @@
 """Closed-loop bench, cold start."""
 
 import argparse
-import os
 import pathlib
 import re
 import resource
@@ -51,16 +50,9 @@ def deck(args, vdd, vvp, tstop, work):
     lines = ["Cosal loop, cold start", ""]
 
     # Models, supply and cells
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        lines.append(f".include {header}")
-    else:
-        lines += [f".lib {bench.KIT_LIB} {args.corner}",
-                  f".param vdd={vdd}", f".temp {bench.CORNERS[args.corner][1]}"]
+    models, from_signoff = bench.models(args.corner, vdd)
+    lines += models
     lines.append(".options method=trap" + ("" if args.model else " klu"))
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        lines.append(f".include {netlist}")
     if args.model:
         lines.append(f".include {pathlib.Path(args.params).resolve()}")
         for block in BLOCKS:
@@ -71,9 +63,8 @@ def deck(args, vdd, vvp, tstop, work):
         lines.append(f".include {mixed_top(args.transistor, work)}")
         top = "cosal_analog_model"
     else:
-        if not netlist:
-            for block in BLOCKS:
-                lines.append(f".include {ROOT / 'spice' / f'cosal_{block}.sp'}")
+        if not from_signoff:
+            lines += bench.cells(BLOCKS)
         lines.append(f".include {ROOT / 'spice' / 'cosal_analog.sp'}")
         top = "cosal_analog"
 
@@ -188,22 +179,14 @@ def main():
         parser.error("--transistor swaps blocks into the stand-in loop, so it needs --model")
 
     # Pick the corner and the work folder
-    if os.environ.get("SIGNOFF_DIR"):
-        work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        corner = args.corner or "tt"
-        vdd = bench.CORNERS[corner][0]
-        form = "-".join(["model"] + args.transistor) if args.model else "schematic"
-        work = pathlib.Path(args.dir) if args.dir else ROOT / "build" / "loop" / f"{corner}-{form}"
-    work = work.resolve()
+    form = "-".join(["model"] + args.transistor) if args.model else "schematic"
+    corner, vdd, work = bench.setting(args.corner, args.dir,
+                                      lambda corner: ROOT / "build" / "loop" / f"{corner}-{form}")
     args.corner = corner
 
     # Bridges see a crossing up to one step late, so the stand-ins take a finer step.
     if args.step is None:
         args.step = 1e-12 if args.model else 5e-12
-    work.mkdir(parents=True, exist_ok=True)
     period = 1 / args.frequency
     tstop = RELEASE + (args.max_cycles + LOCKED_CYCLES + 4) * period
 

@@ -3,7 +3,6 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
 
 from cosal import measure
@@ -107,8 +106,3 @@ def finish_ngspice(folder, process, handle):
         raise measure.MeasureError(
             f"ngspice failed in {folder} (exit {process.returncode})\n{shown}")
     return text, cpu
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
