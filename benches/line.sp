@@ -18,11 +18,11 @@ XCpadp in_p 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 100 fF pad
 XCpadn in_n 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 
 * place the line
-Xrx in_p in_n tap0 clkb vdd_rx 0 cosal_rx
+Xrx in_p in_n tap0 clkb mux0 vdd_rx 0 cosal_rx
 Xcoarse tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23
 + tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vdd_coarse 0 cosal_coarse
-Xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
+Xmux mux0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23
 + tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 sel0 sel1 sel2 sel3
 + sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
@@ -34,6 +34,7 @@ Xoutbuf fine_out clk_smp vdd_outbuf 0 cosal_outbuf
 * add the receiver wires of cosal_analog
 Cwclk tap0 0 12f $ wire, estimate
 Cwclkb clkb 0 12f $ wire, estimate
+Cwmux0 mux0 0 6f $ wire, estimate
 
 * balance clk against the detector input and its wire on clkb
 XMBal_p balance tap0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -255,7 +256,10 @@ let outbuf_edge_ps = (t_hi - t_lo) * 1e12
 let rx_half_period_error_code0_ps = abs(t_clkb - t_clk - 625e-12) * 1e12
 let from_input = t_smp - t_in
 set from_input_0 = "$&from_input"
-print delay_min_ps mux_ps fine_ps outbuf_ps outbuf_edge_ps rx_half_period_error_code0_ps
+let clk_from_input = t_clk - t_in
+set clk_from_input_0 = "$&clk_from_input"
+let delay_min_from_input_ps = from_input * 1e12
+print delay_min_ps delay_min_from_input_ps mux_ps fine_ps outbuf_ps outbuf_edge_ps rx_half_period_error_code0_ps
 
 * step to coarse code 1
 echo "line: code 1, fine 0, 800 MHz"
@@ -270,9 +274,10 @@ meas tran t_smp when v(clk_smp)=$&half rise=1 td=$&t_sel
 meas tran t_clkb when v(clkb)=$&half rise=1 td=$&t_clk
 meas tran t_30 when v(tap30)=$&half rise=2
 meas tran t_31 when v(tap31)=$&half rise=2
-* Take the first step at clk_smp from the receiver input, because at code 0 the
-* mux loads clk itself and delays it by about 40 ps.
+* Take the first step at clk_smp from the receiver input, so that any move of
+* clk between the codes shows in the step and in rx_clk_move_ps.
 let step_first = (t_smp - t_in - $from_input_0) * 1e12
+let rx_clk_move_ps = abs(t_clk - t_in - $clk_from_input_0) * 1e12
 let step_last = (t_31 - t_30) * 1e12
 let rx_half_period_error_ps = abs(t_clkb - t_clk - 625e-12) * 1e12
 let rx_delay_ps = (t_clk - t_in) * 1e12
@@ -290,7 +295,7 @@ let rx_power_mw = -i_rx * v(vdd)[0] * 1e3
 let coarse_power_mw = -i_coarse * v(vdd)[0] * 1e3
 let mux_fine_power_mw = -i_mux * v(vdd)[0] * 1e3
 let outbuf_power_mw = -i_outbuf * v(vdd)[0] * 1e3
-print rx_half_period_error_ps rx_delay_ps step_first step_last
+print rx_half_period_error_ps rx_clk_move_ps rx_delay_ps step_first step_last
 print rx_power_mw coarse_power_mw mux_fine_power_mw outbuf_power_mw
 
 * switch in every fine load

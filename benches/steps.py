@@ -80,6 +80,7 @@ def netlist(corner, vdd, period, sources, tdc=True):
     edge = 60e-12 / 0.6
     high = period / 2 - edge
     taps = "clk " + " ".join(f"tap{i}" for i in range(1, 32))
+    mux_taps = taps.replace("clk ", "mux0 ", 1)
     lines += [
         "",
         "Vsupply vdd 0 {vdd}",
@@ -93,9 +94,9 @@ def netlist(corner, vdd, period, sources, tdc=True):
         "XCpad_n in_n 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92",
         "",
         "* blocks as placed in cosal_analog, with ld from a source",
-        "Xrx in_p in_n clk clkb vdd 0 cosal_rx",
+        "Xrx in_p in_n clk clkb mux0 vdd 0 cosal_rx",
         bench.wrap(f"Xcoarse {taps} vdd 0 cosal_coarse"),
-        bench.wrap(f"Xmux {taps} {bench.bus('sel', 32)} mux_out vdd 0 cosal_mux"),
+        bench.wrap(f"Xmux {mux_taps} {bench.bus('sel', 32)} mux_out vdd 0 cosal_mux"),
         bench.wrap(f"Xcodereg {bench.bus('cg', 5)} {bench.bus('ft', 15)} mux_out ld code_init "
                    f"{bench.bus('sel', 32)} {bench.bus('ftq', 15)} vdd 0 cosal_codereg"),
         bench.wrap(f"Xfine mux_out {bench.bus('ftq', 15)} fine_out vdd 0 cosal_fine"),
@@ -109,6 +110,7 @@ def netlist(corner, vdd, period, sources, tdc=True):
         "* wires and balance load of cosal_analog, and 200 fF of samplers",
         "Cwclk clk 0 12f",
         "Cwclkb clkb 0 12f",
+        "Cwmux0 mux0 0 6f",
         "XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 "
         "as=0.2436 pd=2.26 ps=2.26",
         "XMbalance_n balance clk 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.35 ad=0.435 as=0.435 "

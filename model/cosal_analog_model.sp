@@ -8,8 +8,8 @@
 + ft12 ft13 ft14
 + vdd vss
 
-* receiver, tap 0 is clk
-Xrx in_p in_n clk clkb vdd vss cosal_rx_model
+* receiver, tap 0 is clk, the mux's tap 0 is mux0
+Xrx in_p in_n clk clkb mux0 vdd vss cosal_rx_model
 
 * coarse line and its TDC
 Xcoarse clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
@@ -26,7 +26,7 @@ Xtdc clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + vdd vss cosal_tdc_model
 
 * tap multiplexer, code register, fine stage, output stage
-Xmux clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
+Xmux mux0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23
 + tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11

@@ -8,8 +8,8 @@
 + ft12 ft13 ft14
 + vdd vss
 
-* receiver, tap 0 is clk
-Xrx in_p in_n clk clkb vdd vss cosal_rx
+* receiver, tap 0 is clk, the mux's tap 0 is mux0
+Xrx in_p in_n clk clkb mux0 vdd vss cosal_rx
 
 * coarse line and its TDC
 Xcoarse clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
@@ -26,7 +26,7 @@ Xtdc clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + vdd vss cosal_tdc
 
 * tap multiplexer, code register, fine stage, output stage
-Xmux clk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
+Xmux mux0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23
 + tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
@@ -56,6 +56,7 @@ Xdiv8 clk early late clk_ctl early_q late_q ld vdd vss cosal_div8
 * clock wires from the receiver, equal on both halves
 Cwclk clk vss 12f
 Cwclkb clkb vss 12f
+Cwmux0 mux0 vss 6f
 
 * balance clk against the detector's reference input and its wire on clkb
 XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
