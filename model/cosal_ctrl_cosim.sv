@@ -11,7 +11,7 @@ module cosal_ctrl_cosim (
     // The Icarus shim keeps each port in one 32-bit word, so the 36 inputs
     // are split in two ports. The node list still runs clk, rst_n, early,
     // late, q31 down to q0, each port most significant bit first.
-    // Status outputs have no node on the analog side, so they stay open.
+    // The register port is held in reset in this wrapper.
     /* verilator lint_off PINCONNECTEMPTY */
     cosal_ctrl ctrl (
         .clk       (din[3]),
@@ -21,12 +21,20 @@ module cosal_ctrl_cosim (
         .tdc_q     (tdc_q),
         .code_init (dout[22]),
         .tdc_en    (dout[21]),
-        .lock      (dout[20]),
+        .lock_ctl  (dout[20]),
         .cg        (dout[19:15]),
         .ft        (dout[14:0]),
-        .cal_fail  (),
-        .state     (),
-        .lost_count()
+        .pclk      (1'b0),
+        .presetn   (1'b0),
+        .psel      (1'b0),
+        .penable   (1'b0),
+        .pwrite    (1'b0),
+        .paddr     (8'h00),
+        .pwdata    (32'h0),
+        .prdata    (),
+        .pready    (),
+        .pslverr   (),
+        .lock      ()
     );
     /* verilator lint_on PINCONNECTEMPTY */
 

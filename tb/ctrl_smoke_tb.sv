@@ -9,10 +9,17 @@ module ctrl_smoke_tb;
     int passed = 0;
     int failed = 0;
 
-    // Clock and reset
+    localparam int PCLK_HALF_CYCLE = 3650;
+
+    // Clocks and resets
     logic clk = 1'b0;
+    logic clk_run = 1'b1;
     logic rst_n = 1'b0;
-    always #HALF_CYCLE clk = ~clk;
+    always #HALF_CYCLE clk = clk_run ? ~clk : clk;
+
+    logic pclk = 1'b0;
+    logic presetn = 1'b0;
+    always #PCLK_HALF_CYCLE pclk = ~pclk;
 
     int cycle = 0;
     always @(posedge clk)
@@ -32,50 +39,87 @@ module ctrl_smoke_tb;
     logic        early, late;
     logic [31:0] tdc_q = 'x;
 
-    logic        tdc_en, lock, cal_fail;
+    logic        tdc_en, code_init, lock;
     logic [4:0]  cg;
     logic [14:0] ft;
-    logic [2:0]  state;
-    logic [7:0]  lost_count;
+
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    logic [31:0] prdata;
+    logic        pready, pslverr, lock_apb;
 
     // Pin the offset, which the load checks below assume
     cosal_ctrl #(.OFFSET_RESET(5'd8)) dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .early     (early),
-        .late      (late),
-        .tdc_q     (tdc_q),
-        .tdc_en    (tdc_en),
-        .cg        (cg),
-        .ft        (ft),
-        .lock      (lock),
-        .cal_fail  (cal_fail),
-        .state     (state),
-        .lost_count(lost_count)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .early    (early),
+        .late     (late),
+        .tdc_q    (tdc_q),
+        .tdc_en   (tdc_en),
+        .code_init(code_init),
+        .cg       (cg),
+        .ft       (ft),
+        .lock_ctl (lock),
+        .pclk     (pclk),
+        .presetn  (presetn),
+        .psel     (psel),
+        .penable  (penable),
+        .pwrite   (pwrite),
+        .paddr    (paddr),
+        .pwdata   (pwdata),
+        .prdata   (prdata),
+        .pready   (pready),
+        .pslverr  (pslverr),
+        .lock     (lock_apb)
     );
+
+    // Read the core's status directly
+    wire       cal_fail   = dut.core.cal_fail;
+    wire [2:0] state      = dut.core.phase;
+    wire [7:0] lost_count = dut.core.lost_count;
 
     // Second controller with a zero offset, for the upper clamp
     logic [4:0]  cg_zero;
-    logic [2:0]  state_zero;
 
     cosal_ctrl #(.OFFSET_RESET(5'd0)) dut_zero (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .early     (1'b0),
-        .late      (1'b0),
-        .tdc_q     (tdc_q),
-        .tdc_en    (),
-        .cg        (cg_zero),
-        .ft        (),
-        .lock      (),
-        .cal_fail  (),
-        .state     (state_zero),
-        .lost_count()
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .early    (1'b0),
+        .late     (1'b0),
+        .tdc_q    (tdc_q),
+        .tdc_en   (),
+        .code_init(),
+        .cg       (cg_zero),
+        .ft       (),
+        .lock_ctl (),
+        .pclk     (pclk),
+        .presetn  (1'b0),
+        .psel     (1'b0),
+        .penable  (1'b0),
+        .pwrite   (1'b0),
+        .paddr    (8'h00),
+        .pwdata   (32'h0),
+        .prdata   (),
+        .pready   (),
+        .pslverr  (),
+        .lock     ()
     );
 
-    localparam logic [2:0] S_SAR   = 3'd3;
-    localparam logic [2:0] S_TRACK = 3'd5;
-    localparam logic [2:0] S_FAIL  = 3'd6;
+    wire [2:0] state_zero = dut_zero.core.phase;
+
+    localparam logic [2:0] S_TDC      = 3'd1;
+    localparam logic [2:0] S_LOAD     = 3'd2;
+    localparam logic [2:0] S_SAR      = 3'd3;
+    localparam logic [2:0] S_TRACK    = 3'd5;
+    localparam logic [2:0] S_FAIL     = 3'd6;
+    localparam logic [2:0] S_OVERRIDE = 3'd7;
+
+    localparam logic [7:0] R_CONTROL  = 8'h00;
+    localparam logic [7:0] R_CODES    = 8'h04;
+    localparam logic [7:0] R_SETUP    = 8'h08;
+    localparam logic [7:0] R_STATUS   = 8'h0C;
+    localparam logic [7:0] R_READBACK = 8'h10;
 
     function automatic int gray_to_binary(input logic [4:0] gray);
         logic [4:0] binary;
@@ -154,6 +198,40 @@ module ctrl_smoke_tb;
     always @(posedge clk)
         up_run <= state == S_TRACK && early && !late ? up_run + 1 : 0;
 
+    // Check single steps in override and after release, and lock low in override
+    bit          watch = 1'b0;
+    int          walk_errors = 0;
+    bit          saw_tdc, saw_sar, saw_override;
+    logic [4:0]  cg_before;
+    logic [14:0] ft_before;
+    always @(posedge clk) begin
+        #1;
+        if (watch) begin
+            if (ones(15'(cg ^ cg_before)) > 1 || (cg == cg_before && ones(ft ^ ft_before) > 1))
+                walk_errors++;
+            if (state == S_OVERRIDE && (lock || (cg != cg_before && ft != ft_before)))
+                walk_errors++;
+            saw_tdc      |= state == S_TDC;
+            saw_sar      |= state == S_SAR;
+            saw_override |= state == S_OVERRIDE;
+        end
+        cg_before = cg;
+        ft_before = ft;
+    end
+
+    // Count loads applied by the core
+    int loads = 0;
+    always @(posedge clk)
+        if (dut.core.load)
+            loads++;
+
+    // Check that the port never reports lock while the core has none
+    bit watch_mask = 1'b0;
+    int mask_errors = 0;
+    always @(posedge pclk)
+        if (watch_mask && lock_apb && !lock)
+            mask_errors++;
+
     task automatic check(input bit ok, input string name, input string detail);
         if (ok) begin
             passed++;
@@ -193,9 +271,74 @@ module ctrl_smoke_tb;
         forced   = 1'b0;
     endtask
 
+    // One APB transfer, sampling the answer at the edge that ends it
+    task automatic apb(input logic write, input logic [7:0] addr, input logic [31:0] data,
+                       output logic [31:0] read, output logic error);
+        @(posedge pclk);
+        #1;
+        psel    = 1'b1;
+        penable = 1'b0;
+        pwrite  = write;
+        paddr   = addr;
+        pwdata  = data;
+        @(posedge pclk);
+        #1;
+        penable = 1'b1;
+        @(posedge pclk);
+        read  = prdata;
+        error = pslverr || !pready;
+        #1;
+        psel    = 1'b0;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+    endtask
+
+    task automatic apb_write(input logic [7:0] addr, input logic [31:0] data);
+        logic [31:0] read;
+        logic        error;
+        apb(1'b1, addr, data, read, error);
+    endtask
+
+    task automatic read_reg(input logic [7:0] addr, output logic [31:0] read);
+        logic error;
+        apb(1'b0, addr, 32'd0, read, error);
+    endtask
+
+    // Poll the status until busy is clear, and lock too if asked
+    task automatic wait_ready(input int limit, input bit need_lock, output bit ready);
+        logic [31:0] status;
+        ready = 1'b0;
+        for (int i = 0; i < limit && !ready; i++) begin
+            read_reg(R_STATUS, status);
+            ready = !status[3] && (status[0] || !need_lock);
+        end
+    endtask
+
+    task automatic reset_both();
+        presetn = 1'b0;
+        rst_n   = 1'b0;
+        repeat (2) @(posedge clk);
+        #(HALF_CYCLE / 2);
+        presetn = 1'b1;
+        rst_n   = 1'b1;
+    endtask
+
+    task automatic reset_port();
+        presetn = 1'b0;
+        repeat (2) @(posedge pclk);
+        #1 presetn = 1'b1;
+    endtask
+
     int cycles_alternate, cycles_hold, cycles;
     int load_coarse, up_steps, last_coarse;
     bit lost, carry_end;
+    bit ok, ready, busy_seen;
+    logic [31:0] data;
+    logic        error;
+    int start_coarse, start_fine, target_coarse, target_fine, held_coarse, held_fine;
+    int lost_before;
+    logic [1:0] parity_seen [4];
+    string domain, mode;
 
     initial begin
         // Check every output is known under reset. The word is reduced by XOR
@@ -203,8 +346,11 @@ module ctrl_smoke_tb;
         $display("reset test");
         repeat (2) @(posedge clk);
         #1;
-        check((^{tdc_en, cg, ft, lock, cal_fail, state, lost_count}) !== 1'bx,
-              "reset_known", $sformatf("outputs %b", {tdc_en, cg, ft, lock, cal_fail, state, lost_count}));
+        check((^{tdc_en, code_init, cg, ft, lock, cal_fail, state, lost_count}) !== 1'bx &&
+              (^prdata) !== 1'bx && (^{pready, pslverr, lock_apb}) !== 1'bx,
+              "reset_known", $sformatf("outputs %b, port %h %b", {tdc_en, code_init, cg, ft, lock,
+                                       cal_fail, state, lost_count}, prdata, {pready, pslverr, lock_apb}));
+        presetn = 1'b1;
 
         // Lock by alternation, target halfway between two fine codes
         $display("lock by alternation");
@@ -312,6 +458,212 @@ module ctrl_smoke_tb;
         end
         check(lost_count == 1 && carry_end && !lock, "loss_carry",
               $sformatf("lost_count %0d, last codes 31/15 %b", lost_count, carry_end));
+
+        // Answer errors on the register port and change nothing
+        $display("register port errors");
+        set_line(1255.0, 50.0);
+        reset_both();
+        wait_lock(40, cycles);
+        wait_ready(100, 1'b1, ready);
+        ok = ready;
+        apb(1'b0, 8'h14, 32'd0, data, error);
+        ok &= error;
+        apb(1'b0, 8'h02, 32'd0, data, error);
+        ok &= error;
+        apb(1'b1, R_STATUS, 32'h7fff, data, error);
+        ok &= error;
+        apb(1'b1, R_READBACK, 32'h7fff, data, error);
+        ok &= error;
+        apb(1'b0, R_STATUS, 32'd0, data, error);
+        ok &= !error && data[3:0] == 4'b0101 && data[6:4] == S_TRACK;
+        apb(1'b0, R_SETUP, 32'd0, data, error);
+        ok &= !error && data == 32'h108;
+        check(ok, "port_errors", $sformatf("ready %b, status %h after writes to 0x0C and 0x10, trim %h",
+                                           ready, dut.port.rx_state, data));
+
+        // Cross two writes in a row, the second in a load of its own
+        $display("write crossing");
+        loads = 0;
+        apb_write(R_SETUP, 32'h106);
+        apb_write(R_SETUP, 32'h107);
+        read_reg(R_STATUS, data);
+        busy_seen = data[3];
+        wait_ready(100, 1'b1, ready);
+        read_reg(R_SETUP, data);
+        check(busy_seen && ready && loads == 2 && dut.core.offset == 5'd7 && data == 32'h107,
+              "write_crossing", $sformatf("busy %b, %0d loads, core offset %0d, trim %h", busy_seen,
+                                          loads, dut.core.offset, data));
+        apb_write(R_SETUP, 32'h108);
+        wait_ready(100, 1'b1, ready);
+
+        // Walk to the override codes one step a cycle
+        $display("override walk");
+        start_coarse  = coarse_code();
+        start_fine    = fine_code();
+        target_coarse = start_coarse + 1;
+        target_fine   = start_fine >= 8 ? start_fine - 4 : start_fine + 4;
+        watch        = 1'b1;
+        saw_override = 1'b0;
+        apb_write(R_CODES, 32'(target_fine * 32 + target_coarse));
+        apb_write(R_CONTROL, 32'h1);
+        wait_state(S_OVERRIDE, 20);
+        for (int i = 0; i < 20 && (coarse_code() != target_coarse || fine_code() != target_fine); i++)
+            @(posedge clk) #1;
+        repeat (4) @(posedge pclk);
+        read_reg(R_STATUS, data);
+        check(saw_override && coarse_code() == target_coarse && fine_code() == target_fine &&
+              walk_errors == 0 && !lock && !lock_apb && data[6:4] == S_OVERRIDE && !data[0],
+              "override_walk", $sformatf("%0d/%0d to %0d/%0d, %0d step errors, status %h",
+                                         start_coarse, start_fine, coarse_code(), fine_code(),
+                                         walk_errors, data[14:0]));
+
+        // Release near the lock code and resume tracking without a search
+        $display("release and track");
+        saw_tdc     = 1'b0;
+        saw_sar     = 1'b0;
+        held_coarse = coarse_code();
+        held_fine   = fine_code();
+        apb_write(R_CONTROL, 32'h0);
+        wait_lock(60, cycles);
+        wait_ready(100, 1'b1, ready);
+        check(cycles > 0 && saw_tdc && !saw_sar && ready && lock_apb && walk_errors == 0,
+              "release_track", $sformatf("held %0d/%0d, locked %0d/%0d, TDC %b, SAR %b, %0d step errors",
+                                         held_coarse, held_fine, coarse_code(), fine_code(), saw_tdc,
+                                         saw_sar, walk_errors));
+
+        // Release six taps away and search again
+        $display("release and search");
+        target_coarse = coarse_code() + 6;
+        target_fine   = fine_code();
+        apb_write(R_CODES, 32'(target_fine * 32 + target_coarse));
+        apb_write(R_CONTROL, 32'h1);
+        for (int i = 0; i < 20 && coarse_code() != target_coarse; i++)
+            @(posedge clk) #1;
+        watch   = 1'b0;
+        saw_sar = 1'b0;
+        apb_write(R_CONTROL, 32'h0);
+        wait_state(S_SAR, 20);
+        ok = state == S_SAR && walk_errors == 0;
+        wait_lock(60, cycles);
+        check(ok && cycles > 0, "release_search", $sformatf("released at %0d/%0d, relocked %0d/%0d",
+                                                             target_coarse, target_fine,
+                                                             coarse_code(), fine_code()));
+
+        // Restart by register, with lock masked until the answer returns
+        $display("restart");
+        wait_ready(100, 1'b1, ready);
+        watch_mask = 1'b1;
+        mask_errors = 0;
+        lost_before = lost_count;
+        apb_write(R_CONTROL, 32'h2);
+        repeat (2) @(posedge pclk);
+        #1;
+        ok = !lock_apb;
+        wait_state(S_SAR, 20);
+        ok &= state == S_SAR && !lock;
+        wait_lock(60, cycles);
+        wait_ready(100, 1'b1, ready);
+        read_reg(R_CONTROL, data);
+        check(ok && ready && mask_errors == 0 && lost_count == lost_before && data == 32'h0,
+              "restart", $sformatf("lock masked %b, %0d masking errors, control reads %h", ok,
+                                   mask_errors, data));
+
+        // Stop the controller clock, write the trim meanwhile, and restart on return
+        $display("clock stop");
+        clk_run = 1'b0;
+        repeat (60) @(posedge pclk);
+        read_reg(R_STATUS, data);
+        ok = !data[2] && !data[0] && data[3] && !lock_apb;
+        apb_write(R_SETUP, 32'h107);
+        repeat (10) @(posedge pclk);
+        ok &= dut.core.offset == 5'd8;
+        saw_tdc = 1'b0;
+        watch   = 1'b1;
+        clk_run = 1'b1;
+        wait_state(S_SAR, 40);
+        ok &= state == S_SAR && dut.core.offset == 5'd7;
+        wait_lock(60, cycles);
+        wait_ready(100, 1'b1, ready);
+        check(ok && ready && saw_tdc && mask_errors == 0, "clock_stop",
+              $sformatf("stop seen and held %b, relocked at %0d/%0d, %0d masking errors", ok,
+                        coarse_code(), fine_code(), mask_errors));
+
+        // Reset the port during a stop, which must still restart on return
+        $display("port reset during a stop");
+        clk_run = 1'b0;
+        repeat (60) @(posedge pclk);
+        reset_port();
+        repeat (60) @(posedge pclk);
+        saw_sar = 1'b0;
+        clk_run = 1'b1;
+        wait_state(S_SAR, 40);
+        ok = state == S_SAR && dut.core.offset == 5'd8;
+        wait_lock(60, cycles);
+        wait_ready(100, 1'b1, ready);
+        check(ok && ready && mask_errors == 0, "stop_port_reset",
+              $sformatf("search on return %b, relocked at %0d/%0d, %0d masking errors", ok,
+                        coarse_code(), fine_code(), mask_errors));
+        watch      = 1'b0;
+        watch_mask = 1'b0;
+
+        // Reset one domain alone after odd and even numbers of loads
+        for (int port_alone = 0; port_alone < 2; port_alone++)
+            for (int in_override = 0; in_override < 2; in_override++) begin
+                parity_seen[port_alone * 2 + in_override] = 2'b00;
+                for (int writes = 1; writes <= 2; writes++) begin
+                    domain = port_alone ? "port" : "ctrl";
+                    mode   = in_override ? "override" : "track";
+                    $display("%s reset alone, %s, %0d writes", domain, mode, writes);
+                    reset_both();
+                    wait_lock(40, cycles);
+                    wait_ready(100, 1'b1, ready);
+                    if (in_override) begin
+                        apb_write(R_CODES, 32'(fine_code() * 32 + coarse_code()));
+                        wait_ready(100, 1'b0, ready);
+                    end
+                    for (int i = 0; i < writes; i++) begin
+                        apb_write(in_override ? R_CONTROL : R_SETUP, in_override ? 32'h1 : 32'h107);
+                        wait_ready(100, 1'b0, ready);
+                    end
+                    parity_seen[port_alone * 2 + in_override][port_alone ? dut.core.load_acknowledge :
+                                                              dut.port.load_request] = 1'b1;
+                    if (port_alone)
+                        reset_port();
+                    else
+                        restart();
+                    read_reg(R_STATUS, data);
+                    busy_seen = data[3];
+                    wait_ready(100, 1'b0, ready);
+                    repeat (4) @(posedge clk);
+                    #1;
+                    if (port_alone) begin
+                        // Fields return to reset values and the controller follows
+                        ok = dut.core.offset == 5'd8 && !dut.core.ovr_en;
+                        wait_lock(60, cycles);
+                        ok &= cycles >= 0 || lock;
+                    end else if (in_override) begin
+                        ok = dut.core.ovr_en && state == S_OVERRIDE && !lock;
+                    end else begin
+                        ok = dut.core.offset == 5'd7 && !dut.core.ovr_en;
+                        wait_lock(60, cycles);
+                        ok &= cycles >= 0 || lock;
+                    end
+                    if (!in_override || port_alone) begin
+                        wait_ready(100, 1'b1, ready);
+                        ok &= lock_apb;
+                    end else begin
+                        repeat (8) @(posedge pclk);
+                        ok &= !lock_apb;
+                    end
+                    check(ok && busy_seen && ready, $sformatf("reset_%s_%s_%0d", domain, mode, writes),
+                          $sformatf("busy after reset %b, core offset %0d, override %b, state %0d, lock %b/%b",
+                                    busy_seen, dut.core.offset, dut.core.ovr_en, state, lock, lock_apb));
+                end
+            end
+        check(parity_seen[0] == 2'b11 && parity_seen[1] == 2'b11 && parity_seen[2] == 2'b11 &&
+              parity_seen[3] == 2'b11, "reset_parity",
+              $sformatf("toggle parities seen %b %b %b %b", parity_seen[0], parity_seen[1],
+                        parity_seen[2], parity_seen[3]));
 
         check(step_errors == 0, "single_steps", $sformatf("%0d multi-wire changes in lock", step_errors));
 
