@@ -1,6 +1,6 @@
 * Cosal line testbench
 
-.param period=1.25n code=0 fine=0
+.param period=1.25n code=0 fine=0 cm=0.9 swing=0.4
 
 * supply each block on its own for the power figures
 Vrx vdd_rx 0 {vdd}
@@ -9,9 +9,9 @@ Vmux vdd_mux 0 {vdd}
 Voutbuf vdd_outbuf 0 {vdd}
 Vload vdd 0 {vdd}
 
-* drive the forwarded clock, 400 mV each side at 0.9 V, 60 ps 20-80% edges
-Vinp src_p 0 pulse(0.7 1.1 0.2n 100p 100p {period/2-100p} {period})
-Vinn src_n 0 pulse(1.1 0.7 0.2n 100p 100p {period/2-100p} {period})
+* drive the forwarded clock, swing p-p each side around cm, 60 ps 20-80% edges
+Vinp src_p 0 pulse({cm-swing/2} {cm+swing/2} 0.2n 100p 100p {period/2-100p} {period})
+Vinn src_n 0 pulse({cm+swing/2} {cm-swing/2} 0.2n 100p 100p {period/2-100p} {period})
 XRp src_p in_p sky130_fd_pr__res_generic_po W=2 L=2.08 $ 50 ohm
 XRn src_n in_n sky130_fd_pr__res_generic_po W=2 L=2.08
 XCpadp in_p 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 100 fF pad
@@ -240,7 +240,8 @@ tran 2p 5.2n
 let half = v(vdd)[0] / 2
 let edge_lo = v(vdd)[0] * 0.2
 let edge_hi = v(vdd)[0] * 0.8
-meas tran t_in when v(in_p)=0.9 rise=3
+let in_diff = v(in_p) - v(in_n)
+meas tran t_in when in_diff=0 rise=3
 meas tran t_clk when v(tap0)=$&half rise=3
 meas tran t_mux when v(mux_out)=$&half rise=1 td=$&t_clk
 meas tran t_fine when v(fine_out)=$&half fall=1 td=$&t_mux
@@ -267,7 +268,8 @@ alterparam code=1
 reset
 tran 2p 5.2n
 let half = v(vdd)[0] / 2
-meas tran t_in when v(in_p)=0.9 rise=3
+let in_diff = v(in_p) - v(in_n)
+meas tran t_in when in_diff=0 rise=3
 meas tran t_clk when v(tap0)=$&half rise=3
 meas tran t_sel when v(tap1)=$&half rise=3
 meas tran t_smp when v(clk_smp)=$&half rise=1 td=$&t_sel

@@ -1,0 +1,9 @@
+# Receiver headroom
+
+The first receiver was a complementary self-biased amplifier in each half, with a PMOS tail, the PMOS and NMOS input pairs and an NMOS tail stacked from supply to ground. It needs an NMOS and a PMOS gate-source voltage plus two tail drops. At ss, 1.71 V and -40 C the kit's devices carry 1 uA per micron of width only at about 0.74 V (NMOS) and 0.89 V (PMOS), so the stack has no room left and `clk` never switched. At 1.2 V common mode with 200 mV a side the PMOS pair has too little gate drive even at tt, the bias node falls and both tails turn off, so the receiver stopped there as well (line bench, schematic).
+
+Fix: each half now has an NMOS and a PMOS pseudo-differential pair with their sources on the rails, each with its own mirror load, summed on one node. No path stacks more than two devices, so the NMOS pair carries the edge at the top of the input range, the PMOS pair at the bottom, and both in between. The mirror subtracts the common-mode current, so an idle pair adds no offset. A small buffer inverter follows in each half, so both amplifiers see the same load whatever `clk`, `clkb`, `mux0` and the dummy drive. Without it, the slow mirror edge at the ends of the range turned the small load difference between `clk` and `clkb` into up to 6 ps of half-period error. The PMOS mirror of the NMOS pair gives 1.3 times its pair's current, which balances the rise and fall of `clk` at 1.2 V common mode.
+
+The `line` bench takes the input's common mode and swing as parameters (`cm`, `swing`), and times the receiver from the differential crossing. From 0.6 to 1.2 V common mode with 200 to 400 mV a side, at tt, ss and ff and at ss with -40 C, the half-period error stays within 1.8 ps at code 1 and 2.2 ps at code 0, and `clk` moves by 0.42 ps at most between codes 0 and 1 (schematic).
+
+The new receiver costs power. It draws 1.02 mW at tt with the nominal input against 0.65 mW before, and up to 2.6 mW at ff with 1.2 V common mode, because the current of each pair follows the common mode. Its delay at ss is 204 ps with the nominal input, and up to 259 ps at the ends of the range with 200 mV a side.
