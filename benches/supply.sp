@@ -419,9 +419,7 @@ echo "lock_path_ps = $&lock_path_ps"
 alterparam code = $lock_code
 
 * Time the input edges at the lock code, first a short run without ripple, whose
-* spread shows the numerical error, then two ripple periods with ripple. Take
-* each delay from trig and targ, since a time that meas returns keeps only seven
-* digits, which is 0.1 ps past 100 ns.
+* spread shows the numerical error, then two ripple periods with ripple.
 foreach millivolts 0 20
   let span = window
   if $millivolts eq 0
@@ -435,48 +433,9 @@ foreach millivolts 0 20
   save v(in_p) v(in_n) v(clk) v(clk_smp)
   echo "supply: code $lock_code, $millivolts mV ripple, from $&settle s for $span s"
   tran 2p $tstop 10n 10p
-  let half = supply / 2
-  let edges = floor($span / period + 0.5)
-  let input = v(in_p) - v(in_n)
-  let delay_min = 1
-  let delay_max = -1
-  let receiver_min = 1
-  let receiver_max = -1
-  let delay_sum = 0
-  let bad = 0
-  let search_from = settle
-  let edge = 0
-  while edge lt edges
-    meas tran t_in when input=0 rise=1 td=$&search_from
-    meas tran delay trig input val=0 rise=1 td=$&search_from targ v(clk_smp) val=$&half rise=1 td=$&t_in
-    meas tran receiver trig input val=0 rise=1 td=$&search_from targ v(clk) val=$&half rise=1 td=$&t_in
-    if delay le 0 or delay ge period
-      let bad = bad + 1
-    end
-    let delay_min = delay_min + (delay - delay_min) * (delay lt delay_min)
-    let delay_max = delay_max + (delay - delay_max) * (delay gt delay_max)
-    let receiver_min = receiver_min + (receiver - receiver_min) * (receiver lt receiver_min)
-    let receiver_max = receiver_max + (receiver - receiver_max) * (receiver gt receiver_max)
-    let delay_sum = delay_sum + delay
-    let search_from = t_in + period / 2
-    let edge = edge + 1
-  end
-  let spread_ps = (delay_max - delay_min) * 1e12
-  let receiver_ps = (receiver_max - receiver_min) * 1e12
-  let mean_ps = delay_sum / edges * 1e12
-  if bad gt 0
-    echo "supply: $&bad edges of clk_smp fall outside one period of their input edge, so no figure is reported"
-  else
-    if $millivolts eq 0
-      echo "jitter_flat_pp_ps = $&spread_ps"
-      echo "receiver_flat_pp_ps = $&receiver_ps"
-      echo "delay_flat_mean_ps = $&mean_ps"
-    else
-      echo "jitter_pp_ps = $&spread_ps"
-      echo "receiver_pp_ps = $&receiver_ps"
-      echo "delay_mean_ps = $&mean_ps"
-    end
-  end
+
+  * time the edges in the window
+  source $ROOT/benches/supply_jitter.ctl
 end
 echo "supply: jitter_pp_ps is deterministic, from a noiseless run with 20 mV of 10 MHz ripple, not random jitter"
 rusage everything
