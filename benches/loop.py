@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
-"""Closed-loop bench, cold start."""
+"""Closed-loop bench, cold start, and the model bench's fit."""
 
 import argparse
+import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+from time import monotonic
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cosal import bench, measure  # noqa: E402
+from cosal import bench, blocks, fit, measure  # noqa: E402
 from cosal.bench import bus, wrap  # noqa: E402
 
 BLOCKS = ["rx", "coarse", "tdc", "codereg", "mux", "fine", "outbuf", "pd", "div8"]
@@ -23,6 +25,17 @@ LOCKED_CYCLES = 32
 WAVES = ["v(clk)", "v(clkb)", "v(clk_smp)", "v(lock)", "v(vdd)", "i(vsupply)"]
 CODES = ["v(clk_ctl)", "v(tdc_en)", "v(early_q)", "v(late_q)"] + \
     [f"v(cg{i})" for i in range(5)] + [f"v(ft{i})" for i in range(15)]
+
+# Model bench: the fitted loop's frequencies, and the block benches' periods and steps.
+# The line runs at 500 MHz because at ss and 800 MHz the high pulse of a tap past
+# about 20 stages is too short to pass the multiplexer whole.
+MODEL_FREQUENCIES = [500e6, 800e6]
+LINE_PERIOD = 1 / 500e6
+BLOCK_PERIOD = 1 / 800e6
+LINE_STEP = 5e-12
+TDC_STEP = 4e-12
+DIV8_STEP = 2e-12
+SIDE_BY_SIDE = 2
 
 
 def log(message):
@@ -44,62 +57,70 @@ def mixed_top(transistor, work):
     return path
 
 
-def deck(args, vdd, vvp, tstop, work):
-    period = 1 / args.frequency
-    edge = args.edge / 0.6
-    lines = ["Cosal loop, cold start", ""]
+def stop_time(run):
+    """End of a run that never locks: the allowed cycles, 32 locked cycles and a margin."""
+    return RELEASE + (run.max_cycles + LOCKED_CYCLES + 4) / run.frequency
 
-    # Models, supply and cells
-    models, from_signoff = bench.models(args.corner, vdd)
-    lines += models
-    lines.append(".options method=trap" + ("" if args.model else " klu"))
-    if args.model:
-        lines.append(f".include {pathlib.Path(args.params).resolve()}")
+
+def circuit_lines(run, vdd, work):
+    """Models, cells or stand-ins, and the top. Returns (lines, top name)."""
+    lines, from_signoff = bench.models(run.corner, vdd)
+    lines = list(lines)
+    lines.append(".options method=trap" + ("" if run.model else " klu"))
+    if run.model:
+        lines.append(f".include {pathlib.Path(run.params).resolve()}")
         for block in BLOCKS:
-            if block in args.transistor:
+            if block in run.transistor:
                 lines.append(f".include {ROOT / 'spice' / f'cosal_{block}.sp'}")
             else:
                 lines.append(f".include {ROOT / 'model' / f'cosal_{block}_model.sp'}")
-        lines.append(f".include {mixed_top(args.transistor, work)}")
-        top = "cosal_analog_model"
-    else:
-        if not from_signoff:
-            lines += bench.cells(BLOCKS)
-        lines.append(f".include {ROOT / 'spice' / 'cosal_analog.sp'}")
-        top = "cosal_analog"
+        lines.append(f".include {mixed_top(run.transistor, work)}")
+        return lines, "cosal_analog_model"
+    if not from_signoff:
+        lines += bench.cells(BLOCKS)
+    lines.append(f".include {ROOT / 'spice' / 'cosal_analog.sp'}")
+    return lines, "cosal_analog"
 
-    # Supply
+
+def supply_lines(run):
     # Supply, ramped from zero in a power-up run
-    if args.power_up:
-        lines += ["", "Vsupply vdd 0 PWL(0 0 1n {vdd})"]
-    else:
-        lines += ["", "Vsupply vdd 0 {vdd}"]
+    if run.power_up:
+        return ["", "Vsupply vdd 0 PWL(0 0 1n {vdd})"]
+    return ["", "Vsupply vdd 0 {vdd}"]
 
-    # Differential clock through 50 ohm per side into 100 fF pads
+
+def clock_lines(run):
+    """Differential clock through 50 ohm per side into 100 fF pads."""
+    period = 1 / run.frequency
+    edge = run.edge / 0.6
     high = period / 2 - edge
-    lines += [
+    return [
         "",
         "* forwarded clock, 400 mV p-p a side around 0.9 V",
-        f"Vclk_p source_p 0 PULSE(0.7 1.1 {args.start:g} {edge:g} {edge:g} {high:g} {period:g})",
-        f"Vclk_n source_n 0 PULSE(1.1 0.7 {args.start:g} {edge:g} {edge:g} {high:g} {period:g})",
+        f"Vclk_p source_p 0 PULSE(0.7 1.1 {run.start:g} {edge:g} {edge:g} {high:g} {period:g})",
+        f"Vclk_n source_n 0 PULSE(1.1 0.7 {run.start:g} {edge:g} {edge:g} {high:g} {period:g})",
         "XRsource_p source_p in_p sky130_fd_pr__res_generic_po w=2 l=2.02",
         "XRsource_n source_n in_n sky130_fd_pr__res_generic_po w=2 l=2.02",
         "XCpad_p in_p 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92",
         "XCpad_n in_n 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92",
     ]
 
-    # DLL and the 200 fF sampler load
-    lines += [
+
+def dut_lines(top):
+    """The DLL and the 200 fF sampler load."""
+    return [
         "",
         wrap(f"Xdut in_p in_n clk_smp clk clkb clk_ctl early_q late_q tdc_en code_init "
              f"{bus('q', 32)} {bus('cg', 5)} {bus('ft', 15)} vdd 0 {top}"),
         "XCload clk_smp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
     ]
 
-    # Controller in Icarus, released from reset at a fixed time
+
+def controller_lines(vvp):
+    """Controller in Icarus, released from reset at a fixed time."""
     inputs = f"ctl_clk ctl_rst ctl_early ctl_late {bus('ctl_q', 32, True)}"
     outputs = f"ctl_init ctl_tdc_en ctl_lock {bus('ctl_cg', 5, True)} {bus('ctl_ft', 15, True)}"
-    lines += [
+    return [
         "",
         "* controller",
         f"Vrst rst_n 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.55n 0 {RELEASE:g} 0 {RELEASE + 50e-12:g} {{vdd}})",
@@ -111,9 +132,58 @@ def deck(args, vdd, vvp, tstop, work):
         ".model ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
     ]
 
-    # Run in chunks until lock, then 32 more reference cycles and a margin
+
+def control_lines(run, vdd):
+    """Run in chunks until lock, then 32 more reference cycles and a margin.
+
+    With run.hold_lock, a lock that drops again sends the run on to the end
+    of the allowed cycles, so a lock that does not hold is never cut short.
+    """
+    period = 1 / run.frequency
+    tstop = stop_time(run)
     tail = (LOCKED_CYCLES + 2) * period
-    lines += [
+    if not run.hold_lock:
+        return [
+            "",
+            ".control",
+            wrap("save " + " ".join(WAVES + CODES)),
+            f"let t_end = {tstop:g}",
+            "let locked = 0",
+            f"let t_next = {CHUNK:g}",
+            "stop when time > $&t_next",
+            f"tran {run.step:g} {tstop:g} 0 {run.step:g}" + (" uic" if run.power_up else ""),
+            "let t_now = time[length(time) - 1]",
+            "while t_now < t_end - 1e-12",
+            "  let lk = v(lock)[length(time) - 1]",
+            "  if locked = 0",
+            f"    if lk > {vdd / 2:g}",
+            "      let locked = 1",
+            f"      let t_end = t_now + {tail:g}",
+            "    end",
+            "  end",
+            "  let t_ns = t_now * 1e9",
+            "  echo progress $&t_ns ns lock $&lk",
+            f"  let t_next = t_now + {CHUNK:g}",
+            "  if t_next > t_end",
+            "    let t_next = t_end",
+            "  end",
+            "  delete all",
+            "  stop when time > $&t_next",
+            "  resume",
+            "  let t_now = time[length(time) - 1]",
+            "end",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            wrap("wrdata loop.txt " + " ".join(WAVES)),
+            wrap("wrdata codes.txt " + " ".join(CODES)) if run.codes else "",
+            "rusage everything",
+            ".endc",
+            ".end",
+        ]
+
+    # The transient reaches past the give-up time, so a late lock still gets its tail
+    limit = tstop + tail
+    return [
         "",
         ".control",
         wrap("save " + " ".join(WAVES + CODES)),
@@ -121,18 +191,9 @@ def deck(args, vdd, vvp, tstop, work):
         "let locked = 0",
         f"let t_next = {CHUNK:g}",
         "stop when time > $&t_next",
-        f"tran {args.step:g} {tstop:g} 0 {args.step:g}" + (" uic" if args.power_up else ""),
+        f"tran {run.step:g} {limit:g} 0 {run.step:g}" + (" uic" if run.power_up else ""),
         "let t_now = time[length(time) - 1]",
         "while t_now < t_end - 1e-12",
-        "  let lk = v(lock)[length(time) - 1]",
-        "  if locked = 0",
-        f"    if lk > {vdd / 2:g}",
-        "      let locked = 1",
-        f"      let t_end = t_now + {tail:g}",
-        "    end",
-        "  end",
-        "  let t_ns = t_now * 1e9",
-        "  echo progress $&t_ns ns lock $&lk",
         f"  let t_next = t_now + {CHUNK:g}",
         "  if t_next > t_end",
         "    let t_next = t_end",
@@ -141,21 +202,350 @@ def deck(args, vdd, vvp, tstop, work):
         "  stop when time > $&t_next",
         "  resume",
         "  let t_now = time[length(time) - 1]",
+        "  let lk = v(lock)[length(time) - 1]",
+        "  if locked = 0",
+        f"    if lk > {vdd / 2:g}",
+        "      let locked = 1",
+        f"      let t_end = t_now + {tail:g}",
+        "    end",
+        "  else",
+        f"    if lk < {vdd / 2:g}",
+        "      let locked = 0",
+        f"      let t_end = {tstop:g}",
+        "    end",
+        "  end",
+        "  let t_ns = t_now * 1e9",
+        "  echo progress $&t_ns ns lock $&lk",
         "end",
         "set wr_singlescale",
         "set wr_vecnames",
         wrap("wrdata loop.txt " + " ".join(WAVES)),
-        wrap("wrdata codes.txt " + " ".join(CODES)) if args.codes else "",
+        wrap("wrdata codes.txt " + " ".join(CODES)) if run.codes else "",
         "rusage everything",
         ".endc",
         ".end",
     ]
+
+
+def deck(run, vdd, vvp, work):
+    """The loop deck for one run: its corner, frequency, form and start."""
+    lines = ["Cosal loop, cold start", ""]
+    circuit, top = circuit_lines(run, vdd, work)
+    lines += circuit
+    lines += supply_lines(run)
+    lines += clock_lines(run)
+    lines += dut_lines(top)
+    lines += controller_lines(vvp)
+    lines += control_lines(run, vdd)
     return "\n".join(lines) + "\n"
+
+
+def compile_controller(work):
+    """Build the controller from source for d_cosim; None if it does not compile."""
+    vvp = work / "cosal_ctrl_cosim.vvp"
+    log("compiling the controller")
+    sources = [str(ROOT / "model" / "cosal_ctrl_cosim.sv")] + \
+        sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + sources,
+                            capture_output=True, text=True)
+    if result.returncode:
+        sys.stderr.write(result.stdout + result.stderr)
+        log("controller does not compile")
+        return None
+    return vvp
+
+
+def lock_figures(folder, vdd, frequency, hold):
+    """Lock and phase figures of a finished run in folder, as a dict.
+
+    With hold, a lock that is not held at the end of the run gives held
+    False and, in simulated, the reference cycles after release, a lower
+    bound of the lock time.
+    """
+    period = 1 / frequency
+    time, (clk, clkb, smp, lock, supply, current) = measure.read_wrdata(
+        folder / "loop.txt", vectors=len(WAVES))
+    half = vdd / 2
+    clock_rises = measure.edge_times(time, clk, half, "rise")
+    log(f"{folder.name}: simulated to {time[-1] * 1e9:.1f} ns")
+    figures = {"held": True, "simulated": int((clock_rises >= RELEASE).sum())}
+    if hold and lock[-1] < half:
+        figures["held"] = False
+        return figures
+    figures["cycles"] = measure.lock_cycles(time, lock, half, RELEASE, clock_rises,
+                                            once=not hold)
+    locked_at = measure.lock_time(time, lock, half, RELEASE, once=not hold)
+    log(f"{folder.name}: lock at {locked_at * 1e9:.2f} ns")
+    sampler_rises = measure.edge_times(time, smp, half, "rise", locked_at)
+    figures["error"], figures["peak"] = measure.phase_error(
+        clock_rises, sampler_rises, period, locked_at, LOCKED_CYCLES)
+    figures.update(time=time, clk=clk, smp=smp, supply=supply, current=current,
+                   locked_at=locked_at, sampler_rises=sampler_rises)
+    return figures
+
+
+def single_run(args):
+    """One loop run, on transistors or stand-ins, as the loop bench and make swaps use it."""
+    form = "-".join(["model"] + args.transistor) if args.model else "schematic"
+    corner, vdd, work = bench.setting(args.corner, args.dir,
+                                      lambda corner: ROOT / "build" / "loop" / f"{corner}-{form}")
+    args.corner = corner
+    args.hold_lock = False
+
+    # Bridges see a crossing up to one step late, so the stand-ins take a finer step.
+    if args.step is None:
+        args.step = 1e-12 if args.model else 5e-12
+    period = 1 / args.frequency
+    tstop = stop_time(args)
+
+    vvp = compile_controller(work)
+    if vvp is None:
+        return 1
+
+    # Simulate
+    (work / ".spiceinit").write_text(bench.SPICEINIT)
+    (work / "loop.cir").write_text(deck(args, vdd, vvp, work))
+    form = "transistors"
+    if args.model:
+        form = "stand-ins" + "".join(f", {block} on transistors" for block in args.transistor)
+    log(f"running ngspice, {form}, {corner}, {args.frequency / 1e6:g} MHz, "
+        f"up to {tstop * 1e9:.0f} ns")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(work / "ngspice.log", "w") as handle:
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "loop.cir"], cwd=work,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = (work / "ngspice.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if bench.FAILURE.search(line)]
+    if result.returncode or errors:
+        sys.stderr.write("\n".join(errors[:20]) + "\n")
+        log(f"ngspice failed (exit {result.returncode}), see {work / 'ngspice.log'}")
+        return 1
+
+    # Measure
+    try:
+        figures = lock_figures(work, vdd, args.frequency, hold=False)
+        cycles, error, peak = figures["cycles"], figures["error"], figures["peak"]
+        time, smp, clk = figures["time"], figures["smp"], figures["clk"]
+        sampler_rises, locked_at = figures["sampler_rises"], figures["locked_at"]
+        half = vdd / 2
+        window = (sampler_rises[-1] - LOCKED_CYCLES * period, sampler_rises[-1])
+        high, low = measure.shortest_pulses(time, smp, half, locked_at, time[-1])
+        extra = measure.count_edges(time, smp, half, "rise", locked_at, time[-1]) - \
+            measure.count_edges(time, clk, half, "rise", locked_at - period / 2,
+                                time[-1] - period / 2)
+        log(f"clk_smp in lock: shortest high {high * 1e12:.0f} ps, shortest low "
+            f"{low * 1e12:.0f} ps, {extra} rising edges more than clk")
+        log(f"ngspice analysis time {bench.analysis_seconds(text):.1f} s, CPU time {cpu:.1f} s")
+    except measure.MeasureError as problem:
+        log(f"measurement failed: {problem}")
+        return 1
+
+    print(f"lock_cycles = {cycles}")
+    print(f"phase_error_ps = {error * 1e12:.2f}")
+    print(f"phase_error_peak_ps = {peak * 1e12:.2f}")
+    if args.model:
+        log("the stand-ins draw no supply current, so power is not measured")
+    else:
+        try:
+            power = measure.average_power(time, figures["supply"], figures["current"],
+                                          *window)
+        except measure.MeasureError as problem:
+            log(f"measurement failed: {problem}")
+            return 1
+        print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+# Model bench: block benches, fit and the fitted behavioural loop
+
+def block_decks(corner, vdd):
+    """The block benches of the fit, longest first, each as (name, deck text, waves)."""
+    models, from_signoff = bench.models(corner, vdd)
+    cells = [] if from_signoff else bench.cells(BLOCKS)
+    solver = [".options klu"]
+    return [
+        ("coarse", *blocks.line_deck("Cosal model fit, line, every coarse code",
+                                     solver + models + cells, vdd, LINE_PERIOD,
+                                     blocks.coarse_settings(), LINE_STEP)),
+        ("fine", *blocks.line_deck("Cosal model fit, line, every fine code",
+                                   solver + models + cells, vdd, LINE_PERIOD,
+                                   blocks.fine_settings(), LINE_STEP)),
+        ("div8", *blocks.div8_deck("Cosal model fit, divider timing", models + cells, vdd,
+                                   BLOCK_PERIOD, DIV8_STEP)),
+        ("tdc", *blocks.tdc_deck("Cosal model fit, TDC sampling instant",
+                                 solver + models + cells, vdd, BLOCK_PERIOD, TDC_STEP)),
+        ("pd", blocks.pd_deck("Cosal model fit, detector offset and dead zone",
+                              models + cells), None),
+    ]
+
+
+def run_side_by_side(work, jobs):
+    """Run decks two at a time; returns {name: (folder, log text)} and the CPU seconds.
+
+    jobs is a list of (name, deck text), longest first. A new run starts as
+    soon as either finishes. Raises MeasureError when a run fails, after
+    stopping the ones still running.
+    """
+    pending = list(jobs)
+    running, done = {}, {}
+    cpu = 0.0
+    try:
+        while pending or running:
+            while pending and len(running) < SIDE_BY_SIDE:
+                name, text = pending.pop(0)
+                log(f"starting {name}")
+                folder, process, handle = bench.start_ngspice(work, name, text)
+                running[process.pid] = (name, folder, process, handle)
+
+            # Take whichever run ends first, with its own CPU time
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in running:
+                continue
+            name, folder, process, handle = running.pop(pid)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            handle.close()
+            text = (folder / "ngspice.log").read_text(errors="replace")
+            errors = [line for line in text.splitlines() if bench.FAILURE.search(line)]
+            if process.returncode or errors:
+                shown = "\n".join(errors[:10])
+                raise measure.MeasureError(
+                    f"ngspice failed in {folder} (exit {process.returncode})\n{shown}")
+            seconds = usage.ru_utime + usage.ru_stime
+            cpu += seconds
+            log(f"{name} done, {seconds:.1f} s of CPU")
+            done[name] = (folder, text)
+    except measure.MeasureError:
+        for _, _, process, handle in running.values():
+            process.kill()
+            process.wait()
+            handle.close()
+        raise
+    return done, cpu
+
+
+# Where each fitted figure comes from
+SOURCES = {
+    "fit_tap_step_mean_ps": "line block bench, every coarse code",
+    "fit_tap_step_min_ps": "line block bench, every coarse code",
+    "fit_tap_step_max_ps": "line block bench, every coarse code",
+    "fit_fine_lsb_ps": "line block bench, every fine code",
+    "fit_fine_range_ps": "line block bench, every fine code",
+    "fit_mux_delay_ps": "line block bench, every coarse code",
+    "fit_outbuf_delay_ps": "line block bench, every fine code",
+    "fit_outbuf_edge_ps": "line block bench, every fine code",
+    "fit_rx_delay_ps": "line block bench",
+    "fit_rx_skew_ps": "line block bench",
+    "fit_tdc_delay_ps": "TDC block bench",
+    "fit_pd_offset_ps": "detector block bench",
+    "fit_pd_deadzone_ps": "detector block bench",
+    "fit_div8_capture_ps": "divider block bench",
+    "fit_div8_clock_ps": "divider block bench",
+    "fit_div8_ld_ps": "divider block bench",
+}
+
+
+def fit_run(args):
+    """Measure the blocks, fit the stand-ins, and run the fitted loop at 500 and 800 MHz."""
+    corner, vdd, work = bench.setting(args.corner, args.dir,
+                                      lambda corner: ROOT / "build" / "loop" / f"{corner}-fit")
+    cpu = 0.0
+    began = monotonic()
+    vvp = compile_controller(work)
+    if vvp is None:
+        return 1
+
+    try:
+        # Run the block benches two at a time
+        decks = block_decks(corner, vdd)
+        log(f"block benches at {corner}: {', '.join(name for name, *_ in decks)}")
+        done, seconds = run_side_by_side(work, [(name, text) for name, text, _ in decks])
+        cpu += seconds
+        waves = {name: wave for name, _, wave in decks}
+
+        # Read the figures and fit
+        coarse = blocks.read_line(done["coarse"][0] / "line.txt", waves["coarse"], vdd,
+                                  LINE_PERIOD, blocks.coarse_settings())
+        fine = blocks.read_line(done["fine"][0] / "line.txt", waves["fine"], vdd,
+                                LINE_PERIOD, blocks.fine_settings())
+        line = fit.line_tables(coarse, fine, LINE_PERIOD)
+        instant, width, samples = blocks.read_tdc(done["tdc"][0] / "tdc.txt", waves["tdc"],
+                                                  vdd, BLOCK_PERIOD)
+        log(f"TDC: sampling instant {instant * 1e12:.1f} ps after clkb, within "
+            f"{abs(width) * 1e12:.1f} ps, {samples} samples")
+        thresholds = blocks.read_pd(done["pd"][1])
+        log(f"detector: early below {thresholds[0] * 1e12:.2f} ps, late above "
+            f"{thresholds[1] * 1e12:.2f} ps, decided {thresholds[2] * 1e12:.0f} ps after ref")
+        divider = blocks.read_div8(done["div8"][0] / "div8.txt", waves["div8"], vdd,
+                                   BLOCK_PERIOD)
+        log(f"divider: capture {divider['capture'] * 1e12:.1f} ps after the clock edge, "
+            f"within {abs(divider['capture_width']) * 1e12:.1f} ps, over "
+            f"{divider['cycles']} controller cycles")
+        params = fit.parameters(line, instant, thresholds, divider)
+    except measure.MeasureError as problem:
+        log(f"block benches failed: {problem}")
+        return 1
+
+    # Write the fitted parameters and print what they hold
+    params_path = work / "cosal_params_fitted.sp"
+    fit.write_params(params_path, params, corner, "the model bench (benches/loop.py --fit-only) "
+                     "from its block benches")
+    log(f"fitted parameters in {params_path}")
+    log(f"fine table at coarse code {line['fine_coarse']}, tap table the median of "
+        f"{len(coarse) + len(fine)} settings; stand-in path against each coarse code's own, "
+        f"at most {line['residual'] * 1e12:.2f} ps apart")
+    figures = fit.figures(params)
+    for name, value in figures.items():
+        log(f"{name} is from the {SOURCES[name]}, schematic, {corner}")
+        print(f"{name} = {value:.2f}")
+
+    # Run the fitted loop at both frequencies side by side
+    jobs = []
+    for frequency in MODEL_FREQUENCIES:
+        run = argparse.Namespace(
+            corner=corner, frequency=frequency, model=True, transistor=[], params=params_path,
+            power_up=False, edge=args.edge, start=args.start, step=1e-12,
+            max_cycles=args.max_cycles, codes=args.codes, hold_lock=True)
+        name = f"model{frequency / 1e6:g}"
+        jobs.append((name, deck(run, vdd, vvp, work / name)))
+        (work / name).mkdir(exist_ok=True)
+    log(f"fitted loop at {', '.join(f'{f / 1e6:g}' for f in MODEL_FREQUENCIES)} MHz, "
+        f"from reset release, up to {args.max_cycles} reference cycles to lock")
+    try:
+        done, seconds = run_side_by_side(work, jobs)
+        cpu += seconds
+        results = {frequency: lock_figures(done[f"model{frequency / 1e6:g}"][0], vdd,
+                                           frequency, hold=True)
+                   for frequency in MODEL_FREQUENCIES}
+    except measure.MeasureError as problem:
+        log(f"fitted loop failed: {problem}")
+        return 1
+
+    for frequency, figures in results.items():
+        mhz = f"{frequency / 1e6:g}"
+        if not figures["held"]:
+            log(f"lock_cycles_{mhz}: no lock held at the end of {figures['simulated']} "
+                "reference cycles after release, so the run length is printed as a lower "
+                "bound (model)")
+            print(f"lock_cycles_{mhz} = {figures['simulated']}")
+            continue
+        log(f"lock_cycles_{mhz} is from the fitted model, {corner}, {mhz} MHz; phase error "
+            f"{figures['error'] * 1e12:.2f} ps, peak {figures['peak'] * 1e12:.2f} ps")
+        print(f"lock_cycles_{mhz} = {figures['cycles']}")
+        print(f"model_phase_error_{mhz}_ps = {figures['error'] * 1e12:.2f}")
+    log(f"ngspice CPU time {cpu:.1f} s, wall time {monotonic() - began:.0f} s")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", action="store_true", help="use the behavioural stand-ins")
+    parser.add_argument("--fit-only", action="store_true",
+                        help="measure the blocks, fit the stand-ins and run the fitted loop at "
+                        "500 and 800 MHz, with no transistor loop (the model bench)")
     parser.add_argument("--transistor", action="append", default=[], choices=BLOCKS,
                         help="with --model, use this block's transistors (repeatable)")
     parser.add_argument("--params", default=str(ROOT / "model" / "cosal_params.sp"),
@@ -177,91 +567,11 @@ def main():
     args = parser.parse_args()
     if args.transistor and not args.model:
         parser.error("--transistor swaps blocks into the stand-in loop, so it needs --model")
-
-    # Pick the corner and the work folder
-    form = "-".join(["model"] + args.transistor) if args.model else "schematic"
-    corner, vdd, work = bench.setting(args.corner, args.dir,
-                                      lambda corner: ROOT / "build" / "loop" / f"{corner}-{form}")
-    args.corner = corner
-
-    # Bridges see a crossing up to one step late, so the stand-ins take a finer step.
-    if args.step is None:
-        args.step = 1e-12 if args.model else 5e-12
-    period = 1 / args.frequency
-    tstop = RELEASE + (args.max_cycles + LOCKED_CYCLES + 4) * period
-
-    # Build the controller from source
-    vvp = work / "cosal_ctrl_cosim.vvp"
-    log("compiling the controller")
-    sources = [str(ROOT / "model" / "cosal_ctrl_cosim.sv")] + \
-        sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + sources,
-                            capture_output=True, text=True)
-    if result.returncode:
-        sys.stderr.write(result.stdout + result.stderr)
-        log("controller does not compile")
-        return 1
-
-    # Simulate
-    (work / ".spiceinit").write_text(bench.SPICEINIT)
-    (work / "loop.cir").write_text(deck(args, vdd, vvp, tstop, work))
-    form = "transistors"
-    if args.model:
-        form = "stand-ins" + "".join(f", {block} on transistors" for block in args.transistor)
-    log(f"running ngspice, {form}, {corner}, {args.frequency / 1e6:g} MHz, "
-        f"up to {tstop * 1e9:.0f} ns")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(work / "ngspice.log", "w") as handle:
-        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "loop.cir"], cwd=work,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = (work / "ngspice.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if bench.FAILURE.search(line)]
-    if result.returncode or errors:
-        sys.stderr.write("\n".join(errors[:20]) + "\n")
-        log(f"ngspice failed (exit {result.returncode}), see {work / 'ngspice.log'}")
-        return 1
-
-    # Measure
-    try:
-        time, (clk, clkb, smp, lock, supply, current) = measure.read_wrdata(
-            work / "loop.txt", vectors=len(WAVES))
-        half = vdd / 2
-        clock_rises = measure.edge_times(time, clk, half, "rise")
-        log(f"simulated to {time[-1] * 1e9:.1f} ns")
-        cycles = measure.lock_cycles(time, lock, half, RELEASE, clock_rises, once=True)
-        locked_at = measure.lock_time(time, lock, half, RELEASE, once=True)
-        log(f"lock at {locked_at * 1e9:.2f} ns")
-        sampler_rises = measure.edge_times(time, smp, half, "rise", locked_at)
-        error, peak = measure.phase_error(clock_rises, sampler_rises, period, locked_at,
-                                          LOCKED_CYCLES)
-        window = (sampler_rises[-1] - LOCKED_CYCLES * period, sampler_rises[-1])
-        high, low = measure.shortest_pulses(time, smp, half, locked_at, time[-1])
-        extra = measure.count_edges(time, smp, half, "rise", locked_at, time[-1]) - \
-            measure.count_edges(time, clk, half, "rise", locked_at - period / 2,
-                                time[-1] - period / 2)
-        log(f"clk_smp in lock: shortest high {high * 1e12:.0f} ps, shortest low "
-            f"{low * 1e12:.0f} ps, {extra} rising edges more than clk")
-        log(f"ngspice analysis time {bench.analysis_seconds(text):.1f} s, CPU time {cpu:.1f} s")
-    except measure.MeasureError as problem:
-        log(f"measurement failed: {problem}")
-        return 1
-
-    print(f"lock_cycles = {cycles}")
-    print(f"phase_error_ps = {error * 1e12:.2f}")
-    print(f"phase_error_peak_ps = {peak * 1e12:.2f}")
-    if args.model:
-        log("the stand-ins draw no supply current, so power is not measured")
-    else:
-        try:
-            power = measure.average_power(time, supply, current, *window)
-        except measure.MeasureError as problem:
-            log(f"measurement failed: {problem}")
-            return 1
-        print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
-    return 0
+    if args.fit_only and (args.model or args.power_up or args.transistor):
+        parser.error("--fit-only runs its own fitted stand-ins, from the operating point")
+    if args.fit_only:
+        return fit_run(args)
+    return single_run(args)
 
 
 if __name__ == "__main__":

@@ -390,3 +390,84 @@ def worst_of_loads(cases, signs):
         "step_move_min": min(steps),
         "step_move_max": max(steps),
     }
+
+
+def chain_times(time, traces, edges, threshold, start):
+    """Crossing times of one edge as it passes a chain of nodes.
+
+    traces holds the node waveforms in path order and edges the edge ("rise"
+    or "fall") that each node shows. The first node's first crossing after
+    start opens the chain, and every later node's time is its first crossing
+    after the node before. Raises when a node has no such crossing.
+    """
+    if len(traces) != len(edges) or not traces:
+        raise MeasureError("a chain needs one edge for each of its nodes")
+    times = []
+    after = start
+    for number, (trace, edge) in enumerate(zip(traces, edges)):
+        if edge not in ("rise", "fall"):
+            raise MeasureError(f"unknown edge {edge!r}")
+        found = crossings(time, trace, threshold, edge)
+        found = found[found > after]
+        if found.size == 0:
+            raise MeasureError(f"node {number} of the chain has no {edge} after {after:g}")
+        after = float(found[0])
+        times.append(after)
+    return np.array(times)
+
+
+def decision_instant(offsets, before, tolerance):
+    """The instant that divides inputs taken as changed from those that were not.
+
+    offsets are the times of input edges against the clock edge, and before
+    tells for each whether the circuit took it as having changed before its
+    instant (a TDC bit read high on a rising tap, a captured new value). The
+    instant lies between the latest edge taken and the earliest edge missed.
+    An aperture may let those overlap by up to tolerance. Returns
+    (instant, width): the middle of that interval and its width, negative
+    for an overlap.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0:
+        raise MeasureError("no input edges")
+    if not np.all(np.isfinite(offsets)):
+        raise MeasureError("input edge offsets hold NaN or infinite values")
+    flags = list(before)
+    if len(flags) != offsets.size:
+        raise MeasureError(f"{offsets.size} offsets and {len(flags)} decisions")
+    if any(flag not in (0, 1, True, False) for flag in flags):
+        raise MeasureError("a decision is neither taken nor missed")
+    flags = np.array(flags, dtype=bool)
+    if not flags.any():
+        raise MeasureError("no input edge was taken, the instant lies after them all")
+    if flags.all():
+        raise MeasureError("every input edge was taken, the instant lies before them all")
+    latest = float(np.max(offsets[flags]))
+    earliest = float(np.min(offsets[~flags]))
+    if latest - earliest > tolerance:
+        raise MeasureError(f"edges taken up to {latest:g} and missed from {earliest:g}, "
+                           f"overlapping by more than {tolerance:g}")
+    return (latest + earliest) / 2, earliest - latest
+
+
+def log_figures(text, names):
+    """The last value printed as "name = number" for each of names in a log."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name = parts[0].strip()
+        if name not in names:
+            continue
+        try:
+            value = float(parts[1])
+        except ValueError as error:
+            raise MeasureError(f"{name} is printed as {parts[1].strip()!r}") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is printed as {value}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the log prints no {', '.join(missing)}")
+    return found

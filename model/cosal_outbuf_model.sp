@@ -6,8 +6,9 @@ ain [in] [x] outbuf_in
 
 * delay to the 50% point of the output ramp
 ainvert x y outbuf_invert
-.model outbuf_invert d_inverter rise_delay={outbuf_delay-outbuf_edge/2-1p} fall_delay={outbuf_delay-outbuf_edge/2-1p}
+.model outbuf_invert d_inverter rise_delay={outbuf_delay-outbuf_edge/2-1p}
++ fall_delay={outbuf_fall-outbuf_edge_fall/2-1p}
 
 aout [y] [out] outbuf_out
-.model outbuf_out dac_bridge out_low=0 out_high={vdd} t_rise={outbuf_edge} t_fall={outbuf_edge}
+.model outbuf_out dac_bridge out_low=0 out_high={vdd} t_rise={outbuf_edge} t_fall={outbuf_edge_fall}
 .ends
