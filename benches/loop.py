@@ -13,7 +13,7 @@ from time import monotonic
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cosal import bench, blocks, fit, measure  # noqa: E402
+from cosal import bench, blocks, fit, measure, relock  # noqa: E402
 from cosal.bench import bus, wrap  # noqa: E402
 
 BLOCKS = ["rx", "coarse", "tdc", "codereg", "mux", "fine", "outbuf", "pd", "div8"]
@@ -25,6 +25,12 @@ LOCKED_CYCLES = 32
 WAVES = ["v(clk)", "v(clkb)", "v(clk_smp)", "v(lock)", "v(vdd)", "i(vsupply)"]
 CODES = ["v(clk_ctl)", "v(tdc_en)", "v(early_q)", "v(late_q)"] + \
     [f"v(cg{i})" for i in range(5)] + [f"v(ft{i})" for i in range(15)]
+STATES = ["v(override)", "v(state2)", "v(state1)", "v(state0)"]
+
+# Relock run: the start lies this many fine LSB from the model's lock code, and
+# the register port runs on its own clock, asynchronous to the reference.
+RELOCK_OFFSET = 8
+PCLK_PERIOD = 5e-9
 
 # Model bench: the fitted loop's frequencies, and the block benches' periods and steps.
 # The line runs at 500 MHz because at ss and 800 MHz the high pulse of a tap past
@@ -116,19 +122,31 @@ def dut_lines(top):
     ]
 
 
-def controller_lines(vvp):
-    """Controller in Icarus, released from reset at a fixed time."""
+def controller_lines(vvp, relock_run=False):
+    """Controller in Icarus, released from reset at a fixed time.
+
+    The relock form's wrapper also takes the register port's clock and gives
+    the applied override flag and the state, for the record of its path.
+    """
     inputs = f"ctl_clk ctl_rst ctl_early ctl_late {bus('ctl_q', 32, True)}"
     outputs = f"ctl_init ctl_tdc_en ctl_lock {bus('ctl_cg', 5, True)} {bus('ctl_ft', 15, True)}"
-    return [
-        "",
-        "* controller",
+    nodes = f"code_init tdc_en lock {bus('cg', 5, True)} {bus('ft', 15, True)}"
+    sensed = f"clk_ctl rst_n early_q late_q {bus('q', 32, True)}"
+    lines = ["", "* controller"]
+    if relock_run:
+        inputs = inputs.replace("ctl_late ", "ctl_late ctl_pclk ", 1)
+        sensed = sensed.replace("late_q ", "late_q pclk ", 1)
+        outputs += " ctl_override ctl_state2 ctl_state1 ctl_state0"
+        nodes += " override state2 state1 state0"
+        high = PCLK_PERIOD / 2 - 100e-12
+        lines.append(f"Vpclk pclk 0 PULSE(0 {{vdd}} 0.5n 100p 100p {high:g} {PCLK_PERIOD:g})")
+    return lines + [
         f"Vrst rst_n 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.55n 0 {RELEASE:g} 0 {RELEASE + 50e-12:g} {{vdd}})",
-        wrap(f"Actl_in [clk_ctl rst_n early_q late_q {bus('q', 32, True)}] [{inputs}] ctl_in"),
+        wrap(f"Actl_in [{sensed}] [{inputs}] ctl_in"),
         ".model ctl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         wrap(f"Actl [{inputs}] [{outputs}] ctl"),
         f'.model ctl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
-        wrap(f"Actl_out [{outputs}] [code_init tdc_en lock {bus('cg', 5, True)} {bus('ft', 15, True)}] ctl_out"),
+        wrap(f"Actl_out [{outputs}] [{nodes}] ctl_out"),
         ".model ctl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
     ]
 
@@ -142,11 +160,12 @@ def control_lines(run, vdd):
     period = 1 / run.frequency
     tstop = stop_time(run)
     tail = (LOCKED_CYCLES + 2) * period
+    codes = CODES + (STATES if getattr(run, "relock", None) else [])
     if not run.hold_lock:
         return [
             "",
             ".control",
-            wrap("save " + " ".join(WAVES + CODES)),
+            wrap("save " + " ".join(WAVES + codes)),
             f"let t_end = {tstop:g}",
             "let locked = 0",
             f"let t_next = {CHUNK:g}",
@@ -175,7 +194,7 @@ def control_lines(run, vdd):
             "set wr_singlescale",
             "set wr_vecnames",
             wrap("wrdata loop.txt " + " ".join(WAVES)),
-            wrap("wrdata codes.txt " + " ".join(CODES)) if run.codes else "",
+            wrap("wrdata codes.txt " + " ".join(codes)) if run.codes else "",
             "rusage everything",
             ".endc",
             ".end",
@@ -186,7 +205,7 @@ def control_lines(run, vdd):
     return [
         "",
         ".control",
-        wrap("save " + " ".join(WAVES + CODES)),
+        wrap("save " + " ".join(WAVES + codes)),
         f"let t_end = {tstop:g}",
         "let locked = 0",
         f"let t_next = {CHUNK:g}",
@@ -220,7 +239,7 @@ def control_lines(run, vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         wrap("wrdata loop.txt " + " ".join(WAVES)),
-        wrap("wrdata codes.txt " + " ".join(CODES)) if run.codes else "",
+        wrap("wrdata codes.txt " + " ".join(codes)) if run.codes else "",
         "rusage everything",
         ".endc",
         ".end",
@@ -229,24 +248,33 @@ def control_lines(run, vdd):
 
 def deck(run, vdd, vvp, work):
     """The loop deck for one run: its corner, frequency, form and start."""
-    lines = ["Cosal loop, cold start", ""]
+    relock_run = getattr(run, "relock", None) is not None
+    lines = ["Cosal loop, " + ("relock from override" if relock_run else "cold start"), ""]
     circuit, top = circuit_lines(run, vdd, work)
     lines += circuit
     lines += supply_lines(run)
     lines += clock_lines(run)
     lines += dut_lines(top)
-    lines += controller_lines(vvp)
+    lines += controller_lines(vvp, relock_run)
     lines += control_lines(run, vdd)
     return "\n".join(lines) + "\n"
 
 
-def compile_controller(work):
-    """Build the controller from source for d_cosim; None if it does not compile."""
-    vvp = work / "cosal_ctrl_cosim.vvp"
-    log("compiling the controller")
-    sources = [str(ROOT / "model" / "cosal_ctrl_cosim.sv")] + \
+def compile_controller(work, start=None):
+    """Build the controller from source for d_cosim; None if it does not compile.
+
+    With start, a (coarse, fine) code, build the relock wrapper that presets
+    the controller in override there.
+    """
+    wrapper, options = "cosal_ctrl_cosim", []
+    if start is not None:
+        wrapper = "cosal_ctrl_relock"
+        options = [f"-P{wrapper}.START_COARSE={start[0]}", f"-P{wrapper}.START_FINE={start[1]}"]
+    vvp = work / f"{wrapper}.vvp"
+    log(f"compiling the controller ({wrapper})")
+    sources = [str(ROOT / "model" / f"{wrapper}.sv")] + \
         sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + sources,
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + options + sources,
                             capture_output=True, text=True)
     if result.returncode:
         sys.stderr.write(result.stdout + result.stderr)
@@ -383,7 +411,7 @@ def block_decks(corner, vdd):
 
 
 def run_side_by_side(work, jobs):
-    """Run decks two at a time; returns {name: (folder, log text)} and the CPU seconds.
+    """Run decks two at a time; returns {name: (folder, log text, CPU seconds)} and the total.
 
     jobs is a list of (name, deck text), longest first. A new run starts as
     soon as either finishes. Raises MeasureError when a run fails, after
@@ -416,7 +444,7 @@ def run_side_by_side(work, jobs):
             seconds = usage.ru_utime + usage.ru_stime
             cpu += seconds
             log(f"{name} done, {seconds:.1f} s of CPU")
-            done[name] = (folder, text)
+            done[name] = (folder, text, seconds)
     except measure.MeasureError:
         for _, _, process, handle in running.values():
             process.kill()
@@ -447,6 +475,48 @@ SOURCES = {
 }
 
 
+def fit_blocks(corner, vdd, work, bench_name):
+    """Run the block benches two at a time and fit the stand-ins.
+
+    Returns the fitted parameter file, the fitted parameters and the CPU
+    seconds; raises MeasureError when a bench fails or a figure is missing.
+    """
+    decks = block_decks(corner, vdd)
+    log(f"block benches at {corner}: {', '.join(name for name, *_ in decks)}")
+    done, cpu = run_side_by_side(work, [(name, text) for name, text, _ in decks])
+    waves = {name: wave for name, _, wave in decks}
+
+    # Read the figures and fit
+    coarse = blocks.read_line(done["coarse"][0] / "line.txt", waves["coarse"], vdd,
+                              LINE_PERIOD, blocks.coarse_settings())
+    fine = blocks.read_line(done["fine"][0] / "line.txt", waves["fine"], vdd,
+                            LINE_PERIOD, blocks.fine_settings())
+    line = fit.line_tables(coarse, fine, LINE_PERIOD)
+    instant, width, samples = blocks.read_tdc(done["tdc"][0] / "tdc.txt", waves["tdc"],
+                                              vdd, BLOCK_PERIOD)
+    log(f"TDC: sampling instant {instant * 1e12:.1f} ps after clkb, within "
+        f"{abs(width) * 1e12:.1f} ps, {samples} samples")
+    thresholds = blocks.read_pd(done["pd"][1])
+    log(f"detector: early below {thresholds[0] * 1e12:.2f} ps, late above "
+        f"{thresholds[1] * 1e12:.2f} ps, decided {thresholds[2] * 1e12:.0f} ps after ref")
+    divider = blocks.read_div8(done["div8"][0] / "div8.txt", waves["div8"], vdd,
+                               BLOCK_PERIOD)
+    log(f"divider: capture {divider['capture'] * 1e12:.1f} ps after the clock edge, "
+        f"within {abs(divider['capture_width']) * 1e12:.1f} ps, over "
+        f"{divider['cycles']} controller cycles")
+    params = fit.parameters(line, instant, thresholds, divider)
+
+    # Write the fitted parameters
+    params_path = work / "cosal_params_fitted.sp"
+    fit.write_params(params_path, params, corner, f"the {bench_name} bench "
+                     "(benches/loop.py) from its block benches")
+    log(f"fitted parameters in {params_path}")
+    log(f"fine table at coarse code {line['fine_coarse']}, tap table the median of "
+        f"{len(coarse) + len(fine)} settings; stand-in path against each coarse code's own, "
+        f"at most {line['residual'] * 1e12:.2f} ps apart")
+    return params_path, params, cpu
+
+
 def fit_run(args):
     """Measure the blocks, fit the stand-ins, and run the fitted loop at 500 and 800 MHz."""
     corner, vdd, work = bench.setting(args.corner, args.dir,
@@ -458,44 +528,11 @@ def fit_run(args):
         return 1
 
     try:
-        # Run the block benches two at a time
-        decks = block_decks(corner, vdd)
-        log(f"block benches at {corner}: {', '.join(name for name, *_ in decks)}")
-        done, seconds = run_side_by_side(work, [(name, text) for name, text, _ in decks])
-        cpu += seconds
-        waves = {name: wave for name, _, wave in decks}
-
-        # Read the figures and fit
-        coarse = blocks.read_line(done["coarse"][0] / "line.txt", waves["coarse"], vdd,
-                                  LINE_PERIOD, blocks.coarse_settings())
-        fine = blocks.read_line(done["fine"][0] / "line.txt", waves["fine"], vdd,
-                                LINE_PERIOD, blocks.fine_settings())
-        line = fit.line_tables(coarse, fine, LINE_PERIOD)
-        instant, width, samples = blocks.read_tdc(done["tdc"][0] / "tdc.txt", waves["tdc"],
-                                                  vdd, BLOCK_PERIOD)
-        log(f"TDC: sampling instant {instant * 1e12:.1f} ps after clkb, within "
-            f"{abs(width) * 1e12:.1f} ps, {samples} samples")
-        thresholds = blocks.read_pd(done["pd"][1])
-        log(f"detector: early below {thresholds[0] * 1e12:.2f} ps, late above "
-            f"{thresholds[1] * 1e12:.2f} ps, decided {thresholds[2] * 1e12:.0f} ps after ref")
-        divider = blocks.read_div8(done["div8"][0] / "div8.txt", waves["div8"], vdd,
-                                   BLOCK_PERIOD)
-        log(f"divider: capture {divider['capture'] * 1e12:.1f} ps after the clock edge, "
-            f"within {abs(divider['capture_width']) * 1e12:.1f} ps, over "
-            f"{divider['cycles']} controller cycles")
-        params = fit.parameters(line, instant, thresholds, divider)
+        params_path, params, cpu = fit_blocks(corner, vdd, work, "model")
     except measure.MeasureError as problem:
         log(f"block benches failed: {problem}")
         return 1
 
-    # Write the fitted parameters and print what they hold
-    params_path = work / "cosal_params_fitted.sp"
-    fit.write_params(params_path, params, corner, "the model bench (benches/loop.py --fit-only) "
-                     "from its block benches")
-    log(f"fitted parameters in {params_path}")
-    log(f"fine table at coarse code {line['fine_coarse']}, tap table the median of "
-        f"{len(coarse) + len(fine)} settings; stand-in path against each coarse code's own, "
-        f"at most {line['residual'] * 1e12:.2f} ps apart")
     figures = fit.figures(params)
     for name, value in figures.items():
         log(f"{name} is from the {SOURCES[name]}, schematic, {corner}")
@@ -540,6 +577,192 @@ def fit_run(args):
     return 0
 
 
+# Loop bench: the fit, the model's lock code, then the cold start and the relock
+# run on transistors side by side, and the model's replay of the relock
+
+def codes_at(folder, vdd, instants, relock_run):
+    """Controller clock, (coarse, fine) codes and states sampled at the given instants."""
+    names = CODES + (STATES if relock_run else [])
+    time, values = measure.read_wrdata(folder / "codes.txt", vectors=len(names))
+    half = vdd / 2
+    cg = [relock.sample(time, values[4 + i], instants) for i in range(5)]
+    ft = [relock.sample(time, values[9 + i], instants) for i in range(15)]
+    codes = [relock.decode(([bit[k] for bit in cg], [bit[k] for bit in ft]), half)
+             for k in range(len(instants))]
+    states = []
+    if relock_run:
+        bits = [relock.sample(time, values[len(CODES) + 1 + i], instants) for i in range(3)]
+        states = [sum(int(bits[i][k] > half) << (2 - i) for i in range(3))
+                  for k in range(len(instants))]
+    return time, values, codes, states
+
+
+def lock_code(folder, vdd, frequency):
+    """The code at the rise of lock in a cold-start run with codes written."""
+    figures = lock_figures(folder, vdd, frequency, hold=True)
+    if not figures["held"]:
+        raise measure.MeasureError(f"{folder.name}: no lock held, so no lock code")
+    _, _, codes, _ = codes_at(folder, vdd, [figures["locked_at"]], False)
+    return codes[0], figures
+
+
+def relock_figures(folder, vdd, frequency):
+    """Relock count, start and final codes, path and phase trace of a relock run."""
+    period = 1 / frequency
+    half = vdd / 2
+    time, (clk, clkb, smp, lock, supply, current) = measure.read_wrdata(
+        folder / "loop.txt", vectors=len(WAVES))
+    code_time, values, _, _ = codes_at(folder, vdd, [RELEASE], True)
+    released = relock.release_edge(code_time, values[0], values[len(CODES)], half, RELEASE)
+    clock_rises = measure.edge_times(time, clk, half, "rise")
+    cycles, locked_at = relock.relock(time, lock, clock_rises, half, released)
+
+    # Sample the codes and states once a controller cycle, mid-cycle
+    control = measure.edge_times(code_time, values[0], half, "rise")
+    instants = control[(control >= released) & (control <= locked_at)] + 4 * period
+    instants = instants[instants <= code_time[-1]]
+    _, _, codes, states = codes_at(folder, vdd, [released - period] + list(instants), True)
+    start, codes, states = codes[0], codes[1:], states[1:]
+    _, _, final, _ = codes_at(folder, vdd, [locked_at], True)
+    searches, steps, text = relock.path(states, codes)
+    sampler_rises = measure.edge_times(time, smp, half, "rise")
+    trace = relock.phase_trace(clock_rises, sampler_rises, period, released)
+    return {"cycles": cycles, "start": start, "final": final[0], "searches": searches,
+            "steps": steps, "path": text, "trace": trace, "released": released,
+            "locked_at": locked_at}
+
+
+def write_trace(path, trace):
+    cycles, error = trace
+    with open(path, "w") as handle:
+        handle.write("cycle,phase_ps\n")
+        for cycle, value in zip(cycles, error):
+            handle.write(f"{cycle},{value * 1e12:.3f}\n")
+
+
+def loop_run(args):
+    """The loop bench: fit, model lock code, cold start and relock on transistors, replay."""
+    corner, vdd, work = bench.setting(args.corner, args.dir,
+                                      lambda corner: ROOT / "build" / "loop" / f"{corner}-loop")
+    began = monotonic()
+    frequency = args.frequency
+    period = 1 / frequency
+    half = vdd / 2
+
+    # Fit the stand-ins, then find the model's lock code at this frequency
+    cold_vvp = compile_controller(work)
+    if cold_vvp is None:
+        return 1
+    try:
+        params_path, _, fit_cpu = fit_blocks(corner, vdd, work, "loop")
+        model = argparse.Namespace(
+            corner=corner, frequency=frequency, model=True, transistor=[], params=params_path,
+            power_up=False, edge=args.edge, start=args.start, step=1e-12,
+            max_cycles=args.max_cycles, codes=True, hold_lock=True)
+        (work / "model").mkdir(exist_ok=True)
+        done, seconds = run_side_by_side(work, [("model", deck(model, vdd, cold_vvp,
+                                                                 work / "model"))])
+        fit_cpu += seconds
+        model_lock, model_figures = lock_code(done["model"][0], vdd, frequency)
+    except measure.MeasureError as problem:
+        log(f"fit or model run failed: {problem}")
+        return 1
+    start = relock.start_code(*model_lock, RELOCK_OFFSET)
+    log(f"model lock code {model_lock} after {model_figures['cycles']} cycles (model); "
+        f"relock starts in override at {start}, {RELOCK_OFFSET} fine LSB away")
+
+    # Run the cold start and the relock on transistors side by side
+    (work / "relock_build").mkdir(exist_ok=True)
+    relock_vvp = compile_controller(work / "relock_build", start)
+    if relock_vvp is None:
+        return 1
+    cold = argparse.Namespace(
+        corner=corner, frequency=frequency, model=False, transistor=[], params=None,
+        power_up=True, edge=args.edge, start=args.start, step=args.step or 5e-12,
+        max_cycles=args.max_cycles, codes=False, hold_lock=False)
+    again = argparse.Namespace(**{**vars(cold), "codes": True, "relock": start})
+    for name in ("cold", "relock"):
+        (work / name).mkdir(exist_ok=True)
+    log(f"cold start and relock on transistors side by side, {corner}, "
+        f"{frequency / 1e6:g} MHz")
+    try:
+        done, _ = run_side_by_side(work, [("cold", deck(cold, vdd, cold_vvp, work / "cold")),
+                                          ("relock", deck(again, vdd, relock_vvp,
+                                                          work / "relock"))])
+    except measure.MeasureError as problem:
+        log(f"transistor run failed: {problem}")
+        return 1
+    cpu = {name: done[name][2] for name in done}
+
+    # Measure the cold start
+    try:
+        figures = lock_figures(done["cold"][0], vdd, frequency, hold=False)
+        window = (figures["sampler_rises"][-1] - LOCKED_CYCLES * period,
+                  figures["sampler_rises"][-1])
+        power = measure.average_power(figures["time"], figures["supply"], figures["current"],
+                                      *window)
+        high, low = measure.shortest_pulses(figures["time"], figures["smp"], half,
+                                            figures["locked_at"], figures["time"][-1])
+        log(f"cold start: clk_smp in lock, shortest high {high * 1e12:.0f} ps, "
+            f"shortest low {low * 1e12:.0f} ps")
+        moved = relock_figures(done["relock"][0], vdd, frequency)
+    except measure.MeasureError as problem:
+        log(f"measurement failed: {problem}")
+        return 1
+    distance = relock.position(*moved["final"]) - relock.position(*moved["start"])
+    log(f"relock on transistors: from {moved['start']} to {moved['final']}, {distance:+d} LSB, "
+        f"{moved['cycles']} reference cycles, path {moved['path']}")
+    if moved["start"] != start:
+        log(f"the relock run held {moved['start']} at the release, not the preset {start}")
+        return 1
+
+    # Replay exactly that distance on the model
+    replay = relock.code_at(relock.position(*model_lock) - distance, model_lock[0])
+    log(f"model replay starts at {replay}, {-distance:+d} LSB from the model's lock code")
+    (work / "replay_build").mkdir(exist_ok=True)
+    replay_vvp = compile_controller(work / "replay_build", replay)
+    if replay_vvp is None:
+        return 1
+    model_again = argparse.Namespace(**{**vars(model), "hold_lock": False, "relock": replay})
+    (work / "replay").mkdir(exist_ok=True)
+    try:
+        done_model, seconds = run_side_by_side(
+            work, [("replay", deck(model_again, vdd, replay_vvp, work / "replay"))])
+        fit_cpu += seconds
+        replayed = relock_figures(done_model["replay"][0], vdd, frequency)
+        error_pct = relock.error_pct(replayed["cycles"], moved["cycles"])
+    except measure.MeasureError as problem:
+        log(f"model replay failed: {problem}")
+        return 1
+    model_distance = relock.position(*replayed["final"]) - relock.position(*replayed["start"])
+    log(f"relock on the model: from {replayed['start']} to {replayed['final']}, "
+        f"{model_distance:+d} LSB, {replayed['cycles']} reference cycles, "
+        f"path {replayed['path']}")
+    write_trace(work / "relock_transistors.csv", moved["trace"])
+    write_trace(work / "relock_model.csv", replayed["trace"])
+
+    # Figures
+    log(f"lock_cycles, phase_error_ps and power_mw are from the cold start on transistors, "
+        f"{corner}; relock_cycles_model from the fitted model")
+    print(f"lock_cycles = {figures['cycles']}")
+    print(f"phase_error_ps = {figures['error'] * 1e12:.2f}")
+    print(f"phase_error_peak_ps = {figures['peak'] * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"relock_cycles = {moved['cycles']}")
+    print(f"relock_cycles_model = {replayed['cycles']}")
+    print(f"relock_error_pct = {error_pct:.2f}")
+    print(f"relock_distance_lsb = {abs(distance)}")
+    print(f"relock_searches = {moved['searches'] + replayed['searches']}")
+    print(f"relock_steps = {moved['steps']}")
+    print(f"relock_steps_model = {replayed['steps']}")
+    print(f"relock_step_difference = {abs(moved['steps'] - replayed['steps'])}")
+    print(f"cpu_s = {cpu['cold']:.1f}")
+    print(f"relock_cpu_s = {cpu['relock']:.1f}")
+    print(f"model_cpu_s = {fit_cpu:.1f}")
+    log(f"wall time {monotonic() - began:.0f} s")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", action="store_true", help="use the behavioural stand-ins")
@@ -562,6 +785,8 @@ def main():
     parser.add_argument("--dir", help="work folder outside signoff")
     parser.add_argument("--power-up", action="store_true",
                         help="start from every node at 0 V and ramp the supply, with no operating point")
+    parser.add_argument("--cold-only", action="store_true",
+                        help="run the transistor cold start alone, with no fit and no relock")
     parser.add_argument("--codes", action="store_true",
                         help="also write the controller signals to codes.txt")
     args = parser.parse_args()
@@ -571,7 +796,9 @@ def main():
         parser.error("--fit-only runs its own fitted stand-ins, from the operating point")
     if args.fit_only:
         return fit_run(args)
-    return single_run(args)
+    if args.model or args.cold_only:
+        return single_run(args)
+    return loop_run(args)
 
 
 if __name__ == "__main__":

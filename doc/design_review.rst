@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, before any simulation: once by three reviewers who had only the specification and the plan, and once more later, on the plan and the specification alone. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A covering part that is not built yet is marked as such and stands in ``signoff/pending``.
+The plan was reviewed twice by reading, before any simulation: once by three reviewers who had only the specification and the plan, and once more later, on the plan and the specification alone. A third review read the first closed loop on transistors (netlists, the loop bench's waveforms and figures) and the revised register port, clock-stop handling and relock plan. Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A covering part that is not built yet is marked as such and stands in ``signoff/pending``.
 
 Serious
 -------
@@ -39,7 +39,7 @@ Serious
      - Two lock rules gave relock counts 33% apart depending on where lock fell within an LSB.
      - serious
      - One rule: four consecutive decisions in which no step repeats the sign of the step before.
-     - Controller smoke bench (lock by alternation and by holds give equal counts). The logic bench and row ``relock_agreement`` are not built yet.
+     - Logic bench case ``lock_by_alternation_and_holds`` (equal counts), and project rows ``relock_search`` and ``relock_steps`` of the ``loop`` bench with row ``relock_agreement``.
    * - DR6
      - ``ft`` acted at once while ``cg`` waited for the mux, so a carry sent one edge out a whole step early.
      - serious
@@ -49,17 +49,17 @@ Serious
      - Loss of lock during an override restarted the search and ended in ``cal_fail``.
      - serious
      - Override freezes the search and both counters.
-     - Not built yet: the override comes with the register port and the logic bench.
+     - Logic bench case ``override_release_tt_800mhz``: override 8 LSB off lock held for 100 controller cycles, then released, relock with no search.
    * - DR8
      - Multi-tap code jumps in override put runts on ``clk_smp``.
      - serious
      - Fields carried by a strobe toggle, codes walked one step a cycle, runts only while a search runs.
-     - The controller smoke bench checks that every code change in lock is a single step, and project row ``step_pulse`` (``steps`` bench) holds the shortest pulse at ``clk_smp``. That row is not met yet, because the line itself leaves a high time of 0.36 to 0.37 of the period (pending, see the failure note on the sampler clock's duty cycle). The logic bench is not built yet.
+     - Logic bench: every case checks that the code outputs change by at most one step a cycle while lock or override is set. Project rows ``step_edges`` and ``step_pulse`` (``steps`` bench) hold the edges and the shortest pulse at ``clk_smp`` for coarse steps and carries.
    * - DR9
      - Release from override near 1.5 periods could lock on a harmonic.
      - serious
      - On release the TDC measures once and the search restarts if the code is more than two taps away.
-     - Not built yet: comes with the override.
+     - Logic bench case ``harmonic_release_ss_800mhz`` (release near half a period plus one period relocks at half a period). The release check compares the TDC's estimate with the held codes and restarts beyond four taps (DR27).
    * - DR10
      - The transistor loop may not fit in CI's time.
      - serious
@@ -92,17 +92,17 @@ Minor
      - The supply jitter margin was about 5 ps, not 14.
      - minor
      - Budget 24 ps, receiver delay under 200 ps.
-     - Row ``supply_jitter``. The ``supply`` bench is not built yet.
+     - Row ``supply_jitter`` (``supply`` bench, 20 mV at 10 MHz, 500 MHz, every corner). The receiver's share is 3.9 to 4.6 ps, over its 3 ps budget, while the row is met.
    * - DR14
      - Status readback stalls or returns a stale lock while the clock is absent.
      - minor
      - The register port never waits on ``clk_ctl``, and a clock-activity flag clears lock.
-     - Not built yet: comes with the register port.
+     - Logic bench case ``status_clock_absent``: a status read with ``clk_ctl`` stopped returns at once with lock 0.
    * - DR15
      - A self-clearing restart bit is lost when ``pclk`` is faster than ``clk_ctl``.
      - minor
      - Strobe toggles.
-     - Not built yet: comes with the register port.
+     - Logic bench cases ``restarts_pclk_4x_faster`` and ``restarts_pclk_4x_slower``.
 
 Second review
 -------------
@@ -125,12 +125,12 @@ Second review
      - Two register loads written while ``clk_ctl`` is stopped toggle the strobe twice, so neither reaches the controller.
      - serious
      - An acknowledge toggle, a held snapshot and a second load for a write made meanwhile.
-     - Not built yet: comes with the register port and the logic bench.
+     - Logic bench cases ``two_writes_clock_stopped`` and ``two_writes_10ns_apart`` (``clk_ctl`` at 62.5 MHz, ``pclk`` at 200 MHz).
    * - DR18
      - After the clock stops and resumes at another frequency, lock reads 1 at once with the old delay.
      - serious
      - A detected clock stop clears the controller's lock and forces a new search when ``clk_ctl`` returns.
-     - Not built yet: comes with the clock-activity detector and the logic bench.
+     - Logic bench case ``clock_stop_800_to_500mhz``, reading lock every ``pclk`` cycle across the return.
    * - DR19
      - The codes crossed into the ``rclk`` domain with no timing window, so a carry could be captured in two parts one reference cycle apart.
      - serious
@@ -140,4 +140,58 @@ Second review
      - Lock stays set through an override, so a relock count taken from the release can be zero in both model and transistors.
      - serious
      - Clear lock when an override starts, count relock to the next rising edge of lock, and fail the count if lock was not low at the release.
-     - Not built yet: comes with the override and the relock run.
+     - The ``loop`` bench's relock run on transistors and its model replay: the count fails if lock was not low at the release or never rises. Logic bench case ``override_release_tt_800mhz``.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - At coarse code 0 the selected mux switch hung the mux tree on ``clk`` and delayed its rise by about 40 ps at ss, so the TDC, the divider and the phase reference moved with the code, and the static phase error read 46.8 ps at ss, 800 MHz.
+     - serious
+     - The mux's tap 0 (``mux0``) has its own output stage in ``cosal_rx``, carrying a copy of the load on ``clk``, with a mirrored dummy on the ``clkb`` half.
+     - Project rows ``rx_clk_move`` and ``rx_half_period_code0`` (``line`` bench), row ``phase_error`` (``loop`` bench) at every corner.
+   * - DR22
+     - The receiver stopped at ss with -40 C and at 1.2 V common mode, because its stacked complementary pairs ran out of headroom.
+     - serious
+     - Rail-sourced NMOS and PMOS pseudo-differential pairs with mirror loads, summed on one node, and a buffer that gives both halves the same load.
+     - Project rows ``rx_half_period_input``, ``rx_clk_move_input`` and ``delay_min_input`` (common mode 0.6 and 1.2 V, 200 and 400 mV a side, every corner), and ``rx_half_period_cold``, ``rx_clk_move_cold`` and ``delay_min_cold`` (ss, -40 C).
+   * - DR23
+     - The clock-activity detector sampled a ``clk_ctl`` toggle that aliases with a ``pclk`` from the same source, so it restarted a running loop.
+     - serious
+     - The detector follows bit 3 of a ``clk_ctl`` counter, with a time-out of 32 ``pclk`` cycles.
+     - Logic bench cases ``pclk_25mhz_same_source`` and ``pclk_50mhz_same_source``.
+   * - DR24
+     - After the clock returned, lock read high at the old delay, and an override written during the stop landed after a search.
+     - serious
+     - Lock stays masked until a status snapshot echoes the acknowledge of the restart load, and the held restart is merged with fields written during the stop, with ``ovr_en`` winning.
+     - Logic bench case ``clock_stop_override_written`` (lock read every ``pclk`` cycle across the return), and the controller smoke bench's clock-stop cases.
+   * - DR25
+     - A reset of one domain alone left the handshake depending on the parity of past writes.
+     - serious
+     - Either reset clears both ends of both handshakes and forces a full load, with busy set and lock masked until it is acknowledged.
+     - Logic bench cases ``rst_n_reset_*`` and ``presetn_reset_*`` (odd and even writes, in and out of override).
+   * - DR26
+     - The transistor relock run could not finish within 30 minutes of CPU a corner.
+     - serious
+     - The relock run starts in override at the model's lock code plus or minus 8 fine LSB (code register preset through ``init``, controller preset by the bench's ``d_cosim`` wrapper), is released through the register port at once, stops four controller cycles after lock, and runs beside the cold start.
+     - The ``loop`` bench's ``cpu_s`` and ``relock_cpu_s`` at every corner, and project row ``relock_distance`` (6 to 10 LSB).
+   * - DR27
+     - The relock figure could not tell tracking from a restarted search, and the two-tap release window was too tight for a legal 8 LSB release.
+     - serious
+     - The release check compares the TDC's estimate with the held coarse code plus the fine code's coarse equivalent and restarts only beyond four taps; relock counts from the ``clk_ctl`` edge at which the controller applies the release.
+     - Project rows ``relock_search`` and ``relock_steps`` (``loop`` bench, path printed for transistors and model), logic bench cases ``override_release_tt_800mhz`` and ``harmonic_release_ss_800mhz``.
+   * - DR28
+     - With a 52 ps step and a 7.3 ps LSB at ff, a carry leaves under 1 ps of move, so an uneven LSB could make a carry move the wrong way.
+     - minor
+     - None in the design. The carry value is one register for every corner.
+     - The ``steps`` bench prints each carry's move at every corner. A carry down moves the wrong way at tt and ff, which stands as the finding ``carry_value`` in ``signoff/pending``.
+

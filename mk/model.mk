@@ -5,3 +5,9 @@
 # Run the line bench at tt, ss and ff and draw the delay against code into doc/tuning-curves.png
 tuning: setup
 	$(PY) model/tuning.py
+
+# Draw the relock transient of the loop bench's last typical-corner run into doc/lock-transient.png
+LOOP_RUN ?= spec/loop/tt
+.PHONY: lock-transient
+lock-transient: setup
+	$(PY) model/lock_transient.py $(LOOP_RUN) --corner tt

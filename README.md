@@ -2,6 +2,8 @@
 
 Cosal is a forwarded-clock deskew DLL for the receive side of a die-to-die link on SKY130. The transmitter forwards a differential clock of 500 to 800 MHz, centred in the data eye. Cosal delays that clock so that the edge reaching the data samplers' clock pins (`clk_smp`, 200 fF) lands exactly half a period after the edge at its input, which cancels the delay of the clock buffer across process, voltage and temperature. It runs from one 1.8 V supply (5% either way) over -40 to 125 °C.
 
+The receiver takes a differential clock from 0.6 to 1.2 V common mode with 200 to 400 mV peak to peak on each side, at every corner and at ss, 1.71 V, -40 °C, through 50 ohm and 100 fF of pad per side.
+
 Locking is coarse-fine and all digital. A TDC samples the 32 taps of a coarse line on the edge of the complement clock, a thermometer coder finds the first transition, and the controller subtracts an insertion offset to set the coarse code. A SAR then sets a 4-bit switched-load fine stage. Tracking moves one fine LSB per controller cycle and carries into the coarse code at either end of the fine range. The analog blocks are hand-written SPICE on the SKY130 PDK, and the controller is synthesisable SystemVerilog.
 
 ```
@@ -16,6 +18,22 @@ rx_n ─┴─[rx]──┬───────────▶│ coarse │─
                       │  late_q ─────▶└────────────┘                                       │
                       └──── early, late ◀── [pd] ◀── ref = clkb, fb = clk_smp ◀─────────────┘
 ```
+
+## Registers
+
+The controller has an APB port on its own clock `pclk` (25 to 200 MHz, asynchronous to `clk_ctl`) with its own active-low reset `presetn`. PREADY is always high, so the port never waits on `clk_ctl`. Any other offset, an unaligned offset, or a write to 0x0C or 0x10 answers PSLVERR and changes nothing. Unused bits read 0.
+
+| Offset | Name | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0x00 | CONTROL | [0] ovr_en, [1] restart (writing 1 starts a search, reads 0) | RW | 0 |
+| 0x04 | CODES | [4:0] ovr_coarse, [8:5] ovr_fine | RW | 0 |
+| 0x08 | SETUP | [4:0] offset, [8:5] carry | RW | 9, 8 |
+| 0x0C | STATUS | [0] lock, [1] cal_fail, [2] clock_ok, [3] busy, [6:4] state, [14:7] lost_count | RO | 0 |
+| 0x10 | READBACK | [4:0] coarse, [8:5] fine, [14:9] tdc | RO, one snapshot | 0 |
+
+The states are 0 reset, 1 TDC, 2 load, 3 SAR, 4 retry, 5 tracking, 6 calibration failed and 7 override. A write to 0x00, 0x04 or 0x08 goes to the `pclk` side's fields, and the port carries all of them to the controller as one snapshot with a request and acknowledge toggle. A write made while a load is in flight gets its own load after the acknowledge, so no write is lost while `clk_ctl` is slow or stopped. Status and readback come back as one snapshot with their own toggle. When `clk_ctl` stops, the port sees bit 3 of a `clk_ctl` counter stand still for 32 `pclk` cycles, clears clock_ok, reads lock as 0 and holds a restart until the clock returns. After either reset a full load is forced, with busy set and lock masked until the controller acknowledges it. The `lock` output is the status bit as read, in the `pclk` domain, and `lock_ctl` is the controller's own flag.
+
+An override (`ovr_en` = 1) clears lock at once, freezes the search and both lock counters, and walks the codes to `ovr_coarse` and `ovr_fine` one step a controller cycle, coarse first. On release the TDC measures once. Tracking resumes from the held codes with lock low if the TDC's estimate lies within four taps of the held coarse code plus the fine code's coarse equivalent (eight fine LSB a tap, fine code 8 as the centre), and the search restarts otherwise.
 
 ## Results
 
@@ -55,7 +73,7 @@ Every figure names the run that made it. "Schematic" means the hand-written tran
 
 You need the tools of this machine: ngspice 45 with its XSPICE code models and `ivlng` (the Icarus Verilog link of `d_cosim`), Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`. The project needs `signoff` as a tool: it judges every figure against the specification's limits, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the typical-corner closed loop on transistors (it prints `lock_cycles` and `phase_error_ps`):
+Run the typical-corner loop bench (the fit, the cold start and the relock run on transistors, and the model's replay; it prints `lock_cycles`, `phase_error_ps` and the relock figures):
 
 ```
 make loop
@@ -69,7 +87,16 @@ make test
 
 Both commands first make a Python environment in `build/venv` with numpy, scipy, matplotlib and pytest.
 
-Two more targets run outside CI. `make steps` runs the code step and carry bench at the typical corner, and `make swaps` repeats the loop's bring-up on the stand-ins with one block at a time on transistors (`doc/block-swaps.md`).
+More targets run outside CI:
+
+| Target | What it runs |
+|---|---|
+| `make logic` | the logic bench and the reset test |
+| `make steps` | the code step and carry bench at the typical corner |
+| `make tuning` | the line's block benches at tt, ss and ff, drawn into `doc/tuning-curves.png` |
+| `make lock-transient` | the relock transient of the last `make loop` run, drawn into `doc/lock-transient.png` |
+| `make crossings` | each block's shortest bench in the four crossings, recorded in `doc/crossings.md` |
+| `make swaps` | the loop's bring-up on the stand-ins with one block at a time on transistors (`doc/block-swaps.md`) |
 
 ## Layout of the repository
 
@@ -77,17 +104,48 @@ Two more targets run outside CI. `make steps` runs the code step and carry bench
 |---|---|
 | `spice/` | one subcircuit a file for the nine analog blocks, and the composite `cosal_analog` |
 | `rtl/` | the controller, one module a file |
-| `model/` | behavioural stand-ins of the analog blocks, their parameters, and the controller's `d_cosim` wrapper |
+| `model/` | behavioural stand-ins of the analog blocks, their first-cut parameters, the controller's `d_cosim` wrappers, and the plot generators |
 | `benches/` | ngspice decks and the loop and steps bench commands |
-| `cosal/` | measurement code and the shared parts of the command benches |
-| `tb/` | the controller's smoke testbench |
+| `cosal/` | measurement code, the block benches and fit of the model, the relock measurements, and the shared parts of the command benches |
+| `tb/` | the controller's smoke testbench, the logic bench with its plant and parameter sets, and the reset test |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
-| `doc/` | design review, failure notes, the record of the loop's block-by-block bring-up |
+| `doc/` | design review, failure notes, the record of the loop's block-by-block bring-up, the crossing runs and the plots |
 | `tests/` | unit tests, cases, fixtures and fault patches |
 
 ## Loop bench
 
-`benches/loop.py` is a command bench. Under `signoff` it builds its deck from `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `spice/cosal_analog.sp`, compiles the controller from `rtl/` with Icarus for `d_cosim`, and starts cold at 800 MHz: every node begins at 0 V, the supply ramps up in 1 ns with no operating point, the controller is held in reset and released at 10 ns, and the code register is opened by the controller's `code_init` until the first TDC sample. The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. The run stops 34 reference cycles after lock. It prints `lock_cycles` (reference cycles from reset release to lock), `phase_error_ps` (the mean over the last 32 locked cycles of the time from the rise of `clk` plus half a period to the rise of `clk_smp`, as a magnitude), `phase_error_peak_ps`, `power_mw` (analog supply power over the same window) and `cpu_s` (ngspice's CPU time). `python3 benches/loop.py --model` runs the same loop on the behavioural stand-ins.
+`benches/loop.py` is a command bench. Under `signoff` it builds its decks from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and compiles the controller from `rtl/` with Icarus for `d_cosim`. It first runs the model bench's block benches and fit (below), and runs the fitted model from reset release at 800 MHz to find the model's lock code. It then runs two transistor loops side by side, one ngspice process each:
+
+- The cold start at 800 MHz. Every node begins at 0 V, the supply ramps up in 1 ns with no operating point, the controller is held in reset and released at 10 ns, and the code register is opened by the controller's `code_init` until the first TDC sample. The run stops 34 reference cycles after lock.
+- The relock run. It starts in override at the model's lock code moved by 8 fine LSB. The code register is preset to that code through `init`, and the controller is preset in override with lock low by the relock wrapper (`model/cosal_ctrl_relock.sv`), which is bench code and not part of the controller. Before the controller leaves reset, the wrapper writes `ovr_en` = 0 through the register port, so the port's first load after reset releases the override. The run stops 34 reference cycles after lock.
+
+The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. Relock counts reference cycles from the `clk_ctl` edge at which the controller applies the release to the next rising edge of lock, and fails if lock was high at the release or never rises. The bench prints the distance the transistor run covered (start code to final lock code, in single steps), and the fitted model then replays exactly that distance from its own lock code.
+
+| Figure | Meaning |
+|---|---|
+| `lock_cycles` | reference cycles from reset release to lock, cold start |
+| `phase_error_ps`, `phase_error_peak_ps` | mean and peak over the last 32 locked cycles of the time from the rise of `clk` plus half a period to the rise of `clk_smp`, as a magnitude |
+| `power_mw` | analog supply power over the same window |
+| `relock_cycles`, `relock_cycles_model` | relock on transistors and on the fitted model |
+| `relock_error_pct` | the model's relock against the transistors' |
+| `relock_distance_lsb` | single steps from the start code to the final lock code on transistors |
+| `relock_searches` | searches after the release, both runs together |
+| `relock_steps`, `relock_steps_model`, `relock_step_difference` | single steps to lock in each run, and their difference |
+| `cpu_s`, `relock_cpu_s`, `model_cpu_s` | ngspice CPU time of the cold start, of the relock run, and of the block benches and model runs |
+
+The path of each relock (every search and every single step, as codes) is written to the bench's log. `python3 benches/loop.py --cold-only` runs the cold start alone, `python3 benches/loop.py --model` runs the same loop on the first-cut stand-ins, and `make lock-transient` draws the relock transient of the last typical-corner loop run into `doc/lock-transient.png`.
+
+## Model bench
+
+`python3 benches/loop.py --fit-only` is the `model` command bench. It measures every block at the corner through block benches, two at a time: the line at every coarse code and at every fine code (500 MHz), the TDC's sampling instant after `clkb`, the detector's offset and dead zone, and the divider's capture instant and its `clk_ctl`, `ld` and output delays. It fits the stand-ins' tables from those figures (each tap's rise and fall delay, each multiplexer code and each fine code) and runs the fitted loop, with the same controller in `d_cosim`, from reset release at 500 and 800 MHz side by side. It prints `lock_cycles_500`, `lock_cycles_800`, the fitted figures (`fit_*`) and `cpu_s`. A loop that holds no lock within the allowed cycles prints the run length as a lower bound. `make tuning` draws the tuning curves of the three corners into `doc/tuning-curves.png`.
+
+## Logic bench
+
+`benches/logic.py` is a command bench with no corners. It runs the self-checking controller testbench (`tb/cosal_logic_tb.sv`) in Icarus around a plant written with the model's equations (`tb/cosal_plant.sv`): tap and fine-code delay tables, the detector's offset and dead zone, the TDC's sampling delay, the divider's decision latency and seeded decision noise, with one parameter set for each corner (`tb/plant_*.svh`). Each case prints its name and result, and the bench prints `failures`. The reset test (`tb/cosal_reset_tb.sv`) holds every input unknown during reset, then known, and prints `unknown_outputs`, the output bits still unknown after reset. `make logic` runs both outside `signoff`.
+
+## Supply bench
+
+`benches/supply.sp` runs the receiver, line, multiplexer, fine stage and output stage at 500 MHz with 20 mV peak to peak at 10 MHz on the one supply. It finds the code whose path lies nearest half a period inside the bench, then prints `jitter_pp_ps`, the peak-to-peak spread of the delay from each rising differential crossing at the input to the next rise of `clk_smp` over two ripple periods. It is a deterministic figure of a noiseless run, not random jitter. The measurement is `benches/supply_jitter.ctl`, which the unit tests run on ideal waveforms.
 
 ## Steps bench
 
