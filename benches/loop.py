@@ -30,6 +30,7 @@ STATES = ["v(override)", "v(state2)", "v(state1)", "v(state0)"]
 # Relock run: the start lies this many fine LSB from the model's lock code, and
 # the register port runs on its own clock, asynchronous to the reference.
 RELOCK_OFFSET = 8
+RELOCK_CYCLES = 160
 PCLK_PERIOD = 5e-9
 
 # Model bench: the fitted loop's frequencies, and the block benches' periods and steps.
@@ -680,7 +681,8 @@ def loop_run(args):
         corner=corner, frequency=frequency, model=False, transistor=[], params=None,
         power_up=True, edge=args.edge, start=args.start, step=args.step or 5e-12,
         max_cycles=args.max_cycles, codes=False, hold_lock=False)
-    again = argparse.Namespace(**{**vars(cold), "codes": True, "relock": start})
+    again = argparse.Namespace(**{**vars(cold), "codes": True, "relock": start,
+                                  "max_cycles": RELOCK_CYCLES})
     for name in ("cold", "relock"):
         (work / name).mkdir(exist_ok=True)
     log(f"cold start and relock on transistors side by side, {corner}, "
@@ -703,18 +705,45 @@ def loop_run(args):
                                       *window)
         high, low = measure.shortest_pulses(figures["time"], figures["smp"], half,
                                             figures["locked_at"], figures["time"][-1])
-        log(f"cold start: clk_smp in lock, shortest high {high * 1e12:.0f} ps, "
-            f"shortest low {low * 1e12:.0f} ps")
-        moved = relock_figures(done["relock"][0], vdd, frequency)
     except measure.MeasureError as problem:
         log(f"measurement failed: {problem}")
         return 1
+    log(f"cold start: clk_smp in lock, shortest high {high * 1e12:.0f} ps, "
+        f"shortest low {low * 1e12:.0f} ps")
+    log(f"lock_cycles, phase_error_ps and power_mw are from the cold start on transistors, "
+        f"{corner}")
+    print(f"lock_cycles = {figures['cycles']}")
+    print(f"phase_error_ps = {figures['error'] * 1e12:.2f}")
+    print(f"phase_error_peak_ps = {figures['peak'] * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_s = {cpu['cold']:.1f}")
+    print(f"relock_cpu_s = {cpu['relock']:.1f}")
+
+    # A relock run that can't be measured leaves its figures out, so its rows fail
+    # as not measured while the cold start's figures stand.
+    try:
+        fit_cpu += relock_replay(work, vdd, frequency, model, model_lock, start,
+                                 done["relock"][0])
+    except measure.MeasureError as problem:
+        log(f"relock figures not measured: {problem}")
+    print(f"model_cpu_s = {fit_cpu:.1f}")
+    log(f"wall time {monotonic() - began:.0f} s")
+    return 0
+
+
+def relock_replay(work, vdd, frequency, model, model_lock, start, folder):
+    """Measure the transistor relock, replay its distance on the model, print the figures.
+
+    Returns the model replay's CPU seconds; raises MeasureError when either
+    run can't be measured.
+    """
+    moved = relock_figures(folder, vdd, frequency)
     distance = relock.position(*moved["final"]) - relock.position(*moved["start"])
     log(f"relock on transistors: from {moved['start']} to {moved['final']}, {distance:+d} LSB, "
         f"{moved['cycles']} reference cycles, path {moved['path']}")
     if moved["start"] != start:
-        log(f"the relock run held {moved['start']} at the release, not the preset {start}")
-        return 1
+        raise measure.MeasureError(f"the relock run held {moved['start']} at the release, "
+                                   f"not the preset {start}")
 
     # Replay exactly that distance on the model
     replay = relock.code_at(relock.position(*model_lock) - distance, model_lock[0])
@@ -722,18 +751,13 @@ def loop_run(args):
     (work / "replay_build").mkdir(exist_ok=True)
     replay_vvp = compile_controller(work / "replay_build", replay)
     if replay_vvp is None:
-        return 1
+        raise measure.MeasureError("the replay's controller does not compile")
     model_again = argparse.Namespace(**{**vars(model), "hold_lock": False, "relock": replay})
     (work / "replay").mkdir(exist_ok=True)
-    try:
-        done_model, seconds = run_side_by_side(
-            work, [("replay", deck(model_again, vdd, replay_vvp, work / "replay"))])
-        fit_cpu += seconds
-        replayed = relock_figures(done_model["replay"][0], vdd, frequency)
-        error_pct = relock.error_pct(replayed["cycles"], moved["cycles"])
-    except measure.MeasureError as problem:
-        log(f"model replay failed: {problem}")
-        return 1
+    done, seconds = run_side_by_side(
+        work, [("replay", deck(model_again, vdd, replay_vvp, work / "replay"))])
+    replayed = relock_figures(done["replay"][0], vdd, frequency)
+    error_pct = relock.error_pct(replayed["cycles"], moved["cycles"])
     model_distance = relock.position(*replayed["final"]) - relock.position(*replayed["start"])
     log(f"relock on the model: from {replayed['start']} to {replayed['final']}, "
         f"{model_distance:+d} LSB, {replayed['cycles']} reference cycles, "
@@ -741,13 +765,7 @@ def loop_run(args):
     write_trace(work / "relock_transistors.csv", moved["trace"])
     write_trace(work / "relock_model.csv", replayed["trace"])
 
-    # Figures
-    log(f"lock_cycles, phase_error_ps and power_mw are from the cold start on transistors, "
-        f"{corner}; relock_cycles_model from the fitted model")
-    print(f"lock_cycles = {figures['cycles']}")
-    print(f"phase_error_ps = {figures['error'] * 1e12:.2f}")
-    print(f"phase_error_peak_ps = {figures['peak'] * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    log("relock_cycles is from transistors, relock_cycles_model from the fitted model")
     print(f"relock_cycles = {moved['cycles']}")
     print(f"relock_cycles_model = {replayed['cycles']}")
     print(f"relock_error_pct = {error_pct:.2f}")
@@ -756,11 +774,7 @@ def loop_run(args):
     print(f"relock_steps = {moved['steps']}")
     print(f"relock_steps_model = {replayed['steps']}")
     print(f"relock_step_difference = {abs(moved['steps'] - replayed['steps'])}")
-    print(f"cpu_s = {cpu['cold']:.1f}")
-    print(f"relock_cpu_s = {cpu['relock']:.1f}")
-    print(f"model_cpu_s = {fit_cpu:.1f}")
-    log(f"wall time {monotonic() - began:.0f} s")
-    return 0
+    return seconds
 
 
 def main():
