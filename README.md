@@ -133,7 +133,7 @@ The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 
 | `relock_steps`, `relock_steps_model`, `relock_step_difference` | single steps to lock in each run, and their difference |
 | `cpu_s`, `relock_cpu_s`, `model_cpu_s` | ngspice CPU time of the cold start, of the relock run, and of the block benches and model runs |
 
-The path of each relock (every search and every single step, as codes) is written to the bench's log. `python3 benches/loop.py --cold-only` runs the cold start alone, `python3 benches/loop.py --model` runs the same loop on the first-cut stand-ins, and `make lock-transient` draws the relock transient of the last typical-corner loop run into `doc/lock-transient.png`.
+The path of each relock (every search and every single step, as codes) is written to the bench's log. The sign-off configuration runs the loop bench as `python3 benches/loop.py --power-up --cold-only`, the cold start alone, because the relock run on transistors does not yet give a figure: its `clk_smp` stays low after the supply ramp (see `signoff/pending`). `python3 benches/loop.py --cold-only` runs the cold start alone, `python3 benches/loop.py --model` runs the same loop on the first-cut stand-ins, and `make lock-transient` draws the relock transient of the last typical-corner loop run into `doc/lock-transient.png`.
 
 ## Model bench
 
