@@ -193,5 +193,5 @@ Review of the first loop
      - With a 52 ps step and a 7.3 ps LSB at ff, a carry leaves under 1 ps of move, so an uneven LSB could make a carry move the wrong way.
      - minor
      - None in the design. The carry value is one register for every corner.
-     - The ``steps`` bench prints each carry's move at every corner. A carry down moves the wrong way at tt and ff, which stands as the finding ``carry_value`` in ``signoff/pending``.
+     - The ``steps`` bench prints each carry's move at every corner. Before the fine stage's NMOS was strengthened, a carry down moved 1.2 to 6.5 ps the wrong way at tt and ff. With the CI run of commit 94c99d5 no carry moves the wrong way at any corner (``wrong_way_moves`` 0 at tt, ss and ff).
 

@@ -39,35 +39,36 @@ An override (`ovr_en` = 1) clears lock at once, freezes the search and both lock
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock after reset release, 800 MHz | 256 cycles or less | 98 | 98 | 98 | `loop` bench | schematic |
-| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 5.3 | 46.8 (unmet) | 1.9 | `loop` bench | schematic |
-| Analog power, 800 MHz, locked | 8 mW or less at tt | 4.85 | 4.56 | 5.20 | `loop` bench | schematic |
-| Loop delay at minimum code | 575 ps or less at ss | 356 | 494 | 247 | `line` bench | schematic |
-| Loop delay at maximum code, 500 MHz | 1,100 ps or more at ff | 2,642 | 3,509 | 2,000 | `line` bench | schematic |
-| Fine range over the largest coarse step | 1.2 steps or more | 1.93 | 1.69 | 2.11 | `line` bench | schematic |
-| Fine LSB (mean) | 13 ps or less | 8.8 | 10.5 | 7.3 | `line` bench | schematic |
-| Coarse step | | 68 | 90 to 93 | 52 | `line` bench | schematic |
-| Receiver half-period error | 4 ps or less | 1.6 | 2.3 | 0.9 | `line` bench | schematic |
-| Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 0 | `steps` bench | schematic |
+| Lock after reset release, 800 MHz | 256 cycles or less | 103 | 98 | 103 | `loop` bench, cold start | schematic |
+| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 4.5 | 8.1 | 7.1 | `loop` bench, cold start | schematic |
+| Peak phase error over the last 32 locked cycles | | 8.4 | 13.2 | 10.1 | `loop` bench, cold start | schematic |
+| Analog power, 800 MHz, locked | 8 mW or less at tt | 5.41 | 5.05 | 6.00 | `loop` bench, cold start | schematic |
+| Relock after an override 8 fine LSB off, model against transistors | 20% or less | not measured | not measured | not measured | `loop` bench, relock run | (pending) |
+| Lock after reset release, 500 MHz | 256 cycles or less | 100 | 100 | 100 | `model` bench | model |
+| Lock after reset release, 800 MHz | | 97 | 97 | 97 | `model` bench | model |
+| Loop delay at minimum code | 575 ps or less | 362 | 488 | 253 | `line` bench | schematic |
+| Loop delay at maximum code, 500 MHz | 1,100 ps or more | 2,593 | 3,442 | 1,960 | `line` bench | schematic |
+| Fine range over the largest coarse step | 1.2 steps or more | 1.62 | 1.40 | 1.71 | `line` bench | schematic |
+| Fine LSB (mean) | 13 ps or less | 7.7 | 8.8 | 6.5 | `line` bench | schematic |
+| Largest coarse step | | 71 | 94 | 56 | `line` bench | schematic |
+| Receiver half-period error, code 1 and code 0 | 4 ps or less | 1.48, 1.57 | 1.62, 1.78 | 1.42, 1.47 | `line` bench | schematic |
+| Move of `clk` between coarse codes 0 and 1 | 1 ps or less | 0.09 | 0.16 | 0.05 | `line` bench | schematic |
+| Receiver delay, input pins to `clk` | budget 200 ps at ss | 164 | 204 | 123 | `line` bench | schematic |
+| Receiver power | budget 0.8 mW at tt | 1.02 | 0.92 | 1.31 | `line` bench | schematic |
+| Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 24.4 | 27.4 | 20.2 | `supply` bench | schematic |
+| Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 1 | `steps` bench | schematic |
 | TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic |
-| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.373 (unmet) | 0.360 (unmet) | 0.409 | `steps` bench | schematic |
-| Delay of an edge between the old and new code, away from both | 3 ps or less | 0.5 | 63.4 (unmet) | 0.3 | `steps` bench | schematic |
-| Carries that move the edge the wrong way, of 24 | | 0 | 0 | 12 | `steps` bench | schematic |
-| Detector offset, mean and sigma of 30 samples | 15 ps or less at 3 sigma | -0.2, 1.4 | 1.0, 1.9 | 0.3, 0.9 | `pd` bench | schematic |
-| Detector dead zone, mean and sigma of 30 samples | 15 ps or less at 3 sigma | 1.4, 0.6 | 1.9, 0.8 | 1.0, 0.5 | `pd` bench | schematic |
-| Offset plus dead zone, 3 sigma, worst corner | 15 ps or less | | 11.1 | | `pd` bench | schematic |
-| Lock after reset release, behavioural loop | | 97 | | | `python3 benches/loop.py --model` | model |
-| Loop bench CPU time | | 1,213 s | 1,114 s | 1,239 s | `loop` bench | schematic |
-| Steps bench CPU time, three runs side by side | | 1,482 s | 1,345 s | 1,629 s | `steps` bench | schematic |
+| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.464 | 0.443 | 0.460 | `steps` bench | schematic |
+| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.56 | 22.9 (unmet) | 0.85 | `steps` bench | schematic |
+| Carries that move the edge the wrong way, of 24 | | 0 | 0 | 0 | `steps` bench | schematic |
+| Steps bench CPU time, three runs side by side | | 1,600 s | 1,431 s | 1,697 s | `steps` bench | schematic |
+| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench | RTL around the model's plant |
+| Loop bench CPU time, cold start | 30 minutes a run | 1,449 s | 1,299 s | 1,465 s | `loop` bench | schematic |
 
-The transistor figures come from one CI run of `signoff run signoff/cosal.toml` on commit bc84985, and `signoff sim signoff/cosal.toml BENCH --corner C` gives the same numbers. The loop figures are from the power-up cold start at every corner. At ss the loop locks at coarse code 0, where the selected mux switch loads `clk` itself and delays it by about 40 ps. `clk_smp` is then aligned with `clkb`, as intended, but lies 47 ps after `clk` plus half a period, which is how the static phase error is defined, so the row is unmet there and stands in `signoff/pending`. A code load between coarse codes 0 and 1 there moves the edge over two reference cycles, partly because `clk` itself moves with that load, and at 650 MHz a load at ss leaves up to 3.6 ps of its move on the following edge.
+The figures come from the CI run of `.ci/run` on a fresh clone of commit 94c99d5 (`signoff run signoff/cosal.toml`), and `signoff sim signoff/cosal.toml BENCH --corner C` gives the same numbers. The input-range rows (0.6 and 1.2 V common mode with 200 and 400 mV a side at every corner, and 0.6, 0.9 and 1.2 V at ss with -40 C) and the steps, detector and fault results are in that run's `spec/table.md`. The relock run on transistors does not give a figure yet: its `clk_smp` stays low after the supply ramp when the code register is preset to the start code through `init`, so the sign-off loop bench runs the cold start alone and the relock rows stand in `signoff/pending`.
 
-The shortest pulse at `clk_smp` is a high pulse of the steady clock, not a runt of a code load (in every waveform of the CI run's `steps` bench, the shortest high pulse equals a steady value that repeats through the run). The coarse line, fine stage and output stage shorten the high time to 0.36 to 0.41 of the period (`doc/failures/clock-duty.md`), and the loop bench sees the same in lock (485 ps at tt and ss, 800 MHz). At ff a carry down moves the edge 3.7 to 4.2 ps later instead of earlier, because seven fine LSBs there exceed the coarse step. CPU times are ngspice's, measured while the CI run's other simulations shared the machine's eight cores.
-
-The detector figures are from the same CI run. The behavioural loop uses first-cut typical parameters that are not fitted yet, so its figure only shows that the controller and the stand-ins close the loop. `doc/block-swaps.md` records that loop with one block at a time on transistors.
-
-Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
