@@ -216,7 +216,16 @@ def phase_error(clock_rises, sampler_rises, period, start, cycles=32):
     if sampler_rises.size < cycles:
         raise MeasureError(
             f"{sampler_rises.size} sampler edges after {start:g}, {cycles} needed")
-    sampler_rises = sampler_rises[-cycles:]
+    _, error = pair_with_clock(clock_rises, sampler_rises[-cycles:], period)
+    return abs(float(np.mean(error))), float(np.max(np.abs(error)))
+
+
+def pair_with_clock(clock_rises, sampler_rises, period):
+    """Pair each sampler rise with the clock rise nearest half a period before it.
+
+    Returns (paired clock rises, sampler rise less paired rise less half a
+    period); raises if any error exceeds a quarter period.
+    """
     target = sampler_rises - period / 2
     index = np.clip(np.searchsorted(clock_rises, target), 1, clock_rises.size - 1)
     before, after = clock_rises[index - 1], clock_rises[index]
@@ -225,7 +234,7 @@ def phase_error(clock_rises, sampler_rises, period, start, cycles=32):
     if np.any(np.abs(error) > period / 4):
         worst = float(np.max(np.abs(error)))
         raise MeasureError(f"a sampler edge lies {worst:g} from its clock edge plus half a period")
-    return abs(float(np.mean(error))), float(np.max(np.abs(error)))
+    return paired, error
 
 
 def average_power(time, voltage, current, start=None, stop=None):

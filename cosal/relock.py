@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from cosal.measure import MeasureError, crossings, edge_times
+from cosal.measure import MeasureError, crossings, edge_times, pair_with_clock
 
 # Controller states, as the status register reports them
 LOAD, SAR, TRACK = 2, 3, 5
@@ -135,12 +135,6 @@ def phase_trace(clock_rises, sampler_rises, period, start):
     sampler_rises = sampler_rises[sampler_rises > start]
     if clock_rises.size < 2 or sampler_rises.size == 0:
         raise MeasureError("no clock or sampler edges after the start")
-    target = sampler_rises - period / 2
-    index = np.clip(np.searchsorted(clock_rises, target), 1, clock_rises.size - 1)
-    before, after = clock_rises[index - 1], clock_rises[index]
-    paired = np.where(np.abs(target - before) <= np.abs(target - after), before, after)
-    error = sampler_rises - (paired + period / 2)
-    if np.any(np.abs(error) > period / 4):
-        raise MeasureError("a sampler edge lies more than a quarter period from its place")
+    paired, error = pair_with_clock(clock_rises, sampler_rises, period)
     cycles = np.ceil((paired - start) / period - 1e-6).astype(int)
     return cycles, error
