@@ -155,54 +155,23 @@ def controller_lines(vvp, relock_run=False):
 def control_lines(run, vdd):
     """Run in chunks until lock, then 32 more reference cycles and a margin.
 
-    With run.hold_lock, a lock that drops again sends the run on to the end
-    of the allowed cycles, so a lock that does not hold is never cut short.
+    The transient reaches past the give-up time, so a late lock still gets
+    its tail. With run.hold_lock, a lock that drops again sends the run on to
+    the end of the allowed cycles, so a lock that does not hold is never cut
+    short.
     """
     period = 1 / run.frequency
     tstop = stop_time(run)
     tail = (LOCKED_CYCLES + 2) * period
-    codes = CODES + (STATES if getattr(run, "relock", None) else [])
-    if not run.hold_lock:
-        return [
-            "",
-            ".control",
-            wrap("save " + " ".join(WAVES + codes)),
-            f"let t_end = {tstop:g}",
-            "let locked = 0",
-            f"let t_next = {CHUNK:g}",
-            "stop when time > $&t_next",
-            f"tran {run.step:g} {tstop:g} 0 {run.step:g}" + (" uic" if run.power_up else ""),
-            "let t_now = time[length(time) - 1]",
-            "while t_now < t_end - 1e-12",
-            "  let lk = v(lock)[length(time) - 1]",
-            "  if locked = 0",
-            f"    if lk > {vdd / 2:g}",
-            "      let locked = 1",
-            f"      let t_end = t_now + {tail:g}",
-            "    end",
-            "  end",
-            "  let t_ns = t_now * 1e9",
-            "  echo progress $&t_ns ns lock $&lk",
-            f"  let t_next = t_now + {CHUNK:g}",
-            "  if t_next > t_end",
-            "    let t_next = t_end",
-            "  end",
-            "  delete all",
-            "  stop when time > $&t_next",
-            "  resume",
-            "  let t_now = time[length(time) - 1]",
-            "end",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            wrap("wrdata loop.txt " + " ".join(WAVES)),
-            wrap("wrdata codes.txt " + " ".join(codes)) if run.codes else "",
-            "rusage everything",
-            ".endc",
-            ".end",
-        ]
-
-    # The transient reaches past the give-up time, so a late lock still gets its tail
     limit = tstop + tail
+    codes = CODES + (STATES if getattr(run, "relock", None) else [])
+    dropped = [
+        "  else",
+        f"    if lk < {vdd / 2:g}",
+        "      let locked = 0",
+        f"      let t_end = {tstop:g}",
+        "    end",
+    ] if run.hold_lock else []
     return [
         "",
         ".control",
@@ -227,12 +196,12 @@ def control_lines(run, vdd):
         f"    if lk > {vdd / 2:g}",
         "      let locked = 1",
         f"      let t_end = t_now + {tail:g}",
+        # Keep the end inside the transient, or a resume past it would run nothing
+        f"      if t_end > {limit:g}",
+        f"        let t_end = {limit:g}",
+        "      end",
         "    end",
-        "  else",
-        f"    if lk < {vdd / 2:g}",
-        "      let locked = 0",
-        f"      let t_end = {tstop:g}",
-        "    end",
+        *dropped,
         "  end",
         "  let t_ns = t_now * 1e9",
         "  echo progress $&t_ns ns lock $&lk",

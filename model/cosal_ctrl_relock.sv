@@ -52,15 +52,18 @@ module cosal_ctrl_relock #(
     /* verilator lint_on PINCONNECTEMPTY */
 
     // Hold the start codes in the code register through init during reset
-    logic [4:0]  start_gray;
-    logic [14:0] start_thermometer;
-    always_comb begin
-        start_gray = START_COARSE ^ (START_COARSE >> 1);
-        for (int i = 0; i < 15; i++)
-            start_thermometer[i] = 4'(i) < START_FINE;
-    end
+    localparam logic [4:0]  start_gray        = START_COARSE ^ (START_COARSE >> 1);
+    localparam logic [14:0] start_thermometer = 15'h7fff >> (5'd15 - 5'(START_FINE));
 
-    assign dout[26]    = rst_n ? code_init : 1'b1;
+    // The shim passes an output to the deck only when it changes after the
+    // start, so a value set at time 0 never reaches the deck. Raise init at
+    // the first controller clock edge in reset, which the deck sees.
+    logic init_seen = 1'b0;
+    always @(posedge clk)
+        if (rst_n === 1'b0)
+            init_seen <= 1'b1;
+
+    assign dout[26]    = rst_n ? code_init : init_seen;
     assign dout[23:19] = rst_n ? cg : start_gray;
     assign dout[18:4]  = rst_n ? ft : start_thermometer;
     assign dout[3]     = ctrl.core.ovr_en;

@@ -43,7 +43,11 @@ An override (`ovr_en` = 1) clears lock at once, freezes the search and both lock
 | Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 4.5 | 8.1 | 7.1 | `loop` bench, cold start | schematic |
 | Peak phase error over the last 32 locked cycles | | 8.4 | 13.2 | 10.1 | `loop` bench, cold start | schematic |
 | Analog power, 800 MHz, locked | 8 mW or less at tt | 5.41 | 5.05 | 6.00 | `loop` bench, cold start | schematic |
-| Relock after an override 8 fine LSB off, model against transistors | 20% or less | not measured | not measured | not measured | `loop` bench, relock run | (pending) |
+| Relock after an override 8 fine LSB off, transistors (reference cycles) | | 112 | 120 | 128 | `loop` bench, relock run | schematic |
+| Relock on the fitted model over the same distance, and its error | 20% or less | 112, 0% | 128, 6.7% | 128, 0% | `loop` bench, model replay | model |
+| Distance covered by the relock on transistors | 6 to 10 LSB | 7 | 8 | 9 | `loop` bench, relock run | schematic |
+| Searches after the release, both runs | none | 0 | 0 | 0 | `loop` bench | schematic and model |
+| Single steps to lock, transistors and model | within 1 | 11, 11 | 12, 13 | 13, 13 | `loop` bench | schematic and model |
 | Lock after reset release, 500 MHz | 256 cycles or less | 100 | 100 | 100 | `model` bench | model |
 | Lock after reset release, 800 MHz | | 97 | 97 | 97 | `model` bench | model |
 | Loop delay at minimum code | 575 ps or less | 362 | 488 | 253 | `line` bench | schematic |
@@ -65,8 +69,9 @@ An override (`ovr_en` = 1) clears lock at once, freezes the search and both lock
 | Steps bench CPU time, three runs side by side | | 1,600 s | 1,431 s | 1,697 s | `steps` bench | schematic |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench | RTL around the model's plant |
 | Loop bench CPU time, cold start | 30 minutes a run | 1,449 s | 1,299 s | 1,465 s | `loop` bench | schematic |
+| Loop bench CPU time, relock run | 30 minutes a run | 1,701 s | 1,605 s | 1,793 s | `loop` bench | schematic |
 
-The figures come from the CI run of `.ci/run` on a fresh clone of commit 94c99d5 (`signoff run signoff/cosal.toml`), and `signoff sim signoff/cosal.toml BENCH --corner C` gives the same numbers. The input-range rows (0.6 and 1.2 V common mode with 200 and 400 mV a side at every corner, and 0.6, 0.9 and 1.2 V at ss with -40 C) and the steps, detector and fault results are in that run's `spec/table.md`. The relock run on transistors does not give a figure yet: its `clk_smp` stays low after the supply ramp when the code register is preset to the start code through `init`, so the sign-off loop bench runs the cold start alone and the relock rows stand in `signoff/pending`.
+The figures come from the CI run of `.ci/run` on a fresh clone of commit 94c99d5 (`signoff run signoff/cosal.toml`), and `signoff sim signoff/cosal.toml BENCH --corner C` gives the same numbers. The input-range rows (0.6 and 1.2 V common mode with 200 and 400 mV a side at every corner, and 0.6, 0.9 and 1.2 V at ss with -40 C) and the steps, detector and fault results are in that run's `spec/table.md`. The relock figures come from later runs on the same netlists, after the controller wrappers were made to pass `init` during reset (`doc/failures/cosim-init-at-start.md`): `signoff sim signoff/cosal.toml loop --corner tt` and `--corner ss`, and at ff the bench's relock run and model replay alone (the cold start's ff run had already passed in CI). `doc/lock-transient.png` draws the tt relock against the model.
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -117,7 +122,7 @@ More targets run outside CI:
 
 `benches/loop.py` is a command bench. Under `signoff` it builds its decks from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and compiles the controller from `rtl/` with Icarus for `d_cosim`. It first runs the model bench's block benches and fit (below), and runs the fitted model from reset release at 800 MHz to find the model's lock code. It then runs two transistor loops side by side, one ngspice process each:
 
-- The cold start at 800 MHz. Every node begins at 0 V, the supply ramps up in 1 ns with no operating point, the controller is held in reset and released at 10 ns, and the code register is opened by the controller's `code_init` until the first TDC sample. The run stops 34 reference cycles after lock.
+- The cold start at 800 MHz. Every node begins at 0 V, the supply ramps up in 1 ns with no operating point, the controller is held in reset and released at 10 ns, and the code register is opened by the controller's `code_init` from the first `clk_ctl` edge in reset until the first TDC sample. The run stops 34 reference cycles after lock.
 - The relock run. It starts in override at the model's lock code moved by 8 fine LSB. The code register is preset to that code through `init`, and the controller is preset in override with lock low by the relock wrapper (`model/cosal_ctrl_relock.sv`), which is bench code and not part of the controller. Before the controller leaves reset, the wrapper writes `ovr_en` = 0 through the register port, so the port's first load after reset releases the override. The run stops 34 reference cycles after lock.
 
 The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. Relock counts reference cycles from the `clk_ctl` edge at which the controller applies the release to the next rising edge of lock, and fails if lock was high at the release or never rises. The bench prints the distance the transistor run covered (start code to final lock code, in single steps), and the fitted model then replays exactly that distance from its own lock code.
@@ -134,7 +139,7 @@ The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 
 | `relock_steps`, `relock_steps_model`, `relock_step_difference` | single steps to lock in each run, and their difference |
 | `cpu_s`, `relock_cpu_s`, `model_cpu_s` | ngspice CPU time of the cold start, of the relock run, and of the block benches and model runs |
 
-The path of each relock (every search and every single step, as codes) is written to the bench's log. The sign-off configuration runs the loop bench as `python3 benches/loop.py --power-up --cold-only`, the cold start alone, because the relock run on transistors does not yet give a figure: its `clk_smp` stays low after the supply ramp (see `signoff/pending`). `python3 benches/loop.py --cold-only` runs the cold start alone, `python3 benches/loop.py --model` runs the same loop on the first-cut stand-ins, and `make lock-transient` draws the relock transient of the last typical-corner loop run into `doc/lock-transient.png`.
+The path of each relock (every search and every single step, as codes) is written to the bench's log. `python3 benches/loop.py --cold-only` runs the cold start alone, `python3 benches/loop.py --model` runs the same loop on the first-cut stand-ins, and `make lock-transient` draws the relock transient of the last typical-corner loop run into `doc/lock-transient.png`.
 
 ## Model bench
 
