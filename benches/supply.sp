@@ -126,8 +126,8 @@ XMBr_n ref_copy clkb 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.35 ad=0.435 as=0.435 
 Cwref clkb 0 4f $ wire, estimate
 
 * load the mux output with the retime clock input of cosal_codereg
-XMRc_p rclk_copy mux_out vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMRc_n rclk_copy mux_out 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRc_p rclk_copy mux_out vdd vdd sky130_fd_pr__pfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMRc_n rclk_copy mux_out 0 0 sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * load clk_smp with 200 fF of samplers, the route and the detector feedback input
 XCsmp0 clk_smp 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF each at tt

@@ -150,7 +150,7 @@ def line_deck(title, models, vdd, period, settings, step):
     lines += inverter("tdc_gate", "clkb", 3, 2.4) + inverter("tdc_clock", "clkb", 0.42, 0.42)
     lines += inverter("tdc_latch", "clkb", 0.84, 0.42)
     lines += ["", "* retime clock input of cosal_codereg"]
-    lines += inverter("retime_clock", "mux_out", 2.5, 1)
+    lines += inverter("retime_clock", "mux_out", 2.8, 0.7)
     lines += [
         "",
         "* wires of cosal_analog and 200 fF of samplers",

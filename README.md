@@ -63,15 +63,15 @@ An override (`ovr_en` = 1) clears lock at once, freezes the search and both lock
 | Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 1 | `steps` bench | schematic |
 | TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic |
-| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.464 | 0.443 | 0.460 | `steps` bench | schematic |
-| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.56 | 22.9 (unmet) | 0.85 | `steps` bench | schematic |
+| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.463 | 0.424 | 0.460 | `steps` bench | schematic |
+| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.23 | 3.38 (unmet) | 0.86 | `steps` bench | schematic |
 | Carries that move the edge the wrong way, of 24 | | 0 | 0 | 0 | `steps` bench | schematic |
-| Steps bench CPU time, three runs side by side | | 1,600 s | 1,431 s | 1,697 s | `steps` bench | schematic |
+| Steps bench CPU time | | 1,640 s | 1,166 s | 1,782 s | `steps` bench | schematic |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench | RTL around the model's plant |
 | Loop bench CPU time, cold start | 30 minutes a run | 1,449 s | 1,299 s | 1,465 s | `loop` bench | schematic |
 | Loop bench CPU time, relock run | 30 minutes a run | 1,701 s | 1,605 s | 1,793 s | `loop` bench | schematic |
 
-The figures come from the CI run of `.ci/run` on a fresh clone of commit 94c99d5 (`signoff run signoff/cosal.toml`), and `signoff sim signoff/cosal.toml BENCH --corner C` gives the same numbers. The input-range rows (0.6 and 1.2 V common mode with 200 and 400 mV a side at every corner, and 0.6, 0.9 and 1.2 V at ss with -40 C) and the steps, detector and fault results are in that run's `spec/table.md`. The relock figures come from later runs on the same netlists, after the controller wrappers were made to pass `init` during reset (`doc/failures/cosim-init-at-start.md`): `signoff sim signoff/cosal.toml loop --corner tt` and `--corner ss`, and at ff the bench's relock run and model replay alone (the cold start's ff run had already passed in CI). `doc/lock-transient.png` draws the tt relock against the model.
+The figures come from the CI run of `.ci/run` on a fresh clone of commit 94c99d5 (`signoff run signoff/cosal.toml`), and `signoff sim signoff/cosal.toml BENCH --corner C` gives the same numbers. The input-range rows (0.6 and 1.2 V common mode with 200 and 400 mV a side at every corner, and 0.6, 0.9 and 1.2 V at ss with -40 C) and the steps, detector and fault results are in that run's `spec/table.md`. The relock figures come from later runs on the same netlists, after the controller wrappers were made to pass `init` during reset (`doc/failures/cosim-init-at-start.md`): `signoff sim signoff/cosal.toml loop --corner tt` and `--corner ss`, and at ff the bench's relock run and model replay alone (the cold start's ff run had already passed in CI). `doc/lock-transient.png` draws the tt relock against the model. The `steps` bench figures are from single runs (`signoff sim signoff/cosal.toml steps --corner C`) with the second code register (`doc/failures/code-register-window.md`).
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
