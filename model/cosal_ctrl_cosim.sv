@@ -43,7 +43,10 @@ module cosal_ctrl_cosim (
     // The shim passes an output to the deck only when it changes after the
     // start, so init, which reset sets at time 0, would never reach the code
     // register. Raise it at the first controller clock edge in reset instead.
-    logic init_seen = 1'b0;
+    logic init_seen;
+
+    initial init_seen = 1'b0;
+
     always @(posedge din[3])
         if (din[2] === 1'b0)
             init_seen <= 1'b1;

@@ -58,7 +58,10 @@ module cosal_ctrl_relock #(
     // The shim passes an output to the deck only when it changes after the
     // start, so a value set at time 0 never reaches the deck. Raise init at
     // the first controller clock edge in reset, which the deck sees.
-    logic init_seen = 1'b0;
+    logic init_seen;
+
+    initial init_seen = 1'b0;
+
     always @(posedge clk)
         if (rst_n === 1'b0)
             init_seen <= 1'b1;

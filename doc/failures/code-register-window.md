@@ -85,8 +85,46 @@ The overshoot comes from the line. With the select and fine code lines driven fr
 
 The bank now shuts when `capture` falls, because the `rclk_b` pull-up is kept small. That is 0.65 ns after `rclk` rises at ss, and 0.8 ns for the PMOS side, against 0.5 ns and 0.73 ns with the committed netlist. The codes are held five periods after `ld` falls by the controller and 1.25 periods by the `steps` bench, whose four `ld` phases still leave 250 ps to spare at ss and 800 MHz.
 
-Attempt 2 is not adopted yet, because the intermediate delay is still over 3 ps at ss and the `steps` bench has not been run with it at tt and ff.
+Attempt 2 was adopted. The `steps` bench then read 1.23 ps at tt and 0.86 ps at ff, with shortest pulses of 0.463 and 0.460 and no missing or extra edge (`signoff sim signoff/cosal.toml steps --corner tt` and `--corner ff`), and the loop bench at ss locked in 98 cycles with 8.98 ps of static phase error and relocked in 120 cycles (`signoff sim signoff/cosal.toml loop --corner ss`). The row stays unmet at ss, at 3.38 ps.
 
 ## Next step after attempt 2
 
 The code register switches inside the window at ss and 800 MHz, so a faster register gains nothing more. You can bring the intermediate delay under 3 ps there only if the line settles within the shortened low phase (the fine stage's pull-up and the mux output are the slow nodes), or if the codes change while the selected tap and its neighbours are high. In that case the shortened phase is a high phase, and the first rising edge after a step follows a full low phase. That changes the timing rule of the code register in the architecture (Blocks), so it needs its own review first.
+
+## Attempt 3
+
+Single loads of the `steps` bench's netlist reproduce the bench when they use the sign-off ss corner, with its high resistor and capacitor values (schematic, ss, 800 MHz, `ld` phase 0, start at code (1, 15), then a carry up, a step down, a step up and a carry down). They read 1.59, 2.91, 3.38 and 2.21 ps of intermediate delay, as the bench does at that phase. The kit's plain ss section, with nominal resistors and capacitors, reads 2.90 ps for the step up.
+
+The table follows the rising edge along the line. The distance from the rail is the level that a node reaches before its next edge in steady state, taken from the rail that it leaves, and a negative distance is an undershoot past the rail. For a tap it includes the dip that its own input edge couples in just before it rises. The last two columns give how much later the node crosses half the supply at the first edge after a step than at the settled edge. The output stage is a single inverter, so `clk_smp` is its only node.
+
+| Node | Distance from the rail, code 1 | Distance from the rail, code 2 | First edge after the step up (1 to 2) | First edge after the step down (2 to 1) |
+|---|---|---|---|---|
+| `tap1` | -12 mV | -39 mV | 0.0 ps | -3.2 ps |
+| `tap2` | -29 mV | -18 mV | +1.1 ps | -1.8 ps |
+| Local node of the mux (`local0`) | 7 mV | 3 mV | +1.7 ps | +2.6 ps |
+| `mux_out` | 15 mV | 11 mV | +1.5 ps | +2.4 ps |
+| `fine_out` | 4 mV | 2 mV | +2.8 ps | -1.1 ps |
+| Fine loads switched in | 8 mV | 6 mV | +2.8 ps | -1.1 ps |
+| `clk_smp` | 14 mV | 11 mV | +3.3 ps | -2.9 ps |
+
+After the step up, whose low phase is a tap longer, the whole line sits closer to its rails than in steady state (`mux_out` at -2 mV, `fine_out` 8 mV above the supply, `clk_smp` at 0 mV), and every stage comes late: the new tap by 1.1 ps, because the mux tree that it now drives starts lower, the mux by 0.6 ps, the fine stage by 1.3 ps and the output stage by 0.5 ps. After the step down the line is further from its rails (`mux_out` at 40 mV, `fine_out` and its loads 22 and 30 mV short, `clk_smp` at 43 mV), so the fine stage comes 3.5 ps early and the output stage 1.8 ps early. The mux then comes 5.8 ps late and the new tap 3.2 ps early, because the new select is still turning on as the tap rises.
+
+Two nodes settle slowly. `mux_out` is charged through two pass gates and reaches only 1.55 V before it falls, and its low level still lies 11 to 15 mV above ground at the next rise, so the selected tap also keeps a tail (13 mV above ground just before it rises, against 6 mV when it is not selected). `clk_smp` falls through the 3.5 um NMOS of the output stage in about 500 ps. The fine stage adds the most, because its output falls slowly through its 3.5 um NMOS, so a few millivolts at its input or output cost a picosecond.
+
+One change was tried at a time, on the same single loads:
+
+| Variant (intermediate delay in ps) | Carry up | Step down | Step up | Carry down | Shortest high and low pulse | Delay at code (1, 8) |
+|---|---|---|---|---|---|---|
+| Committed | 1.59 | 2.91 | 3.38 | 2.21 | 622 and 530 ps | 657.1 ps |
+| Fine stage PMOS 12 um instead of 8 um | 2.07 | 1.28 | 24.73 | 3.55 | 536 and 606 ps | 689.5 ps |
+| Output stage NMOS 7 um instead of 3.5 um | 1.16 | 0.99 | 2.53 | 2.71 | 511 and 641 ps | 668.9 ps |
+| Output stage NMOS 5 um | 1.20 | 1.10 | 2.62 | 2.64 | 558 and 597 ps | 663.0 ps |
+| Mux pass NMOS 3 um instead of 2 um, both levels | 1.63 | 3.93 | 3.16 | 0.67 | 601 and 549 ps | 663.3 ps |
+
+A wider output stage NMOS settles `clk_smp` (within 5 mV of ground before every rise with 5 um) and removes the early error after a shortened low phase. That error had hidden the late one of the select that is still turning on, so the carry down grows while the step up shrinks, and the two meet near 2.6 ps. The wider pass NMOS halves the residue of `mux_out` and helps the carry down, but the step down then reads 3.9 ps early, because the fine stage is left unsettled. The wider fine stage PMOS loads `mux_out`, which then rises 16 ps later. In the step up `ld` then rose about 170 ps after `rclk`, and `capture_next_b` fell 374 ps after `rclk` rose, in that same high phase. `capture` rose slowly and crossed half the supply only 341 ps after `rclk` fell, so `bank_clk` rose 482 ps after that fall and the selects changed 624 ps after it, inside the next high phase, with tap 1 and tap 2 both high. The phase of `ld` against `rclk` moves with the coarse code in the loop, so this sampling window may be reached there too, which has not been checked. It is a hazard of the code register, not of the variant.
+
+No variant brought all four cases under 2.5 ps, so the `steps` and `line` benches were not run with any of them. The line bench's minimum delay, fine range and LSB, and the duty cycle at tt and ff, were not checked. Attempt 3 is not adopted.
+
+## Next step after attempt 3
+
+None of the single sizing changes removed the overshoot, because the early and late errors cancel differently in each case. You should settle the line and also switch the select fully before the new tap rises. That means an output stage NMOS of about 5 um (check the shortest high pulse at tt and ff, and the pulse at the cold slow corner, against the note on the duty cycle of the sampler clock), together with select drive in which the new pass gate is fully on, and the old one fully off, before the new tap rises. The local select complements in the mux are minimum inverters, and the old complement rises 35 ps after the new tap in attempt 2. Before the register is changed again, save `sync_x`, `capture_next_b` and `capture` over a sweep of the `ld` phase against `rclk` at ss and 800 MHz, and find out whether `capture` can hang.
