@@ -40,38 +40,43 @@ An override (`ovr_en` = 1) clears lock at once, freezes the search and both lock
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
 | Lock after reset release, 800 MHz | 256 cycles or less | 103 | 98 | 103 | `loop` bench, cold start | schematic |
-| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 4.5 | 8.1 | 7.1 | `loop` bench, cold start | schematic |
-| Peak phase error over the last 32 locked cycles | | 8.4 | 13.2 | 10.1 | `loop` bench, cold start | schematic |
+| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 5.1 | 9.0 | 7.5 | `loop` bench, cold start | schematic |
+| Peak phase error over the last 32 locked cycles | | 9.0 | 13.8 | 10.6 | `loop` bench, cold start | schematic |
 | Analog power, 800 MHz, locked | 8 mW or less at tt | 5.41 | 5.05 | 6.00 | `loop` bench, cold start | schematic |
-| Relock after an override 8 fine LSB off, transistors (reference cycles) | | 112 | 120 | 128 | `loop` bench, relock run | schematic |
-| Relock on the fitted model over the same distance, and its error | 20% or less | 112, 0% | 128, 6.7% | 128, 0% | `loop` bench, model replay | model |
-| Distance covered by the relock on transistors | 6 to 10 LSB | 7 | 8 | 9 | `loop` bench, relock run | schematic |
+| Relock after an override 8 fine LSB off, transistors (reference cycles) | | 120 | 120 | 128 | `loop` bench, relock run | schematic |
+| Relock on the fitted model over the same distance, and its error | 20% or less | 128, 6.7% | 128, 6.7% | 128, 0% | `loop` bench, model replay | model |
+| Distance covered by the relock on transistors | 6 to 10 LSB | 8 | 8 | 9 | `loop` bench, relock run | schematic |
 | Searches after the release, both runs | none | 0 | 0 | 0 | `loop` bench | schematic and model |
-| Single steps to lock, transistors and model | within 1 | 11, 11 | 12, 13 | 13, 13 | `loop` bench | schematic and model |
+| Single steps to lock, transistors and model | within 1 | 12, 13 | 12, 13 | 13, 13 | `loop` bench | schematic and model |
 | Lock after reset release, 500 MHz | 256 cycles or less | 100 | 100 | 100 | `model` bench | model |
 | Lock after reset release, 800 MHz | | 97 | 97 | 97 | `model` bench | model |
-| Loop delay at minimum code | 575 ps or less | 362 | 488 | 253 | `line` bench | schematic |
-| Loop delay at maximum code, 500 MHz | 1,100 ps or more | 2,593 | 3,442 | 1,960 | `line` bench | schematic |
-| Fine range over the largest coarse step | 1.2 steps or more | 1.62 | 1.40 | 1.71 | `line` bench | schematic |
-| Fine LSB (mean) | 13 ps or less | 7.7 | 8.8 | 6.5 | `line` bench | schematic |
+| Loop delay at minimum code | 575 ps or less | 361 | 488 | 253 | `line` bench | schematic |
+| Loop delay at minimum code, 0.6 and 1.2 V common mode, 200 and 400 mV a side (worst) | 575 ps or less | | 489 | | `line` bench | schematic |
+| Loop delay at minimum code at ss and -40 C over the input range (worst) | 575 ps or less | | 562 | | `line` bench | schematic |
+| Loop delay at maximum code, 500 MHz | 1,100 ps or more | 2,593 | 3,441 | 1,960 | `line` bench | schematic |
+| Fine range over the largest coarse step | 1.2 steps or more | 1.61 | 1.40 | 1.71 | `line` bench | schematic |
+| Fine LSB (mean) | 13 ps or less | 7.7 | 8.8 | 6.4 | `line` bench | schematic |
 | Largest coarse step | | 71 | 94 | 56 | `line` bench | schematic |
 | Receiver half-period error, code 1 and code 0 | 4 ps or less | 1.48, 1.57 | 1.62, 1.78 | 1.42, 1.47 | `line` bench | schematic |
+| Receiver half-period error over the input range, and at ss and -40 C (worst) | 4 ps or less | | 1.75, 1.62 | | `line` bench | schematic |
 | Move of `clk` between coarse codes 0 and 1 | 1 ps or less | 0.09 | 0.16 | 0.05 | `line` bench | schematic |
+| Move of `clk` over the input range, and at ss and -40 C (worst) | 1 ps or less | | 0.42, 0.39 | | `line` bench | schematic |
 | Receiver delay, input pins to `clk` | budget 200 ps at ss | 164 | 204 | 123 | `line` bench | schematic |
 | Receiver power | budget 0.8 mW at tt | 1.02 | 0.92 | 1.31 | `line` bench | schematic |
-| Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 24.4 | 27.4 | 20.2 | `supply` bench | schematic |
+| Detector offset and dead zone, 3 sigma of 30 samples (worst over the corners) | 15 ps or less each | | 6.71, 4.34 | | `pd` bench | schematic |
+| Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 24.3 | 27.4 | 20.2 | `supply` bench | schematic |
 | Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 1 | `steps` bench | schematic |
 | TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic |
 | Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.463 | 0.424 | 0.460 | `steps` bench | schematic |
 | Delay of an edge between the old and new code, away from both | 3 ps or less | 1.23 | 3.38 (unmet) | 0.86 | `steps` bench | schematic |
 | Carries that move the edge the wrong way, of 24 | | 0 | 0 | 0 | `steps` bench | schematic |
-| Steps bench CPU time | | 1,640 s | 1,166 s | 1,782 s | `steps` bench | schematic |
+| Steps bench CPU time | | 1,553 s | 1,422 s | 1,612 s | `steps` bench | schematic |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench | RTL around the model's plant |
-| Loop bench CPU time, cold start | 30 minutes a run | 1,449 s | 1,299 s | 1,465 s | `loop` bench | schematic |
-| Loop bench CPU time, relock run | 30 minutes a run | 1,701 s | 1,605 s | 1,793 s | `loop` bench | schematic |
+| Loop bench CPU time, cold start | 30 minutes a run | 1,327 s | 1,208 s | 1,353 s | `loop` bench | schematic |
+| Loop bench CPU time, relock run | 30 minutes a run | 1,684 s | 1,565 s | 1,777 s | `loop` bench | schematic |
 
-The figures come from the CI run of `.ci/run` on a fresh clone of commit 94c99d5 (`signoff run signoff/cosal.toml`), and `signoff sim signoff/cosal.toml BENCH --corner C` gives the same numbers. The input-range rows (0.6 and 1.2 V common mode with 200 and 400 mV a side at every corner, and 0.6, 0.9 and 1.2 V at ss with -40 C) and the steps, detector and fault results are in that run's `spec/table.md`. The relock figures come from later runs on the same netlists, after the controller wrappers were made to pass `init` during reset (`doc/failures/cosim-init-at-start.md`): `signoff sim signoff/cosal.toml loop --corner tt` and `--corner ss`, and at ff the bench's relock run and model replay alone (the cold start's ff run had already passed in CI). `doc/lock-transient.png` draws the tt relock against the model. The `steps` bench figures are from single runs (`signoff sim signoff/cosal.toml steps --corner C`) with the second code register (`doc/failures/code-register-window.md`).
+The figures come from the CI run of `.ci/run` on a fresh clone of commit daee80e (`signoff run signoff/cosal.toml`), and `signoff sim signoff/cosal.toml BENCH --corner C` gives the same numbers. A worst figure over several runs is given in the ss column when ss gave it. The full table of that run is its `build/signoff/cosal/spec/table.md`. `doc/lock-transient.png` draws that run's relock at tt against the model (`make lock-transient LOOP_RUN=build/signoff/cosal/spec/loop/tt`).
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
