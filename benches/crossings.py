@@ -69,24 +69,6 @@ def parse_log(path):
     return verdicts, status
 
 
-def crossing_logs(runs, crossing):
-    """The first run's log of a crossing, then the logs of its reruns in name order."""
-    return [runs / f"{crossing}.log"] + sorted(runs.glob(f"{crossing}.*.log"))
-
-
-def merge_logs(paths):
-    """Verdicts of a crossing's runs, a rerun's verdict replacing the earlier one.
-
-    Returns the verdicts and the exit status of each log, by log name.
-    """
-    verdicts, statuses = {}, {}
-    for path in paths:
-        found, status = parse_log(path)
-        verdicts.update(found)
-        statuses[path.name] = status
-    return verdicts, statuses
-
-
 def expected_rows(config, benches):
     """Rows that a run of these benches with --samples 0 must judge."""
     return [row for row in config["spec"]
@@ -116,9 +98,8 @@ def write_record(config, runs, crossings, benches, out):
     results = {}
     statuses = {}
     for crossing in crossings:
-        logs = crossing_logs(runs, crossing)
-        print(f"crossings: reading {', '.join(str(path) for path in logs)}")
-        results[crossing], statuses[crossing] = merge_logs(logs)
+        print(f"crossings: reading {runs / (crossing + '.log')}")
+        results[crossing], statuses[crossing] = parse_log(runs / f"{crossing}.log")
 
     # Describe the crossings
     lines = [
@@ -149,9 +130,6 @@ def write_record(config, runs, crossings, benches, out):
         "```",
         "",
         "with two crossings side by side, and keeps the log in `build/crossings/CROSSING.log`. "
-        "A bench that is run again at a crossing (`make crossing-runs CROSSING_BENCHES=... "
-        "CROSSING_TAG=.NAME`) writes `build/crossings/CROSSING.NAME.log`, and its verdicts replace "
-        "those of the first run. "
         "`benches/crossings.toml` includes `signoff/cosal.toml`, so every project row on the line and "
         "detector benches is judged, and it adds the crossing corners, the block benches and rows for "
         "the block benches' own checks. A row with an input range (`at`) runs the line bench at each "
@@ -173,10 +151,8 @@ def write_record(config, runs, crossings, benches, out):
             verdict = results[crossing].get(row["name"])
             if verdict is None:
                 cells.append("no verdict, fail")
-                exits = ", ".join(f"{name} {status or 'missing'}"
-                                  for name, status in statuses[crossing].items())
-                failures.append(f"- {crossing}, `{bench}`, {row['name']}: no verdict in the logs "
-                                f"(run exit {exits}).")
+                failures.append(f"- {crossing}, `{bench}`, {row['name']}: no verdict in the log "
+                                f"(run exit {statuses[crossing] or 'missing'}).")
                 continue
             mark = "pass" if verdict["passed"] else "**fail**"
             cells.append(f"{format_value(verdict['value'])} {mark}")
@@ -190,14 +166,8 @@ def write_record(config, runs, crossings, benches, out):
     lines += ["", "## Failures", ""]
     lines += failures or ["None."]
     for crossing in crossings:
-        for name, status in statuses[crossing].items():
-            if status not in ("0", "1"):
-                lines.append(f"- {crossing}: signoff sim ended with status {status} in {name}.")
-
-    # Name the logs read, reruns last
-    lines += ["", "## Runs read", ""]
-    for crossing in crossings:
-        lines.append(f"- {crossing}: " + ", ".join(f"`{name}`" for name in statuses[crossing]))
+        if statuses[crossing] not in ("0", "1"):
+            lines.append(f"- {crossing}: signoff sim ended with status {statuses[crossing]}.")
 
     lines += ["", READING_HEADING, "", old_reading(out) or "No reading written yet.", ""]
     out.write_text("\n".join(lines))

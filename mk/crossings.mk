@@ -4,7 +4,6 @@ CROSSINGS        := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := line pd tdc_block tdc_aperture codereg_block div8_block
 CROSSING_CONFIG  := benches/crossings.toml
 CROSSING_DIR     := build/crossings
-CROSSING_TAG     ?=
 
 .PHONY: crossings crossing-runs $(CROSSINGS:%=crossing-%)
 
@@ -18,11 +17,10 @@ crossing-runs:
 	@mkdir -p $(CROSSING_DIR)
 	@$(MAKE) --no-print-directory -j 2 $(CROSSINGS:%=crossing-%)
 
-# Run one crossing; a missed row or a void run is written to the log and does not stop the others.
-# A rerun of some benches takes CROSSING_TAG=.NAME, and its log is read after the first one.
+# Run one crossing; a missed row or a void run is written to the log and does not stop the others
 $(CROSSINGS:%=crossing-%): crossing-%:
 	@echo "crossings: $* started"
 	@signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
-	    --out $(CROSSING_DIR)/$*$(CROSSING_TAG) > $(CROSSING_DIR)/$*$(CROSSING_TAG).log 2>&1; \
-	    echo "exit = $$?" >> $(CROSSING_DIR)/$*$(CROSSING_TAG).log
-	@echo "crossings: $* done, $$(grep -c '^row ' $(CROSSING_DIR)/$*$(CROSSING_TAG).log) rows in $(CROSSING_DIR)/$*$(CROSSING_TAG).log"
+	    --out $(CROSSING_DIR)/$* > $(CROSSING_DIR)/$*.log 2>&1; \
+	    echo "exit = $$?" >> $(CROSSING_DIR)/$*.log
+	@echo "crossings: $* done, $$(grep -c '^row ' $(CROSSING_DIR)/$*.log) rows in $(CROSSING_DIR)/$*.log"
