@@ -28,19 +28,19 @@ with two crossings side by side, and keeps the log in `build/crossings/CROSSING.
 
 | Block | Bench | Row | Limit | Unit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| cosal_rx to cosal_outbuf | line | delay_min | at most 575 | ps | 588.9 **fail** | 345.9 pass | 491.7 pass | 267.4 pass |
-| cosal_rx to cosal_outbuf | line | delay_max | at least 1100 | ps | 3384.2 pass | 2518.4 pass | 3470.4 pass | 1972.5 pass |
-| cosal_rx to cosal_outbuf | line | fine_range | at least 1.2 | steps | 1.69 pass | 1.71 pass | 1.59 pass | 1.85 pass |
+| cosal_rx to cosal_outbuf | line | delay_min | at most 575 | ps | 561.4 pass | 322.8 pass | 468.6 pass | 267.0 pass |
+| cosal_rx to cosal_outbuf | line | delay_max | at least 1100 | ps | 3338.2 pass | 2473.7 pass | 3419.4 pass | 1972.0 pass |
+| cosal_rx to cosal_outbuf | line | fine_range | at least 1.2 | steps | 1.44 pass | 1.39 pass | 1.29 pass | 1.85 pass |
 | cosal_rx | line | rx_half_period | at most 4 | ps | 1.56 pass | 1.43 pass | 1.64 pass | 1.4 pass |
 | cosal_rx | line | rx_half_period_code0 | at most 4 | ps | 1.72 pass | 1.51 pass | 1.81 pass | 1.45 pass |
-| cosal_rx | line | rx_clk_move | at most 1 | ps | 0.159 pass | 0.076 pass | 0.17 pass | 0.048 pass |
+| cosal_rx | line | rx_clk_move | at most 1 | ps | 0.16 pass | 0.076 pass | 0.172 pass | 0.048 pass |
 | cosal_rx | line | rx_half_period_input | at most 4 | ps | 1.54 pass | 1.55 pass | 1.77 pass | 1.44 pass |
-| cosal_rx | line | rx_clk_move_input | at most 1 | ps | 0.391 pass | 0.242 pass | 0.441 pass | 0.119 pass |
-| cosal_rx to cosal_outbuf | line | delay_min_input | at most 575 | ps | 589.3 **fail** | 346.6 pass | 492.2 pass | 267.5 pass |
-| cosal_rx | line | rx_half_period_cold | at most 4 | ps | no value **fail** | 1.42 pass | no value **fail** | 1.44 pass |
-| cosal_rx | line | rx_clk_move_cold | at most 1 | ps | no value **fail** | 0.183 pass | no value **fail** | 0.119 pass |
-| cosal_rx to cosal_outbuf | line | delay_min_cold | at most 575 | ps | no value **fail** | 353.5 pass | no value **fail** | 267.5 pass |
-| cosal_rx to cosal_outbuf | line | fine_lsb | at most 13 | ps | 9.61 pass | 8.13 pass | 10.4 pass | 6.54 pass |
+| cosal_rx | line | rx_clk_move_input | at most 1 | ps | 0.393 pass | 0.245 pass | 0.442 pass | 0.119 pass |
+| cosal_rx to cosal_outbuf | line | delay_min_input | at most 575 | ps | 561.8 pass | 323.5 pass | 469.2 pass | 267.1 pass |
+| cosal_rx | line | rx_half_period_cold | at most 4 | ps | 1.62 pass | 1.42 pass | 1.65 pass | 1.44 pass |
+| cosal_rx | line | rx_clk_move_cold | at most 1 | ps | 0.393 pass | 0.184 pass | 0.431 pass | 0.119 pass |
+| cosal_rx to cosal_outbuf | line | delay_min_cold | at most 575 | ps | 561.8 pass | 333.2 pass | 537.4 pass | 267.1 pass |
+| cosal_rx to cosal_outbuf | line | fine_lsb | at most 13 | ps | 8.22 pass | 6.65 pass | 8.46 pass | 6.53 pass |
 | cosal_pd | pd | pd_offset_nominal | -15 to 15 | ps | -7.83 pass | 0.963 pass | 1.69 pass | 0.046 pass |
 | cosal_pd | pd | pd_deadzone_nominal | at most 15 | ps | 0.684 pass | 1.07 pass | 1.56 pass | 0.779 pass |
 | cosal_pd | pd | pd_decisions | at least 1 | flag | 1 pass | 1 pass | 1 pass | 1 pass |
@@ -48,36 +48,52 @@ with two crossings side by side, and keeps the log in `build/crossings/CROSSING.
 | cosal_tdc | tdc_block | tdc_wrong_bits | at most 0 | bits | 0 pass | 0 pass | 0 pass | 0 pass |
 | cosal_tdc | tdc_block | tdc_runts | at most 0 | pulses | 0 pass | 0 pass | 0 pass | 0 pass |
 | cosal_tdc | tdc_aperture | tdc_aperture_resolved | at least 1 | flag | 1 pass | 1 pass | 1 pass | 1 pass |
-| cosal_codereg | codereg_block | codereg_init_800 | at most 0 | errors | 0 pass | 0 pass | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_init_500 | at most 0 | errors | 0 pass | 0 pass | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_loads_800 | at most 0 | loads | 0 pass | 0 pass | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_loads_500 | at most 0 | loads | 0 pass | 0 pass | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_captures_min_800 | at least 1 | captures | 1 pass | 1 pass | 1 pass | 1 pass |
-| cosal_codereg | codereg_block | codereg_captures_max_800 | at most 1 | captures | 2 **fail** | 1 pass | 1 pass | 1 pass |
-| cosal_codereg | codereg_block | codereg_captures_min_500 | at least 1 | captures | 1 pass | 1 pass | 1 pass | 1 pass |
-| cosal_codereg | codereg_block | codereg_captures_max_500 | at most 1 | captures | 2 **fail** | 1 pass | 1 pass | 1 pass |
-| cosal_codereg | codereg_block | codereg_glitches_800 | at most 0 | edges | 0 pass | 0 pass | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_glitches_500 | at most 0 | edges | 0 pass | 0 pass | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_clock_runts_800 | at most 0 | edges | 0 pass | 0 pass | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_clock_runts_500 | at most 0 | edges | 0 pass | 0 pass | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_init_800 | at most 0 | errors | no value **fail** | no value **fail** | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_init_500 | at most 0 | errors | no value **fail** | no value **fail** | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_loads_800 | at most 0 | loads | no value **fail** | no value **fail** | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_loads_500 | at most 0 | loads | no value **fail** | no value **fail** | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_captures_min_800 | at least 1 | captures | no value **fail** | no value **fail** | 1 pass | 1 pass |
+| cosal_codereg | codereg_block | codereg_captures_max_800 | at most 1 | captures | no value **fail** | no value **fail** | 1 pass | 1 pass |
+| cosal_codereg | codereg_block | codereg_captures_min_500 | at least 1 | captures | no value **fail** | no value **fail** | 1 pass | 1 pass |
+| cosal_codereg | codereg_block | codereg_captures_max_500 | at most 1 | captures | no value **fail** | no value **fail** | 1 pass | 1 pass |
+| cosal_codereg | codereg_block | codereg_glitches_800 | at most 0 | edges | no value **fail** | no value **fail** | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_glitches_500 | at most 0 | edges | no value **fail** | no value **fail** | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_clock_runts_800 | at most 0 | edges | no value **fail** | no value **fail** | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_clock_runts_500 | at most 0 | edges | no value **fail** | no value **fail** | 0 pass | 0 pass |
 | cosal_div8 | div8_block | div8_sequence | at most 0 | errors | 0 pass | 0 pass | 0 pass | 0 pass |
 | cosal_div8 | div8_block | div8_window | at most 0 | errors | 0 pass | 0 pass | 0 pass | 0 pass |
 
 ## Failures
 
-- ss_cold, `line`, delay_min (cosal_rx to cosal_outbuf): missed on the schematic: 588.938 ps (at most 575) at ss_cold
-- ss_cold, `line`, delay_min_input (cosal_rx to cosal_outbuf): missed on the schematic: 589.315 ps (at most 575) at ss_cold cm=1.2 swing=0.2; 4 values from 588.55 to 589.32, 4 outside
-- ss_cold, `line`, rx_half_period_cold (cosal_rx): not measured: 1 of 6 runs gave no value: at ss_cold cm=0.9 swing=0.2 temp=-40, the measure t_smp found nothing, and other figures rest on it; see build/crossings/ss_cold/spec/line/ss_cold_cm_0.9_swing_0.2_temp_-40/run.log
-- ss_rc_low, `line`, rx_half_period_cold (cosal_rx): not measured: 1 of 6 runs gave no value: at ss_rc_low cm=0.9 swing=0.2 temp=-40, the measure t_smp found nothing, and other figures rest on it; see build/crossings/ss_rc_low/spec/line/ss_rc_low_cm_0.9_swing_0.2_temp_-40/run.log
-- ss_cold, `line`, rx_clk_move_cold (cosal_rx): not measured: 1 of 6 runs gave no value: at ss_cold cm=0.9 swing=0.2 temp=-40, the measure t_smp found nothing, and other figures rest on it; see build/crossings/ss_cold/spec/line/ss_cold_cm_0.9_swing_0.2_temp_-40/run.log
-- ss_rc_low, `line`, rx_clk_move_cold (cosal_rx): not measured: 1 of 6 runs gave no value: at ss_rc_low cm=0.9 swing=0.2 temp=-40, the measure t_smp found nothing, and other figures rest on it; see build/crossings/ss_rc_low/spec/line/ss_rc_low_cm_0.9_swing_0.2_temp_-40/run.log
-- ss_cold, `line`, delay_min_cold (cosal_rx to cosal_outbuf): not measured: 1 of 6 runs gave no value: at ss_cold cm=0.9 swing=0.2 temp=-40, the measure t_smp found nothing, and other figures rest on it; see build/crossings/ss_cold/spec/line/ss_cold_cm_0.9_swing_0.2_temp_-40/run.log
-- ss_rc_low, `line`, delay_min_cold (cosal_rx to cosal_outbuf): not measured: 1 of 6 runs gave no value: at ss_rc_low cm=0.9 swing=0.2 temp=-40, the measure t_smp found nothing, and other figures rest on it; see build/crossings/ss_rc_low/spec/line/ss_rc_low_cm_0.9_swing_0.2_temp_-40/run.log
-- ss_cold, `codereg_block`, codereg_captures_max_800 (cosal_codereg): missed on the schematic: 2 captures (at most 1) at ss_cold
-- ss_cold, `codereg_block`, codereg_captures_max_500 (cosal_codereg): missed on the schematic: 2 captures (at most 1) at ss_cold
+- ss_cold, `codereg_block`, codereg_init_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_init_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_cold, `codereg_block`, codereg_init_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_init_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_cold, `codereg_block`, codereg_loads_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_loads_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_cold, `codereg_block`, codereg_loads_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_loads_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_cold, `codereg_block`, codereg_captures_min_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_captures_min_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_cold, `codereg_block`, codereg_captures_max_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_captures_max_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_cold, `codereg_block`, codereg_captures_min_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_captures_min_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_cold, `codereg_block`, codereg_captures_max_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_captures_max_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_cold, `codereg_block`, codereg_glitches_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_glitches_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_cold, `codereg_block`, codereg_glitches_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_glitches_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_cold, `codereg_block`, codereg_clock_runts_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_clock_runts_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_cold, `codereg_block`, codereg_clock_runts_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
+- ff_hot_low, `codereg_block`, codereg_clock_runts_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
 
 ## Reading
 
-This run used the netlists before the fine stage's NMOS (3 to 3.5 um) and the output stage's PMOS (18 to 24 um) were strengthened, with the output stage's NMOS already at 3.5 um. The line bench runs at ss and -40 C made on the strengthened netlists (`doc/failures/delay-min-cold.md`) read 562 to 563 ps of minimum delay at every input case, and a rise at `clk_smp` at 0.9 V and 200 mV that peaks at 1.20 V. The crossings have not been rerun on those netlists.
+This run used the netlists of the second code register, the stronger fine-stage NMOS (3.5 um) and output-stage PMOS (24 um). Every row is met at ss_rc_low and ff_rc_high, and every line, detector, TDC and divider row is met at all four crossings.
 
-Every failure is at ss with -40 °C. The loop delay at minimum code is 589 ps against 575 at ss_cold (mux 240 ps, fine stage 179 ps, output stage 169 ps), which is the case that the pending row delay_min_cold already holds, and it is 559 ps with low passives. At 0.9 V common mode and 200 mV a side the line bench finds no rise at `clk_smp` at coarse code 1, fine code 15, 800 MHz, with either passive corner, so the three `_cold` rows get no value. A standalone run of that case (the bench's deck at ss_cold, 0.9 V and 200 mV, with code 1 and fine 15 from the start, schematic) shows why. The mux output reaches only 1.47 V, the fine stage output is low for 345 ps, and `clk_smp` peaks at 0.86 V, so the clock is all but lost at the sampler node. This is the short high pulse of the clock-duty failure note, made worse by the receiver's slow edges at low swing. The code register captures twice in one `ld` pulse at ss_cold at both frequencies. Every load still lands and no output glitches, because the bench holds the codes past the end of `ld` as the controller does, so the second capture takes the same code. No limit covers the TDC aperture, but at ss_cold a falling tap's window widens to 60 ps and its clock-to-q delay to 618 ps, against 9 to 20 ps and 230 ps or less at the other crossings. The detector's offset without mismatch is -7.8 ps at ss_cold. With the sigmas of the ss corner (1.9 ps and 0.8 ps) that would put offset plus dead zone near 16.6 ps at 3 sigma, over the 15 ps goal, so a mismatch run at ss_cold is needed before that corner counts as covered.
+The code register's block bench did not finish within its time-out at ss_cold and ff_hot_low, so its rows have no value there. In this run it shared the machine with a CI run and other simulations, and it needs about 25 minutes of one core at ss. It was run again alone at those two crossings with a 60-minute bound (`signoff sim benches/crossings.toml codereg_block --corner CROSSING --samples 0 -j 1`, logs in `build/crossings/CROSSING.codereg.log`). Every one of its 12 rows was then met at both crossings, exactly one capture in each `ld` pulse included. The earlier register captured twice in one pulse at ss_cold.
+
+The minimum delay at ss_cold is 561 ps, against 589 ps on the netlists before the stronger fine and output stages, and the case at 0.9 V and 200 mV, which lost the clock at ss_cold in the earlier run, now gives its rows (1.62 ps of half-period error and 0.39 ps of `clk` move at worst over the input cases). No limit covers the TDC aperture, but at ss_cold a falling tap's window is 60 ps, against 10 to 20 ps at the other crossings (`aperture_fall_ps`). The detector's offset without mismatch is -7.8 ps at ss_cold. A run with 30 mismatch samples there (`signoff sim benches/crossings.toml pd --corner ss_cold -j 2`, schematic) gave a 3-sigma offset of -13.7 ps and a 3-sigma dead zone of 3.2 ps. Each is within its 15 ps limit, but together they make 16.9 ps, over the 15 ps goal for offset plus dead zone, at a corner outside the specification's three.
