@@ -16,7 +16,11 @@ VDD = 1.8
 # A bridge sees a crossing up to one time step late
 TOLERANCE = 0.6e-12
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+
+@pytest.fixture(autouse=True)
+def ngspice_present():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH, so the stand-ins can't be simulated")
 
 
 def parameters():
