@@ -3,11 +3,22 @@ SHELL := /bin/bash
 VENV := build/venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup loop test unit signoff pending clean
 .DEFAULT_GOAL := test
+
+# Stop before any bench when the kit is missing. Targets that only build,
+# lint or test the logic and the stand-ins run without it.
+KIT_FREE_GOALS := setup rtl lint ctrl-smoke unit logic lock-transient pending clean
+ifneq ($(filter-out $(KIT_FREE_GOALS),$(or $(MAKECMDGOALS),$(.DEFAULT_GOAL))),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set. Set it to the folder that holds sky130A)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no sky130A)
+endif
+endif
 
 -include mk/*.mk
 
@@ -20,9 +31,23 @@ $(VENV)/done:
 
 setup: $(VENV)/done
 
+# Run one bench at one corner under signoff sim and show its log as it grows.
+# signoff keeps a command bench's output in command.log and prints only the
+# verdicts at the end, so the log is followed until signoff exits and its
+# status is kept. The log is removed first so that an old run's is not shown.
+define follow_bench
+	@log=build/signoff/cosal.sim.$(1)/spec/$(1)/$(2)/command.log; \
+	rm -f $$log; \
+	signoff sim signoff/cosal.toml $(1) --corner $(2) & sim=$$!; \
+	trap 'kill $$sim 2>/dev/null' INT TERM; \
+	while kill -0 $$sim 2>/dev/null && [ ! -e $$log ]; do sleep 1; done; \
+	[ -e $$log ] && tail -n +1 -F --pid=$$sim $$log 2>/dev/null; \
+	wait $$sim
+endef
+
 # Typical-corner closed loop on transistors
 loop: setup rtl
-	signoff sim signoff/cosal.toml loop --corner tt
+	$(call follow_bench,loop,tt)
 
 unit: setup rtl lint ctrl-smoke
 	$(PY) -m pytest -q tests
