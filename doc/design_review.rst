@@ -19,7 +19,7 @@ Serious
      - Tap buffer, flat 32:1 mux, two-stage fine line and a three-stage buffer add up to 750 to 820 ps at the slow corner against 575 ps.
      - serious
      - Tap 0 is the receiver output, the mux has two levels, and exactly two inverting stages follow it, with nfet_01v8_lvt only there.
-     - Row ``delay_min`` (``line`` bench, every corner): 494 ps at ss on the schematic.
+     - Row ``delay_min`` (``line`` bench, every corner): 488 ps at ss on the schematic in the CI run of commit daee80e.
    * - DR2
      - MIM unit loads grow at the slow corner while the stages slow down less, so the fine LSB and the phase error grow there.
      - serious
@@ -34,7 +34,7 @@ Serious
      - The TDC samples half a period plus its own clock path after the edge enters, so the coarse code came out about three steps long at 800 MHz FF.
      - serious
      - Offset reset value from the typical line bench, TDC clock driver made of line stages, two SAR retries in the lock budget.
-     - Row ``lock`` on transistors at every corner (98 cycles at tt, ss and ff), and project row ``offset_error`` (``steps`` bench, 500, 650 and 800 MHz at every corner). The offset's reset value is 9 taps, the reading the ``steps`` bench gives at tt and 800 MHz. Row ``lock_500`` needs the model (pending).
+     - Row ``lock`` on transistors at every corner (103, 98 and 103 cycles at tt, ss and ff, the ``loop`` bench's cold start in the CI run of commit daee80e), and project row ``offset_error`` (``steps`` bench, 500, 650 and 800 MHz at every corner). The offset's reset value is 9 taps, the reading the ``steps`` bench gives at tt and 800 MHz. Row ``lock_500`` is held on the fitted model (``model`` bench, 100 cycles at tt, ss and ff in the same run).
    * - DR5
      - Two lock rules gave relock counts 33% apart depending on where lock fell within an LSB.
      - serious
@@ -82,7 +82,7 @@ Minor
      - The detector's outputs were captured while they changed, at TT 800 MHz and SS 500 MHz.
      - minor
      - ``cosal_div8`` captures the decision on the rising edge of ``clk`` two reference cycles before ``clk_ctl`` rises.
-     - ``cosal_div8`` block bench: a 100 ps window either side of the capture edge is captured at tt, ss, ff and two crossings. The flow's input constraint is not built yet.
+     - ``cosal_div8`` block bench: a 100 ps window either side of the capture edge is captured (row ``div8_window``) at all four crossings of the Crossings record, on the netlists of commit 59b83c6. The runs at tt, ss and ff made when the divider was sized were not recorded. The flow's input constraint is not built yet.
    * - DR12
      - TDC reach at 500 MHz FF was one tap, and no transition was undefined.
      - minor
@@ -92,7 +92,7 @@ Minor
      - The supply jitter margin was about 5 ps, not 14.
      - minor
      - Budget 24 ps, receiver delay under 200 ps.
-     - Row ``supply_jitter`` (``supply`` bench, 20 mV at 10 MHz, 500 MHz, every corner). The receiver's share is 3.9 to 4.6 ps, over its 3 ps budget, while the row is met.
+     - Row ``supply_jitter`` (``supply`` bench, 20 mV at 10 MHz, 500 MHz, every corner), met with 24.3, 27.4 and 20.2 ps at tt, ss and ff in the CI run of commit daee80e. The receiver's share of 3.9 to 4.6 ps, over its 3 ps budget, comes from a run that was not recorded.
    * - DR14
      - Status readback stalls or returns a stale lock while the clock is absent.
      - minor
@@ -120,7 +120,7 @@ Second review
      - Retiming on the fine stage's output plus a flip-flop and a Gray decoder changed the tap selects about 985 ps after the selected tap rose at SS 550 MHz, while the next tap was still high, so a carry in lock put a runt on the sampler clock.
      - serious
      - The code register decodes first and retimes the one-hot selects on the falling edge of the mux output, with no fine stage or decoder in that path.
-     - Project rows ``step_edges``, ``step_pulse`` and ``step_single_edge`` (``steps`` bench, carries in both directions at four ``ld`` phases, at 500, 650 and 800 MHz, at every corner). No edge is missing or extra at any corner. At ss and 800 MHz a load between coarse codes 0 and 1 still lands over two edges (pending).
+     - Project rows ``step_edges``, ``step_pulse`` and ``step_single_edge`` (``steps`` bench, carries in both directions at four ``ld`` phases, at 500, 650 and 800 MHz, at every corner). In the CI run of commit daee80e no edge is missing or extra at any corner, and an edge between the old and new delay lies 1.23, 3.38 and 0.86 ps from both at tt, ss and ff. The ss figure is over its 3 ps limit and stands in the pending list.
    * - DR17
      - Two register loads written while ``clk_ctl`` is stopped toggle the strobe twice, so neither reaches the controller.
      - serious
@@ -155,7 +155,7 @@ Review of the first loop
      - Fix
      - Covered by
    * - DR21
-     - At coarse code 0 the selected mux switch hung the mux tree on ``clk`` and delayed its rise by about 40 ps at ss, so the TDC, the divider and the phase reference moved with the code, and the static phase error read 46.8 ps at ss, 800 MHz.
+     - At coarse code 0 the selected mux switch hung the mux tree on ``clk`` and delayed its rise by about 40 ps at ss, so the TDC, the divider and the phase reference moved with the code, and the static phase error read 46.8 ps at ss, 800 MHz (CI run of commit bc84985).
      - serious
      - The mux's tap 0 (``mux0``) has its own output stage in ``cosal_rx``, carrying a copy of the load on ``clk``, with a mirrored dummy on the ``clkb`` half.
      - Project rows ``rx_clk_move`` and ``rx_half_period_code0`` (``line`` bench), row ``phase_error`` (``loop`` bench) at every corner.
