@@ -92,8 +92,8 @@ with two crossings side by side, and keeps the log in `build/crossings/CROSSING.
 
 ## Reading
 
-This run used the netlists of the second code register, the stronger fine-stage NMOS (3.5 um) and output-stage PMOS (24 um). Every row is met at ss_rc_low and ff_rc_high, and every line, detector, TDC and divider row is met at all four crossings.
+This run used the netlists of commit 59b83c6 (the second code register, the fine stage's NMOS at 3.5 um and the output stage's PMOS at 24 um), which are unchanged up to commit 84ff932, where this record was committed. Every row is met at ss_rc_low and ff_rc_high, and every line, detector, TDC and divider row is met at all four crossings.
 
-The code register's block bench did not finish within its time-out at ss_cold and ff_hot_low, so its rows have no value there. In this run it shared the machine with a CI run and other simulations, and it needs about 25 minutes of one core at ss. It was run again alone at those two crossings with a 60-minute bound (`signoff sim benches/crossings.toml codereg_block --corner CROSSING --samples 0 -j 1`, logs in `build/crossings/CROSSING.codereg.log`). Every one of its 12 rows was then met at both crossings, exactly one capture in each `ld` pulse included. The earlier register captured twice in one pulse at ss_cold.
+The code register's block bench did not finish within its time-out at ss_cold and ff_hot_low, so its 12 rows there have no value and stand as failed in this run. The bench shared the machine with a CI run and other simulations, and it needs about 25 minutes of one core at ss. It was run again alone at those two crossings with a 60-minute bound (`signoff sim benches/crossings.toml codereg_block --corner CROSSING --samples 0 -j 1`), but the logs of that rerun were not committed, so its result is not part of this record and the cells stay failed until the crossings are run again. In the earlier crossing record, committed with commit d790680 on the first code register, the register captured twice in one `ld` pulse at ss_cold.
 
-The minimum delay at ss_cold is 561 ps, against 589 ps on the netlists before the stronger fine and output stages, and the case at 0.9 V and 200 mV, which lost the clock at ss_cold in the earlier run, now gives its rows (1.62 ps of half-period error and 0.39 ps of `clk` move at worst over the input cases). No limit covers the TDC aperture, but at ss_cold a falling tap's window is 60 ps, against 10 to 20 ps at the other crossings (`aperture_fall_ps`). The detector's offset without mismatch is -7.8 ps at ss_cold. A run with 30 mismatch samples there (`signoff sim benches/crossings.toml pd --corner ss_cold -j 2`, schematic) gave a 3-sigma offset of -13.7 ps and a 3-sigma dead zone of 3.2 ps. Each is within its 15 ps limit, but together they make 16.9 ps, over the 15 ps goal for offset plus dead zone, at a corner outside the specification's three.
+The minimum delay at ss_cold is 561 ps. The earlier crossing record gave 589 ps there, on the netlists before the stronger fine and output stages, and lost the clock in the case at 0.9 V and 200 mV, which now gives its rows (1.62 ps of half-period error and 0.39 ps of `clk` move at worst over the input cases). No limit covers the TDC aperture, but at ss_cold a falling tap's window is 60 ps, against 10 to 20 ps at the other crossings (`aperture_fall_ps`, printed in this run's logs but in none of the rows above). The detector's offset without mismatch is -7.8 ps at ss_cold. A run with 30 mismatch samples there (`signoff sim benches/crossings.toml pd --corner ss_cold -j 2`, schematic), whose log was not committed, gave a 3-sigma offset of -13.7 ps and a 3-sigma dead zone of 3.2 ps. Each is within its 15 ps limit, but together they make 16.9 ps, over the 15 ps goal for offset plus dead zone, at a corner outside the specification's three.
