@@ -24,3 +24,7 @@ A weaker fine-stage PMOS (4 to 5 um instead of 8 um) restores the high time as w
 ## Code register window at the slow corner
 
 The fix leaves the retiming of the selects unchanged, and at ss and 800 MHz the selects still change too late. At lock code 0 a coarse step down must switch from tap 1 to tap 0 between the fall of tap 1 and the next rise of tap 0, a window of 471 ps. The chain takes 644 ps (one load phase of the `steps` schedule with the internal nodes saved, before the fix, schematic): 148 ps from tap 1 to the fall of the mux output, 283 ps from there to the bank clock, 152 ps to the select line and 61 ps to the local select complement in the mux. The coarse steps and carries there therefore spread their move over two edges (intermediate delay 12 to 54 ps, `steps` bench at ss). At 650 MHz the window is long enough, and the move left on the following edge is 1.6 ps or less.
+
+## Runs
+
+Every figure here is from the schematic. The shortest pulses before the fix (0.373, 0.36 and 0.409) are those of the CI run of commit bc84985. The other figures come from runs that were not recorded, made on the netlists just before and just after the fix (commits 0238c3a and 3fe33ff), or on copies of them carrying one attempt's change. In the later CI run of commit daee80e, with the stronger fine and output stages described in the note on the minimum delay at the cold slow corner, the shortest pulse is 0.463, 0.424 and 0.460 of the period at tt, ss and ff (steps bench).

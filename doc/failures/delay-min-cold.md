@@ -40,3 +40,7 @@ Each was tried on the cold case alone (ss, 1.71 V, -40 C, 0.9 V, 200 mV), from t
 | Fine stage NMOS 4 um, output stage PMOS 24 um | 554.2 ps | crosses, 1.50 V peak |
 
 Wider mux switches add more drain capacitance on the local nodes and the mux output than they take off in resistance, and the first-level ones also slow every tap (7 ps more from tap 0 to tap 1 with 5 um PMOS). A fine stage NMOS of 4 um with the 24 um output stage leaves a fine range of 119 ps at ss, only 1.27 coarse steps.
+
+## Runs
+
+The table's figures come from `line` bench runs (schematic) on the netlists just before and just after commit 9c8eb0c, which were not recorded. The figures after the fix at ss, tt and ff agree with the CI run of commit 94c99d5 to the digits that run gives (488 ps and 362 ps of minimum delay, fine ranges of 1.40, 1.62 and 1.71 steps, a fine LSB of 8.8 ps at ss). The high and low times come from steady runs on the netlists of commit 9c8eb0c, and the attempts from copies of the netlists before it, each with one change. Neither was recorded.

@@ -7,3 +7,5 @@ Each coarse stage shortens the high pulse, by about 11 ps at ss against 7 ps at 
 The loop does not use these codes at 800 MHz and ss, where its lock code lies near 0 and one period is 12 taps or more, but a search that lands there passes runts to the samplers, as the architecture allows while lock is low.
 
 Fix: the line block benches of the model bench and of `make tuning` run at 500 MHz, where the codes past 20 are the ones the loop uses and the high time at tap 31 is 682 ps at ss. The duty loss itself stays open with the clock-duty note.
+
+These figures come from line block bench runs (schematic) on the netlists of commit 0238c3a, which were not recorded.

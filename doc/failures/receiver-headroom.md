@@ -7,3 +7,7 @@ Fix: each half now has an NMOS and a PMOS pseudo-differential pair with their so
 The `line` bench takes the input's common mode and swing as parameters (`cm`, `swing`), and times the receiver from the differential crossing. From 0.6 to 1.2 V common mode with 200 to 400 mV a side, at tt, ss and ff and at ss with -40 C, the half-period error stays within 1.8 ps at code 1 and 2.2 ps at code 0, and `clk` moves by 0.42 ps at most between codes 0 and 1 (schematic).
 
 The new receiver costs power. It draws 1.02 mW at tt with the nominal input against 0.65 mW before, and up to 2.6 mW at ff with 1.2 V common mode, because the current of each pair follows the common mode. Its delay at ss is 204 ps with the nominal input, and up to 259 ps at the ends of the range with 200 mV a side.
+
+## Runs
+
+These figures come from runs on the netlists before and at commit 98fa26f that were not recorded, except that the CI runs of commits 94c99d5 and daee80e give the same 1.02 mW at tt and 204 ps at ss (line bench, schematic). In the CI run of commit daee80e, on later netlists, the worst half-period error over the input range is 1.75 ps, 1.62 ps at ss with -40 C, and `clk` moves by 0.42 ps at most between codes 0 and 1.

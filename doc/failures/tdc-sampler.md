@@ -5,3 +5,5 @@ A plain 13-transistor flip-flop with a keeper let its result depend on the previ
 The first clock gate, a NOR with four inverter levels, gave 285 ps of delay and 116 ps edges. A NAND in place of the first inverter of a line stage, and one line-stage driver for every eight bits, give 153 ps and 65 ps edges at tt, which is 2.5 taps of sampling delay at tt, ss and ff.
 
 The gate latch alone had its setup window on the rise of `clkb`, where `en` can change at 800 MHz. At ss, `en` falling 190 ps before `clkb` gave a sampling edge 95 ps late. A static retiming latch, open while `clkb` is high, now takes `en` at the fall of `clkb`. Its first, dynamic version gave an edge 156 ps late from a metastable `en`.
+
+These figures come from runs of the TDC's block benches (schematic) that were not recorded, made while the TDC was reworked up to commit 5d174f0.
