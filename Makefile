@@ -35,6 +35,7 @@ setup: $(VENV)/done
 # signoff keeps a command bench's output in command.log and prints only the
 # verdicts at the end, so the log is followed until signoff exits and its
 # status is kept. The log is removed first so that an old run's is not shown.
+# A background job in a recipe ignores Ctrl-C, so the trap stops signoff.
 define follow_bench
 	@log=build/signoff/cosal.sim.$(1)/spec/$(1)/$(2)/command.log; \
 	rm -f $$log; \
