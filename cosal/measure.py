@@ -45,9 +45,14 @@ def read_wrdata(path, vectors=None):
     The file holds time and value pairs (the default), or one time column
     and then values (wr_singlescale), with an optional header line of
     vector names (wr_vecnames). values is a list of arrays in file order.
-    Pass vectors, the number of vectors written, to have a wrong column
-    count rejected.
+    Pass vectors, the number of vectors written or their names, to have a
+    wrong column count rejected. With names, a header must name the same
+    vectors in the same order (case aside).
     """
+    expected = None
+    if vectors is not None and not isinstance(vectors, int):
+        expected = [name.lower() for name in vectors]
+        vectors = len(expected)
     try:
         with open(path) as handle:
             rows = [line.split() for line in handle if line.strip()]
@@ -99,6 +104,11 @@ def read_wrdata(path, vectors=None):
         columns = range(1, width)
     if vectors is not None and len(columns) != vectors:
         raise MeasureError(f"{path} holds {len(columns)} vectors, {vectors} expected")
+    if expected is not None and names is not None:
+        found = [names[column] for column in columns]
+        if found != expected:
+            raise MeasureError(f"{path} holds {' '.join(found)}, "
+                               f"{' '.join(expected)} expected")
 
     time, _ = _check_trace(time, data[:, 1])
     return time, [data[:, column] for column in columns]

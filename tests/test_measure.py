@@ -51,6 +51,31 @@ def test_read_named_single_scale(tmp_path):
     assert np.allclose(values[1], -time)
 
 
+def test_read_checks_names_in_header(tmp_path):
+    time = np.linspace(0, 1 * NS, 5)
+    rows = np.column_stack((time, time * 2, -time))
+    path = write(tmp_path / "single.txt", rows, ["time", "V(a)", "v(b)"])
+    _, values = measure.read_wrdata(path, vectors=["v(a)", "v(B)"])
+    assert np.allclose(values[0], time * 2)
+    assert np.allclose(values[1], -time)
+    with pytest.raises(MeasureError, match="expected"):
+        measure.read_wrdata(path, vectors=["v(b)", "v(a)"])
+    with pytest.raises(MeasureError, match="expected"):
+        measure.read_wrdata(path, vectors=["v(a)", "v(c)"])
+    with pytest.raises(MeasureError, match="3 expected"):
+        measure.read_wrdata(path, vectors=["v(a)", "v(b)", "v(c)"])
+
+
+def test_read_checks_names_of_pairs(tmp_path):
+    time = np.linspace(0, 1 * NS, 5)
+    rows = np.column_stack((time, time + 1, time, time + 2))
+    path = write(tmp_path / "named.txt", rows, ["time", "v(a)", "time", "v(b)"])
+    _, values = measure.read_wrdata(path, vectors=["v(a)", "v(b)"])
+    assert np.allclose(values[1], time + 2)
+    with pytest.raises(MeasureError, match="expected"):
+        measure.read_wrdata(path, vectors=["v(b)", "v(a)"])
+
+
 def test_read_named_pairs(tmp_path):
     time = np.linspace(0, 1 * NS, 5)
     rows = np.column_stack((time, time + 1, time, time + 2))
