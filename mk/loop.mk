@@ -18,4 +18,4 @@ swaps: setup
 
 # Run the step and carry bench at the typical corner
 steps: setup
-	signoff sim signoff/cosal.toml steps --corner tt
+	$(call follow_bench,steps,tt)

@@ -7,7 +7,7 @@ tuning: setup
 	$(PY) model/tuning.py
 
 # Draw the relock transient of the loop bench's last typical-corner run into doc/lock-transient.png
-LOOP_RUN ?= spec/loop/tt
+LOOP_RUN ?= build/signoff/cosal.sim.loop/spec/loop/tt
 .PHONY: lock-transient
 lock-transient: setup
 	$(PY) model/lock_transient.py $(LOOP_RUN) --corner tt
