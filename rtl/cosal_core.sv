@@ -104,7 +104,22 @@ module cosal_core #(
     assign target_fine   = load ? load_ovr_fine   : ovr_fine;
     assign offset_now    = load ? load_offset     : offset;
     assign carry_now     = load ? load_carry      : carry;
-    assign restart       = load && load_restart && !load_ovr_en;
+
+    // The search starts at once after reset, with the reset offset and carry.
+    // When the port's first load after reset brings others once the TDC
+    // reading has been used, search again with them, so that written fields
+    // survive a controller reset without waiting on pclk.
+    logic first_load, reload;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            first_load <= 1'b1;
+        else if (load)
+            first_load <= 1'b0;
+
+    assign reload  = first_load && (load_offset != offset || load_carry != carry) &&
+                     (phase == SAR || phase == RETRY || phase == TRACK || phase == FAIL);
+    assign restart = load && (load_restart || reload) && !load_ovr_en;
 
     // Decode the decision, both flags count as a hold
     logic up, down;
@@ -128,7 +143,9 @@ module cosal_core #(
     // Classify the tracking decision
     logic repeated, runaway, overflow;
     assign repeated = (up && last_up) || (down && last_down);
-    assign runaway  = repeated && run == 6'(RUN_LIMIT - 1);
+    // Apply the run limit only in lock. A release may lie up to four taps off,
+    // which can take more than RUN_LIMIT steps to track.
+    assign runaway  = lock && repeated && run == 6'(RUN_LIMIT - 1);
     assign overflow = (up && fine == 4'd15 && coarse == 5'd31) ||
                       (down && fine == 4'd0 && coarse == 5'd0);
 
@@ -242,7 +259,7 @@ module cosal_core #(
                         count_next  = 2'd0;
                         tdc_en_next = 1'b1;
                         lock_next   = 1'b0;
-                        if (lost_count != 8'hff)
+                        if (lock && lost_count != 8'hff)
                             lost_next = lost_count + 8'd1;
                     end else begin
                         // Step fine, carrying into coarse at either end
@@ -262,9 +279,10 @@ module cosal_core #(
                             end
                         end
 
-                        // Count decisions that do not repeat the last step
+                        // Count alternating decisions, a repeated step being
+                        // the first of a new run
                         if (repeated)
-                            streak_next = 3'd0;
+                            streak_next = 3'd1;
                         else if (streak != 3'(LOCK_COUNT))
                             streak_next = streak + 3'd1;
                         if (streak_next == 3'(LOCK_COUNT))

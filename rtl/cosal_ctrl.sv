@@ -65,6 +65,15 @@ module cosal_ctrl #(
         .sync_rst_n(port_link_rst_n)
     );
 
+    // Let the port see the controller's own reset
+    logic port_core_rst_n;
+
+    cosal_reset_sync core_reset_to_port (
+        .clk       (pclk),
+        .rst_n     (rst_n),
+        .sync_rst_n(port_core_rst_n)
+    );
+
     cosal_core #(
         .OFFSET_RESET(OFFSET_RESET),
         .CARRY_RESET (CARRY_RESET)
@@ -108,6 +117,7 @@ module cosal_ctrl #(
         .pclk              (pclk),
         .presetn           (presetn),
         .link_rst_n        (port_link_rst_n),
+        .core_rst_n        (port_core_rst_n),
         .psel              (psel),
         .penable           (penable),
         .pwrite            (pwrite),

@@ -7,6 +7,7 @@ module cosal_port #(
     input  logic        pclk,
     input  logic        presetn,
     input  logic        link_rst_n,
+    input  logic        core_rst_n,
     input  logic        psel,
     input  logic        penable,
     input  logic        pwrite,
@@ -68,7 +69,7 @@ module cosal_port #(
     // Handshake and masking state
     logic force_load, masked, stop_restart, clock_ok, capture, fresh;
     logic acknowledge_sync, in_flight, busy, launch;
-    logic lock_next;
+    logic lock_next, override_write;
 
     // Decode the access
     logic setup, mapped, writable, error, write;
@@ -78,6 +79,8 @@ module cosal_port #(
     assign writable = paddr == CONTROL || paddr == CODES || paddr == SETUP;
     assign error    = !mapped || (pwrite && !writable);
     assign write    = psel && penable && pwrite && writable;
+
+    assign override_write = write && paddr == CONTROL && pwdata[0];
 
     // Ignore the upper write data
     logic unused_pwdata;
@@ -138,7 +141,7 @@ module cosal_port #(
         end
 
     // Watch bit 3 of the core's cycle counter for a stopped clock
-    logic       activity_sync, activity_last, change, clock_known, timeout;
+    logic       activity_sync, activity_last, change, timeout, clock_ran;
     logic [4:0] idle;
 
     cosal_sync activity_sync_flops (
@@ -156,7 +159,6 @@ module cosal_port #(
             activity_last <= 1'b0;
             idle          <= 5'd0;
             clock_ok      <= 1'b0;
-            clock_known   <= 1'b0;
             stop_restart  <= 1'b0;
         end else begin
             activity_last <= activity_sync;
@@ -168,17 +170,24 @@ module cosal_port #(
             end else begin
                 clock_ok <= 1'b0;
             end
-            if (change || timeout)
-                clock_known <= 1'b1;
 
-            // Hold a restart from a stop until the clock is back. A port reset
-            // during a stop counts as a stop, so a time-out before the first
-            // change queues one too.
-            if (timeout && (clock_ok || !clock_known))
+            // Hold a restart from a stop until the clock is back
+            if (timeout && clock_ran)
                 stop_restart <= 1'b1;
             else if (launch)
                 stop_restart <= 1'b0;
         end
+
+    // Note whether the clock has run since the controller's reset. The counter
+    // restarts from 0 in that reset, so a rise of bit 3 proves eight edges. A
+    // clock that has not run needs no restart, because the controller searches
+    // after its reset anyway. A port reset alone keeps the flag, so a stop that
+    // spans a port reset still queues a restart.
+    always_ff @(posedge pclk or negedge core_rst_n)
+        if (!core_rst_n)
+            clock_ran <= 1'b0;
+        else if (activity_sync && !activity_last)
+            clock_ran <= 1'b1;
 
     // Launch a load of every field when none is in flight. A restart from a
     // stop waits for the clock, so that fields written meanwhile go with it.
@@ -214,7 +223,10 @@ module cosal_port #(
     // Force a load after either reset, and mask lock from a forced or restart
     // load until a status snapshot echoes its acknowledge. The first snapshot
     // taken after a launch may predate the load before, whose toggle has the
-    // same parity, so only a later one may clear the mask.
+    // same parity, so only a later one may clear the mask. An override write
+    // masks lock at once, and the mask holds while any write waits for its
+    // load, so a quick on-then-off override stays masked until a snapshot
+    // shows the controller's answer to the release.
     always_ff @(posedge pclk or negedge link_rst_n)
         if (!link_rst_n) begin
             load_request <= 1'b0;
@@ -229,9 +241,9 @@ module cosal_port #(
             end else if (capture) begin
                 fresh <= 1'b1;
             end
-            if (launch && (force_load || restart || stop_restart))
+            if (override_write || (launch && (force_load || restart || stop_restart)))
                 masked <= 1'b1;
-            else if (capture && fresh && status_echo == load_request)
+            else if (capture && fresh && status_echo == load_request && !dirty)
                 masked <= 1'b0;
         end
 
@@ -275,6 +287,6 @@ module cosal_port #(
         if (!link_rst_n)
             lock <= 1'b0;
         else
-            lock <= lock_next;
+            lock <= lock_next && !override_write;
 
 endmodule

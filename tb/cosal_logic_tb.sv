@@ -28,6 +28,15 @@ module cosal_logic_tb;
     localparam int  LOCK_LIMIT   = 256;
     localparam real LOCK_ERROR   = 25.0;
 
+    // Slack for a crossing of the register port, in pclk cycles
+    localparam int  CROSSING_PCLK  = 8;
+    localparam int  APB_WAIT_LIMIT = 64;
+
+    // Start orders
+    localparam int  IN_ORDER      = 0;
+    localparam int  PRESETN_FIRST = 1;
+    localparam int  CLOCK_LATE    = 2;
+
     // Reference clock
     real  ref_period = 1250.0;
     bit   ref_run = 1'b0;
@@ -48,8 +57,11 @@ module cosal_logic_tb;
     always @(posedge ref_clk)
         ref_count++;
 
-    // APB clock, free or divided from the reference
-    real  pclk_period = 10000.0;
+    // APB clock, free or divided from the reference. Each pass of the bench
+    // sets its own base period, and the case names carry it.
+    real   pclk_base = 10000.0;
+    string suffix = "";
+    real   pclk_period = 10000.0;
     bit   pclk_from_ref = 1'b0;
     int   pclk_div = 8;
     int   pclk_phase = 0;
@@ -139,7 +151,8 @@ module cosal_logic_tb;
         case_ok = 1'b0;
     endtask
 
-    task automatic report(input string name, input string detail);
+    task automatic report(input string base, input string detail);
+        string name;
         string line;
         if (step_errors != 0)
             fail($sformatf("%0d multi-step code changes, first %s", step_errors, check_note));
@@ -148,6 +161,7 @@ module cosal_logic_tb;
         else if (apb_errors != 0)
             fail($sformatf("%0d APB transfers without pready", apb_errors));
         cases++;
+        name = {base, suffix};
         if (case_ok) begin
             line = $sformatf("CASE %s PASS", name);
             if (detail != "")
@@ -200,6 +214,10 @@ module cosal_logic_tb;
     bit          guarded_prev = 1'b0;
     bit          prev_valid = 1'b0;
     int          search_count = 0;
+    int          search_coarse = -1;
+    int          search_reading = -1;
+    int          fail_entries = 0;
+    int          release_distance = 0;
     logic [2:0]  phase_prev = RESET;
     int          up_run = 0;
     int          down_run = 0;
@@ -234,8 +252,15 @@ module cosal_logic_tb;
                 up_run   = 0;
                 down_run = 0;
             end
-            if (phase === SAR && phase_prev === LOAD)
+            if (phase === SAR && phase_prev === LOAD) begin
                 search_count++;
+                search_coarse  = coarse_of(cg);
+                search_reading = plant.last_k;
+            end
+            if (phase === FAIL && phase_prev !== FAIL)
+                fail_entries++;
+            if (phase === LOAD && `CORE.releasing === 1'b1)
+                release_distance = int'(`CORE.distance);
             phase_prev   = phase;
             cg_prev      = cg;
             ft_prev      = ft;
@@ -249,8 +274,46 @@ module cosal_logic_tb;
     always @(posedge clk_ctl)
         ctl_edge_ref = ref_count;
 
-    // APB transfers
+    // Reference cycle at which the first load after a controller reset applies
+    int load_ref = -1;
+    always @(negedge rst_n)
+        load_ref = -1;
+    always @(posedge clk_ctl)
+        if (rst_n === 1'b1 && load_ref < 0 && `CORE.load === 1'b1)
+            load_ref = ref_count;
+
+    // Rises of both lock flags
+    int lock_ctl_rises = 0;
+    int lock_rises = 0;
+    always @(posedge lock_ctl)
+        lock_ctl_rises++;
+    always @(posedge lock)
+        lock_rises++;
+
+    // APB transfers, waiting on pready within a bound
     logic pslverr_seen;
+    int   apb_cycles;
+    real  apb_time;
+
+    task automatic apb_access();
+        int  waits;
+        real setup_edge;
+        @(posedge pclk);
+        setup_edge = $realtime;
+        @(negedge pclk);
+        penable = 1'b1;
+        @(posedge pclk);
+        waits = 0;
+        while (pready !== 1'b1 && waits < APB_WAIT_LIMIT) begin
+            waits++;
+            @(posedge pclk);
+        end
+        if (waits != 0 || pready !== 1'b1)
+            apb_errors++;
+        apb_cycles   = 2 + waits;
+        apb_time     = $realtime - setup_edge;
+        pslverr_seen = pslverr;
+    endtask
 
     task automatic apb_write(input logic [7:0] addr, input logic [31:0] data);
         @(negedge pclk);
@@ -259,12 +322,7 @@ module cosal_logic_tb;
         pwrite  = 1'b1;
         paddr   = addr;
         pwdata  = data;
-        @(negedge pclk);
-        penable = 1'b1;
-        @(posedge pclk);
-        if (pready !== 1'b1)
-            apb_errors++;
-        pslverr_seen = pslverr;
+        apb_access();
         #1;
         psel    = 1'b0;
         penable = 1'b0;
@@ -277,12 +335,7 @@ module cosal_logic_tb;
         penable = 1'b0;
         pwrite  = 1'b0;
         paddr   = addr;
-        @(negedge pclk);
-        penable = 1'b1;
-        @(posedge pclk);
-        if (pready !== 1'b1)
-            apb_errors++;
-        pslverr_seen = pslverr;
+        apb_access();
         data = prdata;
         #1;
         psel    = 1'b0;
@@ -311,9 +364,20 @@ module cosal_logic_tb;
         apb_read(STATUS, status);
     endtask
 
-    // Waits, each bounded by a count of reference or APB cycles
+    // Reference cycles that cover n pclk cycles
+    function automatic int pclk_ref(input int n);
+        return int'($ceil(real'(n) * pclk_period / ref_period));
+    endfunction
+
+    // Waits, each bounded by a count of reference or APB cycles. A bound in
+    // reference cycles also gets the time of a port crossing at the current pclk.
     task automatic wait_ref(input int n);
         repeat (n) @(posedge ref_clk);
+    endtask
+
+    // Wait n reference cycles and a status round trip through the port
+    task automatic wait_port(input int n);
+        wait_ref(n + pclk_ref(2 * CROSSING_PCLK));
     endtask
 
     task automatic wait_pclk(input int n);
@@ -321,8 +385,9 @@ module cosal_logic_tb;
     endtask
 
     task automatic wait_lock(input int limit, output int cycles);
-        int start;
+        int start, bound;
         start  = ref_count;
+        bound  = limit + pclk_ref(CROSSING_PCLK);
         cycles = -1;
         fork begin
             fork
@@ -330,15 +395,16 @@ module cosal_logic_tb;
                     wait (lock_ctl === 1'b1);
                     cycles = ctl_edge_ref > start ? ctl_edge_ref - start : 0;
                 end
-                wait (ref_count - start >= limit);
+                wait (ref_count - start >= bound);
             join_any
             disable fork;
         end join
     endtask
 
     task automatic wait_phase(input logic [2:0] target, input int limit, output bit seen);
-        int start;
+        int start, bound;
         start = ref_count;
+        bound = limit + pclk_ref(CROSSING_PCLK);
         seen  = 1'b0;
         fork begin
             fork
@@ -346,15 +412,16 @@ module cosal_logic_tb;
                     wait (phase === target);
                     seen = 1'b1;
                 end
-                wait (ref_count - start >= limit);
+                wait (ref_count - start >= bound);
             join_any
             disable fork;
         end join
     endtask
 
     task automatic wait_codes(input int coarse, input int fine, input int limit, output bit seen);
-        int start;
+        int start, bound;
         start = ref_count;
+        bound = limit + pclk_ref(CROSSING_PCLK);
         seen  = 1'b0;
         fork begin
             fork
@@ -362,15 +429,16 @@ module cosal_logic_tb;
                     wait (coarse_of(cg) == coarse && fine_of(ft) == fine && phase === OVERRIDE);
                     seen = 1'b1;
                 end
-                wait (ref_count - start >= limit);
+                wait (ref_count - start >= bound);
             join_any
             disable fork;
         end join
     endtask
 
     task automatic wait_unlock(input int limit, output bit seen);
-        int start;
+        int start, bound;
         start = ref_count;
+        bound = limit + pclk_ref(CROSSING_PCLK);
         seen  = 1'b0;
         fork begin
             fork
@@ -378,15 +446,16 @@ module cosal_logic_tb;
                     wait (lock_ctl === 1'b0);
                     seen = 1'b1;
                 end
-                wait (ref_count - start >= limit);
+                wait (ref_count - start >= bound);
             join_any
             disable fork;
         end join
     endtask
 
     task automatic wait_release(input int limit, output bit seen);
-        int start;
+        int start, bound;
         start = ref_count;
+        bound = limit + pclk_ref(CROSSING_PCLK);
         seen  = 1'b0;
         fork begin
             fork
@@ -394,7 +463,24 @@ module cosal_logic_tb;
                     wait (phase !== OVERRIDE);
                     seen = 1'b1;
                 end
-                wait (ref_count - start >= limit);
+                wait (ref_count - start >= bound);
+            join_any
+            disable fork;
+        end join
+    endtask
+
+    task automatic wait_port_lock(input int limit, output bit seen);
+        int start, bound;
+        start = ref_count;
+        bound = limit + pclk_ref(CROSSING_PCLK);
+        seen  = 1'b0;
+        fork begin
+            fork
+                begin
+                    wait (lock === 1'b1);
+                    seen = 1'b1;
+                end
+                wait (ref_count - start >= bound);
             join_any
             disable fork;
         end join
@@ -418,10 +504,13 @@ module cosal_logic_tb;
         return x < 0.0 ? -x : x;
     endfunction
 
-    // Start a case from both resets at a corner and frequency
+    // Start a case from both resets at a corner and frequency. Lock is counted
+    // from the later of the rst_n release and the first reference edge.
     int release_ref;
+    int searches_at_start;
 
-    task automatic start(input string corner, input real mhz);
+    task automatic start(input string corner, input real mhz, input int order = IN_ORDER);
+        int edges;
         ref_run = 1'b0;
         #(20000);
         rst_n   = 1'b0;
@@ -430,21 +519,44 @@ module cosal_logic_tb;
         penable = 1'b0;
         pwrite  = 1'b0;
         plant.use_corner(corner);
-        plant.scripted  = 1'b0;
-        plant.force_tdc = 1'b0;
-        plant.seed      = 1000 + cases;
-        pclk_from_ref   = 1'b0;
-        pclk_period     = 10000.0;
+        plant.scripted     = 1'b0;
+        plant.force_tdc    = 1'b0;
+        plant.tdc_extra_ps = 0.0;
+        plant.seed         = 1000 + cases;
+        pclk_from_ref      = 1'b0;
+        pclk_period        = pclk_base;
         ref_period = 1.0e6 / mhz;
         case_ok        = 1'b1;
         case_note      = "";
         step_errors    = 0;
         unknown_errors = 0;
         apb_errors     = 0;
+        lock_ctl_rises = 0;
+        lock_rises     = 0;
+        searches_at_start = search_count;
+
+        // Release both resets, then start the clock 2 us later
+        if (order == CLOCK_LATE) begin
+            #(20000);
+            presetn = 1'b1;
+            wait_pclk(2);
+            rst_n = 1'b1;
+            #(2_000_000);
+            edges   = ref_count;
+            ref_run = 1'b1;
+            wait (ref_count != edges);
+            release_ref = ref_count;
+            return;
+        end
+
+        // Release presetn, then rst_n a quarter period after an edge
         ref_run = 1'b1;
         wait_ref(32);
         presetn = 1'b1;
-        wait_pclk(2);
+        if (order == PRESETN_FIRST)
+            #(1_000_000);
+        else
+            wait_pclk(2);
         @(posedge ref_clk);
         #(ref_period / 4.0);
         rst_n = 1'b1;
@@ -607,7 +719,7 @@ module cosal_logic_tb;
         wait_lock(4 * LOCK_LIMIT, cycles);
         if (cycles < 0)
             fail("no lock after the restart");
-        wait_ref(8 * 8);
+        wait_port(8 * 8);
         read_status();
         if (st_cal_fail())
             fail("cal_fail still set after the restart and lock");
@@ -659,7 +771,7 @@ module cosal_logic_tb;
             else if (magnitude(lock_error()) > LOCK_ERROR)
                 fail($sformatf("relocked %.1f ps from half a period", lock_error()));
         end
-        wait_ref(8 * 16);
+        wait_port(8 * 16);
         read_status();
         if (st_lost() != 1)
             fail($sformatf("lost count %0d", st_lost()));
@@ -687,7 +799,6 @@ module cosal_logic_tb;
         bit seen, reached;
         string name;
         start("tt", 800);
-        pclk_period = 10000.0;
         lock_and_hold(16, cycles);
 
         // Stop the reference and let the port see it
@@ -718,7 +829,7 @@ module cosal_logic_tb;
                                phase, coarse_of(cg), fine_of(ft)));
             else if (search_count != searches)
                 fail("a search ran before the override written in the stop");
-            wait_ref(8 * 32);
+            wait_port(8 * 32);
         end else begin
             wait_unlock(8 * 16, seen);
             if (!seen)
@@ -726,7 +837,7 @@ module cosal_logic_tb;
             wait_lock(4 * LOCK_LIMIT, cycles);
             if (cycles < 0)
                 fail("no lock after the clock returned");
-            wait_ref(8 * 32);
+            wait_port(8 * 32);
             if (lock !== 1'b1)
                 fail("lock not reported after the relock");
         end
@@ -836,7 +947,7 @@ module cosal_logic_tb;
             apb_read(SETUP, value);
             if (value[8:0] !== {4'(CARRY_RESET), 5'(OFFSET_RESET)})
                 fail($sformatf("setup register %h after the reset", value[8:0]));
-            wait_ref(8 * 16);
+            wait_port(8 * 16);
             if (phase === OVERRIDE)
                 fail("controller held in override after the port reset");
             else if (!override_on && lock !== 1'b1)
@@ -898,7 +1009,7 @@ module cosal_logic_tb;
         wait_codes(7, 11, 8 * 96, seen);
         if (!seen)
             fail($sformatf("second pair lost, phase %0d at (%0d, %0d)", phase, coarse_of(cg), fine_of(ft)));
-        pclk_period = 10000.0;
+        pclk_period = pclk_base;
         report("two_writes_10ns_apart", "");
     endtask
 
@@ -922,27 +1033,26 @@ module cosal_logic_tb;
             else if (search_count - searches != 1)
                 fail($sformatf("restart %0d ran %0d searches", i + 1, search_count - searches));
         end
-        pclk_period = 10000.0;
+        pclk_period = pclk_base;
         report(name, "two restarts, one search each");
     endtask
 
-    // Status read with the clock absent
+    // Status read with the clock absent, timed from its setup edge
     task automatic case_status_clock_absent();
         int cycles;
-        real asked;
         start("tt", 800);
         lock_and_hold(16, cycles);
         ref_run = 1'b0;
         wait_pclk(100);
-        asked = $realtime;
         read_status();
-        if ($realtime - asked > 3.0 * pclk_period)
-            fail("status read waited on the stopped clock");
+        if (apb_cycles != 2 || apb_time > 1.01 * pclk_period)
+            fail($sformatf("status read took %0d pclk cycles, %.1f ns from setup to access",
+                           apb_cycles, apb_time / 1000.0));
         if (st_lock() || st_clock_ok() || lock !== 1'b0)
             fail($sformatf("status %h, lock %b with the clock stopped", status[14:0], lock));
         ref_run = 1'b1;
         wait_lock(4 * LOCK_LIMIT, cycles);
-        wait_ref(8 * 32);
+        wait_port(8 * 32);
         read_status();
         if (!st_clock_ok() || !st_lock())
             fail($sformatf("status %h after the clock returned", status[14:0]));
@@ -983,7 +1093,7 @@ module cosal_logic_tb;
             fail("no SAR");
         else if (coarse_of(cg) != 32 - OFFSET_RESET)
             fail($sformatf("search from %0d after an all-ones word", coarse_of(cg)));
-        wait_ref(8 * 8);
+        wait_port(8 * 8);
         apb_read(READBACK, value);
         if (value[14:9] !== 6'd32)
             fail($sformatf("readback tdc %0d", value[14:9]));
@@ -1013,8 +1123,31 @@ module cosal_logic_tb;
                                          32 - OFFSET_RESET));
     endtask
 
-    // Lock ended by alternation and by holds, equal counts
-    task automatic lock_count(input int pattern, output int count);
+    // Scripted decisions from the first tracking cycle: alternation, holds,
+    // both flags, up up down up down then holds, and ups alone
+    localparam int ALTERNATION = 0;
+    localparam int HOLDS       = 1;
+    localparam int BOTH_FLAGS  = 2;
+    localparam int ONE_REPEAT  = 3;
+    localparam int SAME_SIGN   = 4;
+
+    task automatic script_up();
+        plant.script_early = 1'b1;
+        plant.script_late  = 1'b0;
+    endtask
+
+    task automatic script_down();
+        plant.script_early = 1'b0;
+        plant.script_late  = 1'b1;
+    endtask
+
+    task automatic script_hold();
+        plant.script_early = 1'b0;
+        plant.script_late  = 1'b0;
+    endtask
+
+    // Count decisions to lock, or -1 if none within the limit
+    task automatic lock_count(input int pattern, input int limit, output int count);
         bit seen;
         int cycle;
         start("tt", 800);
@@ -1027,20 +1160,26 @@ module cosal_logic_tb;
         @(negedge clk_ctl);
         count = -1;
         plant.scripted = 1'b1;
-        for (cycle = 1; cycle <= 16 && count < 0; cycle++) begin
+        for (cycle = 1; cycle <= limit && count < 0; cycle++) begin
             case (pattern)
-                0: begin
+                ALTERNATION: begin
                     plant.script_early = cycle % 2;
                     plant.script_late  = !(cycle % 2);
                 end
-                1: begin
-                    plant.script_early = 1'b0;
-                    plant.script_late  = 1'b0;
-                end
-                default: begin
+                HOLDS:
+                    script_hold();
+                BOTH_FLAGS: begin
                     plant.script_early = 1'b1;
                     plant.script_late  = 1'b1;
                 end
+                ONE_REPEAT:
+                    case (cycle)
+                        1, 2, 4: script_up();
+                        3, 5:    script_down();
+                        default: script_hold();
+                    endcase
+                default:
+                    script_up();
             endcase
             @(negedge clk_ctl);
             if (lock_ctl === 1'b1)
@@ -1051,15 +1190,33 @@ module cosal_logic_tb;
 
     task automatic case_lock_rule();
         int alternating, holds, both;
-        lock_count(0, alternating);
-        lock_count(1, holds);
-        lock_count(2, both);
+        lock_count(ALTERNATION, 16, alternating);
+        lock_count(HOLDS, 16, holds);
+        lock_count(BOTH_FLAGS, 16, both);
         if (alternating < 0 || holds < 0 || both < 0)
             fail($sformatf("no lock, counts %0d %0d %0d", alternating, holds, both));
         else if (alternating != holds || holds != both)
             fail($sformatf("alternation %0d cycles, holds %0d, both flags %0d", alternating, holds, both));
         report("lock_by_alternation_and_holds",
                $sformatf("%0d controller cycles each", alternating));
+    endtask
+
+    // One repeated step, then four alternating decisions
+    task automatic case_lock_after_repeat();
+        int count;
+        lock_count(ONE_REPEAT, 16, count);
+        if (count != 5)
+            fail($sformatf("lock at decision %0d of up, up, down, up, down", count));
+        report("lock_at_fifth_decision", "up, up, down, up, down");
+    endtask
+
+    // Eight steps of one sign never lock
+    task automatic case_no_lock_same_sign();
+        int count;
+        lock_count(SAME_SIGN, 8, count);
+        if (count >= 0)
+            fail($sformatf("lock at up step %0d", count));
+        report("no_lock_same_sign", "eight up steps, no lock");
     endtask
 
     // Offset above the TDC reading, so the start code clamps at 0
@@ -1146,6 +1303,210 @@ module cosal_logic_tb;
         report("register_access", "read and write, pslverr on unmapped, unaligned and read-only");
     endtask
 
+    // Resets released apart, or the clock started after both, search once
+    task automatic case_late_start(input string corner, input int mhz, input int order);
+        int cycles, searches, lock_at;
+        bit seen;
+        string name;
+        start(corner, mhz, order);
+        lock_and_hold(64, cycles);
+        lock_at = release_ref + cycles;
+        wait_port_lock(8 * 64, seen);
+        if (!seen)
+            fail("lock never read 1 at the port");
+        for (int i = 0; i < 8; i++) begin
+            read_status();
+            if (!st_clock_ok())
+                fail($sformatf("clock_ok 0 at read %0d after lock, status %h", i, status[14:0]));
+            wait_pclk(4);
+        end
+        wait_port(8 * 32);
+        searches = search_count - searches_at_start;
+        if (searches != 1)
+            fail($sformatf("%0d searches", searches));
+        else if (lock_ctl_rises != 1 || lock_rises != 1)
+            fail($sformatf("lock_ctl rose %0d times, lock %0d times", lock_ctl_rises, lock_rises));
+        else if (lock_ctl !== 1'b1 || lock !== 1'b1)
+            fail($sformatf("lock_ctl %b, lock %b at the end", lock_ctl, lock));
+        name = order == CLOCK_LATE ? "clock_late" : "presetn_first";
+        report($sformatf("%s_%s_%0dmhz", name, corner, mhz),
+               $sformatf("lock after %0d reference cycles, one search", cycles));
+    endtask
+
+    // Written offset after a controller reset alone, TDC reading 5 taps long
+    task automatic case_written_offset();
+        int cycles, offset, expected, lock_at, fails;
+        bit seen, idle;
+        offset = OFFSET_RESET + 5;
+        start("tt", 800);
+        plant.tdc_extra_ps = plant.tap_ps[5];
+        write_setup(offset, CARRY_RESET);
+        apb_write(CONTROL, 32'd2);
+        wait_phase(SAR, 8 * 16, seen);
+        wait_lock(4 * LOCK_LIMIT, cycles);
+        if (cycles < 0)
+            fail("no lock with the written offset before the reset");
+        wait_idle(64, idle);
+
+        // Pulse rst_n alone
+        @(posedge ref_clk);
+        rst_n = 1'b0;
+        wait_ref(24);
+        fails = fail_entries;
+        rst_n = 1'b1;
+        release_ref = ref_count;
+        lock_and_hold(32, cycles, 4 * LOCK_LIMIT);
+        lock_at  = release_ref + cycles;
+        expected = search_reading - offset;
+        expected = expected < 0 ? 0 : expected > 31 ? 31 : expected;
+        if (load_ref < 0)
+            fail("no load after the reset");
+        else if (fail_entries != fails)
+            fail("calibration failed after the reset");
+        else if (lock_at - load_ref > LOCK_LIMIT)
+            fail($sformatf("lock %0d reference cycles after the load", lock_at - load_ref));
+        else if (search_coarse != expected)
+            fail($sformatf("search from %0d, reading %0d less offset %0d is %0d",
+                           search_coarse, search_reading, offset, expected));
+        read_status();
+        if (st_cal_fail())
+            fail("cal_fail set after the reset");
+        report("written_offset_rst_n_reset_tt_800mhz",
+               $sformatf("reading %0d, search from %0d, lock %0d reference cycles after the load",
+                         search_reading, search_coarse, lock_at - load_ref));
+    endtask
+
+    // Lock read every pclk cycle after an override write, until a relock
+    bit mask_watch = 1'b0;
+    bit override_seen, released, relocked;
+    int mask_bad;
+
+    always @(posedge pclk)
+        if (mask_watch && lock === 1'b1 && !relocked)
+            mask_bad++;
+
+    always @(negedge clk_ctl)
+        if (mask_watch) begin
+            if (phase === OVERRIDE)
+                override_seen = 1'b1;
+            else if (override_seen)
+                released = 1'b1;
+            if (released && lock_ctl === 1'b1)
+                relocked = 1'b1;
+        end
+
+    task automatic wait_lock_ctl_relock(input int limit);
+        int start, bound;
+        start = ref_count;
+        bound = limit + pclk_ref(CROSSING_PCLK);
+        fork begin
+            fork
+                wait (relocked);
+                wait (ref_count - start >= bound);
+            join_any
+            disable fork;
+        end join
+    endtask
+
+    task automatic case_override_mask(input bit quick);
+        int cycles, target;
+        bit seen, idle;
+        start("tt", 500);
+        lock_and_hold(16, cycles);
+        target = plant.coarse > 3 ? plant.coarse - 2 : plant.coarse + 2;
+        apb_write(CODES, 32'(8) << 5 | 32'(target));
+        wait_idle(64, idle);
+        wait_port_lock(8 * 64, seen);
+        if (!seen)
+            fail("lock not read 1 before the override");
+        override_seen = 1'b0;
+        released      = 1'b0;
+        relocked      = 1'b0;
+        mask_bad      = 0;
+        apb_write(CONTROL, 32'd1);
+        mask_watch = 1'b1;
+        if (quick) begin
+            apb_write(CONTROL, 32'd0);
+            wait_lock_ctl_relock(4 * LOCK_LIMIT);
+            wait_port_lock(8 * 64, seen);
+            if (!override_seen)
+                fail("override never applied");
+            else if (!relocked)
+                fail("no relock after the release");
+            else if (!seen)
+                fail("lock never read 1 after the relock");
+        end else begin
+            wait_codes(target, 8, 8 * 64, seen);
+            if (!seen)
+                fail("override codes not reached");
+            wait_pclk(32);
+        end
+        mask_watch = 1'b0;
+        if (mask_bad != 0)
+            fail($sformatf("lock read 1 in %0d pclk cycles after the override write", mask_bad));
+        report(quick ? "override_on_off_lock_masked_tt_500mhz" : "override_lock_masked_tt_500mhz",
+               quick ? "lock 0 until the relock" : "lock 0 from the pclk cycle after the write");
+    endtask
+
+    // Release a given distance from the TDC's estimate, in eighths of a tap
+    task automatic case_release_distance(input string corner, input int mhz, input int eighths);
+        int cycles, reading, estimate, coarse, fine, distance, lost, searches;
+        int release_at, lock_at;
+        bit seen;
+        start(corner, mhz);
+        lock_and_hold(16, cycles);
+        reading  = plant.last_k;
+        estimate = reading - OFFSET_RESET;
+        estimate = estimate < 0 ? 0 : estimate > 31 ? 31 : estimate;
+
+        // Hold the codes above the estimate, or below it near the top. Above
+        // it, the lock code's fine part adds to the steps that tracking needs.
+        if (estimate <= 27) begin
+            coarse   = estimate + 4;
+            fine     = eighths - 24;
+            distance = -eighths;
+        end else begin
+            coarse   = estimate - 4;
+            fine     = 40 - eighths;
+            distance = eighths;
+        end
+        read_status();
+        lost = st_lost();
+        write_override(coarse, fine);
+        wait_codes(coarse, fine, 8 * 64, seen);
+        if (!seen)
+            fail("override codes not reached");
+        wait_ref(8 * 16);
+        searches = search_count;
+        release_distance = 0;
+        apb_write(CONTROL, 32'd0);
+        wait_release(8 * 16, seen);
+        release_at = ctl_edge_ref;
+        if (!seen)
+            fail("release not applied");
+        wait_lock(8 * LOCK_LIMIT, cycles);
+        lock_at = ctl_edge_ref;
+        if (release_distance != distance)
+            fail($sformatf("controller computed %0d eighths, reading %0d at the release",
+                           release_distance, plant.last_k));
+        else if (cycles < 0)
+            fail("no relock after the release");
+        else if (eighths <= 32 && search_count != searches)
+            fail($sformatf("%0d searches after a release %0d eighths away", search_count - searches,
+                           distance));
+        else if (eighths > 32 && search_count == searches)
+            fail($sformatf("no search after a release %0d eighths away", distance));
+        else if (magnitude(lock_error()) > LOCK_ERROR)
+            fail($sformatf("relocked %.1f ps from half a period", lock_error()));
+        wait_port(8 * 8);
+        read_status();
+        if (st_lost() != lost)
+            fail($sformatf("lost count %0d after the release, %0d before", st_lost(), lost));
+        report($sformatf("release_%0d_eighths_%s_%0dmhz", eighths, corner, mhz),
+               $sformatf("held (%0d, %0d), %0d eighths, relock %0d reference cycles, %0d searches",
+                         coarse, fine, distance, lock_at - release_at, search_count - searches));
+    endtask
+
     // Bound the whole run in simulated time
     initial begin
         #(20_000_000_000.0);
@@ -1153,36 +1514,68 @@ module cosal_logic_tb;
         $fatal(1);
     end
 
+    int pclk_frequencies [3] = '{25, 100, 200};
+
     initial begin
         $display("logic bench: plant corners tt ss ff");
-        foreach (corners[i])
-            foreach (frequencies[j])
-                case_cold_lock(corners[i], frequencies[j]);
-        case_override_release("tt", 800);
-        case_harmonic_release();
-        case_cal_fail("cal_fail_below_reach_ss_1100mhz", "ss", 1100, 800);
-        case_cal_fail("cal_fail_beyond_reach_ff_240mhz", "ff", 240, 500);
-        case_offset_above_reading();
-        case_lost_lock("lost_lock_same_sign_tt_800_to_500mhz", "tt", 800, 0, 0, 500, 1'b0, 1'b1);
-        case_lost_lock("lost_lock_carry_past_0_ss_800_to_1050mhz", "ss", 800, 0, 0, 1050, 1'b1, 1'b0);
-        case_lost_lock("lost_lock_carry_past_31_ff_265_to_240mhz", "ff", 300, 280, 265, 240, 1'b1, 1'b0);
-        case_clock_stop(1'b0);
-        case_clock_stop(1'b1);
+        foreach (pclk_frequencies[p]) begin
+            pclk_base = 1.0e6 / pclk_frequencies[p];
+            suffix    = $sformatf("_pclk%0dmhz", pclk_frequencies[p]);
+            $display("logic bench: pclk %0d MHz", pclk_frequencies[p]);
+            foreach (corners[i])
+                foreach (frequencies[j])
+                    case_cold_lock(corners[i], frequencies[j]);
+            case_late_start("ff", 580, PRESETN_FIRST);
+            case_late_start("tt", 800, PRESETN_FIRST);
+            foreach (corners[i])
+                case_late_start(corners[i], 800, CLOCK_LATE);
+            case_late_start("ff", 580, CLOCK_LATE);
+            case_written_offset();
+            case_override_mask(1'b0);
+            case_override_mask(1'b1);
+            foreach (corners[i]) begin
+                case_release_distance(corners[i], 500, 32);
+                case_release_distance(corners[i], 500, 33);
+            end
+            case_override_release("tt", 800);
+            case_harmonic_release();
+            case_cal_fail("cal_fail_below_reach_ss_1100mhz", "ss", 1100, 800);
+            // Below a 400 MHz reference a level of the activity bit outlasts
+            // 32 cycles of a 200 MHz pclk, so the port reads the clock as stopped.
+            // The two cases with such a reference run at the slower pclk only.
+            if (pclk_frequencies[p] <= 100)
+                case_cal_fail("cal_fail_beyond_reach_ff_240mhz", "ff", 240, 500);
+            case_offset_above_reading();
+            case_lost_lock("lost_lock_same_sign_tt_800_to_500mhz", "tt", 800, 0, 0, 500, 1'b0, 1'b1);
+            case_lost_lock("lost_lock_carry_past_0_ss_800_to_1050mhz", "ss", 800, 0, 0, 1050, 1'b1, 1'b0);
+            if (pclk_frequencies[p] <= 100)
+                case_lost_lock("lost_lock_carry_past_31_ff_265_to_240mhz", "ff", 300, 280, 265, 240,
+                               1'b1, 1'b0);
+            case_clock_stop(1'b0);
+            case_clock_stop(1'b1);
+            for (int side = 0; side < 2; side++)
+                for (int odd = 0; odd < 2; odd++)
+                    for (int ovr = 0; ovr < 2; ovr++)
+                        case_domain_reset(side[0], odd[0], ovr[0]);
+            case_writes_clock_stopped();
+            case_status_clock_absent();
+            case_reset_mid_sar();
+            case_tdc_all_ones();
+            case_lock_rule();
+            case_lock_after_repeat();
+            case_no_lock_same_sign();
+            case_register_access();
+        end
+
+        // Cases that set their own pclk run once
+        pclk_base = 10000.0;
+        suffix    = "";
+        $display("logic bench: cases with their own pclk");
         case_pclk_same_source(25);
         case_pclk_same_source(50);
-        for (int side = 0; side < 2; side++)
-            for (int odd = 0; odd < 2; odd++)
-                for (int ovr = 0; ovr < 2; ovr++)
-                    case_domain_reset(side[0], odd[0], ovr[0]);
-        case_writes_clock_stopped();
         case_writes_10ns();
         case_restarts("restarts_pclk_4x_faster", 400, 5000.0);
         case_restarts("restarts_pclk_4x_slower", 800, 40000.0);
-        case_status_clock_absent();
-        case_reset_mid_sar();
-        case_tdc_all_ones();
-        case_lock_rule();
-        case_register_access();
         $display("cases run %0d", cases);
         $display("failures = %0d", failures);
         $finish;

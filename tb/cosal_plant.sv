@@ -70,6 +70,7 @@ module cosal_plant (
     logic script_early = 1'b0;
     logic script_late = 1'b0;
     real  error_ps = 0.0;
+    real  tdc_extra_ps = 0.0;
 
     initial begin
         clk_ctl = 1'b0;
@@ -126,7 +127,7 @@ module cosal_plant (
         logic [31:0] word;
         real phase;
         for (int i = 0; i < 32; i++) begin
-            phase = period_ps / 2.0 + tdc_delay_ps - tap_ps[i];
+            phase = period_ps / 2.0 + tdc_delay_ps + tdc_extra_ps - tap_ps[i];
             while (phase < 0.0)
                 phase += period_ps;
             while (phase >= period_ps)
@@ -136,11 +137,16 @@ module cosal_plant (
         return word;
     endfunction
 
+    // Reading of the sampled bits, the tap just past the lowest 1 that has a 0
+    // above it, or 32 without one. It is found from a bit mask rather than by
+    // a scan like the controller's coder.
     function automatic int first_transition(input logic [31:0] word);
-        for (int i = 1; i < 32; i++)
-            if (word[i - 1] && !word[i])
-                return i;
-        return 32;
+        logic [31:0] falls;
+        falls = word & ~(word >> 1);
+        falls[31] = 1'b0;
+        if (falls == 32'd0)
+            return 32;
+        return $clog2(falls & (~falls + 32'd1)) + 1;
     endfunction
 
     // Reference edge
