@@ -24,12 +24,13 @@ lint:
 	    -p "read_slang $(RTL_SOURCES); synth -top cosal_ctrl; tee -o $(RTL_BUILD)/synth_stat.txt stat"
 	@grep -E '^ +[0-9]+ +cells' $(RTL_BUILD)/synth_stat.txt
 
-# Run the smoke testbench, failing on any failed check.
+# Run the smoke testbench, then judge its log: every check must run, and a
+# failed check passes only if benches/logic.py lists it as a known miss.
 # The RTL carries no timescale and inherits the testbench one, which Icarus
 # reports under -Wall, so that warning alone is turned off.
 ctrl-smoke: $(SMOKE_VVP)
 	vvp -n $< | tee $(RTL_BUILD)/ctrl_smoke.log
-	@tail -n 1 $(RTL_BUILD)/ctrl_smoke.log | grep -Eq '^[0-9]+ passed, 0 failed$$'
+	python3 benches/logic.py --smoke $(RTL_BUILD)/ctrl_smoke.log
 
 $(SMOKE_VVP): tb/ctrl_smoke_tb.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)

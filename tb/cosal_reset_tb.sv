@@ -75,6 +75,41 @@ module cosal_reset_tb;
         if (sampling)
             sample();
 
+    // Alternate the decisions once the inputs are known, so the SAR ends
+    // inside the fine range and tracking locks
+    bit alternate = 1'b0;
+
+    always @(posedge clk)
+        if (alternate) begin
+            early <= #(CLK_PS / 4.0) !early;
+            late  <= #(CLK_PS / 4.0) early;
+        end
+
+    task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+        @(negedge pclk);
+        psel   = 1'b1;
+        pwrite = 1'b1;
+        paddr  = address;
+        pwdata = data;
+        @(negedge pclk);
+        penable = 1'b1;
+        @(negedge pclk);
+        psel    = 1'b0;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+    endtask
+
+    // Wait for a controller state within a count of controller cycles
+    task automatic wait_state(input logic [2:0] state, input string what);
+        for (int i = 0; i < 200 && dut.core.phase !== state; i++)
+            @(posedge clk);
+        if (dut.core.phase !== state) begin
+            $display("ERROR: reset test never reached %s", what);
+            $fatal(1);
+        end
+        $display("reset test: %s reached", what);
+    endtask
+
     int count;
 
     initial begin
@@ -111,7 +146,22 @@ module cosal_reset_tb;
         rst_n = 1'b1;
         $display("reset test: resets released");
         #(2.0 * CLK_PS);
-        sampling = 1'b1;
+        sampling  = 1'b1;
+        alternate = 1'b1;
+
+        // Reach tracking and lock, then override, then release
+        wait_state(3'd5, "tracking");
+        for (int i = 0; i < 40 && lock_ctl !== 1'b1; i++)
+            @(posedge clk);
+        if (lock_ctl !== 1'b1) begin
+            $display("ERROR: reset test never locked");
+            $fatal(1);
+        end
+        apb_write(8'h04, 32'(3) << 5 | 32'(2));
+        apb_write(8'h00, 32'd1);
+        wait_state(3'd7, "override");
+        #(8.0 * CLK_PS);
+        apb_write(8'h00, 32'd0);
         #(8.0 * CLK_PS);
 
         // Read every register, so that prdata carries each field

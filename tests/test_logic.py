@@ -58,9 +58,86 @@ def test_unknown_outputs():
 
 def test_case_list_matches_the_bench():
     source = (ROOT / "tb" / "cosal_logic_tb.sv").read_text()
-    assert len(set(logic.CASES)) == len(logic.CASES) == 38
-    for name in ("harmonic_release_ss_800mhz", "lock_by_alternation_and_holds", "two_writes_10ns_apart"):
+    assert len(set(logic.CASES)) == len(logic.CASES) == 3 * len(logic.PCLK_CASES) - 2 + 5
+    for name in ("harmonic_release_ss_800mhz", "lock_by_alternation_and_holds", "two_writes_10ns_apart",
+                 "lock_at_fifth_decision", "written_offset_rst_n_reset_tt_800mhz"):
         assert f'"{name}"' in source
+    assert "cold_lock_tt_800mhz_pclk25mhz" in logic.CASES
+    assert "cal_fail_beyond_reach_ff_240mhz_pclk100mhz" in logic.CASES
+    assert "cal_fail_beyond_reach_ff_240mhz_pclk200mhz" not in logic.CASES
+    assert "restarts_pclk_4x_faster" in logic.CASES
+
+
+# Smoke bench gate
+
+def smoke_log(verdicts, totals=None):
+    lines = ["reset test"]
+    for name, verdict in verdicts:
+        lines.append(f"{verdict} {name}: codes 6/5")
+    passed = sum(verdict == "PASS" for _, verdict in verdicts)
+    if totals is None:
+        totals = (passed, len(verdicts) - passed)
+    lines.append(f"{totals[0]} passed, {totals[1]} failed")
+    return "\n".join(lines) + "\n"
+
+
+def test_smoke_all_pass():
+    text = smoke_log([("lock_alternate", "PASS"), ("cal_fail", "PASS"), ("restart", "PASS")])
+    assert logic.smoke_gate(text, checks=3, misses={}) == []
+
+
+def test_smoke_listed_miss_prints_and_passes():
+    text = smoke_log([("lock_alternate", "PASS"), ("cal_fail", "FAIL"), ("restart", "PASS")])
+    assert logic.smoke_gate(text, checks=3, misses={"cal_fail": "reason"}) == ["cal_fail"]
+
+
+def test_smoke_unlisted_failure_fails():
+    text = smoke_log([("lock_alternate", "FAIL"), ("cal_fail", "FAIL"), ("restart", "PASS")])
+    with pytest.raises(logic.BenchError, match="lock_alternate"):
+        logic.smoke_gate(text, checks=3, misses={"cal_fail": "reason"})
+
+
+def test_smoke_listed_miss_that_passes_fails():
+    text = smoke_log([("lock_alternate", "PASS"), ("cal_fail", "PASS"), ("restart", "PASS")])
+    with pytest.raises(logic.BenchError, match="remove"):
+        logic.smoke_gate(text, checks=3, misses={"cal_fail": "reason"})
+
+
+@pytest.mark.parametrize("checks", [2, 4])
+def test_smoke_check_count_must_match(checks):
+    text = smoke_log([("lock_alternate", "PASS"), ("cal_fail", "PASS"), ("restart", "PASS")])
+    with pytest.raises(logic.BenchError, match="expected"):
+        logic.smoke_gate(text, checks=checks, misses={})
+
+
+def test_smoke_no_checks_fails():
+    with pytest.raises(logic.BenchError, match="no smoke checks"):
+        logic.smoke_gate("0 passed, 0 failed\n", checks=0, misses={})
+    with pytest.raises(logic.BenchError, match="no smoke checks"):
+        logic.smoke_gate("", checks=31, misses={})
+
+
+@pytest.mark.parametrize("totals", [(3, 0), (2, 0), None])
+def test_smoke_totals_must_agree(totals):
+    text = smoke_log([("lock_alternate", "PASS"), ("cal_fail", "FAIL"), ("restart", "PASS")], totals=totals)
+    if totals is None:
+        text = text.replace("2 passed, 1 failed\n", "")
+    with pytest.raises(logic.BenchError, match="totals"):
+        logic.smoke_gate(text, checks=3, misses={"cal_fail": "reason"})
+
+
+def test_smoke_garbled_or_repeated_line_fails():
+    text = smoke_log([("lock_alternate", "PASS"), ("restart", "PASS")]) + "PASS restart\n"
+    with pytest.raises(logic.BenchError, match="garbled"):
+        logic.smoke_gate(text, checks=2, misses={})
+    text = smoke_log([("restart", "PASS"), ("restart", "PASS")])
+    with pytest.raises(logic.BenchError, match="twice"):
+        logic.smoke_gate(text, checks=2, misses={})
+
+
+def test_smoke_list_is_empty_today():
+    assert logic.SMOKE_MISSES == {}
+    assert logic.SMOKE_CHECKS == 31
 
 
 # Missing or garbled input
