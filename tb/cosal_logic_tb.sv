@@ -553,8 +553,10 @@ module cosal_logic_tb;
         ref_run = 1'b1;
         wait_ref(32);
         presetn = 1'b1;
+
+        // Hold rst_n 1 us past presetn, or past the port's time-out at a slow pclk
         if (order == PRESETN_FIRST)
-            #(1_000_000);
+            #(40.0 * pclk_period > 1.0e6 ? 40.0 * pclk_period : 1.0e6);
         else
             wait_pclk(2);
         @(posedge ref_clk);
