@@ -153,8 +153,10 @@ module cosal_reset_tb;
         wait_state(3'd5, "tracking");
         for (int i = 0; i < 40 && lock_ctl !== 1'b1; i++)
             @(posedge clk);
-        if (lock_ctl !== 1'b1)
-            $display("reset test: no lock in tracking, lock_ctl %b", lock_ctl);
+        if (lock_ctl !== 1'b1) begin
+            $display("ERROR: reset test: tracking did not lock, lock_ctl %b", lock_ctl);
+            $fatal(1);
+        end
         apb_write(8'h04, 32'(3) << 5 | 32'(2));
         apb_write(8'h00, 32'd1);
         wait_state(3'd7, "override");
