@@ -1307,12 +1307,11 @@ module cosal_logic_tb;
 
     // Resets released apart, or the clock started after both, search once
     task automatic case_late_start(input string corner, input int mhz, input int order);
-        int cycles, searches, lock_at;
+        int cycles, searches;
         bit seen;
         string name;
         start(corner, mhz, order);
         lock_and_hold(64, cycles);
-        lock_at = release_ref + cycles;
         wait_port_lock(8 * 64, seen);
         if (!seen)
             fail("lock never read 1 at the port");
@@ -1337,7 +1336,7 @@ module cosal_logic_tb;
 
     // Written offset after a controller reset alone, TDC reading 5 taps long
     task automatic case_written_offset();
-        int cycles, offset, expected, lock_at, fails;
+        int cycles, offset, expected, lock_at, fails, searches;
         bit seen, idle;
         offset = OFFSET_RESET + 5;
         start("tt", 800);
@@ -1354,7 +1353,8 @@ module cosal_logic_tb;
         @(posedge ref_clk);
         rst_n = 1'b0;
         wait_ref(24);
-        fails = fail_entries;
+        fails    = fail_entries;
+        searches = search_count;
         rst_n = 1'b1;
         release_ref = ref_count;
         lock_and_hold(32, cycles, 4 * LOCK_LIMIT);
@@ -1374,8 +1374,8 @@ module cosal_logic_tb;
         if (st_cal_fail())
             fail("cal_fail set after the reset");
         report("written_offset_rst_n_reset_tt_800mhz",
-               $sformatf("reading %0d, search from %0d, lock %0d reference cycles after the load",
-                         search_reading, search_coarse, lock_at - load_ref));
+               $sformatf("reading %0d, search from %0d, lock %0d reference cycles after the load, searches %0d",
+                         search_reading, search_coarse, lock_at - load_ref, search_count - searches));
     endtask
 
     // Lock read every pclk cycle after an override write, until a relock
@@ -1494,7 +1494,7 @@ module cosal_logic_tb;
         else if (cycles < 0)
             fail("no relock after the release");
         else if (eighths <= 32 && search_count != searches)
-            fail($sformatf("%0d searches after a release %0d eighths away", search_count - searches,
+            fail($sformatf("search count %0d after a release %0d eighths away", search_count - searches,
                            distance));
         else if (eighths > 32 && search_count == searches)
             fail($sformatf("no search after a release %0d eighths away", distance));
@@ -1505,7 +1505,7 @@ module cosal_logic_tb;
         if (st_lost() != lost)
             fail($sformatf("lost count %0d after the release, %0d before", st_lost(), lost));
         report($sformatf("release_%0d_eighths_%s_%0dmhz", eighths, corner, mhz),
-               $sformatf("held (%0d, %0d), %0d eighths, relock %0d reference cycles, %0d searches",
+               $sformatf("held (%0d, %0d), %0d eighths, relock %0d reference cycles, searches %0d",
                          coarse, fine, distance, lock_at - release_at, search_count - searches));
     endtask
 
