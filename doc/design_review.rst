@@ -195,3 +195,64 @@ Review of the first loop
      - None in the design. The carry value is one register for every corner.
      - The ``steps`` bench prints each carry's move at every corner. Before the fine stage's NMOS was strengthened, a carry down moved 1.2 to 6.5 ps the wrong way at tt and ff. With the CI run of commit 94c99d5 no carry moves the wrong way at any corner (``wrong_way_moves`` 0 at tt, ss and ff).
 
+
+Logic cases shown to fail
+-------------------------
+
+Each logic case added or changed for the register port, reset, override and release findings was run once where it must fail: on the controller of commit 84ff932, or on a small mutation of the mended controller. The lines below are what the logic bench printed in those runs (RTL around the model's plant, Icarus). A case name carries the ``pclk`` frequency of its pass (``_pclk25mhz``, ``_pclk100mhz``, ``_pclk200mhz``). Every case passes on the mended controller. The mutations were scratch copies and are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - Case
+     - Shown to fail on
+     - Line printed
+   * - ``presetn_first_ff_580mhz``, ``presetn_first_tt_800mhz``
+     - 84ff932
+     - ``lock fell 8 controller cycles after it rose`` (ff, 25 MHz), ``lock fell 12 controller cycles after it rose`` (tt, 25 MHz), ``2 searches`` (ff at 100 MHz, both at 200 MHz), ``lock fell 1 controller cycles after it rose`` (tt, 100 MHz)
+   * - ``clock_late_tt_800mhz``, ``clock_late_ss_800mhz``, ``clock_late_ff_800mhz``, ``clock_late_ff_580mhz``
+     - 84ff932
+     - ``lock fell 10 controller cycles after it rose`` (800 MHz, 25 MHz), ``lock fell 7 controller cycles after it rose`` (580 MHz, 25 MHz), ``lock fell 1 controller cycles after it rose`` (800 MHz, 100 MHz), ``2 searches`` (580 MHz at 100 MHz, all at 200 MHz)
+   * - ``written_offset_rst_n_reset_tt_800mhz``, 25 and 100 MHz
+     - 84ff932
+     - ``no lock``
+   * - ``written_offset_rst_n_reset_tt_800mhz``, 200 MHz
+     - mutation ``offset_now_registered``
+     - ``no lock``
+   * - ``override_lock_masked_tt_500mhz``
+     - 84ff932
+     - ``lock read 1 in 9 pclk cycles after the override write`` (25 MHz), 13 (100 MHz), 19 (200 MHz)
+   * - ``override_on_off_lock_masked_tt_500mhz``
+     - 84ff932
+     - ``lock read 1 in 8 pclk cycles after the override write`` (25 MHz), 14 (100 MHz), 19 (200 MHz)
+   * - ``release_32_eighths_tt_500mhz``, ``release_32_eighths_ss_500mhz``, ``release_32_eighths_ff_500mhz``
+     - 84ff932
+     - ``search count 1 after a release -32 eighths away``
+   * - ``release_33_eighths_tt_500mhz``, ``release_33_eighths_ss_500mhz``, ``release_33_eighths_ff_500mhz``
+     - mutation ``window33``
+     - ``no search after a release -33 eighths away``
+   * - ``lock_at_fifth_decision``
+     - 84ff932
+     - ``lock at decision 6 of up, up, down, up, down``
+   * - ``no_lock_same_sign``
+     - mutation ``repeat_counts``
+     - ``lock at up step 4``
+   * - ``status_clock_absent``
+     - mutation ``pready_clock``
+     - ``status read took 66 pclk cycles, 2600.0 ns from setup to access`` (25 MHz), 650.0 ns (100 MHz), 325.0 ns (200 MHz)
+   * - Reset test
+     - mutation ``streak_unset``
+     - ``ERROR: reset test: tracking did not lock, lock_ctl 0``. The reset test of 84ff932 printed ``unknown_outputs = 0`` on the same mutation.
+   * - Cases that compare the start code with the plant's own reading (``written_offset_*``, ``release_*``, ``rst_n_reset_*_tracking``, ``presetn_reset_*``)
+     - mutation ``thermo_off_by_one``
+     - ``search from 1, reading 12 less offset 10 is 2`` (``rst_n_reset_even_writes_tracking``), ``controller computed -40 eighths, reading 18 at the release`` (``release_32_eighths_tt_500mhz``), 39 failures in all
+
+The mutations, each applied to the mended RTL:
+
+- ``offset_now_registered``: the start code uses the offset register alone, not the offset of a load applied in the same cycle.
+- ``window33``: the release window compares the distance with 33 eighths instead of 32.
+- ``repeat_counts``: a repeated step adds to the count of alternating decisions.
+- ``pready_clock``: ``pready`` follows clock_ok, so a transfer waits while the clock is stopped.
+- ``streak_unset``: the count of alternating decisions is neither reset nor cleared on entry to tracking.
+- ``thermo_off_by_one``: the thermometer coder returns the last tap that reads 1 instead of the first that reads 0.
