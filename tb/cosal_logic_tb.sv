@@ -28,7 +28,8 @@ module cosal_logic_tb;
     localparam int  LOCK_LIMIT   = 256;
     localparam real LOCK_ERROR   = 25.0;
 
-    // Slack for a crossing of the register port, in pclk cycles
+    // Slack for a crossing of the register port, and the most wait states
+    // taken before a transfer is given up, both in pclk cycles
     localparam int  CROSSING_PCLK  = 8;
     localparam int  APB_WAIT_LIMIT = 64;
 
@@ -62,10 +63,10 @@ module cosal_logic_tb;
     real   pclk_base = 10000.0;
     string suffix = "";
     real   pclk_period = 10000.0;
-    bit   pclk_from_ref = 1'b0;
-    int   pclk_div = 8;
-    int   pclk_phase = 0;
-    logic pclk = 1'b0;
+    bit    pclk_from_ref = 1'b0;
+    int    pclk_div = 8;
+    int    pclk_phase = 0;
+    logic  pclk = 1'b0;
 
     always #(pclk_period / 2.0)
         if (!pclk_from_ref)
