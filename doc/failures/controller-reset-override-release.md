@@ -4,7 +4,7 @@ The logic bench, run at `pclk` of 25, 100 and 200 MHz on the controller of commi
 
 ## Second search after a late clock or a late controller reset
 
-When the forwarded clock started 2 us after both resets, or `rst_n` was released 1 us (or 40 `pclk` cycles) after `presetn`, every start searched twice. At `pclk` of 100 and 200 MHz the bench printed `2 searches`, and at 25 MHz `lock fell 10 controller cycles after it rose`.
+When the forwarded clock started 2 us after both resets, or `rst_n` was released 1 us (or 40 `pclk` cycles) after `presetn`, every start searched twice. The bench printed `2 searches` or `lock fell 1 controller cycles after it rose` at `pclk` of 100 and 200 MHz, and `lock fell 7 controller cycles after it rose` to `lock fell 12 controller cycles after it rose` at 25 MHz.
 
 The clock-activity counter is reset with the controller. While it stood still, the port timed out, and since a time-out before the first activity change counted as a stop, it queued a restart. The restart went out with the forced load and landed in the first search.
 
@@ -18,18 +18,18 @@ Fix: the search still starts at once, so the `d_cosim` wrappers, whose port is h
 
 ## Lock read 1 after an override write
 
-After an override write at 500 MHz, the port's `lock` stayed at 1 for 9 to 19 `pclk` cycles, until a status snapshot showed the controller in override, while the codes walked two coarse steps off. The same happened with a write of `ovr_en` = 1 followed at once by `ovr_en` = 0.
+After an override write at 500 MHz, the port's `lock` stayed at 1 for 8 to 19 `pclk` cycles, until a status snapshot showed the controller in override, while the codes walked two coarse steps off. The same happened with a write of `ovr_en` = 1 followed at once by `ovr_en` = 0.
 
 Fix: an override write clears `lock` on the same `pclk` edge and sets the mask, and the mask is cleared only by a fresh snapshot that echoes the last load while no written field waits for its load. After a quick on-then-off override, `lock` therefore reads 0 until a snapshot shows the controller's own lock after the relock.
 
 ## False loss of lock after a release
 
-A release at 32 eighths of a tap from the TDC's estimate is inside the window, so tracking resumes, but the lock code lay more than 32 single steps away. The run limit of 32 fired, `lost_count` rose and the search restarted (`1 searches after a release -32 eighths away` at every corner's plant).
+A release at 32 eighths of a tap from the TDC's estimate is inside the window, so tracking resumes, but the lock code lay more than 32 single steps away. The run limit of 32 fired, which also counts a loss in `lost_count`, and the search restarted (`search count 1 after a release -32 eighths away` at every corner's plant).
 
-Fix: the run limit applies only while lock is set, and a loss is counted only while lock is set. The limit stays at 32. A carry past coarse 0 or 31 still restarts the search without lock. The cases now track to lock in 328 to 352 reference cycles with no search and `lost_count` unchanged.
+Fix: the run limit applies only while lock is set, and a loss is counted only while lock is set. The limit stays at 32. A carry past coarse 0 or 31 still restarts the search without lock. The cases now track to lock in 328 to 352 reference cycles with no search and `lost_count` unchanged, and a release 33 eighths away searches and relocks in 88.
 
 ## Lock one decision late after a repeated step
 
 Decisions up, up, down, up, down locked at the sixth decision, not the fifth. A repeated step cleared the count of alternating decisions to 0, although it is itself the first decision of a new alternating run.
 
-Fix: a repeated step sets the count to 1. Four alternations and four holds still lock at the fourth decision, and eight up steps never lock.
+Fix: a repeated step sets the count to 1. Four alternations and four holds still lock at the fourth decision, and eight up steps never lock. A relock after a run of same-sign steps now ends one controller cycle sooner: the logic bench's release 8 LSB off at tt and 800 MHz relocks in 112 reference cycles, against 120 before.
