@@ -38,8 +38,8 @@ Serious
    * - DR5
      - Two lock rules gave relock counts 33% apart depending on where lock fell within an LSB.
      - serious
-     - One rule: four consecutive decisions in which no step repeats the sign of the step before.
-     - Logic bench case ``lock_by_alternation_and_holds`` (equal counts), and project rows ``relock_search`` and ``relock_steps`` of the ``loop`` bench with row ``relock_agreement``.
+     - One rule: four consecutive alternating decisions, holds counted alike, and a step that repeats the sign of the step before counts as the first of a new run.
+     - Logic bench cases ``lock_by_alternation_and_holds`` (equal counts), ``lock_at_fifth_decision`` and ``no_lock_same_sign``, and project rows ``relock_search`` and ``relock_steps`` of the ``loop`` bench with row ``relock_agreement``.
    * - DR6
      - ``ft`` acted at once while ``cg`` waited for the mux, so a carry sent one edge out a whole step early.
      - serious

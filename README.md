@@ -31,9 +31,11 @@ The controller has an APB port on its own clock `pclk` (25 to 200 MHz, asynchron
 | 0x0C | STATUS | [0] lock, [1] cal_fail, [2] clock_ok, [3] busy, [6:4] state, [14:7] lost_count | RO | 0 |
 | 0x10 | READBACK | [4:0] coarse, [8:5] fine, [14:9] tdc | RO, one snapshot | 0 |
 
-The states are 0 reset, 1 TDC, 2 load, 3 SAR, 4 retry, 5 tracking, 6 calibration failed and 7 override. A write to 0x00, 0x04 or 0x08 goes to the `pclk` side's fields, and the port carries all of them to the controller as one snapshot with a request and acknowledge toggle. A write made while a load is in flight gets its own load after the acknowledge, so no write is lost while `clk_ctl` is slow or stopped. Status and readback come back as one snapshot with their own toggle. When `clk_ctl` stops, the port sees bit 3 of a `clk_ctl` counter stand still for 32 `pclk` cycles, clears clock_ok, reads lock as 0 and holds a restart until the clock returns. After either reset a full load is forced, with busy set and lock masked until the controller acknowledges it. The `lock` output is the status bit as read, in the `pclk` domain, and `lock_ctl` is the controller's own flag.
+The states are 0 reset, 1 TDC, 2 load, 3 SAR, 4 retry, 5 tracking, 6 calibration failed and 7 override. A write to 0x00, 0x04 or 0x08 goes to the `pclk` side's fields, and the port carries all of them to the controller as one snapshot with a request and acknowledge toggle. A write made while a load is in flight gets its own load after the acknowledge, so no write is lost while `clk_ctl` is slow or stopped. Status and readback come back as one snapshot with their own toggle. When `clk_ctl` stops, the port sees bit 3 of a `clk_ctl` counter stand still for 32 `pclk` cycles, clears clock_ok, reads lock as 0 and holds a restart until the clock returns. A clock that has not run since the controller's reset queues no restart, because the controller searches after its reset anyway. After either reset a full load is forced, with busy set and lock masked until the controller acknowledges it. The search starts at once after a controller reset, and if the first load after it brings another offset or carry once the TDC reading has been used, the controller searches once more with them. The `lock` output is the status bit as read, in the `pclk` domain, and `lock_ctl` is the controller's own flag.
 
-An override (`ovr_en` = 1) clears lock at once, freezes the search and both lock counters, and walks the codes to `ovr_coarse` and `ovr_fine` one step a controller cycle, coarse first. On release the TDC measures once. Tracking resumes from the held codes with lock low if the TDC's estimate lies within four taps of the held coarse code plus the fine code's coarse equivalent (eight fine LSB a tap, fine code 8 as the centre), and the search restarts otherwise.
+An override (`ovr_en` = 1) freezes the search and both lock counters, and walks the codes to `ovr_coarse` and `ovr_fine` one step a controller cycle, coarse first. The write clears `lock` on the next `pclk` edge, and lock stays masked until a status snapshot shows the controller's answer to the last write, so an override turned on and off at once reads lock 0 until the relock. On release the TDC measures once. Tracking resumes from the held codes with lock low if the TDC's estimate lies within four taps of the held coarse code plus the fine code's coarse equivalent (eight fine LSB a tap, fine code 8 as the centre), and the search restarts otherwise.
+
+Lock is declared after four alternating decisions, holds counted alike, and a step that repeats the sign of the step before starts a new run of one. A loss of lock (32 same-sign steps, or a carry past coarse code 0 or 31) is counted in lost_count only while lock is set. Without lock, a carry past either end restarts the search and counts no loss.
 
 ## Results
 
@@ -152,7 +154,7 @@ The path of each relock (every search and every single step, as codes) is writte
 
 ## Logic bench
 
-`benches/logic.py` is a command bench with no corners. It runs the self-checking controller testbench (`tb/cosal_logic_tb.sv`) in Icarus around a plant written with the model's equations (`tb/cosal_plant.sv`): tap and fine-code delay tables, the detector's offset and dead zone, the TDC's sampling delay, the divider's decision latency and seeded decision noise, with one parameter set for each corner (`tb/plant_*.svh`). Each case prints its name and result, and the bench prints `failures`. The reset test (`tb/cosal_reset_tb.sv`) holds every input unknown during reset, then known, and prints `unknown_outputs`, the output bits still unknown after reset. `make logic` runs both outside `signoff`.
+`benches/logic.py` is a command bench with no corners. It runs the self-checking controller testbench (`tb/cosal_logic_tb.sv`) in Icarus around a plant written with the model's equations (`tb/cosal_plant.sv`): tap and fine-code delay tables, the detector's offset and dead zone, the TDC's sampling delay, the divider's decision latency and seeded decision noise, with one parameter set for each corner (`tb/plant_*.svh`). Each case prints its name and result, and the bench prints `failures`. The bench runs every case at `pclk` of 25, 100 and 200 MHz, and the case names carry the frequency. Cases that set their own `pclk` run once, and the two with a reference below 400 MHz skip 200 MHz, where one level of the clock-activity bit outlasts the port's time-out. The reset test (`tb/cosal_reset_tb.sv`) holds every input unknown during reset, then known, and prints `unknown_outputs`, the output bits still unknown after reset. `make logic` runs both outside `signoff`.
 
 ## Supply bench
 
