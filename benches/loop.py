@@ -553,7 +553,7 @@ def fit_run(args):
 def codes_at(folder, vdd, instants, relock_run):
     """Controller clock, (coarse, fine) codes and states sampled at the given instants."""
     names = CODES + (STATES if relock_run else [])
-    time, values = measure.read_wrdata(folder / "codes.txt", vectors=len(names))
+    time, values = measure.read_wrdata(folder / "codes.txt", vectors=names)
     half = vdd / 2
     cg = [relock.sample(time, values[4 + i], instants) for i in range(5)]
     ft = [relock.sample(time, values[9 + i], instants) for i in range(15)]
@@ -572,7 +572,10 @@ def lock_code(folder, vdd, frequency):
     figures = lock_figures(folder, vdd, frequency, hold=True)
     if not figures["held"]:
         raise measure.MeasureError(f"{folder.name}: no lock held, so no lock code")
-    _, _, codes, _ = codes_at(folder, vdd, [figures["locked_at"]], False)
+    time, values = measure.read_wrdata(folder / "codes.txt", vectors=CODES)
+    control = measure.edge_times(time, values[0], vdd / 2, "rise")
+    instant = relock.mid_cycle(control, figures["locked_at"], 1 / frequency)
+    _, _, codes, _ = codes_at(folder, vdd, [instant], False)
     return codes[0], figures
 
 
@@ -593,7 +596,7 @@ def relock_figures(folder, vdd, frequency):
     instants = instants[instants <= code_time[-1]]
     _, _, codes, states = codes_at(folder, vdd, [released - period] + list(instants), True)
     start, codes, states = codes[0], codes[1:], states[1:]
-    _, _, final, _ = codes_at(folder, vdd, [locked_at], True)
+    _, _, final, _ = codes_at(folder, vdd, [relock.mid_cycle(control, locked_at, period)], True)
     searches, steps, text = relock.path(states, codes)
     sampler_rises = measure.edge_times(time, smp, half, "rise")
     trace = relock.phase_trace(clock_rises, sampler_rises, period, released)

@@ -66,6 +66,21 @@ def sample(time, trace, instants):
     return np.interp(instants, time, np.asarray(trace, dtype=float))
 
 
+def mid_cycle(control_rises, moment, period):
+    """The middle of the controller cycle that holds moment, four reference periods
+    after the controller clock edge that began it.
+
+    The controller moves the codes and raises lock on the same edge, so a code
+    read at the rise of lock could be either one. Reading it mid-cycle gives the
+    code that edge applied.
+    """
+    rises = np.asarray(control_rises, dtype=float)
+    rises = rises[rises <= moment]
+    if rises.size == 0:
+        raise MeasureError("no controller clock edge before the moment")
+    return rises[-1] + 4 * period
+
+
 def release_edge(time, control_clock, override, threshold, after):
     """The controller clock edge at which the applied override flag falls."""
     falls = crossings(time, override, threshold, "fall")

@@ -105,3 +105,18 @@ def test_phase_trace_sign_and_pairing():
     assert np.all(np.diff(cycles) == 1)
     with pytest.raises(MeasureError):
         relock.phase_trace(clock, clock + 0.2 * period, period, 10e-9)
+
+
+def test_mid_cycle_reads_the_cycle_that_holds_the_moment():
+    period = 1.25e-9
+    edges = [10e-9, 20e-9, 30e-9]
+    assert relock.mid_cycle(edges, 20.0001e-9, period) == pytest.approx(25e-9)
+    assert relock.mid_cycle(edges, 29.99e-9, period) == pytest.approx(25e-9)
+    assert relock.mid_cycle(edges, 30e-9, period) == pytest.approx(35e-9)
+
+
+def test_mid_cycle_fails_before_the_first_edge():
+    with pytest.raises(MeasureError):
+        relock.mid_cycle([10e-9, 20e-9], 5e-9, 1.25e-9)
+    with pytest.raises(MeasureError):
+        relock.mid_cycle([], 5e-9, 1.25e-9)
