@@ -52,14 +52,14 @@ XCl late 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 .csparam hold = {hold}
 .control
 set span = 50e-12
-let stop = start + 2*per + hold + 500e-12
+let stop = start + 1.5*per + hold + 500e-12
 set tstop = "$&stop"
 let stop = stop + per
 set tstep = "$&stop"
 
 * measure the driver skew at tdf = 0, the input edges and the power
 echo "pd: calibration run"
-tran 2p $tstep
+tran 5p $tstep
 let vh = 0.5*v(vdd)[0]
 meas tran ref_t when v(ref)=vh rise=2
 meas tran fb_t when v(fb)=vh rise=2
@@ -84,7 +84,7 @@ foreach side -1 1
   let td = $side*$span - $base
   alterparam tdf = $&td
   reset
-  tran 2p $tstop
+  tran 5p $tstop
   let vh = 0.5*v(vdd)[0]
   meas tran ref_t when v(ref)=vh rise=2
   let sample_t = ref_t + per/2 + hold
@@ -108,7 +108,7 @@ repeat 10
   let td = ($low + $high)/2 - $base
   alterparam tdf = $&td
   reset
-  tran 2p $tstop
+  tran 5p $tstop
   let vh = 0.5*v(vdd)[0]
   meas tran ref_t when v(ref)=vh rise=2
   let search_t = ref_t - per/4
@@ -134,7 +134,7 @@ repeat 10
   let td = ($low + $high)/2 - $base
   alterparam tdf = $&td
   reset
-  tran 2p $tstop
+  tran 5p $tstop
   let vh = 0.5*v(vdd)[0]
   meas tran ref_t when v(ref)=vh rise=2
   let search_t = ref_t - per/4
@@ -160,7 +160,7 @@ let td = -30e-12 - $base
 alterparam tdf = $&td
 alterparam jump = 60e-12
 reset
-tran 2p $tstep
+tran 5p $tstep
 let vh = 0.5*v(vdd)[0]
 meas tran ref_t when v(ref)=vh rise=3
 meas tran early_t when v(early)=vh fall=last
