@@ -41,8 +41,13 @@ LINE_PERIOD = 1 / 500e6
 BLOCK_PERIOD = 1 / 800e6
 LINE_STEP = 5e-12
 TDC_STEP = 4e-12
-DIV8_STEP = 2e-12
+DIV8_STEP = 5e-12
 SIDE_BY_SIDE = 2
+
+# The model bench's fitted loops step at 2 ps. A bridge sees a crossing up to one
+# step late, so the loop bench's model runs, whose replay is held to the transistor
+# relock step by step, keep 1 ps.
+FIT_LOOP_STEP = 2e-12
 
 
 def log(message):
@@ -513,7 +518,7 @@ def fit_run(args):
     for frequency in MODEL_FREQUENCIES:
         run = argparse.Namespace(
             corner=corner, frequency=frequency, model=True, transistor=[], params=params_path,
-            power_up=False, edge=args.edge, start=args.start, step=1e-12,
+            power_up=False, edge=args.edge, start=args.start, step=FIT_LOOP_STEP,
             max_cycles=args.max_cycles, codes=args.codes, hold_lock=True)
         name = f"model{frequency / 1e6:g}"
         jobs.append((name, deck(run, vdd, vvp, work / name)))
