@@ -236,7 +236,7 @@ XRftq14 ftq_src14 ftq14 sky130_fd_pr__res_generic_po W=1 L=20
 
 * run the minimum code at 800 MHz
 echo "line: code 0, fine 0, 800 MHz"
-tran 2p 5.2n
+tran 4p 5.2n
 let half = v(vdd)[0] / 2
 let edge_lo = v(vdd)[0] * 0.2
 let edge_hi = v(vdd)[0] * 0.8
@@ -266,7 +266,7 @@ print delay_min_ps delay_min_from_input_ps mux_ps fine_ps outbuf_ps outbuf_edge_
 echo "line: code 1, fine 0, 800 MHz"
 alterparam code=1
 reset
-tran 2p 5.2n
+tran 4p 5.2n
 let half = v(vdd)[0] / 2
 let in_diff = v(in_p) - v(in_n)
 meas tran t_in when in_diff=0 rise=3
@@ -304,7 +304,7 @@ print rx_power_mw coarse_power_mw mux_fine_power_mw outbuf_power_mw
 echo "line: code 1, fine 15, 800 MHz"
 alterparam fine=15
 reset
-tran 2p 5.2n
+tran 4p 5.2n
 let half = v(vdd)[0] / 2
 meas tran t_clk when v(tap0)=$&half rise=3
 meas tran t_sel when v(tap1)=$&half rise=3
@@ -319,7 +319,7 @@ echo "line: code 31, fine 15, 500 MHz"
 alterparam code=31
 alterparam period=2n
 reset
-tran 2p 5n
+tran 4p 5n
 let half = v(vdd)[0] / 2
 meas tran t_clk when v(tap0)=$&half rise=1
 meas tran t_sel when v(tap31)=$&half rise=1
