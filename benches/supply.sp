@@ -1,6 +1,6 @@
 * Cosal supply ripple testbench
 
-.param period=2n code=1 fine=8 ripple_mv=0 settle=20n window=200n flat_window=20n
+.param period=2n code=1 fine=8 ripple_mv=0 settle=20n window=100n flat_window=20n
 .csparam period={period}
 .csparam supply={vdd}
 .csparam settle={settle}
@@ -419,7 +419,8 @@ echo "lock_path_ps = $&lock_path_ps"
 alterparam code = $lock_code
 
 * Time the input edges at the lock code, first a short run without ripple, whose
-* spread shows the numerical error, then two ripple periods with ripple.
+* spread shows the numerical error, then one ripple period with ripple. The ripple
+* period is exactly 50 clock periods, so a second one would repeat the same phases.
 foreach millivolts 0 20
   let span = window
   if $millivolts eq 0
