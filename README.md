@@ -158,7 +158,7 @@ The path of each relock (every search and every single step, as codes) is writte
 
 ## Supply bench
 
-`benches/supply.sp` runs the receiver, line, multiplexer, fine stage and output stage at 500 MHz with 20 mV peak to peak at 10 MHz on the one supply. It finds the code whose path lies nearest half a period inside the bench, then prints `jitter_pp_ps`, the peak-to-peak spread of the delay from each rising differential crossing at the input to the next rise of `clk_smp` over two ripple periods. It is a deterministic figure of a noiseless run, not random jitter. The measurement is `benches/supply_jitter.ctl`, which the unit tests run on ideal waveforms.
+`benches/supply.sp` runs the receiver, line, multiplexer, fine stage and output stage at 500 MHz with 20 mV peak to peak at 10 MHz on the one supply. It finds the code whose path lies nearest half a period inside the bench, then prints `jitter_pp_ps`, the peak-to-peak spread of the delay from each rising differential crossing at the input to the next rise of `clk_smp` over one ripple period, which holds exactly 50 input periods. It is a deterministic figure of a noiseless run, not random jitter. The measurement is `benches/supply_jitter.ctl`, which the unit tests run on ideal waveforms.
 
 ## Steps bench
 
