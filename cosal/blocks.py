@@ -180,7 +180,7 @@ def read_line(path, waves, vdd, period, settings):
     input edge that launched it, rising and falling. The path must end
     before the next code change.
     """
-    time, values = measure.read_wrdata(path, vectors=len(waves))
+    time, values = measure.read_wrdata(path, vectors=waves)
     trace = dict(zip(waves, values))
     half = vdd / 2
     differential = trace["v(in_p)"] - trace["v(in_n)"]
@@ -302,7 +302,7 @@ def read_tdc(path, waves, vdd, period):
     Returns (instant, width, samples): width is the interval between the
     latest tap read high and the earliest read low, negative for an overlap.
     """
-    time, values = measure.read_wrdata(path, vectors=len(waves))
+    time, values = measure.read_wrdata(path, vectors=waves)
     half = vdd / 2
     clkb, taps, words = values[0], values[1:33], values[33:65]
     rises = measure.crossings(time, clkb, half, "rise")
@@ -420,7 +420,7 @@ def read_div8(path, waves, vdd, period):
     change of early_q or late_q after the capture edge, for decisions clear
     of the instant).
     """
-    time, values = measure.read_wrdata(path, vectors=len(waves))
+    time, values = measure.read_wrdata(path, vectors=waves)
     trace = dict(zip(waves, values))
     half = vdd / 2
     clock = measure.crossings(time, trace["v(in)"], half, "rise")

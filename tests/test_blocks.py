@@ -234,8 +234,6 @@ def test_line_truncated_file_fails(tmp_path):
         blocks.read_line(path, line_names(), VDD, LINE_PERIOD, LINE_SETTINGS)
 
 
-@pytest.mark.xfail(strict=True, reason="read_line takes the columns in the order of its waves "
-                   "argument and never compares them with the names in the file's header")
 def test_line_header_in_another_order_is_not_misread(tmp_path):
     names = line_names()
     names[0], names[1] = names[1], names[0]
@@ -380,8 +378,6 @@ def test_div8_too_few_cycles_fails(tmp_path):
         blocks.read_div8(path, DIV8_NAMES, VDD, DIV8_PERIOD)
 
 
-@pytest.mark.xfail(strict=True, reason="read_div8 takes the columns in the order of its waves "
-                   "argument and never compares them with the names in the file's header")
 def test_div8_header_in_another_order_is_not_misread(tmp_path):
     names = list(DIV8_NAMES)
     names[4], names[5] = names[5], names[4]
