@@ -22,6 +22,9 @@ RELEASE = 10e-9
 CHUNK = 10e-9
 LOCKED_CYCLES = 32
 
+# Largest time step of the transistor runs
+TRANSISTOR_STEP = 5e-12
+
 WAVES = ["v(clk)", "v(clkb)", "v(clk_smp)", "v(lock)", "v(vdd)", "i(vsupply)"]
 CODES = ["v(clk_ctl)", "v(tdc_en)", "v(early_q)", "v(late_q)"] + \
     [f"v(cg{i})" for i in range(5)] + [f"v(ft{i})" for i in range(15)]
@@ -292,7 +295,7 @@ def single_run(args):
 
     # Bridges see a crossing up to one step late, so the stand-ins take a finer step.
     if args.step is None:
-        args.step = 1e-12 if args.model else 5e-12
+        args.step = 1e-12 if args.model else TRANSISTOR_STEP
     period = 1 / args.frequency
     tstop = stop_time(args)
 
@@ -648,7 +651,7 @@ def loop_run(args):
         return 1
     cold = argparse.Namespace(
         corner=corner, frequency=frequency, model=False, transistor=[], params=None,
-        power_up=True, edge=args.edge, start=args.start, step=args.step or 5e-12,
+        power_up=True, edge=args.edge, start=args.start, step=args.step or TRANSISTOR_STEP,
         max_cycles=args.max_cycles, codes=False, hold_lock=False)
     again = argparse.Namespace(**{**vars(cold), "codes": True, "relock": start,
                                   "max_cycles": RELOCK_CYCLES})
@@ -762,7 +765,8 @@ def main():
     parser.add_argument("--max-cycles", type=int, default=256,
                         help="reference cycles allowed from release to lock")
     parser.add_argument("--step", type=float, default=None,
-                        help="largest time step (default 2 ps, 1 ps with --model)")
+                        help="largest time step (default 5 ps on transistors, "
+                        "1 ps with --model)")
     parser.add_argument("--edge", type=float, default=60e-12, help="20-80%% input edge")
     parser.add_argument("--start", type=float, default=0.2e-9, help="first input edge")
     parser.add_argument("--dir", help="work folder outside signoff")
