@@ -17,7 +17,7 @@ Each short run is the bench's cold start at tt, cut at 80 ns (70 ns after reset 
 | 20 ps | 1 | 706 s | 9,575 and 2,588 | 0.80 ps, +0.30 ps | +0.57 ps |
 | 20 ps | 7 | 325 s | 4,848 and 0 | 4.98 ps, +1.91 ps | +4.42 ps |
 
-A 10 ps cap saves about 30% of the CPU time. A larger cap saves nothing while trtol is 1, because the truncation error control keeps the step near 10 ps and rejects more steps. The rise of `clk` moved by at most 0.36 ps in every run but the last, where it moved by 1.45 ps.
+A 2.5 ps run took 1,773 s over 32,847 steps with none rejected. Against it the 5 ps run lies within 0.25 ps (+0.22 ps over the last 16 edges) and the 10 ps run within 0.96 ps (+0.80 ps), so the error grows about with the square of the step and all the runs err in the same direction. A 10 ps cap saves about 30% of the CPU time. A larger cap saves nothing while trtol is 1, because the truncation error control keeps the step near 10 ps and rejects more steps. The rise of `clk` moved by at most 0.36 ps in every run but the last, where it moved by 1.45 ps.
 
 ## Full loop bench
 
@@ -39,7 +39,7 @@ Each corner was run once with a 10 ps step through `signoff sim` on a copy of `s
 
 The 10 ps CPU times come from a machine shared with other runs, and they are higher than the CI run's 5 ps times. Judge the saving by the short runs, which were made side by side.
 
-At tt the 10 ps relock run locked at the same cycle and took the same number of steps, but `relock_distance_lsb` read 7 instead of 8. The loop dithers between fine codes 7 and 8 at coarse code 3 when it locks, and the controller raises lock on the same `clk_ctl` edge at which it moves the fine code. Both come from one controller event through identical bridges, so `ft7` falls through half the supply at exactly the instant `lock` rises through it (208.231 ns in the 10 ps run). The level of `ft7` sampled at the rise of lock is then the threshold itself, and floating-point rounding decides whether the final code reads 7 or 8. Because the model replays the distance read, `relock_cycles_model` and `relock_error_pct` moved with it.
+At tt the 10 ps relock run locked at the same cycle and took the same number of steps, but `relock_distance_lsb` read 7 instead of 8. The loop dithers between fine codes 7 and 8 at coarse code 3 when it locks, and the controller raises lock on the same `clk_ctl` edge at which it moves the fine code. Both come from one controller event through identical bridges, so `ft7` falls through half the supply at exactly the instant `lock` rises through it (208.231 ns in the 10 ps run). The level of `ft7` sampled at the rise of lock is then the threshold itself, and floating-point rounding decides whether the final code reads 7 or 8. Because the model replays the distance read, `relock_cycles_model` and `relock_error_pct` moved with it. The tt relock deck of the 10 ps run was run again alone at 5 ps (3,201 s of CPU). It followed the same path of codes, locked at 208.2345 ns after 120 cycles, and read the final code as (3, 7) and the distance as 8, as in the CI run. The sampled `ft7` level was 2e-13 V below the threshold at 5 ps and 1.6e-13 V above it at 10 ps.
 
 ## trtol with XSPICE devices
 
@@ -49,4 +49,4 @@ At a 5 ps cap `xtrtol=7` changes nothing, because the step is already held by th
 
 ## Not run
 
-No step between 5 and 10 ps, no step above 10 ps, and no change of `reltol` or `chgtol` was run on the full bench. The short runs were made at tt only. No run with a step below 5 ps was made, so the error of the 5 ps runs themselves is not known. The 5 ps full bench was not rerun here, and its figures are the CI run's.
+No step between 5 and 10 ps, no step above 10 ps, and no change of `reltol` or `chgtol` was run on the full bench. The short runs were made at tt only. The 2.5 ps comparison covers the first 80 ns at tt only, so the error of the 5 ps runs near lock and at ss and ff is not known. The 5 ps full bench was not rerun here, and its figures are the CI run's.
