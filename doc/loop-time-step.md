@@ -6,7 +6,7 @@ Nearly every step of these runs sits at the cap. In an 80 ns cold start at tt wi
 
 ## Short runs at tt
 
-Each short run is the bench's cold start at tt, cut at 80 ns (70 ns after reset release, before lock), with the sign-off header and netlists of the tt loop run and the deck written by `benches/loop.py`. The figures below compare each rising edge of `clk_smp` after release with the 5 ps run. The runs were made two at a time on a loaded machine, so the CPU times compare with each other but not with the CI run.
+Each short run is the bench's cold start at tt, cut at 80 ns (70 ns after reset release, before lock), with the sign-off header and netlists of the tt loop run and the deck written by `benches/loop.py`. The figures below compare each rising edge of `clk_smp` after release with the 5 ps run. The runs were made on a machine shared with other runs, one ngspice process each, so their CPU times compare roughly with each other but not with the CI run.
 
 | Largest step | trtol | CPU time | Accepted and rejected steps | `clk_smp` against 5 ps, worst and mean | Mean over the last 16 edges |
 |---|---|---|---|---|---|
@@ -17,7 +17,7 @@ Each short run is the bench's cold start at tt, cut at 80 ns (70 ns after reset 
 | 20 ps | 1 | 706 s | 9,575 and 2,588 | 0.80 ps, +0.30 ps | +0.57 ps |
 | 20 ps | 7 | 325 s | 4,848 and 0 | 4.98 ps, +1.91 ps | +4.42 ps |
 
-A 2.5 ps run took 1,773 s over 32,847 steps with none rejected. Against it the 5 ps run lies within 0.25 ps (+0.22 ps over the last 16 edges) and the 10 ps run within 0.96 ps (+0.80 ps), so the error grows about with the square of the step and all the runs err in the same direction. A 10 ps cap saves about 30% of the CPU time. A larger cap saves nothing while trtol is 1, because the truncation error control keeps the step near 10 ps and rejects more steps. The rise of `clk` moved by at most 0.36 ps in every run but the last, where it moved by 1.45 ps.
+A 2.5 ps run took 1,773 s over 32,847 steps with none rejected. Against it the 5 ps run lies within 0.25 ps (+0.22 ps over the last 16 edges) and the 10 ps run within 0.96 ps (+0.80 ps), so the error grows about with the square of the step, and every coarser run puts the edges late. A 10 ps cap saves about 30% of the CPU time. A larger cap saves nothing while trtol is 1, because the truncation error control keeps the step near 10 ps and rejects more steps. The rise of `clk` moved by at most 0.36 ps in every run but the last, where it moved by 1.45 ps.
 
 ## Full loop bench
 
