@@ -39,7 +39,7 @@ Each corner was run once with a 10 ps step through `signoff sim` on a copy of `s
 
 The 10 ps CPU times come from a machine shared with other runs, and they are higher than the CI run's 5 ps times. Judge the saving by the short runs, which were made side by side.
 
-At tt the 10 ps relock run locked at the same cycle and took the same number of steps, but `relock_distance_lsb` read 7 instead of 8. The loop dithers between fine codes 7 and 8 at coarse code 3 when it locks, and the controller raises lock on the same `clk_ctl` edge at which it moves the fine code. Both come from one controller event through identical bridges, so `ft7` falls through half the supply at exactly the instant `lock` rises through it (208.231 ns in the 10 ps run). The level of `ft7` sampled at the rise of lock is then the threshold itself, and floating-point rounding decides whether the final code reads 7 or 8. Because the model replays the distance read, `relock_cycles_model` and `relock_error_pct` moved with it. The tt relock deck of the 10 ps run was run again alone at 5 ps (3,201 s of CPU). It followed the same path of codes, locked at 208.2345 ns after 120 cycles, and read the final code as (3, 7) and the distance as 8, as in the CI run. The sampled `ft7` level was 2e-13 V below the threshold at 5 ps and 1.6e-13 V above it at 10 ps.
+At tt the 10 ps relock run locked at the same cycle and took the same number of steps, but `relock_distance_lsb` read 7 instead of 8. The loop dithers between fine codes 7 and 8 at coarse code 3 when it locks, and the controller raises lock on the same `clk_ctl` edge at which it moves the fine code. Both come from one controller event through identical bridges, so `ft7` falls through half the supply at exactly the instant `lock` rises through it (208.231 ns in the 10 ps run). The level of `ft7` sampled at the rise of lock is then the threshold itself, and floating-point rounding decides whether the final code reads 7 or 8. Because the model replays the distance read, `relock_cycles_model` and `relock_error_pct` moved with it. The tt relock deck of the 10 ps run was run again alone at 5 ps (3,201 s of CPU). It followed the same path of codes, locked at 208.2345 ns after 120 cycles, and read the final code as (3, 7) and the distance as 8, as in the CI run. The sampled `ft7` level was 2e-13 V below the threshold at 5 ps and 1.6e-13 V above it at 10 ps. The bench now reads the lock code and the relock's final code in the middle of the controller cycle whose edge raised lock, where the code that edge applied has settled. Read that way from the saved waveforms, the 10 ps relock run at tt ends at (3, 7), 8 LSB from its start, and the model's lock code at tt becomes (3, 6) instead of (3, 7), so the next loop runs start their relock one LSB lower than the runs above.
 
 ## trtol with XSPICE devices
 
