@@ -2,6 +2,7 @@
 """Code step and carry bench."""
 
 import argparse
+import math
 import pathlib
 import re
 import sys
@@ -20,7 +21,15 @@ START = 0.2e-9
 SETTLE = 4
 SLOT = 4
 CODE_EDGE = 100e-12
-STEP = 10e-12
+STEPS_PER_CYCLE = 200
+MAX_STEP = 5e-12
+
+# ld sweep of the code register's capture window
+SWEEP_FREQUENCY = 800e6
+SWEEP_POINTS = 8
+SWEEP_FINE = 5e-12
+SWEEP_ROUNDS = 4
+LATE_MARGIN = 100e-12
 
 # Case kinds, with the sign of the move that each must give
 MOVES = {"carry up": 1, "step down": -1, "step up": 1, "carry down": -1}
@@ -183,7 +192,8 @@ def steps_deck(corner, vdd, period, coarse, step):
     The codes change 0.35 of a period after an input edge and ld rises one
     period plus the phase later, for one period. The next load follows four
     periods after the change, so the codes are held at least 1.25 periods
-    after ld falls, while cosal_codereg may still be capturing.
+    after ld falls, while cosal_codereg may still be capturing. A last slot
+    with no load gives the bench's own floor.
     """
     loads = schedule(coarse)
     start_levels = code_levels(coarse, 15)
@@ -196,11 +206,13 @@ def steps_deck(corner, vdd, period, coarse, step):
             changes[name].append((when, level))
         ld += [(when + (1 + phase) * period, 1), (when + (2 + phase) * period, 0)]
         slots.append((when, kind, phase, new_coarse, new_fine))
+    when = START + (SETTLE + SLOT * len(loads) + 0.35) * period
+    slots.append((when, "floor", None, *loads[-1][2:]))
     sources = {name: pwl(vdd, start_levels[name], changes[name]) for name in start_levels}
     sources["ld"] = pwl(vdd, 0, ld)
     sources["code_init"] = pwl(vdd, 1, [(START + 2.35 * period, 0)])
     sources["tdc_en"] = pwl(vdd, 0, [])
-    stop = START + (SETTLE + SLOT * len(loads) + 1.5) * period
+    stop = START + (SETTLE + SLOT * (len(loads) + 1) + 1.5) * period
     waves = ["v(clk)", "v(clk_smp)"]
     lines = [f"Cosal steps, loads, {1e-6 / period:g} MHz"]
     lines += netlist(corner, vdd, period, sources, tdc=False)
@@ -210,6 +222,188 @@ def steps_deck(corner, vdd, period, coarse, step):
               bench.wrap("wrdata steps.txt " + " ".join(waves)), "rusage everything",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", slots
+
+
+def sweep_deck(corner, vdd, period, coarse, phase, step):
+    """One carry up from (coarse, 15) with ld at one phase, long enough for its capture.
+
+    ld can miss the first rising edge of rclk after it and wait a period for
+    the next, so the deck runs 2.25 periods past the rise of ld.
+    """
+    when = START + 0.6 * period
+    rise = when + (0.75 + phase) * period
+    start_levels = code_levels(coarse, 15)
+    new_levels = code_levels(coarse + 1, 8)
+    sources = {name: pwl(vdd, level, [(when, new_levels[name])])
+               for name, level in start_levels.items()}
+    sources["ld"] = pwl(vdd, 0, [(rise, 1), (rise + period, 0)])
+    sources["code_init"] = pwl(vdd, 1, [(START + 0.3 * period, 0)])
+    sources["tdc_en"] = pwl(vdd, 0, [])
+    stop = rise + 2.25 * period
+    waves = ["v(mux_out)", "v(xcodereg.capture)"]
+    lines = [f"Cosal steps, ld sweep, phase {phase:.4f}"]
+    lines += netlist(corner, vdd, period, sources, tdc=False)
+    lines += ["", ".control", bench.wrap("save " + " ".join(waves)),
+              f"tran {step:g} {stop:g} 0 {step:g}",
+              "set wr_singlescale", "set wr_vecnames",
+              bench.wrap("wrdata sweep.txt " + " ".join(waves)), "rusage everything",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", rise
+
+
+def capture_margin(time, rclk, capture, threshold, start):
+    """How long before its fall of rclk the first capture after start settles.
+
+    Capture has settled at the rise through threshold after which it stays
+    high until the fall of rclk that follows the last rise of rclk before it.
+    The margin is that fall less the settling time, negative when capture
+    settles after the fall. Returns (margin, settling time), or None when
+    capture never settles high.
+    """
+    time, rclk = measure._check_trace(time, rclk)
+    _, capture = measure._check_trace(time, capture)
+    if not (time[0] <= start < time[-1]):
+        raise measure.MeasureError(f"sweep start {start:g} lies outside the trace")
+    clock_rises = measure.crossings(time, rclk, threshold, "rise")
+    clock_falls = measure.crossings(time, rclk, threshold, "fall")
+    rises = measure.crossings(time, capture, threshold, "rise")
+    falls = measure.crossings(time, capture, threshold, "fall")
+    for settled in rises[rises >= start]:
+        before = clock_rises[clock_rises <= settled]
+        if before.size == 0:
+            raise measure.MeasureError("capture rises before rclk has run")
+        after = clock_falls[clock_falls > before[-1]]
+        if after.size == 0:
+            raise measure.MeasureError("the trace ends before the fall of rclk after a capture")
+        fall = after[0]
+        if np.any((falls > settled) & (falls < fall)):
+            continue
+        return float(fall - settled), float(settled)
+    return None
+
+
+def window_bounds(waits, cyclic=True):
+    """The two neighbouring ld phases between which ld starts to miss an edge.
+
+    waits maps each phase (a fraction of the period) to the number of rising
+    edges of rclk from the rise of ld to the capture, None when capture never
+    settled. As ld comes later, that number rises by one where ld no longer
+    leads the sampling edge, which is the capture window. Returns the phases
+    on either side, the second one past 1 when the window wraps.
+    """
+    if len(waits) < 2:
+        raise measure.MeasureError("a window needs two sweep points at least")
+    phases = sorted(waits)
+    pairs = list(zip(phases, phases[1:]))
+    if cyclic:
+        pairs.append((phases[-1], phases[0] + 1))
+    for early, late in pairs:
+        before, after = waits[early], waits[late % 1.0 if late >= 1 else late]
+        if before is not None and (after is None or after > before):
+            return early, late
+    raise measure.MeasureError("no two sweep points bracket the capture window")
+
+
+def refine_phases(early, late, count=3):
+    """Evenly spaced phases inside a bracket, folded into one period."""
+    if not late > early:
+        raise measure.MeasureError(f"empty bracket {early:g} to {late:g}")
+    return [(early + (late - early) * index / (count + 1)) % 1.0
+            for index in range(1, count + 1)]
+
+
+def waited_edges(time, rclk, threshold, rise, settled):
+    """Rising edges of rclk after the rise of ld up to the capture."""
+    clock_rises = measure.crossings(time, rclk, threshold, "rise")
+    return int(np.count_nonzero((clock_rises > rise) & (clock_rises <= settled)))
+
+
+def late_captures(margins, limit):
+    """Count of captures settled later than limit before their fall, and the least margin."""
+    if not margins:
+        raise measure.MeasureError("no sweep points")
+    late = sum(1 for margin in margins.values() if margin is None or margin < limit)
+    known = [margin for margin in margins.values() if margin is not None]
+    least = min(known) if known else -math.inf
+    return late, least
+
+
+def edge_spread(time, clock, sampler, threshold, period, start, stop):
+    """Spread of the delay from clock to sampler over a window with no code load."""
+    case = measure.load_case(time, clock, sampler, threshold, period, start, stop)
+    if case["edges"] != case["expected"] or not np.all(np.isfinite(case["delays"])):
+        raise measure.MeasureError(
+            f"{case['edges']} sampler rises for {case['expected']} clock rises in the floor window")
+    return float(np.max(case["delays"]) - np.min(case["delays"]))
+
+
+def run_sweep(corner, vdd, work, coarse, parallel):
+    """Sweep ld over one period at 800 MHz, then close in on the capture window.
+
+    Returns the sweep points (phase to margin, None when capture never
+    settled) and the CPU seconds.
+    """
+    period = 1 / SWEEP_FREQUENCY
+    step = time_step(period)
+    threshold = vdd / 2
+    margins, waits, leads = {}, {}, {}
+    cpu = 0.0
+
+    def measure_points(phases):
+        nonlocal cpu
+        phases = [phase for phase in phases if phase not in margins]
+        for first in range(0, len(phases), parallel):
+            runs = []
+            for phase in phases[first:first + parallel]:
+                text, rise = sweep_deck(corner, vdd, period, coarse, phase, step)
+                runs.append((phase, rise,
+                             bench.start_ngspice(work, f"sweep{phase * 1e4:05.0f}", text)))
+            try:
+                for phase, rise, run in runs:
+                    _, seconds = bench.finish_ngspice(*run)
+                    cpu += seconds
+                    time, (rclk, capture) = measure.read_wrdata(run[0] / "sweep.txt",
+                                                                vectors=2)
+                    found = capture_margin(time, rclk, capture, threshold, rise)
+                    clock_rises = measure.crossings(time, rclk, threshold, "rise")
+                    following = clock_rises[clock_rises > rise]
+                    leads[phase] = following[0] - rise if following.size else math.nan
+                    if found is None:
+                        margins[phase], waits[phase] = None, None
+                        log(f"sweep, ld phase {phase:.4f}, {leads[phase] * 1e12:.0f} ps ahead "
+                            "of rclk: capture never settled")
+                        continue
+                    margins[phase] = found[0]
+                    waits[phase] = waited_edges(time, rclk, threshold, rise, found[1])
+                    log(f"sweep, ld phase {phase:.4f}, {leads[phase] * 1e12:.0f} ps ahead of "
+                        f"rclk: capture settled {found[0] * 1e12:.1f} ps before the fall, "
+                        f"{waits[phase]} rclk edges after ld")
+            finally:
+                for _, _, (_, process, _) in runs:
+                    if process.returncode is None:
+                        process.kill()
+
+    # Sweep one period coarsely
+    measure_points([index / SWEEP_POINTS for index in range(SWEEP_POINTS)])
+
+    # Close in on the window until the steps are fine enough
+    for _ in range(SWEEP_ROUNDS):
+        early, late = window_bounds(waits)
+        if (late - early) * period <= SWEEP_FINE:
+            break
+        measure_points(refine_phases(early, late, parallel))
+    early, late = window_bounds(waits)
+    if (late - early) * period > SWEEP_FINE:
+        raise measure.MeasureError(f"the window is still {(late - early) * period * 1e12:.1f} ps "
+                                   f"wide after {SWEEP_ROUNDS} rounds")
+    log(f"sweep: capture window between ld phases {early:.4f} and {late % 1.0:.4f} "
+        f"({(late - early) * period * 1e12:.1f} ps)")
+    return margins, cpu
+
+
+def time_step(period):
+    """The largest time step: 200 steps a cycle or more, and 5 ps at 800 MHz."""
+    return min(period / STEPS_PER_CYCLE, MAX_STEP)
 
 
 def log(message):
@@ -228,8 +422,11 @@ def read_tdc(folder, vdd, period, count):
     # Time the taps on the fourth edge and the path from tap 1 at code (1, 8)
     clock = measure.edge_times(time, clk, half, "rise", START + 3 * period)[0]
     tap_times = [clock]
-    for tap in taps:
+    for number, tap in enumerate(taps, start=1):
         tap_times.append(measure.edge_times(time, tap, half, "rise", tap_times[-1])[0])
+        if tap_times[-1] - tap_times[-2] > period / 4:
+            raise measure.MeasureError(f"tap {number} rises {(tap_times[-1] - tap_times[-2]) * 1e12:.0f} "
+                                       "ps after the tap before it")
     sampler = measure.edge_times(time, smp, half, "rise", tap_times[1])[0]
     insertion = sampler - tap_times[1]
     delays = [t - clock + insertion for t in tap_times]
@@ -242,26 +439,29 @@ def main():
     parser.add_argument("--corner", choices=sorted(bench.CORNERS), default=None,
                         help="kit corner when run outside signoff (default tt)")
     parser.add_argument("--dir", help="work folder outside signoff")
-    parser.add_argument("--step", type=float, default=STEP, help="largest time step")
     parser.add_argument("--frequency", type=float, action="append",
                         help="clock frequency in Hz (repeatable, default 500, 650 and 800 MHz)")
     args = parser.parse_args()
     corner, vdd, work = bench.setting(args.corner, args.dir,
                                       lambda corner: ROOT / "build" / "steps" / corner)
     frequencies = args.frequency or FREQUENCIES
+    if SWEEP_FREQUENCY not in frequencies:
+        log(f"the ld sweep runs at {SWEEP_FREQUENCY / 1e6:g} MHz, which is not in the list")
+        return 1
     offset_reset = controller_reset("OFFSET_RESET")
     carry_reset = controller_reset("CARRY_RESET")
     if carry_reset != 8:
         log(f"the schedule assumes a carry value of 8, the controller resets to {carry_reset}")
         return 1
     cpu = 0.0
+    runs = []
 
     try:
         # Sample the TDC at every frequency side by side
         log(f"TDC sample at {', '.join(f'{f / 1e6:g}' for f in frequencies)} MHz, {corner}")
-        runs = []
         for frequency in frequencies:
-            text, count = tdc_deck(corner, vdd, 1 / frequency, args.step)
+            period = 1 / frequency
+            text, count = tdc_deck(corner, vdd, period, time_step(period))
             runs.append((frequency, count, bench.start_ngspice(work, f"tdc{frequency / 1e6:g}",
                                                                text)))
         readings = {}
@@ -280,26 +480,42 @@ def main():
                 f"error {error} against {offset_reset}")
         reach = 32 - readings[min(frequencies)][0]
 
+        # Find the code register's capture window
+        coarse = min(readings[SWEEP_FREQUENCY][1], 30)
+        log(f"ld sweep at {SWEEP_FREQUENCY / 1e6:g} MHz, carry up from ({coarse}, 15), "
+            f"{SWEEP_POINTS} phases, then steps of {SWEEP_FINE * 1e12:g} ps or less")
+        runs = []
+        margins, seconds = run_sweep(corner, vdd, work, coarse, len(frequencies))
+        cpu += seconds
+        late, least = late_captures(margins, LATE_MARGIN)
+
         # Run the loads around each lock code side by side
         log("loads: carry up, step down, step up and carry down at "
-            f"{len(PHASES)} ld phases")
-        runs = []
+            f"{len(PHASES)} ld phases, then a window with no load")
         for frequency in frequencies:
+            period = 1 / frequency
             coarse = min(readings[frequency][1], 30)
-            text, slots = steps_deck(corner, vdd, 1 / frequency, coarse, args.step)
+            text, slots = steps_deck(corner, vdd, period, coarse, time_step(period))
             runs.append((frequency, coarse, slots,
                          bench.start_ngspice(work, f"steps{frequency / 1e6:g}", text)))
         results = []
+        floor = 0.0
         for frequency, coarse, slots, run in runs:
             _, seconds = bench.finish_ngspice(*run)
             cpu += seconds
             period = 1 / frequency
             time, (clk, smp) = measure.read_wrdata(run[0] / "steps.txt", vectors=2)
             for when, kind, phase, new_coarse, new_fine in slots:
+                start, stop = when - period, when + (SLOT + 0.5) * period
+                if kind == "floor":
+                    spread = edge_spread(time, clk, smp, vdd / 2, period, start, stop)
+                    floor = max(floor, spread)
+                    log(f"{frequency / 1e6:g} MHz, no load at ({new_coarse}, {new_fine}): "
+                        f"spread {spread * 1e12:.3f} ps")
+                    continue
                 if kind == "setup":
                     continue
-                case = measure.load_case(time, clk, smp, vdd / 2, period, when - period,
-                                         when + (SLOT + 0.5) * period)
+                case = measure.load_case(time, clk, smp, vdd / 2, period, start, stop)
                 case.update(frequency=frequency, kind=kind, phase=phase, coarse=coarse)
                 results.append(case)
                 moves = " ".join(f"{m * 1e12:+.1f}" for m in case["moves"]) or "none"
@@ -308,7 +524,7 @@ def main():
                     f"{case['expected']}, shortest high {case['high'] * 1e12:.0f} ps, low "
                     f"{case['low'] * 1e12:.0f} ps, moves {moves} ps, total "
                     f"{case['total'] * 1e12:+.1f} ps, intermediate "
-                    f"{case['intermediate'] * 1e12:.1f} ps")
+                    f"{case['intermediate'] * 1e12:.2f} ps")
     except measure.MeasureError as problem:
         log(f"failed: {problem}")
         for *_, (_, process, _) in runs:
@@ -322,7 +538,7 @@ def main():
     except measure.MeasureError as problem:
         log(f"failed: {problem}")
         return 1
-    log(f"{len(results)} cases, ngspice CPU time {cpu:.1f} s")
+    log(f"{len(results)} cases and {len(margins)} sweep points, ngspice CPU time {cpu:.1f} s")
     print(f"offset_error_taps = {offset_error}")
     print(f"tdc_reach_taps = {reach}")
     print(f"edge_count_errors = {worst['edge_count_errors']}")
@@ -332,6 +548,10 @@ def main():
     print(f"carry_move_min_ps = {worst['carry_move_min'] * 1e12:.2f}")
     print(f"step_move_min_ps = {worst['step_move_min'] * 1e12:.2f}")
     print(f"step_move_max_ps = {worst['step_move_max'] * 1e12:.2f}")
+    print(f"step_floor_ps = {floor * 1e12:.3f}")
+    print(f"late_captures = {late}")
+    if math.isfinite(least):
+        print(f"capture_margin_min_ps = {least * 1e12:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -149,8 +149,9 @@ def line_deck(title, models, vdd, period, settings, step):
         lines += inverter(f"tdc_input{i}", tap, 0.42, 0.42)
     lines += inverter("tdc_gate", "clkb", 3, 2.4) + inverter("tdc_clock", "clkb", 0.42, 0.42)
     lines += inverter("tdc_latch", "clkb", 0.84, 0.42)
-    lines += ["", "* retime clock input of cosal_codereg"]
-    lines += inverter("retime_clock", "mux_out", 2.8, 0.7)
+    lines += ["", "* retime and sample clock inputs of cosal_codereg"]
+    lines += inverter("retime_clock", "mux_out", 2.8, 0.7) + \
+        inverter("sample_clock", "mux_out", 0.42, 0.84)
     lines += [
         "",
         "* wires of cosal_analog and 200 fF of samplers",
