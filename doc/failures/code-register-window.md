@@ -121,10 +121,61 @@ One change was tried at a time, on the same single loads:
 | Output stage NMOS 5 um | 1.20 | 1.10 | 2.62 | 2.64 | 558 and 597 ps | 663.0 ps |
 | Mux pass NMOS 3 um instead of 2 um, both levels | 1.63 | 3.93 | 3.16 | 0.67 | 601 and 549 ps | 663.3 ps |
 
-A wider output stage NMOS settles `clk_smp` (within 5 mV of ground before every rise with 5 um) and removes the early error after a shortened low phase. That error had hidden the late one of the select that is still turning on, so the carry down grows while the step up shrinks, and the two meet near 2.6 ps. The wider pass NMOS halves the residue of `mux_out` and helps the carry down, but the step down then reads 3.9 ps early, because the fine stage is left unsettled. The wider fine stage PMOS loads `mux_out`, which then rises 16 ps later. In the step up `ld` then rose about 170 ps after `rclk`, and `capture_next_b` fell 374 ps after `rclk` rose, in that same high phase. `capture` rose slowly and crossed half the supply only 341 ps after `rclk` fell, so `bank_clk` rose 482 ps after that fall and the selects changed 624 ps after it, inside the next high phase, with tap 1 and tap 2 both high. The phase of `ld` against `rclk` moves with the coarse code in the loop, so this sampling window may be reached there too, which has not been checked. It is a hazard of the code register, not of the variant.
+A wider output stage NMOS settles `clk_smp` (within 5 mV of ground before every rise with 5 um) and removes the early error after a shortened low phase. That error had hidden the late one of the select that is still turning on, so the carry down grows while the step up shrinks, and the two meet near 2.6 ps. The wider pass NMOS halves the residue of `mux_out` and helps the carry down, but the step down then reads 3.9 ps early, because the fine stage is left unsettled. The wider fine stage PMOS loads `mux_out`, which then rises 16 ps later. In the step up `ld` then rose about 170 ps after `rclk`, and `capture_next_b` fell 374 ps after `rclk` rose, in that same high phase. `capture` rose slowly and crossed half the supply only 341 ps after `rclk` fell, so `bank_clk` rose 482 ps after that fall and the selects changed 624 ps after it, inside the next high phase, with tap 1 and tap 2 both high. The phase of `ld` against `rclk` moves with the coarse code in the loop, so this sampling window may be reached there too. It is a hazard of the code register, not of the variant, and the sweep under "The `ld` sampling window" below found it.
 
 No variant brought all four cases under 2.5 ps, so the `steps` and `line` benches were not run with any of them. The line bench's minimum delay, fine range and LSB, and the duty cycle at tt and ff, were not checked. Attempt 3 is not adopted.
 
 ## Next step after attempt 3
 
 None of the single sizing changes removed the overshoot, because the early and late errors cancel differently in each case. You should settle the line and also switch the select fully before the new tap rises. That means an output stage NMOS of about 5 um (check the shortest high pulse at tt and ff, and the pulse at the cold slow corner, against the note on the duty cycle of the sampler clock), together with select drive in which the new pass gate is fully on, and the old one fully off, before the new tap rises. The local select complements in the mux are minimum inverters, and the old complement rises 35 ps after the new tap in attempt 2. Before the register is changed again, save `sync_x`, `capture_next_b` and `capture` over a sweep of the `ld` phase against `rclk` at ss and 800 MHz, and find out whether `capture` can hang.
+
+## The `ld` sampling window
+
+The sample latch takes `ld_wide` through a transmission gate that closes on `rclk_d` and `rclk_db`, and it held its node with a keeper whose NMOS has a 4 um long foot. A sample taken while `ld_wide` was still rising was left near the latch's threshold and did not regenerate. `capture_next_b` and `capture` followed the slow drift of that node, so `capture` could settle after the fall of `rclk` and open the bank late in the low phase.
+
+The window was first found on single loads of the `steps` netlist (schematic, ss, 800 MHz, 32 `ld` phases and finer steps around the window), as the code register's `ld` window finding on the pending list records. The sweep decks of the `steps` bench found it again on the committed register. Each deck holds the codes at (1, 15), loads (2, 8) with one `ld` pulse and stops 2.25 periods after `ld` rises (schematic, sign-off ss corner, 800 MHz, 5 ps step, 50 to 70 s of CPU a deck). The margin is the time from the settling of `capture` to the fall of `rclk` that opens the bank.
+
+| `ld` ahead of the next rise of `rclk` | Margin of `capture` |
+|---|---|
+| 1,063 to 175 ps | 168 to 109 ps |
+| 163 ps | 52 ps |
+| 157 ps | -8 ps |
+| 150 ps | -155 ps |
+| 138 ps and less | 169 ps, one edge later |
+
+Seen from the latch, `rclk_d` rose 245 ps after `rclk` crossed half the supply, `sync_x` was left at 1.05 V, and it took 300 ps to move away from there.
+
+## Attempt 4
+
+The sample latch must decide early in the high phase and regenerate, because the path from the latch to `capture` (the NAND, the gate latch and the `capture` inverter) takes 115 to 185 ps and the high phase at ss and 800 MHz is about 600 ps. These variants were tried one after another, each on sweep decks at ss and 800 MHz:
+
+| Variant | Least margin found |
+|---|---|
+| Clocked feedback inverter in place of the keeper, on `rclk_d` and `rclk_db`, and a faster capture path | 67 ps, `ld` 123 ps ahead |
+| The same with a buffer (`sync_q`) between the latch and the NAND | 80 ps, `ld` 63 ps ahead |
+| The same with the feedback PMOS on `rclk_b` | 79 ps, `ld` 60 ps ahead |
+| Latch PMOS and feedback NMOS clocked by `rclk` itself | 221 ps, but an `ld` 362 ps ahead was missed |
+
+In the first three the latch still closed on `rclk_d`, 250 ps into the high phase, because `rclk_b` falls slowly through its 0.7 um NMOS. In the last one the latch closed during the slow rise of the mux output, and the feedback fought `ld_wide` through the NMOS half of the gate, which was still open. That variant sampled correctly but early and at a point set by the edge of the mux output, so it was dropped.
+
+The adopted register has a sample clock pair of its own on `rclk`. `sample_b` is an inverter of 0.84 um NMOS and 0.42 um PMOS, which falls early on the slow rise of `rclk` and reopens the latch late after its fall, and `sample` follows it. The sample latch closes on that pair and regenerates through a clocked inverter of the same strength as its forward inverter, and `sync_q` buffers it to the NAND. The NAND's NMOS stack and the gate latch's NMOS are 2 um, the `capture` PMOS is 3 um and the `rclk_d` inverter is 0.6/1.2 um. The register has 624 devices instead of 617. The `rclk` input grows from 3.5 um to 4.76 um of gate, so the stand-in loads of `rclk` in the `line` and `supply` benches and in the model bench's line deck carry the sample clock inverter too.
+
+## Figures after attempt 4
+
+The `steps` bench was run at each corner with attempt 4 (`signoff sim signoff/cosal.toml steps --corner C`, schematic, 200 steps a cycle or more and 5 ps at 800 MHz). Its sweep at 800 MHz brackets the window to 2.4 ps in 17 decks at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Late captures | 0 | 0 | FF_LATE |
+| Least margin of `capture` | 266.8 ps | 185.7 ps | FF_MARGIN |
+| `ld` ahead of `rclk` at that margin | 157 ps | 192 ps | FF_LEAD |
+| Intermediate delay | 1.12 ps | 3.66 ps | FF_INTER |
+| Shortest pulse over the period | 0.462 | 0.430 | FF_PULSE |
+| Edges missing or extra | 0 | 0 | FF_EDGES |
+| Offset error | 0 taps | 1 tap | FF_OFFSET |
+| Floor, spread with no load | 0.003 ps | 0.013 ps | FF_FLOOR |
+| ngspice CPU time | 5,540 s | 4,566 s | FF_CPU |
+
+At ss the margin of `capture` falls from 225 ps to 186 ps only in the last 5 ps before `ld` starts to miss an edge, and the next phase, 2.4 ps later, is captured one edge later with the full margin. The intermediate delay at ss is still an overshoot of the first edge after the step from code 1 to code 2 (95.0 ps, then 3.6 ps back, at every `ld` phase), as in attempts 2 and 3, and the carry down reads 3.2 to 3.3 ps. The figure of 3.38 ps was taken with a 10 ps step and the register of attempt 2, and a part of the change may come from the extra load on the mux output. Both were not separated.
+
+The `line` bench was not run with the larger `rclk` load, and neither was the code register's block bench. A loop run with the code register on transistors and the other blocks as stand-ins (`benches/loop.py --model --transistor codereg --corner ss`) simulated about 30 ns in 12 minutes of CPU and was stopped before lock, so lock with attempt 4 is not checked yet.
