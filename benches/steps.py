@@ -282,7 +282,7 @@ def capture_margin(time, rclk, capture, threshold, start):
     return None
 
 
-def window_bounds(waits, cyclic=True):
+def window_bounds(waits):
     """The two neighbouring ld phases between which ld starts to miss an edge.
 
     waits maps each phase (a fraction of the period) to the number of rising
@@ -294,13 +294,11 @@ def window_bounds(waits, cyclic=True):
     if len(waits) < 2:
         raise measure.MeasureError("a window needs two sweep points at least")
     phases = sorted(waits)
-    pairs = list(zip(phases, phases[1:]))
-    if cyclic:
-        pairs.append((phases[-1], phases[0] + 1))
-    for early, late in pairs:
-        before, after = waits[early], waits[late % 1.0 if late >= 1 else late]
+    for index, early in enumerate(phases):
+        late = phases[(index + 1) % len(phases)]
+        before, after = waits[early], waits[late]
         if before is not None and (after is None or after > before):
-            return early, late
+            return early, late if late > early else late + 1
     raise measure.MeasureError("no two sweep points bracket the capture window")
 
 
@@ -424,9 +422,9 @@ def read_tdc(folder, vdd, period, count):
     tap_times = [clock]
     for number, tap in enumerate(taps, start=1):
         tap_times.append(measure.edge_times(time, tap, half, "rise", tap_times[-1])[0])
-        if tap_times[-1] - tap_times[-2] > period / 4:
-            raise measure.MeasureError(f"tap {number} rises {(tap_times[-1] - tap_times[-2]) * 1e12:.0f} "
-                                       "ps after the tap before it")
+        gap = tap_times[-1] - tap_times[-2]
+        if gap > period / 4:
+            raise measure.MeasureError(f"tap {number} rises {gap * 1e12:.0f} ps after the one before")
     sampler = measure.edge_times(time, smp, half, "rise", tap_times[1])[0]
     insertion = sampler - tap_times[1]
     delays = [t - clock + insertion for t in tap_times]

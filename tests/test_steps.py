@@ -123,6 +123,7 @@ def test_window_bounds_known_answer_both_orders():
 
 def test_window_bounds_wraps_and_takes_a_missing_capture():
     assert steps.window_bounds({0.25: 2, 0.5: 2, 0.875: 1, 0.0: 2}) == (0.875, 1.0)
+    assert steps.window_bounds({0.1: 2, 0.5: 2, 0.9: 1}) == (0.9, pytest.approx(1.1))
     assert steps.window_bounds({0.25: 1, 0.5: None, 0.75: 2}) == (0.25, 0.5)
 
 
