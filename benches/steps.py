@@ -424,7 +424,8 @@ def read_tdc(folder, vdd, period, count):
         tap_times.append(measure.edge_times(time, tap, half, "rise", tap_times[-1])[0])
         gap = tap_times[-1] - tap_times[-2]
         if gap > period / 4:
-            raise measure.MeasureError(f"tap {number} rises {gap * 1e12:.0f} ps after the one before")
+            raise measure.MeasureError(
+                f"tap {number} rises {gap * 1e12:.0f} ps after the one before")
     sampler = measure.edge_times(time, smp, half, "rise", tap_times[1])[0]
     insertion = sampler - tap_times[1]
     delays = [t - clock + insertion for t in tap_times]
