@@ -169,13 +169,13 @@ The `steps` bench was run at each corner with attempt 4 (`signoff sim signoff/co
 | Late captures | 0 | 0 | 0 |
 | Least margin of `capture` | 266.8 ps | 185.7 ps | 402.1 ps |
 | `ld` ahead of `rclk` at that margin | 157 ps | 192 ps | 140 ps |
-| Intermediate delay | 1.12 ps | 3.66 ps | not finished |
-| Shortest pulse over the period | 0.462 | 0.430 | not finished |
-| Edges missing or extra | 0 | 0 | not finished |
-| Offset error | 0 taps | 1 tap | not finished |
-| Floor, spread with no load | 0.003 ps | 0.013 ps | not finished |
-| ngspice CPU time | 5,540 s | 4,566 s | not finished |
+| Intermediate delay | 1.12 ps | 3.66 ps | 0.41 ps |
+| Shortest pulse over the period | 0.462 | 0.430 | 0.463 |
+| Edges missing or extra | 0 | 0 | 0 |
+| Offset error | 0 taps | 1 tap | 1 tap |
+| Floor, spread with no load | 0.003 ps | 0.013 ps | 0.001 ps |
+| ngspice CPU time | 5,540 s | 4,566 s | 4,831 s |
 
-The loads of the ff run had not finished when this note was written. At ss the margin of `capture` falls from 225 ps to 186 ps only in the last 5 ps before `ld` starts to miss an edge, and the next phase, 2.4 ps later, is captured one edge later with the full margin. The intermediate delay at ss is still an overshoot of the first edge after the step from code 1 to code 2 (95.0 ps, then 3.6 ps back, at every `ld` phase), as in attempts 2 and 3, and the carry down reads 3.2 to 3.3 ps. The figure of 3.38 ps was taken with a 10 ps step and the register of attempt 2, and a part of the change may come from the extra load on the mux output. Both were not separated.
+At ss the margin of `capture` falls from 225 ps to 186 ps only in the last 5 ps before `ld` starts to miss an edge, and the next phase, 2.4 ps later, is captured one edge later with the full margin. No case at any corner moved the wrong way. The intermediate delay at ss is still an overshoot of the first edge after the step from code 1 to code 2 (95.0 ps, then 3.6 ps back, at every `ld` phase), as in attempts 2 and 3, and the carry down reads 3.2 to 3.3 ps. The figure of 3.38 ps was taken with a 10 ps step and the register of attempt 2, and a part of the change may come from the extra load on the mux output. Both were not separated.
 
 The `line` bench was not run with the larger `rclk` load, and neither was the code register's block bench. A loop run with the code register on transistors and the other blocks as stand-ins (`benches/loop.py --model --transistor codereg --corner ss`) simulated about 30 ns in 12 minutes of CPU and was stopped before lock, so lock with attempt 4 is not checked yet.
