@@ -196,6 +196,101 @@ Review of the first loop
      - The ``steps`` bench prints each carry's move at every corner. Before the fine stage's NMOS was strengthened, a carry down moved 1.2 to 6.5 ps the wrong way at tt and ff. With the CI run of commit 94c99d5 no carry moves the wrong way at any corner (``wrong_way_moves`` 0 at tt, ss and ff).
 
 
+Review of the register port, model and corners
+----------------------------------------------
+
+The landed register port, logic bench, fitted model, relock comparison, steps and supply benches and crossings were read side by side, and the logic cases were run in Icarus on copies of the project's testbench. A later reading of the revised plan added DR40 to DR44. The rows that concern the sampling phase at ``clk_smp`` (DR29 to DR32, DR41 and DR42) stand open, and the design work on them is not done yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR29
+     - At ss and 800 MHz the fall at ``clk_smp`` takes 210 to 240 ps and lands about 107 ps later than the rise through the fine and output stages, so the high time runs from 628 to 669 ps with the code.
+     - serious
+     - Open. Balance the output stage and the stages ahead of it, so the duty cycle at ``clk_smp`` holds at every coarse code.
+     - Open: line bench rows for both edges and the duty error at ``clk_smp``, and a loop figure for the fall against half a period after the rise.
+   * - DR30
+     - The line and supply benches load ``clkb`` without two of the TDC's devices gated by it, about 2 fF of 42 fF.
+     - minor
+     - Open. Instance the TDC's full clock load, and print the receiver's half-period error in the loop.
+     - Open: a loop figure and project row for the in-loop half-period error.
+   * - DR31
+     - The receiver's mismatch is never simulated, and a Pelgrom estimate puts its 3-sigma skew at 6 to 12 ps at 200 mV a side.
+     - serious
+     - Open. A receiver mismatch bench with 30 samples, and a static phase error budget that adds the receiver's and the detector's 3-sigma parts.
+     - Open: a project row on the receiver's 3-sigma skew, and the budget in the README.
+   * - DR32
+     - The detector is benched with edges that the loop never gives it, and its offset depends on the slopes (-7.8 ps nominal at ss with -40 C).
+     - serious
+     - Open. An input stage that trips at mid-supply, and the ``pd`` bench driven by the loop's own edges.
+     - Open: the ``pd`` bench printing both inputs' edges, and a project row for the window at ss with -40 C.
+   * - DR33
+     - The ``steps`` bench judged picosecond figures with a 10 ps time step, 125 steps a cycle at 800 MHz.
+     - minor
+     - 200 or more steps a cycle at every frequency (10 ps at 500 MHz, 7.7 ps at 650 MHz, 5 ps at 800 MHz), and a window with no load at the end of every deck whose edge-to-edge spread is the bench's own floor. The moves are judged as measured.
+     - Project row ``step_floor`` (``steps.step_floor_ps``, 0.3 ps): 0.003, 0.013 and 0.001 ps at tt, ss and ff in the ``signoff sim`` runs of the merged code register. Row ``step_single_edge`` at ss read 3.66 ps at the finer step, against 3.38 ps at 10 ps (pending).
+   * - DR34
+     - At ss and 800 MHz, with ``ld`` rising about 157 ps ahead of ``rclk``, the code register's ``ld`` sample did not regenerate, capture settled after the fall of ``rclk`` and the select change ran into the old tap's rise.
+     - serious
+     - The ``ld`` sample latch closes on its own sample clock taken from ``rclk`` and regenerates through a clocked feedback inverter, and a buffer drives the capture gate.
+     - Project row ``late_captures`` (``steps`` bench, a sweep of ``ld`` over one period at 800 MHz and then steps of 5 ps or less around the window, at every corner): 0 at tt, ss and ff, with the least margin before the fall of ``rclk`` 266.8, 185.7 and 402.1 ps.
+   * - DR35
+     - A controller reset held past the port's, or a clock that starts after both resets, ran a second search, because the port timed out on a clock that had not yet run and sent a restart with the forced load. Lock came at 186 to 276 reference cycles, and at 800 MHz it rose, fell and rose again.
+     - serious
+     - The port sees the controller's reset through a synchroniser on ``pclk`` and queues no restart for a clock that has not run since that reset. A stop after the clock has run still restarts.
+     - Logic bench cases ``presetn_first_*`` and ``clock_late_*`` at ``pclk`` of 25, 100 and 200 MHz (one search, one rise of lock that stays high, lock within 256 reference cycles of the later of the ``rst_n`` release and the first clock edge).
+   * - DR36
+     - After a controller reset alone the first search started from the reading less the reset offset, so a part that needed a written offset ended in ``cal_fail``.
+     - serious
+     - The search starts at once, and the controller searches once more when the first load after its reset brings another offset or carry.
+     - Logic bench case ``written_offset_rst_n_reset_tt_800mhz`` (a plant whose TDC reads 5 taps long, at ``pclk`` of 25, 100 and 200 MHz), and the cold starts of the ``model`` and ``loop`` benches, where the port is held in reset.
+   * - DR37
+     - After an override write the port's lock read 1 for up to 19 ``pclk`` cycles while the codes walked off lock.
+     - serious
+     - An override write clears lock on the next ``pclk`` edge, and lock stays masked while a write waits for its load, so a quick on-then-off override reads 0 until the relock.
+     - Logic bench cases ``override_lock_masked_tt_500mhz`` and ``override_on_off_lock_masked_tt_500mhz`` (lock read every ``pclk`` cycle after the write).
+   * - DR38
+     - A release 28 to 32 eighths of a tap away tripped the run limit and counted a loss of lock that was never declared.
+     - moderate
+     - The run limit of 32 same-sign steps, and the loss count, act only while lock is set.
+     - Logic bench cases ``release_32_eighths_*`` (tracks) and ``release_33_eighths_*`` (searches) with each corner's plant, ``lost_count`` unchanged in both.
+   * - DR39
+     - Logic cases that could not fail: no lock pattern with a repeated step, a clock-absent status read that could not take too long, a reset test that never left the search, and a plant coder copied from the controller.
+     - testbench
+     - Lock patterns that must lock at exactly the fifth decision and must never lock, a status read timed against ``pclk``, a reset test through tracking and override, a plant coder written from the TDC's bits, waits scaled with the ``pclk`` period, and the whole bench at ``pclk`` of 25, 100 and 200 MHz. The fifth-decision case found that a repeated step reset the count of alternating decisions to 0 instead of 1, which is mended.
+     - Section "Logic cases shown to fail" below.
+   * - DR40
+     - A controller that waited for the port's first load after its reset would never search in the ``d_cosim`` wrappers, whose port is held in reset.
+     - serious
+     - The search starts at once and restarts once if the first load brings another offset or carry (DR36).
+     - The cold starts of the ``model`` and ``loop`` benches, and case ``written_offset_rst_n_reset_tt_800mhz`` counted from the load's arrival.
+   * - DR41
+     - A reference slowed to match ``clk_smp`` moves the lock point by its added delay.
+     - serious
+     - Open. No matching load on ``clkb``. The detector's input stage trips at mid-supply.
+     - Open: row ``phase_error`` at ss and the in-loop half-period row.
+   * - DR42
+     - The duty fix meets dead ends already recorded, and a pulse at ``clk_smp`` that never crosses mid-supply voids a whole run.
+     - serious
+     - Open. A swing row at ``clk_smp`` at every code, the ``steps`` bench rerun at every corner after a change ahead of the mux.
+     - Open: the swing row, and the ``late_captures`` sweep of the ``steps`` bench (below), which finds the window within its own run.
+   * - DR43
+     - The time step and the CPU budget disagreed, and the loop runs and ``steps`` bench alone took 13,500 s.
+     - minor
+     - 200 or more steps a cycle in the ``steps`` bench with its own floor row, the CPU time of each bench recorded, and the total printed by ``.ci/run``. The transistor loop was run at 10 ps at every corner and kept at 5 ps, because the phase error at ff moved by 0.68 ps. The detector fault now fails a nominal row. The total is still over 13,000 s (pending).
+     - Row ``step_floor``, the notes on the loop's time step and on CI time, and the total CPU line of ``.ci/run``.
+   * - DR44
+     - Some logic cases could not be judged as written: lock counted from a first clock edge that comes before ``rst_n``, and a release exactly four taps away that sits on both the window and the run limit.
+     - testbench
+     - Lock is counted from the later of the ``rst_n`` release and the first clock edge, and the release cases are defined by the distance the controller computes (32 eighths tracks, 33 searches).
+     - The logic bench cases of DR35 and DR38.
+
 Logic cases shown to fail
 -------------------------
 

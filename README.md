@@ -86,7 +86,7 @@ Every figure names the run that made it. "Schematic" means the hand-written tran
 
 You need the tools of this machine: ngspice 45 with its XSPICE code models and `ivlng` (the Icarus Verilog link of `d_cosim`), Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`. The project needs `signoff` as a tool: it judges every figure against the specification's limits, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the typical-corner loop bench (the fit, the cold start and the relock run on transistors, and the model's replay; it prints `lock_cycles`, `phase_error_ps` and the relock figures):
+Run the typical-corner loop bench (the fit, the cold start and the relock run on transistors, and the model's replay). It shows the bench's log as it runs, and prints `lock_cycles`, `phase_error_ps` and the relock figures at the end:
 
 ```
 make loop
@@ -132,7 +132,7 @@ More targets run outside CI:
 - The cold start at 800 MHz. Every node begins at 0 V, the supply ramps up in 1 ns with no operating point, the controller is held in reset and released at 10 ns, and the code register is opened by the controller's `code_init` from the first `clk_ctl` edge in reset until the first TDC sample. The run stops 34 reference cycles after lock.
 - The relock run. It starts in override at the model's lock code moved by 8 fine LSB. The code register is preset to that code through `init`, and the controller is preset in override with lock low by the relock wrapper (`model/cosal_ctrl_relock.sv`), which is bench code and not part of the controller. Before the controller leaves reset, the wrapper writes `ovr_en` = 0 through the register port, so the port's first load after reset releases the override. The run stops 34 reference cycles after lock.
 
-The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. Relock counts reference cycles from the `clk_ctl` edge at which the controller applies the release to the next rising edge of lock, and fails if lock was high at the release or never rises. The bench prints the distance the transistor run covered (start code to final lock code, in single steps), and the fitted model then replays exactly that distance from its own lock code.
+The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. Relock counts reference cycles from the `clk_ctl` edge at which the controller applies the release to the next rising edge of lock, and fails if lock was high at the release or never rises. The bench prints the distance the transistor run covered (start code to final lock code, in single steps), and the fitted model then replays exactly that distance from its own lock code. A lock code is read in the middle of the controller cycle whose edge raised lock, because the controller moves the code on that same edge. The transistor runs take a largest time step of 5 ps (`doc/loop-time-step.md`).
 
 | Figure | Meaning |
 |---|---|
@@ -162,6 +162,8 @@ The path of each relock (every search and every single step, as codes) is writte
 
 ## Steps bench
 
-`benches/steps.py` is a command bench that checks how the code register lands a code change on `clk_smp`. It places the receiver, coarse line, multiplexer, code register, fine stage and output stage as `cosal_analog` does, with the detector and copies of the divider's and TDC's input gates as their loads, and drives `cg`, `ft`, `ld` and `code_init` from sources through 1 kohm kit resistors with 100 ps edges. At 500, 650 and 800 MHz it first lets the TDC sample the line with the codes held at (1, 8), and takes the lock code as the coarse code whose delay at fine code 8 lies nearest half a period (the tap times plus the path from tap 1). The offset error is the TDC reading less the lock code, against the offset register's reset value in `rtl/cosal_ctrl.sv`.
+`benches/steps.py` is a command bench that checks how the code register lands a code change on `clk_smp`. It places the receiver, coarse line, multiplexer, code register, fine stage and output stage as `cosal_analog` does, with the detector and copies of the divider's and TDC's input gates as their loads, and drives `cg`, `ft`, `ld` and `code_init` from sources through 1 kohm kit resistors with 100 ps edges. Every deck runs 200 steps a cycle or more, with a largest step of 10 ps at 500 MHz, 7.7 ps at 650 MHz and 5 ps at 800 MHz. At 500, 650 and 800 MHz it first lets the TDC sample the line with the codes held at (1, 8), and takes the lock code as the coarse code whose delay at fine code 8 lies nearest half a period (the tap times plus the path from tap 1). The offset error is the TDC reading less the lock code, against the offset register's reset value in `rtl/cosal_ctrl.sv`.
 
-It then runs, around the lock code c, a carry up from (c, 15) to (c + 1, 8), a coarse step down and up between (c + 1, 8) and (c, 8), and a carry down from (c + 1, 0) to (c, 7), each with `ld` at four phases a quarter period apart. The codes change 0.35 of a period after an input edge, `ld` rises one period plus the phase later and lasts one period, and the next change follows four periods later. For each case it counts the rising edges at `clk_smp` against those of `clk` (one in each period-wide window around the old delay), takes the shortest high and low pulse, and prints the delay's move at every edge. It prints `offset_error_taps` (worst of the three frequencies), `tdc_reach_taps` (taps past the first unreached one at 500 MHz), `edge_count_errors`, `shortest_pulse_ratio` (shortest pulse over the period), `intermediate_delay_ps` (how far any edge between the old and new delay lies from both), `wrong_way_moves`, `carry_move_min_ps` and `cpu_s`. The three frequencies run side by side, one ngspice process each.
+It then finds the code register's capture window at 800 MHz on short decks of its own. Each deck holds the codes at (c, 15) around the lock code c, loads (c + 1, 8) with one `ld` pulse and stops 2.25 periods after `ld` rises. `ld` is swept over one period in eight phases, and the pair of phases between which `ld` starts to miss a rising edge of `rclk` is split into quarters until it is 5 ps wide or less. A capture has settled when `capture` crosses half the supply and stays there until the fall of `rclk` that opens the bank. It is late when that happens less than 100 ps before the fall, or never.
+
+It then runs, around the lock code c, a carry up from (c, 15) to (c + 1, 8), a coarse step down and up between (c + 1, 8) and (c, 8), and a carry down from (c + 1, 0) to (c, 7), each with `ld` at four phases a quarter period apart, and ends each deck with a window of the same length with no load. The codes change 0.35 of a period after an input edge, `ld` rises one period plus the phase later and lasts one period, and the next change follows four periods later. For each case it counts the rising edges at `clk_smp` against those of `clk` (one in each period-wide window around the old delay), takes the shortest high and low pulse, and prints the delay's move at every edge. It prints `offset_error_taps` (worst of the three frequencies), `tdc_reach_taps` (taps past the first unreached one at 500 MHz), `edge_count_errors`, `shortest_pulse_ratio` (shortest pulse over the period), `intermediate_delay_ps` (how far any edge between the old and new delay lies from both), `wrong_way_moves`, `carry_move_min_ps`, `step_floor_ps` (the largest spread of the delay over the windows with no load, the bench's own numerical floor), `late_captures`, `capture_margin_min_ps` (the least time from a settled capture to its fall of `rclk`) and `cpu_s`. The moves are judged as measured, not less the floor. The three frequencies, and three sweep decks at a time, run side by side, one ngspice process each.
