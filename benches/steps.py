@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import pathlib
 import re
 import sys
@@ -444,6 +445,10 @@ def main():
     corner, vdd, work = bench.setting(args.corner, args.dir,
                                       lambda corner: ROOT / "build" / "steps" / corner)
     frequencies = args.frequency or FREQUENCIES
+
+    # Run below the transistor loop runs, which set the length of a sign-off run.
+    # Lower priority changes no figure, only the order in which the cores serve.
+    os.nice(10)
     if SWEEP_FREQUENCY not in frequencies:
         log(f"the ld sweep runs at {SWEEP_FREQUENCY / 1e6:g} MHz, which is not in the list")
         return 1
