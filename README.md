@@ -42,43 +42,47 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
 | Lock after reset release, 800 MHz | 256 cycles or less | 103 | 98 | 103 | `loop` bench, cold start | schematic |
-| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 5.1 | 9.0 | 7.5 | `loop` bench, cold start | schematic |
-| Peak phase error over the last 32 locked cycles | | 9.0 | 13.8 | 10.6 | `loop` bench, cold start | schematic |
-| Analog power, 800 MHz, locked | 8 mW or less at tt | 5.41 | 5.05 | 6.00 | `loop` bench, cold start | schematic |
-| Relock after an override 8 fine LSB off, transistors (reference cycles) | | 120 | 120 | 128 | `loop` bench, relock run | schematic |
-| Relock on the fitted model over the same distance, and its error | 20% or less | 128, 6.7% | 128, 6.7% | 128, 0% | `loop` bench, model replay | model |
-| Distance covered by the relock on transistors | 6 to 10 LSB | 8 | 8 | 9 | `loop` bench, relock run | schematic |
+| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 4.70 | 8.28 | 6.99 | `loop` bench, cold start | schematic |
+| Peak phase error over the last 32 locked cycles | | 8.75 | 13.26 | 10.22 | `loop` bench, cold start | schematic |
+| Analog power, 800 MHz, locked | 8 mW or less at tt | 5.42 | 5.06 | 6.01 | `loop` bench, cold start | schematic |
+| Relock after an override 8 fine LSB off, transistors (reference cycles) | | 104 | 104 | 104 | `loop` bench, relock run | schematic |
+| Relock on the fitted model over the same distance, and its error | 20% or less | 96, 7.7% | 96, 7.7% | 96, 7.7% | `loop` bench, model replay | model |
+| Distance covered by the relock on transistors | 6 to 10 LSB | 6 | 6 | 6 | `loop` bench, relock run | schematic |
 | Searches after the release, both runs | none | 0 | 0 | 0 | `loop` bench | schematic and model |
-| Single steps to lock, transistors and model | within 1 | 12, 13 | 12, 13 | 13, 13 | `loop` bench | schematic and model |
+| Single steps to lock, transistors and model | within 1 | 10, 9 | 10, 9 | 10, 9 | `loop` bench | schematic and model |
 | Lock after reset release, 500 MHz | 256 cycles or less | 100 | 100 | 100 | `model` bench | model |
 | Lock after reset release, 800 MHz | | 97 | 97 | 97 | `model` bench | model |
-| Loop delay at minimum code | 575 ps or less | 361 | 488 | 253 | `line` bench | schematic |
-| Loop delay at minimum code, 0.6 and 1.2 V common mode, 200 and 400 mV a side (worst) | 575 ps or less | | 489 | | `line` bench | schematic |
-| Loop delay at minimum code at ss and -40 C over the input range (worst) | 575 ps or less | | 562 | | `line` bench | schematic |
-| Loop delay at maximum code, 500 MHz | 1,100 ps or more | 2,593 | 3,441 | 1,960 | `line` bench | schematic |
-| Fine range over the largest coarse step | 1.2 steps or more | 1.61 | 1.40 | 1.71 | `line` bench | schematic |
-| Fine LSB (mean) | 13 ps or less | 7.7 | 8.8 | 6.4 | `line` bench | schematic |
-| Largest coarse step | | 71 | 94 | 56 | `line` bench | schematic |
-| Receiver half-period error, code 1 and code 0 | 4 ps or less | 1.48, 1.57 | 1.62, 1.78 | 1.42, 1.47 | `line` bench | schematic |
-| Receiver half-period error over the input range, and at ss and -40 C (worst) | 4 ps or less | | 1.75, 1.62 | | `line` bench | schematic |
-| Move of `clk` between coarse codes 0 and 1 | 1 ps or less | 0.09 | 0.16 | 0.05 | `line` bench | schematic |
-| Move of `clk` over the input range, and at ss and -40 C (worst) | 1 ps or less | | 0.42, 0.39 | | `line` bench | schematic |
+| Loop delay at minimum code | 575 ps or less | 368 | 496 | 257 | `line` bench | schematic |
+| Loop delay at minimum code, 0.6 and 1.2 V common mode, 200 and 400 mV a side (worst) | 575 ps or less | | 497 | | `line` bench | schematic |
+| Loop delay at minimum code at ss and -40 C over the input range (worst) | 575 ps or less | | 572 | | `line` bench | schematic |
+| Loop delay at maximum code, 500 MHz | 1,100 ps or more | 2,602 | 3,452 | 1,967 | `line` bench | schematic |
+| Fine range over the largest coarse step | 1.2 steps or more | 1.63 | 1.41 | 1.73 | `line` bench | schematic |
+| Fine LSB (mean) | 13 ps or less | 7.8 | 8.9 | 6.5 | `line` bench | schematic |
+| Largest coarse step | | 71 | 94 | 57 | `line` bench | schematic |
+| Receiver half-period error, code 1 and code 0 | 4 ps or less | 1.48, 1.57 | 1.64, 1.81 | 1.39, 1.44 | `line` bench | schematic |
+| Receiver half-period error over the input range, and at ss and -40 C (worst) | 4 ps or less | | 1.74, 1.65 | | `line` bench | schematic |
+| Move of `clk` between coarse codes 0 and 1 | 1 ps or less | 0.09 | 0.17 | 0.05 | `line` bench | schematic |
+| Move of `clk` over the input range, and at ss and -40 C (worst) | 1 ps or less | | 0.43, 0.40 | | `line` bench | schematic |
 | Receiver delay, input pins to `clk` | budget 200 ps at ss | 164 | 204 | 123 | `line` bench | schematic |
 | Receiver power | budget 0.8 mW at tt | 1.02 | 0.92 | 1.31 | `line` bench | schematic |
-| Detector offset and dead zone, 3 sigma of 30 samples (worst over the corners) | 15 ps or less each | | 6.71, 4.34 | | `pd` bench | schematic |
-| Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 24.3 | 27.4 | 20.2 | `supply` bench | schematic |
-| Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 1 | `steps` bench | schematic |
-| TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic |
+| Detector offset and dead zone, 3 sigma of 30 samples (worst over the corners) | 15 ps or less each | | 6.69, 4.37 | | `pd` bench | schematic |
+| Detector offset, nominal | 5 ps or less either way | -0.44 | 0.68 | 0.19 | `pd` bench | schematic |
+| Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 24.6 | 27.6 | 20.4 | `supply` bench | schematic |
+| Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 0 | 1 | 1 | `steps` bench | schematic |
+| TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 10 | `steps` bench | schematic |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic |
-| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.463 | 0.424 | 0.460 | `steps` bench | schematic |
-| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.23 | 3.38 (unmet) | 0.86 | `steps` bench | schematic |
+| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.462 | 0.430 | 0.463 | `steps` bench | schematic |
+| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.12 | 3.66 (unmet) | 0.41 | `steps` bench | schematic |
 | Carries that move the edge the wrong way, of 24 | | 0 | 0 | 0 | `steps` bench | schematic |
-| Steps bench CPU time | | 1,553 s | 1,422 s | 1,612 s | `steps` bench | schematic |
+| Late captures of the code register, `ld` swept at 800 MHz, and the least margin before the fall of `rclk` | none | 0, 267 ps | 0, 186 ps | 0, 402 ps | `steps` bench | schematic |
+| Spread of the delay with no code load (the bench's floor) | 0.3 ps or less | 0.003 | 0.013 | 0.001 | `steps` bench | schematic |
+| Steps bench CPU time | | 4,800 s | 4,548 s | 5,039 s | `steps` bench | schematic |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench | RTL around the model's plant |
-| Loop bench CPU time, cold start | 30 minutes a run | 1,327 s | 1,208 s | 1,353 s | `loop` bench | schematic |
-| Loop bench CPU time, relock run | 30 minutes a run | 1,684 s | 1,565 s | 1,777 s | `loop` bench | schematic |
+| Loop bench CPU time, cold start | 30 minutes a run | 1,961 s | 1,786 s | 2,007 s | `loop` bench | schematic |
+| Loop bench CPU time, relock run | 30 minutes a run | 2,514 s | 2,334 s | 2,538 s | `loop` bench | schematic |
+| Model bench CPU time | | 973 s | 952 s | 986 s | `model` bench | schematic and model |
 
-The figures come from the CI run of `.ci/run` on a fresh clone of commit daee80e (`signoff run signoff/cosal.toml`), and `signoff sim signoff/cosal.toml BENCH --corner C` gives the same numbers. A worst figure over several runs is given in the ss column when ss gave it. The full table of that run is its `build/signoff/cosal/spec/table.md`. `doc/lock-transient.png` draws that run's relock at tt against the model (`make lock-transient LOOP_RUN=build/signoff/cosal/spec/loop/tt`).
+The figures come from the CI run of `.ci/run` on a fresh clone of commit 6b5dcac (`signoff run signoff/cosal.toml`), which took 99 minutes and 40,206 s of CPU on the 8 cores of this machine. CPU times are from a machine loaded well past its cores, so they read high against a run alone. A worst figure over several runs is given in the ss column when ss gave it. The full table of that run is its `build/signoff/cosal/spec/table.md`. The relock run now reads its lock codes mid-cycle and starts from a model lock code read the same way, so its figures are not comparable with those of earlier runs. `doc/lock-transient.png` draws that run's relock at tt against the model (`make lock-transient LOOP_RUN=build/signoff/cosal/spec/loop/tt` in the CI clone).
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
