@@ -13,7 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cosal import bench, measure  # noqa: E402
+from cosal import bench, blocks, measure  # noqa: E402
 
 BLOCKS = ["rx", "coarse", "tdc", "codereg", "mux", "fine", "outbuf", "pd"]
 FREQUENCIES = [500e6, 650e6, 800e6]
@@ -161,11 +161,7 @@ def tdc_deck(corner, vdd, period, step):
         [f"v(q{i})" for i in range(32)]
     lines = [f"Cosal steps, TDC sample, {1e-6 / period:g} MHz"]
     lines += netlist(corner, vdd, period, sources)
-    lines += ["", ".control", bench.wrap("save " + " ".join(waves)),
-              f"tran {step:g} {stop:g} 0 {step:g}",
-              "set wr_singlescale", "set wr_vecnames",
-              bench.wrap("wrdata tdc.txt " + " ".join(waves)), "rusage everything",
-              ".endc", ".end"]
+    lines += blocks.control(waves, stop, step, "tdc")
     return "\n".join(lines) + "\n", len(waves)
 
 
@@ -217,11 +213,7 @@ def steps_deck(corner, vdd, period, coarse, step):
     waves = ["v(clk)", "v(clk_smp)"]
     lines = [f"Cosal steps, loads, {1e-6 / period:g} MHz"]
     lines += netlist(corner, vdd, period, sources, tdc=False)
-    lines += ["", ".control", bench.wrap("save " + " ".join(waves)),
-              f"tran {step:g} {stop:g} 0 {step:g}",
-              "set wr_singlescale", "set wr_vecnames",
-              bench.wrap("wrdata steps.txt " + " ".join(waves)), "rusage everything",
-              ".endc", ".end"]
+    lines += blocks.control(waves, stop, step, "steps")
     return "\n".join(lines) + "\n", slots
 
 
@@ -244,11 +236,7 @@ def sweep_deck(corner, vdd, period, coarse, phase, step):
     waves = ["v(mux_out)", "v(xcodereg.capture)"]
     lines = [f"Cosal steps, ld sweep, phase {phase:.4f}"]
     lines += netlist(corner, vdd, period, sources, tdc=False)
-    lines += ["", ".control", bench.wrap("save " + " ".join(waves)),
-              f"tran {step:g} {stop:g} 0 {step:g}",
-              "set wr_singlescale", "set wr_vecnames",
-              bench.wrap("wrdata sweep.txt " + " ".join(waves)), "rusage everything",
-              ".endc", ".end"]
+    lines += blocks.control(waves, stop, step, "sweep")
     return "\n".join(lines) + "\n", rise
 
 
