@@ -22,8 +22,8 @@ RELEASE = 10e-9
 CHUNK = 10e-9
 LOCKED_CYCLES = 32
 
-# Largest time step of the transistor runs
-TRANSISTOR_STEP = 5e-12
+# Largest time step of the transistor runs, as steps a reference cycle
+TRANSISTOR_STEPS_PER_CYCLE = 200
 
 WAVES = ["v(clk)", "v(clkb)", "v(clk_smp)", "v(lock)", "v(vdd)", "i(vsupply)"]
 CODES = ["v(clk_ctl)", "v(tdc_en)", "v(early_q)", "v(late_q)"] + \
@@ -51,6 +51,10 @@ SIDE_BY_SIDE = 2
 # step late, so the loop bench's model runs, whose replay is held to the transistor
 # relock step by step, keep 1 ps.
 FIT_LOOP_STEP = 2e-12
+
+
+def transistor_step(frequency):
+    return 1 / (TRANSISTOR_STEPS_PER_CYCLE * frequency)
 
 
 def log(message):
@@ -300,7 +304,7 @@ def single_run(args):
 
     # Bridges see a crossing up to one step late, so the stand-ins take a finer step.
     if args.step is None:
-        args.step = 1e-12 if args.model else TRANSISTOR_STEP
+        args.step = 1e-12 if args.model else transistor_step(args.frequency)
     period = 1 / args.frequency
     tstop = stop_time(args)
 
@@ -659,7 +663,8 @@ def loop_run(args):
         return 1
     cold = argparse.Namespace(
         corner=corner, frequency=frequency, model=False, transistor=[], params=None,
-        power_up=True, edge=args.edge, start=args.start, step=args.step or TRANSISTOR_STEP,
+        power_up=True, edge=args.edge, start=args.start,
+        step=args.step or transistor_step(frequency),
         max_cycles=args.max_cycles, codes=False, hold_lock=False)
     again = argparse.Namespace(**{**vars(cold), "codes": True, "relock": start,
                                   "max_cycles": RELOCK_CYCLES})
