@@ -78,8 +78,9 @@ def cells(names):
 def deck_digest(texts):
     """A digest of deck texts, each included file taken by its contents, not its path.
 
-    Decks that differ only in where their includes lie get the same digest.
-    Files that an included file includes in turn are taken by their paths.
+    Decks that differ only in where their includes lie, or in the comment
+    lines of an included file, get the same digest. Files that an included
+    file includes in turn are taken by their paths.
     """
     digest = hashlib.sha256(SPICEINIT.encode())
     for text in texts:
@@ -90,9 +91,11 @@ def deck_digest(texts):
                 continue
             path = pathlib.Path(found.group(1).strip("'\""))
             try:
-                digest.update(hashlib.sha256(path.read_bytes()).digest())
+                included = path.read_text(errors="replace").splitlines()
             except OSError as error:
                 raise measure.MeasureError(f"cannot read the included {path}: {error}") from error
+            lines = [line for line in included if not line.lstrip().startswith("*")]
+            digest.update(hashlib.sha256("\n".join(lines).encode()).digest())
         digest.update(b"\0")
     return digest.hexdigest()
 

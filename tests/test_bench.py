@@ -19,6 +19,10 @@ def test_digest_takes_an_include_by_its_contents(tmp_path):
     assert bench.deck_digest([deck(first / "cells.spice")]) == \
         bench.deck_digest([deck(second / "cells.spice")])
 
+    (second / "cells.spice").write_text("* the cells of another bench\nR1 a 0 1k\n")
+    assert bench.deck_digest([deck(first / "cells.spice")]) == \
+        bench.deck_digest([deck(second / "cells.spice")])
+
     (second / "cells.spice").write_text("* cells\nR1 a 0 2k\n")
     assert bench.deck_digest([deck(first / "cells.spice")]) != \
         bench.deck_digest([deck(second / "cells.spice")])
