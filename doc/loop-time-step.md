@@ -1,8 +1,25 @@
 # Loop time step
 
-The loop bench runs two transistor loops at 800 MHz, the cold start and the relock run, and they take most of its CPU time. Both use trapezoidal integration with KLU and a largest time step set by `TRANSISTOR_STEP` in `benches/loop.py`. You can give another step with `--step`, for example `--step 10e-12` on the loop command. The step stays at 5 ps. A 10 ps step was run once at every corner. It moved `phase_error_ps` at ff by 0.68 ps, more than the 0.5 ps allowed, and at tt it changed one relock figure that the bench reads at a tie (see below).
+The loop bench runs two transistor loops at 800 MHz, the cold start and the relock run, and they take most of its CPU time. Both use trapezoidal integration with KLU and a largest time step of 200 steps a reference cycle (`TRANSISTOR_STEPS_PER_CYCLE` in `benches/loop.py`), which is 6.25 ps at 800 MHz. You can give another step with `--step`, for example `--step 5e-12` on the loop command. The step was 5 ps until the runs at 6.25 ps below. A 10 ps step was run once at every corner and not taken, because it moved `phase_error_ps` at ff by 0.68 ps, more than the 0.5 ps allowed, and at tt it changed one relock figure that the bench then read at a tie (see below).
 
 Nearly every step of these runs sits at the cap. In an 80 ns cold start at tt with a 5 ps cap, 15,447 of the 16,852 steps were 5 ps long, and the shorter ones cover only 2.8 ns of the 80 ns. The CPU time therefore falls almost in proportion to the cap until the truncation error control takes over.
+
+## 200 steps a cycle
+
+Each corner was run once with `signoff sim signoff/cosal.toml loop --corner C` on the netlists of commit 5f108bd (schematic), with the transistor runs at 6.25 ps and nothing else changed. The 5 ps figures are those of the CI run of commit 6b5dcac, whose netlists are the same. The three corners ran side by side with the `steps` bench, so the machine carried 9 to 12 ngspice processes on 8 cores, about as loaded as in CI.
+
+| Figure | tt, 5 ps | tt, 6.25 ps | ss, 5 ps | ss, 6.25 ps | ff, 5 ps | ff, 6.25 ps |
+|---|---|---|---|---|---|---|
+| `lock_cycles` | 103 | 103 | 98 | 98 | 103 | 103 |
+| `phase_error_ps` | 4.70 | 4.83 | 8.28 | 8.26 | 6.99 | 7.37 |
+| `phase_error_peak_ps` | 8.75 | 8.87 | 13.26 | 13.23 | 10.22 | 10.60 |
+| `power_mw` | 5.417 | 5.418 | 5.058 | 5.059 | 6.012 | 6.014 |
+| `relock_cycles`, `relock_cycles_model` | 104, 96 | 104, 96 | 104, 96 | 104, 96 | 104, 96 | 104, 96 |
+| `relock_distance_lsb`, `relock_steps` | 6, 10 | 6, 10 | 6, 10 | 6, 10 | 6, 10 | 6, 10 |
+| `cpu_s` (cold start) | 1,961 s | 1,744 s | 1,786 s | 1,673 s | 2,007 s | 1,769 s |
+| `relock_cpu_s` | 2,514 s | 2,210 s | 2,334 s | 2,139 s | 2,538 s | 2,310 s |
+
+Every figure stays within 0.5 ps and one cycle of the 5 ps run, and the relock paths are the same code for code. The largest move is the phase error at ff, 0.38 ps later. In the cold start at tt the accepted time points fell from 38,421 to 31,145 (19%) and the Newton iterations from 147,234 to 122,634 (17%). The CPU times fell by only 6% to 12%, because the CI run and these runs shared the machine with different loads, so read the saving from the counts. No step between 6.25 and 10 ps was tried, because 200 steps a cycle is the least that the design review allows.
 
 ## Short runs at tt
 
@@ -49,4 +66,4 @@ At a 5 ps cap `xtrtol=7` changes nothing, because the step is already held by th
 
 ## Not run
 
-No step between 5 and 10 ps, no step above 10 ps, and no change of `reltol` or `chgtol` was run on the full bench. The short runs were made at tt only. The 2.5 ps comparison covers the first 80 ns at tt only, so the error of the 5 ps runs near lock and at ss and ff is not known. The 5 ps full bench was not rerun here, and its figures are the CI run's.
+No step between 6.25 and 10 ps, no step above 10 ps, and no change of `reltol` or `chgtol` was run on the full bench. The short runs were made at tt only. The 2.5 ps comparison covers the first 80 ns at tt only, so the error of the 5 ps runs near lock and at ss and ff is not known. The 5 ps full bench was not rerun here, and its figures are the CI run's.
