@@ -1,6 +1,6 @@
 # CI time
 
-In CI's `signoff run signoff/cosal.toml`, every bench runs at the three corners, once more for each point of a row's `at` list and for each mismatch sample, and each planted fault runs its own row again at every corner on the patched netlists. Rows that name the same bench at the same corner and point share one run. A machine with two cores gives CI the same 120 minutes, so the whole run must stay under about 13,000 s of CPU time. The CI run of commit daee80e took 25,014 s.
+In CI's `signoff run signoff/cosal.toml`, every bench runs at the three corners, once more for each point of a row's `at` list and for each mismatch sample, and each planted fault runs its own row again at every corner on the patched netlists. Rows that name the same bench at the same corner and point share one run. A machine with two cores gives CI the same 120 minutes, so the whole run must stay under about 13,000 s of CPU time. The CI run of commit daee80e took 25,014 s. The CI run of commit 6b5dcac took 40,206 s, because the `steps` bench had gained its `ld` sweep at every corner and 5 ps steps at 500 and 650 MHz (about 14,400 s in all), and the transistor loop runs took about 13,100 s on a machine loaded well past its cores.
 
 ## Runs and CPU time
 
@@ -43,9 +43,28 @@ The fitted tables of the `model` bench were compared at tt and ss against a run 
 - Holding each code for 1.5 periods in place of 2 cuts the line block benches by a fifth, with each edge taken as the first of its sense after the settling time. The codes then change at the input's fall as well as its rise, and the multiplexer's fall table moved by 0.2 to 0.5 ps at 12 codes and by 9.6 ps at code 16.
 - A 5 ps step on the TDC block bench saved nothing, because its step is set by the truncation error, not the largest step.
 
+## Third round
+
+These levers were taken after the CI run of commit 6b5dcac. The savings are estimates from that run's own CPU times.
+
+| Lever | Bench | Estimated saving in CI | Accuracy check |
+|---|---|---|---|
+| 200 steps a reference cycle (6.25 ps) in place of 5 ps | `loop`, transistor runs | about 2,000 s of 13,100 s | Run once at every corner (`doc/loop-time-step.md`). Every figure is within 0.5 ps and one cycle of the 5 ps runs, and the relock paths are the same. The accepted time points fell by 19%. |
+| The `model` and `loop` benches of one corner share the block decks' runs, under a digest of the decks with each included file taken by its contents and its comment lines left out | `loop` | about 2,670 s (the loop bench's block benches, about 890 s a corner) | Nothing is simulated differently. The `model` bench at tt was run twice with `signoff sim` on commit 962d43b: the second run read the first one's block runs, printed the same figures, and took 71 s of CPU in place of 860 s. The digests of the two benches' decks in the CI run of 6b5dcac are equal at tt. A fault's patched netlist gives another digest, so the `fine_polarity` fault runs its own block decks. |
+| The `ld` sweep runs at ss only, and at every corner the capture of each load in the load decks is judged against the same 100 ps margin | `steps` | about 1,800 s (17 sweep decks at tt and at ff, about 18% of the bench there) | The sweep decks at ss are unchanged. The load decks are the same decks with two more vectors saved. |
+
+Tried and not taken:
+
+- 250 steps a cycle in the `steps` bench (8 ps at 500 MHz, 6.15 ps at 650 MHz, 5 ps at 800 MHz). The 500 MHz load deck stopped at 63.2 ns with "Timestep too small" (trouble with node `vcode_init#branch`) at tt and again at ss, so every deck keeps a largest step of 5 ps.
+- `.options bypass=1` on a sweep deck of the `steps` bench at tt (schematic, 800 MHz, 4.7 ns). It cut the analysis time by 12% to 23% against two runs without it, but moved the rises of `mux_out` by up to 1.0 ps and the rise of `capture` by 1.4 ps, and `capture` fell once more before the deck's end.
+- The front end is no lever. With the kit's settings in `.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`), subcircuit expansion and parsing of the full line netlist take about 6 s a run. Without them they took 54 s on the same deck.
+
+## Why 13,000 s is out of reach
+
+The two benches that simulate the whole line on transistors set the floor. The transistor loop runs must cover each corner's cold start to lock plus 32 locked cycles, and the relock run, at 200 steps a cycle or more, which still comes to about 11,000 s in CI. The `steps` bench's three load decks a corner hold 23 loads and a window with no load at 5 ps steps, about 3,000 to 3,500 s a corner, and no load or frequency can be dropped. Those two alone are about 20,000 s before the fits, the fault runs and the block benches. Meeting 13,000 s would need a cheaper simulator or a step that the design review does not allow, so the total stays in the pending list with its best figure.
+
 ## Levers left
 
 - The line block benches are three quarters of a fit now (612 s of 817 s at tt), and they run at their largest step of 5 ps all the way. A schedule that changes the codes at one phase of the input but in less than two periods would need each setting's wait to follow its tap's phase at the corner.
-- The loop bench repeats the `model` bench's block benches at every corner, because benches share no results.
 - The `fine_polarity` fault reruns the whole `model` bench at every corner. The patched netlist also fails the `line` bench's row `fine_range` (-1.59 steps at tt against at least 1.2), so a fault entry aimed at that row would cost 3 runs of about 83 s in place of 3 of about 985 s. The patch's own text names the model bench, so the fault was left as it is.
 - The loop bench's own fitted runs still take 1 ps steps, because its replay is held to the transistor relock step by step and has not been run at 2 ps.
