@@ -22,15 +22,18 @@ START = 0.2e-9
 SETTLE = 4
 SLOT = 4
 CODE_EDGE = 100e-12
-STEPS_PER_CYCLE = 200
-MAX_STEP = 5e-12
+STEPS_PER_CYCLE = 250
 
-# ld sweep of the code register's capture window
+# ld sweep of the code register's capture window, at the slow corner, where the
+# window sits latest; the other corners judge the captures of the loads alone.
+SWEEP_CORNERS = ["ss"]
 SWEEP_FREQUENCY = 800e6
 SWEEP_POINTS = 8
 SWEEP_FINE = 5e-12
 SWEEP_ROUNDS = 4
 LATE_MARGIN = 100e-12
+
+STEPS_WAVES = ["v(clk)", "v(clk_smp)", "v(mux_out)", "v(xcodereg.capture)"]
 
 # Case kinds, with the sign of the move that each must give
 MOVES = {"carry up": 1, "step down": -1, "step up": 1, "carry down": -1}
@@ -210,10 +213,9 @@ def steps_deck(corner, vdd, period, coarse, step):
     sources["code_init"] = pwl(vdd, 1, [(START + 2.35 * period, 0)])
     sources["tdc_en"] = pwl(vdd, 0, [])
     stop = START + (SETTLE + SLOT * (len(loads) + 1) + 1.5) * period
-    waves = ["v(clk)", "v(clk_smp)"]
     lines = [f"Cosal steps, loads, {1e-6 / period:g} MHz"]
     lines += netlist(corner, vdd, period, sources, tdc=False)
-    lines += blocks.control(waves, stop, step, "steps")
+    lines += blocks.control(STEPS_WAVES, stop, step, "steps")
     return "\n".join(lines) + "\n", slots
 
 
@@ -240,14 +242,14 @@ def sweep_deck(corner, vdd, period, coarse, phase, step):
     return "\n".join(lines) + "\n", rise
 
 
-def capture_margin(time, rclk, capture, threshold, start):
+def capture_margin(time, rclk, capture, threshold, start, stop=None):
     """How long before its fall of rclk the first capture after start settles.
 
     Capture has settled at the rise through threshold after which it stays
     high until the fall of rclk that follows the last rise of rclk before it.
     The margin is that fall less the settling time, negative when capture
     settles after the fall. Returns (margin, settling time), or None when
-    capture never settles high.
+    capture never settles high before stop (the end of the trace without one).
     """
     time, rclk = measure._check_trace(time, rclk)
     _, capture = measure._check_trace(time, capture)
@@ -257,6 +259,10 @@ def capture_margin(time, rclk, capture, threshold, start):
     clock_falls = measure.crossings(time, rclk, threshold, "fall")
     rises = measure.crossings(time, capture, threshold, "rise")
     falls = measure.crossings(time, capture, threshold, "fall")
+    if stop is not None and not stop > start:
+        raise measure.MeasureError(f"sweep stop {stop:g} is not after its start {start:g}")
+    if stop is not None:
+        rises = rises[rises < stop]
     for settled in rises[rises >= start]:
         before = clock_rises[clock_rises <= settled]
         if before.size == 0:
@@ -389,8 +395,8 @@ def run_sweep(corner, vdd, work, coarse, parallel):
 
 
 def time_step(period):
-    """The largest time step: 200 steps a cycle or more, and 5 ps at 800 MHz."""
-    return min(period / STEPS_PER_CYCLE, MAX_STEP)
+    """The largest time step: 250 steps a cycle, so 5 ps at 800 MHz."""
+    return period / STEPS_PER_CYCLE
 
 
 def log(message):
@@ -437,7 +443,8 @@ def main():
     # Run below the transistor loop runs, which set the length of a sign-off run.
     # Lower priority changes no figure, only the order in which the cores serve.
     os.nice(10)
-    if SWEEP_FREQUENCY not in frequencies:
+    sweep = corner in SWEEP_CORNERS
+    if sweep and SWEEP_FREQUENCY not in frequencies:
         log(f"the ld sweep runs at {SWEEP_FREQUENCY / 1e6:g} MHz, which is not in the list")
         return 1
     offset_reset = controller_reset("OFFSET_RESET")
@@ -473,13 +480,18 @@ def main():
         reach = 32 - readings[min(frequencies)][0]
 
         # Find the code register's capture window
-        coarse = min(readings[SWEEP_FREQUENCY][1], 30)
-        log(f"ld sweep at {SWEEP_FREQUENCY / 1e6:g} MHz, carry up from ({coarse}, 15), "
-            f"{SWEEP_POINTS} phases, then steps of {SWEEP_FINE * 1e12:g} ps or less")
         runs = []
-        margins, seconds = run_sweep(corner, vdd, work, coarse, len(frequencies))
-        cpu += seconds
-        late, least = late_captures(margins, LATE_MARGIN)
+        margins = {}
+        if sweep:
+            coarse = min(readings[SWEEP_FREQUENCY][1], 30)
+            log(f"ld sweep at {SWEEP_FREQUENCY / 1e6:g} MHz, carry up from ({coarse}, 15), "
+                f"{SWEEP_POINTS} phases, then steps of {SWEEP_FINE * 1e12:g} ps or less")
+            found, seconds = run_sweep(corner, vdd, work, coarse, len(frequencies))
+            cpu += seconds
+            margins.update({("sweep", phase): margin for phase, margin in found.items()})
+        else:
+            log(f"no ld sweep at {corner}, which runs it at {', '.join(SWEEP_CORNERS)} only; "
+                "the captures of the loads below are judged alone")
 
         # Run the loads around each lock code side by side
         log("loads: carry up, step down, step up and carry down at "
@@ -496,9 +508,20 @@ def main():
             _, seconds = bench.finish_ngspice(*run)
             cpu += seconds
             period = 1 / frequency
-            time, (clk, smp) = measure.read_wrdata(run[0] / "steps.txt", vectors=2)
-            for when, kind, phase, new_coarse, new_fine in slots:
+            time, (clk, smp, rclk, capture) = measure.read_wrdata(run[0] / "steps.txt",
+                                                                  vectors=STEPS_WAVES)
+            for number, (when, kind, phase, new_coarse, new_fine) in enumerate(slots):
                 start, stop = when - period, when + (SLOT + 0.5) * period
+                if kind != "floor":
+                    rise = when + (1 + phase) * period
+                    found = capture_margin(time, rclk, capture, vdd / 2, rise,
+                                           when + (SLOT + 1) * period)
+                    margins[(frequency, number)] = found[0] if found else None
+                    if found is None or found[0] < LATE_MARGIN:
+                        settled = "never settled" if found is None else \
+                            f"settled {found[0] * 1e12:.1f} ps before the fall of rclk"
+                        log(f"{frequency / 1e6:g} MHz, ld phase {phase:g}, {kind} to "
+                            f"({new_coarse}, {new_fine}): capture {settled}")
                 if kind == "floor":
                     spread = edge_spread(time, clk, smp, vdd / 2, period, start, stop)
                     floor = max(floor, spread)
@@ -526,11 +549,14 @@ def main():
 
     # Keep the worst of every case
     try:
+        late, least = late_captures(margins, LATE_MARGIN)
         worst = measure.worst_of_loads(results, MOVES)
     except measure.MeasureError as problem:
         log(f"failed: {problem}")
         return 1
-    log(f"{len(results)} cases and {len(margins)} sweep points, ngspice CPU time {cpu:.1f} s")
+    swept = sum(1 for key in margins if key[0] == "sweep")
+    log(f"{len(results)} cases, {len(margins) - swept} load captures and {swept} sweep points, "
+        f"ngspice CPU time {cpu:.1f} s")
     print(f"offset_error_taps = {offset_error}")
     print(f"tdc_reach_taps = {reach}")
     print(f"edge_count_errors = {worst['edge_count_errors']}")

@@ -97,6 +97,22 @@ def test_margin_rejects_garbled_input():
         steps.capture_margin(time, rclk, capture, VDD / 2, time[-1] + NS)
 
 
+def test_margin_stops_at_the_next_load():
+    time, rclk, rises = rclk_trace()
+    capture = step_trace([rises[4] + 300 * PS], [rises[5] + 200 * PS], time)
+    assert steps.capture_margin(time, rclk, capture, VDD / 2, rises[1], rises[3]) is None
+    margin, settled = steps.capture_margin(time, rclk, capture, VDD / 2, rises[1], rises[5])
+    assert settled == pytest.approx(rises[4] + 300 * PS, abs=0.5 * PS)
+    assert margin == pytest.approx(300 * PS, abs=0.5 * PS)
+
+
+def test_margin_rejects_a_stop_before_its_start():
+    time, rclk, rises = rclk_trace()
+    capture = step_trace([rises[2] + 300 * PS], [], time)
+    with pytest.raises(MeasureError):
+        steps.capture_margin(time, rclk, capture, VDD / 2, rises[2], rises[1])
+
+
 def test_margin_fails_when_the_trace_ends_early():
     time, rclk, rises = rclk_trace()
     capture = step_trace([rises[5] + 300 * PS], [], time)
