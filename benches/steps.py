@@ -22,7 +22,8 @@ START = 0.2e-9
 SETTLE = 4
 SLOT = 4
 CODE_EDGE = 100e-12
-STEPS_PER_CYCLE = 250
+STEPS_PER_CYCLE = 200
+MAX_STEP = 5e-12
 
 # ld sweep of the code register's capture window, at the slow corner, where the
 # window sits latest; the other corners judge the captures of the loads alone.
@@ -395,8 +396,12 @@ def run_sweep(corner, vdd, work, coarse, parallel):
 
 
 def time_step(period):
-    """The largest time step: 250 steps a cycle, so 5 ps at 800 MHz."""
-    return period / STEPS_PER_CYCLE
+    """The largest time step: 200 steps a cycle or more, and never above 5 ps.
+
+    At 500 MHz an 8 ps step stopped on a time step too small at tt, so the
+    slower frequencies keep the 5 ps of 800 MHz.
+    """
+    return min(period / STEPS_PER_CYCLE, MAX_STEP)
 
 
 def log(message):

@@ -233,7 +233,7 @@ The landed register port, logic bench, fitted model, relock comparison, steps an
    * - DR33
      - The ``steps`` bench judged picosecond figures with a 10 ps time step, 125 steps a cycle at 800 MHz.
      - minor
-     - 200 or more steps a cycle at every frequency (10 ps at 500 MHz, 7.7 ps at 650 MHz, 5 ps at 800 MHz), and a window with no load at the end of every deck whose edge-to-edge spread is the bench's own floor. The moves are judged as measured.
+     - 200 or more steps a cycle at every frequency (a largest step of 5 ps at 500, 650 and 800 MHz), and a window with no load at the end of every deck whose edge-to-edge spread is the bench's own floor. The moves are judged as measured.
      - Project row ``step_floor`` (``steps.step_floor_ps``, 0.3 ps): 0.003, 0.013 and 0.001 ps at tt, ss and ff in the ``signoff sim`` runs of the merged code register. Row ``step_single_edge`` at ss read 3.66 ps at the finer step, against 3.38 ps at 10 ps (pending).
    * - DR34
      - At ss and 800 MHz, with ``ld`` rising about 157 ps ahead of ``rclk``, the code register's ``ld`` sample did not regenerate, capture settled after the fall of ``rclk`` and the select change ran into the old tap's rise.

@@ -166,8 +166,8 @@ The path of each relock (every search and every single step, as codes) is writte
 
 ## Steps bench
 
-`benches/steps.py` is a command bench that checks how the code register lands a code change on `clk_smp`. It places the receiver, coarse line, multiplexer, code register, fine stage and output stage as `cosal_analog` does, with the detector and copies of the divider's and TDC's input gates as their loads, and drives `cg`, `ft`, `ld` and `code_init` from sources through 1 kohm kit resistors with 100 ps edges. Every deck runs 200 steps a cycle or more, with a largest step of 10 ps at 500 MHz, 7.7 ps at 650 MHz and 5 ps at 800 MHz. At 500, 650 and 800 MHz it first lets the TDC sample the line with the codes held at (1, 8), and takes the lock code as the coarse code whose delay at fine code 8 lies nearest half a period (the tap times plus the path from tap 1). The offset error is the TDC reading less the lock code, against the offset register's reset value in `rtl/cosal_ctrl.sv`.
+`benches/steps.py` is a command bench that checks how the code register lands a code change on `clk_smp`. It places the receiver, coarse line, multiplexer, code register, fine stage and output stage as `cosal_analog` does, with the detector and copies of the divider's and TDC's input gates as their loads, and drives `cg`, `ft`, `ld` and `code_init` from sources through 1 kohm kit resistors with 100 ps edges. Every deck runs with a largest step of 5 ps, which is 250 steps a cycle at 800 MHz and 400 at 500 MHz. At 500, 650 and 800 MHz it first lets the TDC sample the line with the codes held at (1, 8), and takes the lock code as the coarse code whose delay at fine code 8 lies nearest half a period (the tap times plus the path from tap 1). The offset error is the TDC reading less the lock code, against the offset register's reset value in `rtl/cosal_ctrl.sv`.
 
-It then finds the code register's capture window at 800 MHz on short decks of its own. Each deck holds the codes at (c, 15) around the lock code c, loads (c + 1, 8) with one `ld` pulse and stops 2.25 periods after `ld` rises. `ld` is swept over one period in eight phases, and the pair of phases between which `ld` starts to miss a rising edge of `rclk` is split into quarters until it is 5 ps wide or less. A capture has settled when `capture` crosses half the supply and stays there until the fall of `rclk` that opens the bank. It is late when that happens less than 100 ps before the fall, or never.
+At ss it then finds the code register's capture window at 800 MHz on short decks of its own, because the window comes latest at the slow corner. Each deck holds the codes at (c, 15) around the lock code c, loads (c + 1, 8) with one `ld` pulse and stops 2.25 periods after `ld` rises. `ld` is swept over one period in eight phases, and the pair of phases between which `ld` starts to miss a rising edge of `rclk` is split into quarters until it is 5 ps wide or less. A capture has settled when `capture` crosses half the supply and stays there until the fall of `rclk` that opens the bank. It is late when that happens less than 100 ps before the fall, or never. At every corner the capture of every load in the decks below is judged the same way, at four `ld` phases and three frequencies, so a change in tap or mux timing that moves the window toward those phases is still found at tt and ff.
 
-It then runs, around the lock code c, a carry up from (c, 15) to (c + 1, 8), a coarse step down and up between (c + 1, 8) and (c, 8), and a carry down from (c + 1, 0) to (c, 7), each with `ld` at four phases a quarter period apart, and ends each deck with a window of the same length with no load. The codes change 0.35 of a period after an input edge, `ld` rises one period plus the phase later and lasts one period, and the next change follows four periods later. For each case it counts the rising edges at `clk_smp` against those of `clk` (one in each period-wide window around the old delay), takes the shortest high and low pulse, and prints the delay's move at every edge. It prints `offset_error_taps` (worst of the three frequencies), `tdc_reach_taps` (taps past the first unreached one at 500 MHz), `edge_count_errors`, `shortest_pulse_ratio` (shortest pulse over the period), `intermediate_delay_ps` (how far any edge between the old and new delay lies from both), `wrong_way_moves`, `carry_move_min_ps`, `step_floor_ps` (the largest spread of the delay over the windows with no load, the bench's own numerical floor), `late_captures`, `capture_margin_min_ps` (the least time from a settled capture to its fall of `rclk`) and `cpu_s`. The moves are judged as measured, not less the floor. The three frequencies, and three sweep decks at a time, run side by side, one ngspice process each.
+It then runs, around the lock code c, a carry up from (c, 15) to (c + 1, 8), a coarse step down and up between (c + 1, 8) and (c, 8), and a carry down from (c + 1, 0) to (c, 7), each with `ld` at four phases a quarter period apart, and ends each deck with a window of the same length with no load. The codes change 0.35 of a period after an input edge, `ld` rises one period plus the phase later and lasts one period, and the next change follows four periods later. For each case it counts the rising edges at `clk_smp` against those of `clk` (one in each period-wide window around the old delay), takes the shortest high and low pulse, and prints the delay's move at every edge. It prints `offset_error_taps` (worst of the three frequencies), `tdc_reach_taps` (taps past the first unreached one at 500 MHz), `edge_count_errors`, `shortest_pulse_ratio` (shortest pulse over the period), `intermediate_delay_ps` (how far any edge between the old and new delay lies from both), `wrong_way_moves`, `carry_move_min_ps`, `step_floor_ps` (the largest spread of the delay over the windows with no load, the bench's own numerical floor), `late_captures`, `capture_margin_min_ps` (the least time from a settled capture to its fall of `rclk`) and `cpu_s`. The moves are judged as measured, not less the floor. `late_captures` counts the late captures of the loads and, at ss, of the sweep. The three frequencies, and three sweep decks at a time, run side by side, one ngspice process each.
