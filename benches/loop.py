@@ -295,6 +295,16 @@ def lock_figures(folder, vdd, frequency, hold):
     sampler_rises = measure.edge_times(time, smp, half, "rise", locked_at)
     figures["error"], figures["peak"] = measure.phase_error(
         clock_rises, sampler_rises, period, locked_at, LOCKED_CYCLES)
+
+    # Duty at the sampler, and the receiver's halves in the loop
+    sampler_falls = measure.edge_times(time, smp, half, "fall", locked_at)
+    if sampler_falls.size == 0:
+        raise measure.MeasureError("clk_smp never falls after lock")
+    whole = sampler_rises[sampler_rises < sampler_falls[-1]]
+    figures["fall_error"] = measure.fall_error(whole[-LOCKED_CYCLES:], sampler_falls, period)
+    inverse_rises = measure.edge_times(time, clkb, half, "rise", locked_at)
+    figures["half_period"], _ = measure.phase_error(clock_rises, inverse_rises, period,
+                                                    locked_at, LOCKED_CYCLES)
     figures.update(time=time, clk=clk, smp=smp, supply=supply, current=current,
                    locked_at=locked_at, sampler_rises=sampler_rises)
     return figures
@@ -730,6 +740,8 @@ def loop_run(args):
     print(f"lock_cycles = {figures['cycles']}")
     print(f"phase_error_ps = {figures['error'] * 1e12:.2f}")
     print(f"phase_error_peak_ps = {figures['peak'] * 1e12:.2f}")
+    print(f"fall_error_ps = {figures['fall_error'] * 1e12:.2f}")
+    print(f"half_period_error_ps = {figures['half_period'] * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"cpu_s = {cpu['cold']:.1f}")
     print(f"relock_cpu_s = {cpu['relock']:.1f}")

@@ -230,6 +230,33 @@ def phase_error(clock_rises, sampler_rises, period, start, cycles=32):
     return abs(float(np.mean(error))), float(np.max(np.abs(error)))
 
 
+def fall_error(rises, falls, period):
+    """Mean of each fall against half a period after the rise before it.
+
+    Each rise is paired with the first fall after it, which must come
+    within the period. Returns the signed mean of t(fall) - t(rise) - period / 2,
+    positive for a high time longer than half a period.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    for name, array in (("rising", rises), ("falling", falls)):
+        if array.ndim != 1 or array.size == 0:
+            raise MeasureError(f"no {name} edges")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError(f"{name} edges hold NaN")
+        if np.any(np.diff(array) <= 0):
+            raise MeasureError(f"{name} edges are not increasing")
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasureError(f"bad period {period!r}")
+    index = np.searchsorted(falls, rises, side="right")
+    if np.any(index >= falls.size):
+        raise MeasureError("a rise has no fall after it")
+    high = falls[index] - rises
+    if np.any(high >= period):
+        raise MeasureError(f"a high time of {float(np.max(high)):g} is a period or longer")
+    return float(np.mean(high - period / 2))
+
+
 def pair_with_clock(clock_rises, sampler_rises, period):
     """Pair each sampler rise with the clock rise nearest half a period before it.
 

@@ -590,3 +590,49 @@ def test_worst_of_loads_empty_or_unknown_kind_fails():
         measure.worst_of_loads([load("hop", 1 * PS)], SIGNS)
     with pytest.raises(MeasureError):
         measure.worst_of_loads([load("carry up", 1 * PS)], SIGNS)
+
+
+# Fall error
+
+def test_fall_error_known_answer_from_a_trace():
+    period = 1.25 * NS
+    time, value = square(period, 0.55 * period, 0.2 * NS, 20 * NS)
+    rises = measure.edge_times(time, value, 0.9, "rise")
+    falls = measure.edge_times(time, value, 0.9, "fall")
+    error = measure.fall_error(rises[-8:], falls, period)
+    assert error == pytest.approx(0.05 * period, abs=0.5 * PS)
+
+
+def test_fall_error_sign_of_short_and_long_high_times():
+    period = 1.25 * NS
+    rises = np.arange(10) * period
+    assert measure.fall_error(rises, rises + 600 * PS, period) == \
+        pytest.approx(-25 * PS, abs=1e-3 * PS)
+    assert measure.fall_error(rises, rises + 650 * PS, period) == \
+        pytest.approx(25 * PS, abs=1e-3 * PS)
+
+
+def test_fall_error_takes_the_fall_after_each_rise():
+    period = 1.25 * NS
+    rises = np.arange(10) * period + period
+    falls = rises - period + 700 * PS
+    # Falls come 550 ps before each rise, so the pairs are the next falls
+    error = measure.fall_error(rises[:-1], falls, period)
+    assert error == pytest.approx(75 * PS, abs=1e-3 * PS)
+
+
+def test_fall_error_rejects_missing_and_garbled_edges():
+    period = 1.25 * NS
+    rises = np.arange(10) * period
+    with pytest.raises(MeasureError):
+        measure.fall_error(rises, rises[:-1] + 600 * PS, period)
+    with pytest.raises(MeasureError):
+        measure.fall_error(rises, np.array([]), period)
+    broken = rises + 600 * PS
+    broken[3] = math.nan
+    with pytest.raises(MeasureError):
+        measure.fall_error(rises, broken, period)
+    with pytest.raises(MeasureError):
+        measure.fall_error(rises, rises[::-1] + 600 * PS, period)
+    with pytest.raises(MeasureError):
+        measure.fall_error(rises[::2], rises[1::2] + 1.3 * NS, period)

@@ -142,6 +142,8 @@ The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 
 |---|---|
 | `lock_cycles` | reference cycles from reset release to lock, cold start |
 | `phase_error_ps`, `phase_error_peak_ps` | mean and peak over the last 32 locked cycles of the time from the rise of `clk` plus half a period to the rise of `clk_smp`, as a magnitude |
+| `fall_error_ps` | mean over the last 32 whole high pulses at `clk_smp` of the fall less half a period after the rise, positive for a long high time |
+| `half_period_error_ps` | mean over the last 32 locked cycles of the rise of `clkb` less half a period after the rise of `clk`, as a magnitude |
 | `power_mw` | analog supply power over the same window |
 | `relock_cycles`, `relock_cycles_model` | relock on transistors and on the fitted model |
 | `relock_error_pct` | the model's relock against the transistors' |
