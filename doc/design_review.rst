@@ -239,7 +239,7 @@ The landed register port, logic bench, fitted model, relock comparison, steps an
      - At ss and 800 MHz, with ``ld`` rising about 157 ps ahead of ``rclk``, the code register's ``ld`` sample did not regenerate, capture settled after the fall of ``rclk`` and the select change ran into the old tap's rise.
      - serious
      - The ``ld`` sample latch closes on its own sample clock taken from ``rclk`` and regenerates through a clocked feedback inverter, and a buffer drives the capture gate.
-     - Project row ``late_captures`` (``steps`` bench): at ss a sweep of ``ld`` over one period at 800 MHz and then steps of 5 ps or less around the window, and at every corner the capture of each load at four ``ld`` phases and three frequencies. In the CI run of commit 6b5dcac, which swept at every corner, it read 0 at tt, ss and ff, with the least margin before the fall of ``rclk`` 266.8, 185.7 and 402.1 ps.
+     - Project row ``late_captures`` (``steps`` bench): at ss a sweep of ``ld`` over one period at 800 MHz and then steps of 5 ps or less around the window, and at every corner the capture of each load at four ``ld`` phases and three frequencies. In the CI run of commit 75dc587 it read 0 at tt, ss and ff, with the least margin before the fall of ``rclk`` 321.9 ps (loads), 185.7 ps (sweep) and 420.5 ps (loads). The CI run of commit 6b5dcac, which swept at every corner, read 0 with 266.8, 185.7 and 402.1 ps.
    * - DR35
      - A controller reset held past the port's, or a clock that starts after both resets, ran a second search, because the port timed out on a clock that had not yet run and sent a restart with the forced load. Lock came at 186 to 276 reference cycles, and at 800 MHz it rose, fell and rose again.
      - serious
@@ -283,7 +283,7 @@ The landed register port, logic bench, fitted model, relock comparison, steps an
    * - DR43
      - The time step and the CPU budget disagreed, and the loop runs and ``steps`` bench alone took 13,500 s.
      - minor
-     - 200 or more steps a cycle in the ``steps`` bench with its own floor row, the CPU time of each bench recorded, and the total printed by ``.ci/run``. The transistor loop was run at 10 ps at every corner and not taken, because the phase error at ff moved by 0.68 ps. It now runs at 200 steps a cycle (6.25 ps), within 0.38 ps and the same relock path at every corner. The ``model`` and ``loop`` benches share their block runs, and the ``ld`` sweep runs at ss only. The detector fault now fails a nominal row. The total is still over 13,000 s (pending).
+     - 200 or more steps a cycle in the ``steps`` bench with its own floor row, the CPU time of each bench recorded, and the total printed by ``.ci/run``. The transistor loop was run at 10 ps at every corner and not taken, because the phase error at ff moved by 0.68 ps. It now runs at 200 steps a cycle (6.25 ps), within 0.38 ps and the same relock path at every corner. The ``model`` and ``loop`` benches share their block runs, and the ``ld`` sweep runs at ss only. The detector fault now fails a nominal row. The total was 32,900 s in the CI run of commit 75dc587, still over 13,000 s (pending).
      - Row ``step_floor``, the notes on the loop's time step and on CI time, and the total CPU line of ``.ci/run``.
    * - DR44
      - Some logic cases could not be judged as written: lock counted from a first clock edge that comes before ``rst_n``, and a release exactly four taps away that sits on both the window and the run limit.

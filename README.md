@@ -42,8 +42,8 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
 | Lock after reset release, 800 MHz | 256 cycles or less | 103 | 98 | 103 | `loop` bench, cold start | schematic |
-| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 4.70 | 8.28 | 6.99 | `loop` bench, cold start | schematic |
-| Peak phase error over the last 32 locked cycles | | 8.75 | 13.26 | 10.22 | `loop` bench, cold start | schematic |
+| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 4.83 | 8.26 | 7.37 | `loop` bench, cold start | schematic |
+| Peak phase error over the last 32 locked cycles | | 8.87 | 13.23 | 10.60 | `loop` bench, cold start | schematic |
 | Analog power, 800 MHz, locked | 8 mW or less at tt | 5.42 | 5.06 | 6.01 | `loop` bench, cold start | schematic |
 | Relock after an override 8 fine LSB off, transistors (reference cycles) | | 104 | 104 | 104 | `loop` bench, relock run | schematic |
 | Relock on the fitted model over the same distance, and its error | 20% or less | 96, 7.7% | 96, 7.7% | 96, 7.7% | `loop` bench, model replay | model |
@@ -74,15 +74,15 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.462 | 0.430 | 0.463 | `steps` bench | schematic |
 | Delay of an edge between the old and new code, away from both | 3 ps or less | 1.12 | 3.66 (unmet) | 0.41 | `steps` bench | schematic |
 | Carries that move the edge the wrong way, of 24 | | 0 | 0 | 0 | `steps` bench | schematic |
-| Late captures of the code register, `ld` swept at 800 MHz, and the least margin before the fall of `rclk` | none | 0, 267 ps | 0, 186 ps | 0, 402 ps | `steps` bench | schematic |
+| Late captures of the code register over the loads (and, at ss, an `ld` sweep at 800 MHz), and the least margin before the fall of `rclk` | none | 0, 322 ps | 0, 186 ps | 0, 421 ps | `steps` bench | schematic |
 | Spread of the delay with no code load (the bench's floor) | 0.3 ps or less | 0.003 | 0.013 | 0.001 | `steps` bench | schematic |
-| Steps bench CPU time | | 4,800 s | 4,548 s | 5,039 s | `steps` bench | schematic |
+| Steps bench CPU time | | 3,792 s | 4,337 s | 3,924 s | `steps` bench | schematic |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench | RTL around the model's plant |
-| Loop bench CPU time, cold start | 30 minutes a run | 1,961 s | 1,786 s | 2,007 s | `loop` bench | schematic |
-| Loop bench CPU time, relock run | 30 minutes a run | 2,514 s | 2,334 s | 2,538 s | `loop` bench | schematic |
-| Model bench CPU time | | 973 s | 952 s | 986 s | `model` bench | schematic and model |
+| Loop bench CPU time, cold start | 30 minutes a run | 1,596 s | 1,586 s | 1,630 s | `loop` bench | schematic |
+| Loop bench CPU time, relock run | 30 minutes a run | 2,063 s | 2,087 s | 2,135 s | `loop` bench | schematic |
+| Block benches, fit and model runs, CPU time of the `model` and `loop` benches together (the block decks run once a corner) | | 944 s | 928 s | 947 s | `model` and `loop` benches | schematic and model |
 
-The figures come from the CI run of `.ci/run` on a fresh clone of commit 6b5dcac (`signoff run signoff/cosal.toml`), which took 99 minutes and 40,206 s of CPU on the 8 cores of this machine. CPU times are from a machine loaded well past its cores, so they read high against a run alone. A worst figure over several runs is given in the ss column when ss gave it. The full table of that run is its `build/signoff/cosal/spec/table.md`. The relock run now reads its lock codes mid-cycle and starts from a model lock code read the same way, so its figures are not comparable with those of earlier runs. `doc/lock-transient.png` draws that run's relock at tt against the model (`make lock-transient LOOP_RUN=build/signoff/cosal/spec/loop/tt` in the CI clone).
+The figures come from the CI run of `.ci/run` on a fresh clone of commit 75dc587 (`signoff run signoff/cosal.toml`), which took 87 minutes and 32,900 s of CPU on the 8 cores of this machine. CPU times are from a machine loaded well past its cores, so they read high against a run alone. A worst figure over several runs is given in the ss column when ss gave it. The full table of that run is its `build/signoff/cosal/spec/table.md`. The relock run now reads its lock codes mid-cycle and starts from a model lock code read the same way, so its figures are not comparable with those of earlier runs. `doc/lock-transient.png` draws that run's relock at tt against the model (`make lock-transient LOOP_RUN=build/signoff/cosal/spec/loop/tt` in the CI clone).
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 

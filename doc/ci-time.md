@@ -45,7 +45,7 @@ The fitted tables of the `model` bench were compared at tt and ss against a run 
 
 ## Third round
 
-These levers were taken after the CI run of commit 6b5dcac. The savings are estimates from that run's own CPU times.
+These levers were taken after the CI run of commit 6b5dcac. The savings are estimates from that run's own CPU times. The CI run of commit 75dc587, which has all three, took 32,900 s and 87 minutes: the `steps` bench 12,053 s, the transistor loop runs 11,096 s, and the block benches, fits and model runs of the `model` and `loop` benches 2,819 s, with the `fine_polarity` fault's runs of the `model` bench on top.
 
 | Lever | Bench | Estimated saving in CI | Accuracy check |
 |---|---|---|---|
@@ -61,7 +61,7 @@ Tried and not taken:
 
 ## Why 13,000 s is out of reach
 
-The two benches that simulate the whole line on transistors set the floor. The transistor loop runs must cover each corner's cold start to lock plus 32 locked cycles, and the relock run, at 200 steps a cycle or more, which still comes to about 11,000 s in CI. The `steps` bench's three load decks a corner hold 23 loads and a window with no load at 5 ps steps, about 3,000 to 3,500 s a corner, and no load or frequency can be dropped. Those two alone are about 20,000 s before the fits, the fault runs and the block benches. Meeting 13,000 s would need a cheaper simulator or a step that the design review does not allow, so the total stays in the pending list with its best figure.
+The two benches that simulate the whole line on transistors set the floor. The transistor loop runs must cover each corner's cold start to lock plus 32 locked cycles, and the relock run, at 200 steps a cycle or more, which came to 11,096 s in the CI run of 75dc587. The `steps` bench's three load decks a corner hold 23 loads and a window with no load at 5 ps steps, and with its TDC decks and the sweep at ss it came to 3,792, 4,337 and 3,924 s at tt, ss and ff. No load or frequency can be dropped. Those two alone are about 23,000 s before the fits, the fault runs and the block benches. Meeting 13,000 s would need a cheaper simulator or a step that the design review does not allow, so the total stays in the pending list with its best figure.
 
 ## Levers left
 
