@@ -205,10 +205,11 @@ def steps_deck(corner, vdd, period, coarse, step):
         when = START + (SETTLE + SLOT * number + 0.35) * period
         for name, level in code_levels(new_coarse, new_fine).items():
             changes[name].append((when, level))
-        ld += [(when + (1 + phase) * period, 1), (when + (2 + phase) * period, 0)]
-        slots.append((when, kind, phase, new_coarse, new_fine))
+        rise = when + (1 + phase) * period
+        ld += [(rise, 1), (rise + period, 0)]
+        slots.append((when, kind, phase, new_coarse, new_fine, rise))
     when = START + (SETTLE + SLOT * len(loads) + 0.35) * period
-    slots.append((when, "floor", None, *loads[-1][2:]))
+    slots.append((when, "floor", None, *loads[-1][2:], None))
     sources = {name: pwl(vdd, start_levels[name], changes[name]) for name in start_levels}
     sources["ld"] = pwl(vdd, 0, ld)
     sources["code_init"] = pwl(vdd, 1, [(START + 2.35 * period, 0)])
@@ -257,11 +258,11 @@ def capture_margin(time, rclk, capture, threshold, start, stop=None):
     if not (time[0] <= start < time[-1]):
         raise measure.MeasureError(f"sweep start {start:g} lies outside the trace")
     clock_rises = measure.crossings(time, rclk, threshold, "rise")
+    if stop is not None and not stop > start:
+        raise measure.MeasureError(f"capture stop {stop:g} is not after its start {start:g}")
     clock_falls = measure.crossings(time, rclk, threshold, "fall")
     rises = measure.crossings(time, capture, threshold, "rise")
     falls = measure.crossings(time, capture, threshold, "fall")
-    if stop is not None and not stop > start:
-        raise measure.MeasureError(f"sweep stop {stop:g} is not after its start {start:g}")
     if stop is not None:
         rises = rises[rises < stop]
     for settled in rises[rises >= start]:
@@ -398,7 +399,7 @@ def run_sweep(corner, vdd, work, coarse, parallel):
 def time_step(period):
     """The largest time step: 200 steps a cycle or more, and never above 5 ps.
 
-    At 500 MHz an 8 ps step stopped on a time step too small at tt, so the
+    At 500 MHz an 8 ps step stopped on a time step too small at tt and ss, so the
     slower frequencies keep the 5 ps of 800 MHz.
     """
     return min(period / STEPS_PER_CYCLE, MAX_STEP)
@@ -515,24 +516,24 @@ def main():
             period = 1 / frequency
             time, (clk, smp, rclk, capture) = measure.read_wrdata(run[0] / "steps.txt",
                                                                   vectors=STEPS_WAVES)
-            for number, (when, kind, phase, new_coarse, new_fine) in enumerate(slots):
+            for number, (when, kind, phase, new_coarse, new_fine, rise) in enumerate(slots):
                 start, stop = when - period, when + (SLOT + 0.5) * period
-                if kind != "floor":
-                    rise = when + (1 + phase) * period
-                    found = capture_margin(time, rclk, capture, vdd / 2, rise,
-                                           when + (SLOT + 1) * period)
-                    margins[(frequency, number)] = found[0] if found else None
-                    if found is None or found[0] < LATE_MARGIN:
-                        settled = "never settled" if found is None else \
-                            f"settled {found[0] * 1e12:.1f} ps before the fall of rclk"
-                        log(f"{frequency / 1e6:g} MHz, ld phase {phase:g}, {kind} to "
-                            f"({new_coarse}, {new_fine}): capture {settled}")
                 if kind == "floor":
                     spread = edge_spread(time, clk, smp, vdd / 2, period, start, stop)
                     floor = max(floor, spread)
                     log(f"{frequency / 1e6:g} MHz, no load at ({new_coarse}, {new_fine}): "
                         f"spread {spread * 1e12:.3f} ps")
                     continue
+
+                # Judge the capture of every load, up to the next load's ld
+                found = capture_margin(time, rclk, capture, vdd / 2, rise,
+                                       when + (SLOT + 1) * period)
+                margins[(frequency, number)] = found[0] if found else None
+                if found is None or found[0] < LATE_MARGIN:
+                    settled = "never settled" if found is None else \
+                        f"settled {found[0] * 1e12:.1f} ps before the fall of rclk"
+                    log(f"{frequency / 1e6:g} MHz, ld phase {phase:g}, {kind} to "
+                        f"({new_coarse}, {new_fine}): capture {settled}")
                 if kind == "setup":
                     continue
                 case = measure.load_case(time, clk, smp, vdd / 2, period, start, stop)
