@@ -1,6 +1,8 @@
 * Cosal line testbench
 
-.param period=1.25n code=0 fine=0 cm=0.9 swing=0.4
+.param period=1.25n code=0 fine=0 cm=0.9 swing=0.4 sweep=0
+.csparam sweep={sweep}
+.csparam vsupply={vdd}
 
 * supply each block on its own for the power figures
 Vrx vdd_rx 0 {vdd}
@@ -360,6 +362,312 @@ let coarse_step_max_ps = step_max
 let coarse_step_min_ps = step_min
 let fine_range_steps = $fine_range / coarse_step_max_ps
 print coarse_step_max_ps coarse_step_min_ps fine_range_steps
+* sweep the codes at clk_smp when the deck asks for it
+if sweep = 1
+  set rise_worst = 0
+  set fall_worst = 0
+  set peak_least = 100
+  set dip_least = 100
+  set duty_worst_800 = 0
+  set duty_worst_500 = 0
+  set low_0 = 0
+  set high_0 = 0
+  set low_1 = 0
+  set high_1 = 0
+  set pass = 0
+  while $pass < 4
+
+    * pick the pass: fine codes at coarse 0 and 1, then coarse codes at fine 8 and 15
+    if $pass = 0
+      set per = 1.25e-9
+      set fine_code = -1
+      set mhz = 800
+    end
+    if $pass = 1
+      set per = 1.25e-9
+      set fine_code = 8
+      set mhz = 800
+    end
+    if $pass = 2
+      set per = 2e-9
+      set fine_code = 8
+      set mhz = 500
+    end
+    if $pass = 3
+      set per = 1.25e-9
+      set fine_code = 15
+      set mhz = 800
+    end
+    if $fine_code < 0
+      echo "line: sweep fine 0 to 15 at coarse 0 and 1, $mhz MHz"
+    else
+      echo "line: sweep coarse 0 to 31 at fine $fine_code, $mhz MHz"
+    end
+    alterparam period=$per
+    reset
+
+    * step the select sources, two periods a code
+    let per = $per
+    let slot = 2 * per
+    let t0 = 0.2e-9 + 2.35 * per
+    let vs = vsupply
+    let k = 0
+    while k < 32
+      let v1 = 0
+      let v2 = 0
+      let td = 0
+      let pw = 1
+      if $fine_code < 0
+        if k = 0
+          let v1 = vs
+          let td = t0 + 16 * slot
+        end
+        if k = 1
+          let v2 = vs
+          let td = t0 + 16 * slot
+        end
+      else
+        if k = 0
+          let v1 = vs
+          let td = t0 + slot
+        else
+          let v2 = vs
+          let td = t0 + k * slot
+          if k < 31
+            let pw = slot - 100e-12
+          end
+        end
+      end
+      alter vsel$&k pulse = [ $&v1 $&v2 $&td 100e-12 100e-12 $&pw 2 ]
+      let k = k + 1
+    end
+
+    * step the fine sources, or hold them at the pass's code
+    let i = 0
+    while i < 15
+      let v1 = 0
+      let v2 = 0
+      let td = 0
+      let pw = 1
+      let rep = 2
+      if $fine_code < 0
+        let v2 = vs
+        let td = t0 + (i + 1) * slot
+        let pw = (15 - i) * slot - 100e-12
+        let rep = 16 * slot
+      else
+        if $fine_code > i
+          let v1 = vs
+          let v2 = vs
+        end
+      end
+      alter vftq$&i pulse = [ $&v1 $&v2 $&td 100e-12 100e-12 $&pw $&rep ]
+      let i = i + 1
+    end
+
+    let tmax = per / 200
+    let tstop = t0 + 65 * per
+    tran $&tmax $&tstop 0 $&tmax
+
+    let per = $per
+    let slot = 2 * per
+    let t0 = 0.2e-9 + 2.35 * per
+    let tstop = t0 + 65 * per
+    let vs = v(vdd)[0]
+    let half = vs / 2
+    let lvl_lo = vs * 0.2
+    let lvl_hi = vs * 0.8
+
+    * time each tap from clk, one stage at a time
+    let dly_tap = vector(32) * 0
+    meas tran t_ref when v(tap0)=$&half rise=2
+    let t_prev = t_ref
+    let k = 1
+    while k < 32
+      meas tran t_tap when v(tap$&k)=$&half rise=1 td=$&t_prev
+      let dly_tap[$&k] = t_tap - t_ref
+      let t_prev = t_tap
+      let k = k + 1
+    end
+
+    * measure the second period of each code
+    let dly = vector(32) * 0 - 1
+    let dty = vector(32) * 0
+    let rise_worst = $rise_worst
+    let fall_worst = $fall_worst
+    let peak_least = $peak_least
+    let dip_least = $dip_least
+    let j = 0
+    while j < 32
+      if $fine_code < 0
+        let c = floor(j / 16)
+        let f = j - 16 * c
+      else
+        let c = j
+        let f = $fine_code
+      end
+      let ws = t0 + j * slot + per
+      let we = ws + per
+      let back = ws - per / 2
+      meas tran v_top max v(clk_smp) from=$&ws to=$&we
+      meas tran v_bot min v(clk_smp) from=$&ws to=$&we
+
+      * guard the crossings, so a runt reads as a failed figure
+      meas tran g_top max v(clk_smp) from=$&back to=$&tstop
+      meas tran g_bot min v(clk_smp) from=$&back to=$&tstop
+      let r50 = 0
+      let f50 = 0
+      let r20 = 0
+      let r80 = 0
+      let f20 = 0
+      let f80 = 0
+      if g_top > lvl_hi
+        if g_bot < lvl_lo
+          meas tran r50 when v(clk_smp)=$&half rise=1 td=$&ws
+          meas tran f50 when v(clk_smp)=$&half fall=1 td=$&ws
+          let from = r50 - per / 2
+          meas tran r20 when v(clk_smp)=$&lvl_lo rise=1 td=$&from
+          meas tran r80 when v(clk_smp)=$&lvl_hi rise=1 td=$&r50
+          let from = f50 - per / 2
+          meas tran f80 when v(clk_smp)=$&lvl_hi fall=1 td=$&from
+          meas tran f20 when v(clk_smp)=$&lvl_lo fall=1 td=$&f50
+        end
+      end
+
+      * judge a crossing outside the window, or out of order, as a runt
+      let runt = 1
+      if r50 >= ws
+        if r50 <= we
+          if f50 >= ws
+            if f50 <= we
+              let runt = 0
+            end
+          end
+        end
+      end
+      let rise = per
+      let fall = per
+      let err = per
+      if runt = 0
+        let high = f50 - r50
+        if high < 0
+          let high = high + per
+        end
+        let err = high - per / 2
+        let dly[$&j] = dly_tap[$&c] + (r50 - t_ref - dly_tap[$&c]) - per * floor((r50 - t_ref - dly_tap[$&c]) / per)
+        if r20 < r50
+          if r80 - r50 < per / 2
+            let rise = r80 - r20
+          end
+        end
+        if f80 < f50
+          if f20 - f50 < per / 2
+            let fall = f20 - f80
+          end
+        end
+      end
+      let dty[$&j] = abs(err) / per * 100
+      let peak = v_top / vs * 100
+      let dip = (vs - v_bot) / vs * 100
+      let delay_ps = dly[$&j] * 1e12
+      let rise_ps = rise * 1e12
+      let fall_ps = fall * 1e12
+      let err_ps = err * 1e12
+      echo "line: $mhz MHz coarse $&c fine $&f: delay $&delay_ps ps, rise $&rise_ps ps, fall $&fall_ps ps, duty error $&err_ps ps, peak $&peak %, dip $&dip % of the supply"
+      if runt = 1
+        echo "line: $mhz MHz coarse $&c fine $&f: clk_smp misses a crossing in its window"
+      end
+      if rise_ps > rise_worst
+        let rise_worst = rise_ps
+      end
+      if fall_ps > fall_worst
+        let fall_worst = fall_ps
+      end
+      if peak < peak_least
+        let peak_least = peak
+      end
+      if dip < dip_least
+        let dip_least = dip
+      end
+      let j = j + 1
+    end
+    set rise_worst = "$&rise_worst"
+    set fall_worst = "$&fall_worst"
+    set peak_least = "$&peak_least"
+    set dip_least = "$&dip_least"
+
+    * take the fine range at coarse 0 and 1 from the fine pass
+    if $fine_code < 0
+      let low_0 = dly[0] - dly[8]
+      let high_0 = dly[15] - dly[8]
+      let low_1 = dly[16] - dly[24]
+      let high_1 = dly[31] - dly[24]
+      set low_0 = "$&low_0"
+      set high_0 = "$&high_0"
+      set low_1 = "$&low_1"
+      set high_1 = "$&high_1"
+      let range_0_ps = (high_0 - low_0) * 1e12
+      let range_1_ps = (high_1 - low_1) * 1e12
+      echo "line: fine range at coarse 0 is $&range_0_ps ps, at coarse 1 $&range_1_ps ps"
+    end
+
+    * find the codes whose fine range meets half a period, and their worst duty error
+    if $fine_code = 8
+      let worst = 0
+      let found = 0
+      set codes = ""
+      let c = 0
+      while c < 32
+        let low = $low_1
+        let high = $high_1
+        if c = 0
+          let low = $low_0
+          let high = $high_0
+        end
+        if dly[$&c] > 0
+          if dly[$&c] + low <= per / 2
+            if dly[$&c] + high >= per / 2
+              let found = found + 1
+              set codes = "$codes $&c"
+              if dty[$&c] > worst
+                let worst = dty[$&c]
+              end
+            end
+          end
+        end
+        let c = c + 1
+      end
+      if found = 0
+        echo "line: no coarse code locks at $mhz MHz"
+        let worst = 100
+      else
+        echo "line: coarse codes that lock at $mhz MHz:$codes"
+      end
+      if $pass = 1
+        set duty_worst_800 = "$&worst"
+      else
+        set duty_worst_500 = "$&worst"
+      end
+    end
+
+    let next = $pass + 1
+    set pass = "$&next"
+  end
+
+  * report the worst of every pass
+  let smp_rise_max_ps = $rise_worst
+  let smp_fall_max_ps = $fall_worst
+  let smp_duty_error_800_pct = $duty_worst_800
+  let smp_duty_error_500_pct = $duty_worst_500
+  let smp_duty_error_max_pct = smp_duty_error_800_pct
+  if smp_duty_error_500_pct > smp_duty_error_max_pct
+    let smp_duty_error_max_pct = smp_duty_error_500_pct
+  end
+  let smp_peak_min_pct = $peak_least
+  let smp_dip_min_pct = $dip_least
+  print smp_rise_max_ps smp_fall_max_ps smp_duty_error_800_pct smp_duty_error_500_pct smp_duty_error_max_pct
+  print smp_peak_min_pct smp_dip_min_pct
+end
 .endc
 
 .end
