@@ -9,8 +9,8 @@
 * coarse line across corners.
 
 * inverter
-XMP0 out in vdd vdd sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ recharges all 15 loads within half of 1.25 ns at ss; no wider, its rise sets the fall at clk_smp
-XMN0 out in vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sets the LSB and the range; low threshold, so it trips early on the mux output's slow rise
+XMP0 out in vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ recharges all 15 loads within half of 1.25 ns at ss; 7 um left the range at 1.13 coarse steps
+XMN0 out in vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets the LSB and the range, 1.33 coarse steps at ss; low threshold, so it trips early on the mux output's slow rise
 
 * load 0
 XMIP0 ftqb0 ftq0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static level, minimum
