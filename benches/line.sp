@@ -512,40 +512,75 @@ if sweep = 1
       end
       let ws = t0 + j * slot + per
       let we = ws + per
-      let back = ws - per / 2
       meas tran v_top max v(clk_smp) from=$&ws to=$&we
       meas tran v_bot min v(clk_smp) from=$&ws to=$&we
 
-      * guard the crossings, so a runt reads as a failed figure
-      meas tran g_top max v(clk_smp) from=$&back to=$&tstop
-      meas tran g_bot min v(clk_smp) from=$&back to=$&tstop
+      * take a crossing only where the waveform shows that it exists, so a runt
+      * reads as a failed figure and no measure comes back empty
       let r50 = 0
       let f50 = 0
       let r20 = 0
       let r80 = 0
       let f20 = 0
       let f80 = 0
-      if g_top > lvl_hi
-        if g_bot < lvl_lo
+      let both = 0
+      let rise_found = 0
+      let fall_found = 0
+      meas tran v_ws find v(clk_smp) at=$&ws
+      meas tran g_top max v(clk_smp) from=$&ws to=$&tstop
+      meas tran g_bot min v(clk_smp) from=$&ws to=$&tstop
+      if v_ws < half
+        if g_top > half
           meas tran r50 when v(clk_smp)=$&half rise=1 td=$&ws
+          let after = r50 + 1e-12
+          meas tran g_bot min v(clk_smp) from=$&after to=$&tstop
+          if g_bot < half
+            meas tran f50 when v(clk_smp)=$&half fall=1 td=$&after
+            let both = 1
+          end
+        end
+      else
+        if g_bot < half
           meas tran f50 when v(clk_smp)=$&half fall=1 td=$&ws
-          let from = r50 - per / 2
-          meas tran r20 when v(clk_smp)=$&lvl_lo rise=1 td=$&from
-          meas tran r80 when v(clk_smp)=$&lvl_hi rise=1 td=$&r50
-          let from = f50 - per / 2
-          meas tran f80 when v(clk_smp)=$&lvl_hi fall=1 td=$&from
-          meas tran f20 when v(clk_smp)=$&lvl_lo fall=1 td=$&f50
+          let after = f50 + 1e-12
+          meas tran g_top max v(clk_smp) from=$&after to=$&tstop
+          if g_top > half
+            meas tran r50 when v(clk_smp)=$&half rise=1 td=$&after
+            let both = 1
+          end
         end
       end
 
-      * judge a crossing outside the window, or out of order, as a runt
+      * find the 20 and 80% points on either side of each 50% crossing
+      if both = 1
+        let from = r50 - per / 2
+        meas tran g_bot min v(clk_smp) from=$&from to=$&r50
+        meas tran g_top max v(clk_smp) from=$&r50 to=$&tstop
+        if g_bot < lvl_lo
+          if g_top > lvl_hi
+            meas tran r20 when v(clk_smp)=$&lvl_lo rise=1 td=$&from
+            meas tran r80 when v(clk_smp)=$&lvl_hi rise=1 td=$&r50
+            let rise_found = 1
+          end
+        end
+        let from = f50 - per / 2
+        meas tran g_top max v(clk_smp) from=$&from to=$&f50
+        meas tran g_bot min v(clk_smp) from=$&f50 to=$&tstop
+        if g_top > lvl_hi
+          if g_bot < lvl_lo
+            meas tran f80 when v(clk_smp)=$&lvl_hi fall=1 td=$&from
+            meas tran f20 when v(clk_smp)=$&lvl_lo fall=1 td=$&f50
+            let fall_found = 1
+          end
+        end
+      end
+
+      * judge a crossing missing from the window as a runt
       let runt = 1
-      if r50 >= ws
+      if both = 1
         if r50 <= we
-          if f50 >= ws
-            if f50 <= we
-              let runt = 0
-            end
+          if f50 <= we
+            let runt = 0
           end
         end
       end
@@ -559,12 +594,12 @@ if sweep = 1
         end
         let err = high - per / 2
         let dly[$&j] = dly_tap[$&c] + (r50 - t_ref - dly_tap[$&c]) - per * floor((r50 - t_ref - dly_tap[$&c]) / per)
-        if r20 < r50
+        if rise_found = 1
           if r80 - r50 < per / 2
             let rise = r80 - r20
           end
         end
-        if f80 < f50
+        if fall_found = 1
           if f20 - f50 < per / 2
             let fall = f20 - f80
           end
