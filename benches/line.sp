@@ -526,12 +526,22 @@ if sweep = 1
       let both = 0
       let rise_found = 0
       let fall_found = 0
-      meas tran v_ws find v(clk_smp) at=$&ws
-      meas tran g_top max v(clk_smp) from=$&ws to=$&tstop
-      meas tran g_bot min v(clk_smp) from=$&ws to=$&tstop
-      if v_ws < half
+
+      * start the search before the window, and before any edge in progress there,
+      * because a measure misses a crossing in the first time step after its start
+      let look = ws - per / 100
+      meas tran v_look find v(clk_smp) at=$&look
+      if v_look > lvl_lo
+        if v_look < lvl_hi
+          let look = look - per / 8
+          meas tran v_look find v(clk_smp) at=$&look
+        end
+      end
+      meas tran g_top max v(clk_smp) from=$&look to=$&tstop
+      meas tran g_bot min v(clk_smp) from=$&look to=$&tstop
+      if v_look < half
         if g_top > half
-          meas tran r50 when v(clk_smp)=$&half rise=1 td=$&ws
+          meas tran r50 when v(clk_smp)=$&half rise=1 td=$&look
           let after = r50 + 1e-12
           meas tran g_bot min v(clk_smp) from=$&after to=$&tstop
           if g_bot < half
@@ -541,7 +551,7 @@ if sweep = 1
         end
       else
         if g_bot < half
-          meas tran f50 when v(clk_smp)=$&half fall=1 td=$&ws
+          meas tran f50 when v(clk_smp)=$&half fall=1 td=$&look
           let after = f50 + 1e-12
           meas tran g_top max v(clk_smp) from=$&after to=$&tstop
           if g_top > half
