@@ -1,10 +1,12 @@
-* pd bench: offset and dead zone of cosal_pd by bisection over the fb phase
+* pd bench: offset and dead zone of cosal_pd by bisection over the fb phase, with the loop's edges
 .param per = 1.25n
-.param start = 200p
+.param start = 300p
 .param ramp = 50p
 .param tdf = 0
 .param jump = 0
 .param hold = 100p
+.param cm = 0.9
+.param swing = 0.4
 .param half = {per/2 - ramp}
 .param fb0 = {start + tdf}
 .param fb1 = {start + per + tdf}
@@ -15,28 +17,86 @@
 Vdd vdd 0 {vdd}
 Vpd vdd_pd 0 {vdd}
 
-* ref: receiver-like source impedance and inverter pair into clkb wiring
-Vref ref_src 0 PULSE(0 {vdd} {start} {ramp} {ramp} {half} {per})
-XRref ref_src ref_in sky130_fd_pr__res_generic_po W=1 L=10
-XMr1n ref_mid ref_in 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr1p ref_mid ref_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr2n ref ref_mid 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr2p ref ref_mid vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCref ref 0 sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+* drive the forwarded clock as the line bench does, in_p falling at start so clkb rises
+Vinp src_p 0 PULSE({cm+swing/2} {cm-swing/2} {start} 100p 100p {per/2-100p} {per})
+Vinn src_n 0 PULSE({cm-swing/2} {cm+swing/2} {start} 100p 100p {per/2-100p} {per})
+XRp src_p in_p sky130_fd_pr__res_generic_po W=2 L=2.08 $ 50 ohm
+XRn src_n in_n sky130_fd_pr__res_generic_po W=2 L=2.08
+XCpadp in_p 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 100 fF pad
+XCpadn in_n 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 
-* fb: output-stage copy driving the 200 fF sampler load
+* ref: clkb straight from the receiver
+Xrx in_p in_n clk clkb mux0 vdd 0 cosal_rx
+
+* load clkb as in cosal_analog: wire, TDC clock gate, its latch clock, its gate latch,
+* and the divider's balance dummy
+Cwclkb clkb 0 12f $ wire, estimate
+Cwref clkb 0 4f $ wire, estimate
+XMBg_p gate_copy clkb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBg_n gate_copy clkb 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMBl_p latch_copy clkb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBl_n latch_copy clkb 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBt_p gate_latch_copy clkb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate latch's clkb device
+XMBt_n gate_latch_copy clkb 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ its keeper's clkb device
+XMDivb_p divb_copy clkb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMDivb_n divb_copy clkb 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* load clk as in cosal_analog: wires, first line stage, TDC tap 0, divider, detector balance
+Cwclk clk 0 12f $ wire, estimate
+Cwbalance clk 0 4f $ wire, estimate, matches Cwref
+XMLine_p line_copy clk vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMLine_n line_copy clk 0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMT_p tdc_copy clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT_n tdc_copy clk 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDiv_p div_copy clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMDiv_n div_copy clk 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBal_p balance clk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMBal_n balance clk 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load mux0 with its wire and the drain of an off mux input switch, as the receiver's dummy
+Cwmux0 mux0 0 6f $ wire, estimate
+XMSw_p mux0 vdd vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSw_n mux0 0 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fb: the multiplexer output, moved by the bisection, through a kit resistor and a line stage copy
 Vfb fb_src 0 PWL(0 0 {fb0} 0 {fb0+ramp} {vdd} {fb0+ramp+half} {vdd} {fb0+2*ramp+half} 0
 + {fb1} 0 {fb1+ramp} {vdd} {fb1+ramp+half} {vdd} {fb1+2*ramp+half} 0
 + {fb2} 0 {fb2+ramp} {vdd} {fb2+ramp+half} {vdd} {fb2+2*ramp+half} 0
 + {fb3} 0 {fb3+ramp} {vdd} {fb3+ramp+half} {vdd} {fb3+2*ramp+half} 0)
-XRfb fb_src fb_in sky130_fd_pr__res_generic_po W=1 L=10
-XMf1n fb_mid fb_in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMf1p fb_mid fb_in vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMf2n fb fb_mid 0 0 sky130_fd_pr__nfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMf2p fb fb_mid vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XCfb fb 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XRfb fb_src fb_gate sky130_fd_pr__res_generic_po W=1 L=10
+XMg1p fb_mid fb_gate vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ line stage copy
+XMg1n fb_mid fb_gate 0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMg2p mux_out fb_mid vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tap driver copy
+XMg2n mux_out fb_mid 0 0 sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-Xpd ref fb early late vdd_pd 0 cosal_pd
+* load the mux output with its four output switches' drains, its wire and the code
+* register's retime and sample clock inputs
+XMOut_p mux_out vdd mux_out_s vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four 3 um switches
+XMOut_n mux_out 0 mux_out_s 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four 2 um switches
+Cwo mux_out 0 4f $ wire, estimate, as in cosal_mux
+XMRc_p rclk_copy mux_out vdd vdd sky130_fd_pr__pfet_01v8 W=2.8 L=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMRc_n rclk_copy mux_out 0 0 sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMRs_p sample_copy mux_out vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRs_n sample_copy mux_out 0 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* fine stage at code 8, the centre the loop tracks about, codes held behind 1 kohm
+Vft_on ft_on_src 0 {vdd}
+XRft_on ft_on_src ft_on sky130_fd_pr__res_generic_po W=1 L=20
+Vft_off ft_off_src 0 0
+XRft_off ft_off_src ft_off sky130_fd_pr__res_generic_po W=1 L=20
+Xfine mux_out ft_on ft_on ft_on ft_on ft_on ft_on ft_on ft_on
++ ft_off ft_off ft_off ft_off ft_off ft_off ft_off fine_out vdd 0 cosal_fine
+Xoutbuf fine_out clk_smp vdd 0 cosal_outbuf
+
+* load clk_smp with 200 fF of samplers and the route
+XCsmp0 clk_smp 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF each at tt
+XCsmp1 clk_smp 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+XCsmp2 clk_smp 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+XCsmp3 clk_smp 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+Cwsmp clk_smp 0 20f $ wire, estimate
+Cwfb clk_smp 0 4f $ wire, estimate
+
+Xpd clkb clk_smp early late vdd_pd 0 cosal_pd
 
 * capture flip-flop inputs and route to the divider
 XMen early_cap early 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,25 +117,31 @@ set tstop = "$&stop"
 let stop = stop + per
 set tstep = "$&stop"
 
-* measure the driver skew at tdf = 0, the input edges and the power
+* measure the path skew at tdf = 0, the input edges and the power
 echo "pd: calibration run"
 tran 5p $tstep
 let vh = 0.5*v(vdd)[0]
-meas tran ref_t when v(ref)=vh rise=2
-meas tran fb_t when v(fb)=vh rise=2
-meas tran ref_t20 when v(ref)=0.2*v(vdd)[0] rise=2
-meas tran ref_t80 when v(ref)=0.8*v(vdd)[0] rise=2
-meas tran fb_t20 when v(fb)=0.2*v(vdd)[0] rise=2
-meas tran fb_t80 when v(fb)=0.8*v(vdd)[0] rise=2
+let vlo = 0.2*v(vdd)[0]
+let vhi = 0.8*v(vdd)[0]
+meas tran ref_t when v(clkb)=vh rise=2
+meas tran fb_t when v(clk_smp)=vh rise=2
+meas tran ref_t20 when v(clkb)=vlo rise=2
+meas tran ref_t80 when v(clkb)=vhi rise=2
+meas tran fb_t20 when v(clk_smp)=vlo rise=2
+meas tran fb_t80 when v(clk_smp)=vhi rise=2
+meas tran fb_f80 when v(clk_smp)=vhi fall=2
+meas tran fb_f20 when v(clk_smp)=vlo fall=2
 let cycle_end = ref_t + per
 meas tran pd_current avg i(Vpd) from=$&ref_t to=$&cycle_end
 let base = fb_t - ref_t
 set base = "$&base"
 let ref_edge_ps = (ref_t80 - ref_t20)*1e12
 let fb_edge_ps = (fb_t80 - fb_t20)*1e12
+let fb_fall_ps = (fb_f20 - fb_f80)*1e12
 let power_uw = -pd_current*vh*2e6
 echo "ref_edge_ps = $&ref_edge_ps"
 echo "fb_edge_ps = $&fb_edge_ps"
+echo "fb_fall_ps = $&fb_fall_ps"
 echo "power_uw = $&power_uw"
 
 * check both decisions at the ends of the search range
@@ -86,7 +152,7 @@ foreach side -1 1
   reset
   tran 5p $tstop
   let vh = 0.5*v(vdd)[0]
-  meas tran ref_t when v(ref)=vh rise=2
+  meas tran ref_t when v(clkb)=vh rise=2
   let sample_t = ref_t + per/2 + hold
   meas tran early_v find v(early) at=$&sample_t
   meas tran late_v find v(late) at=$&sample_t
@@ -110,9 +176,9 @@ repeat 10
   reset
   tran 5p $tstop
   let vh = 0.5*v(vdd)[0]
-  meas tran ref_t when v(ref)=vh rise=2
+  meas tran ref_t when v(clkb)=vh rise=2
   let search_t = ref_t - per/4
-  meas tran fb_t when v(fb)=vh rise=1 from=$&search_t
+  meas tran fb_t when v(clk_smp)=vh rise=1 from=$&search_t
   let sample_t = ref_t + per/2 + hold
   meas tran early_v find v(early) at=$&sample_t
   let delta = fb_t - ref_t
@@ -136,9 +202,9 @@ repeat 10
   reset
   tran 5p $tstop
   let vh = 0.5*v(vdd)[0]
-  meas tran ref_t when v(ref)=vh rise=2
+  meas tran ref_t when v(clkb)=vh rise=2
   let search_t = ref_t - per/4
-  meas tran fb_t when v(fb)=vh rise=1 from=$&search_t
+  meas tran fb_t when v(clk_smp)=vh rise=1 from=$&search_t
   let sample_t = ref_t + per/2 + hold
   meas tran late_v find v(late) at=$&sample_t
   let delta = fb_t - ref_t
@@ -162,7 +228,7 @@ alterparam jump = 60e-12
 reset
 tran 5p $tstep
 let vh = 0.5*v(vdd)[0]
-meas tran ref_t when v(ref)=vh rise=3
+meas tran ref_t when v(clkb)=vh rise=3
 meas tran early_t when v(early)=vh fall=last
 meas tran late_t when v(late)=vh rise=last
 let valid_ps = (max(early_t, late_t) - ref_t)*1e12
@@ -176,9 +242,11 @@ if $ok eq 1
   let width = late_ps - early_ps
   let deadzone_ps = width*(width gt 0)
   let overlap_ps = -width*(width lt 0)
+  let offset_plus_deadzone_ps = abs(offset_ps) + deadzone_ps
   echo "offset_ps = $&offset_ps"
   echo "deadzone_ps = $&deadzone_ps"
   echo "overlap_ps = $&overlap_ps"
+  echo "offset_plus_deadzone_ps = $&offset_plus_deadzone_ps"
 else
   echo "pd: a decision at the end of the search range is wrong, so no offset is reported"
 end
