@@ -59,8 +59,8 @@ Cwclkb clkb vss 12f
 Cwmux0 mux0 vss 6f
 
 * balance clk against the detector's reference input and its wire on clkb
-XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMbalance_n balance clk vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbalance_n balance clk vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Cwbalance clk vss 4f
 
 * balance the divider's clock input on clk with a dummy on clkb

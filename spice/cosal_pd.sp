@@ -4,29 +4,31 @@
 * Each input passes three inverters, alike for ref and fb. In the loop fb
 * (clk_smp) rises in 70 to 125 ps and ref (clkb) in 50 to 80 ps. An input
 * inverter that is slow against its input edge adds a delay that grows with the
-* edge, and the earlier 1.5/0.35 um input NMOS read 7 to 9 ps of offset from
-* that alone. The input NMOS is therefore wide and of minimum length, with one
-* minimum inverter as its only load, so it switches early in the slow edge. Its
-* trip point matters less than its speed here. Keep the copies of the input
-* inverter on clk and in the receiver's mux0 load equal to it.
+* edge, and with the earlier 1.5/0.35 um input NMOS the detector read 3.6 to
+* 8.5 ps of offset. The input NMOS is therefore wide and of minimum length,
+* with one small inverter as its only load, so it switches early in the slow
+* edge. Its trip point matters less than its speed here. The first two stages
+* are sized for matching as well, since mismatch there is read against the slow
+* edge of fb. Keep the copies of the input inverter on clk and in the
+* receiver's mux0 load equal to it.
 
 * input inverters
-XMi1n ref_a ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast pull-down against the slow fb edge, 5.0 fF of input with the PMOS at tt
-XMi1p ref_a ref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low-threshold PMOS at 0.35 um, trip point 0.44 to 0.47 of the supply over the corners
-XMi2n fb_a fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMi1n
-XMi2p fb_a fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMi1p
+XMi1n ref_a ref vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast pull-down against the slow fb edge, 0.45 um2 for matching, 5.6 fF of input at tt
+XMi1p ref_a ref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum low-threshold PMOS, restores ref_a between edges, trip point 0.40 to 0.44 of the supply
+XMi2n fb_a fb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMi1n
+XMi2p fb_a fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMi1p
 
-* second inverters, minimum, the only load of the input inverters
-XMj1n ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the first stage fast
-XMj1p ref_b ref_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
-XMj2n fb_b fb_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMj1n
-XMj2p fb_b fb_a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMj1p
+* second inverters, the only load of the input inverters
+XMj1n ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, trip point sigma about 14 mV at ss and -40 C, still a light load
+XMj1p ref_b ref_a vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS
+XMj2n fb_b fb_a vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMj1n
+XMj2p fb_b fb_a vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XMj1p
 
 * third inverters, drive the delay inverters and the window
-XMk1n ref_n ref_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out 2.4 from the second stage
-XMk1p ref_n ref_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
-XMk2n fb_n fb_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMk1n
-XMk2p fb_n fb_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMk1p
+XMk1n ref_n ref_b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fan-out 1.8 from the second stage
+XMk1p ref_n ref_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the NMOS
+XMk2n fb_n fb_b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMk1n
+XMk2p fb_n fb_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMk1p
 
 * delay inverters into the latches
 XMd1n ref_d ref_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives both latches
