@@ -40,11 +40,11 @@ At ss (125 C) the dead zone spreads more than before: one sample of the 30 reads
 
 ## Attempts not adopted
 
-The probe figures below come from scratch copies of the bench decks with the candidate detector, with both inputs placed at the same mid-supply crossing, and give the delay of `fb_n` after `ref_n` with the balance device left out. They were not kept.
+The figures of attempts 1 and 2 come from scratch copies of the bench decks with the candidate detector and both inputs placed at the same mid-supply crossing. They give the delay of the `fb` path after the `ref` path inside the detector, and were not kept.
 
-1. An input inverter sized to trip at mid-supply (1/0.3 um NMOS with a 0.84/0.35 um low-threshold PMOS, trip point 0.49 to 0.51 of the supply over the corners and at ss with -40 C), in place of the old one. With the balance device the delay between the inputs at the latches grew from -8.2 to -10.5 ps at tt. A mid-supply trip point alone does not help, because the stage stays slow against the input edge.
-2. The same input inverter followed by two more inverters, so that it drives a small load. `fb_n` still came 5.0 to 12.2 ps after `ref_n` (tt to ss with -40 C).
-3. A 2/0.15 um input NMOS with a 0.84/0.35 um low-threshold PMOS, a minimum second inverter and a 1/2 um third inverter, without the balance device (commit 648ce5f). The nominal offset was 0.18, -1.37, -2.39 and 0.76 ps at tt, ss, ss with -40 C and ff, but with 30 samples at ss with -40 C the offset had a sigma of 4.1 ps, its 3-sigma figure reached -14.9 ps against the 15 ps limit, and the window read 13.8 ps. The small input NMOS (11.0 mV trip-point sigma) and the minimum second inverter (30.8 mV) were the cause.
+1. An input inverter sized to trip at mid-supply (1/0.3 um NMOS with a 0.84/0.35 um low-threshold PMOS, trip point 0.49 to 0.51 of the supply over the corners and at ss with -40 C), in place of the old one. With the balance device kept, `fb_d` came 10.5 ps ahead of `ref_d` at tt, against 8.2 ps with the old inverter. A mid-supply trip point alone does not help, because the stage stays slow against the input edge.
+2. The same input inverter followed by two more inverters, so that it drives a small load. Without the balance device `fb_n` still came 5.0 to 12.2 ps after `ref_n` (tt to ss with -40 C).
+3. A 2/0.15 um input NMOS with a 0.84/0.35 um low-threshold PMOS, a minimum second inverter and a 1/2 um third inverter, without the balance device (commit 648ce5f). The nominal offset was 0.18, -1.37, -2.39 and 0.76 ps at tt, ss, ss with -40 C and ff (full bench on scratch copies of its decks), but with 30 samples at ss with -40 C the offset had a sigma of 4.1 ps, its 3-sigma figure reached -14.9 ps against the 15 ps limit, and the window read 13.8 ps. The small input NMOS (11.0 mV trip-point sigma) and the minimum second inverter (30.8 mV) were the cause.
 
 ## Runs
 
