@@ -36,7 +36,7 @@ The 3-sigma figures are of 30 samples about their mean. The ss, -40 C row is the
 
 ## Open
 
-At ss (125 C) the dead zone spreads more than before: one sample of the 30 reads 13.0 ps, with the latch thresholds at 1.8 and 14.8 ps, and the 3-sigma dead zone is 9.88 ps. The rows `pd_offset` and `pd_deadzone` are met at every corner, but the specification's goal for their sum (15 ps) reads 8.42 plus 9.88, 18.3 ps, at ss. The latches' own devices (0.6 and 0.7 um PMOS at minimum length) set that spread and were not changed here. Whether the old detector spreads as much with the loop's edges at ss was not run.
+At ss (125 C) the dead zone spreads more than before: one sample of the 30 reads 13.0 ps, with the latch thresholds at 1.8 and 14.8 ps, and the 3-sigma dead zone is 9.88 ps. The rows `pd_offset` and `pd_deadzone` are met at every corner, but the specification's goal for their sum (15 ps) reads 8.42 plus 9.88, 18.3 ps, at ss. With the same bench and 30 samples at ss the old detector reads a 3-sigma offset of 10.9 ps about a mean of 7.3 ps (sigma 1.2 ps) and a 3-sigma dead zone of 4.8 ps, so the new input chain spreads both more there (sigma 2.7 and 2.4 ps). The latches were not changed, so the spread comes from the new chain ahead of them. Larger second and third inverters, or a longer input PMOS, are the next steps to try.
 
 ## Attempts not adopted
 
@@ -50,4 +50,4 @@ The figures of attempts 1 and 2 come from scratch copies of the bench decks with
 
 All figures are from the schematic. The nominal figures of the old detector come from `signoff sim signoff/cosal.toml pd --corner C --samples 0` on the new bench with the detector of commit 7e2e4a5. The ss with -40 C figures of the fix come from `signoff sim signoff/cosal.toml pd --corner ss --at temp=-40 -j 3` on the detector of commit e78f763 with the bench's balance copy on `clk` of the attempt before it, a difference of 0.003 um2 of gate.
 
-The tt, ss and ff figures of the fix come from `signoff sim signoff/cosal.toml pd --corner C --samples 30 -j 1` on commit e78f763. Those commands also run the cold row's 30 samples at -40 C at their corner. At tt and ff they were stopped after the nominal run, before that set, and the 3-sigma figures were taken from the 30 run logs with the same statistic, which gives signoff's own figures on the ss, -40 C run. One run of the bench takes about 52 s of CPU at ss with -40 C (1,615 s for 31 runs).
+The tt, ss and ff figures of the fix come from `signoff sim signoff/cosal.toml pd --corner C --samples 30 -j 1` on commit e78f763. Those commands also run the cold row's 30 samples at -40 C at their corner. At tt and ff they were stopped after the nominal run, before that set, and the 3-sigma figures were taken from the 30 run logs with the same statistic, which gives signoff's own figures on the ss, -40 C run. One run of the bench takes about 47 s of CPU at ss and at ss with -40 C (2,889 s for the 62 runs of the ss command, on a machine shared with other runs). The old detector's figures at ss with 30 samples come from the same command on a copy of the tree with the detector of commit 7e2e4a5, stopped after its 30 samples.
