@@ -48,6 +48,6 @@ The figures of attempts 1 and 2 come from scratch copies of the bench decks with
 
 ## Runs
 
-All figures are from the schematic. The nominal figures of the old detector come from `signoff sim signoff/cosal.toml pd --corner C --samples 0` on the new bench with the detector of commit 7e2e4a5. The ss with -40 C figures of the fix come from `signoff sim signoff/cosal.toml pd --corner ss --at temp=-40 -j 3` on the detector of commit e78f763 with the bench's balance copy on `clk` of the attempt before it, a difference of 0.003 um2 of gate.
+All figures are from the schematic. The nominal figures of the old detector come from `signoff sim signoff/cosal.toml pd --corner C --samples 0` on the new bench with the detector of commit 7e2e4a5. The ss with -40 C figures of the fix come from `signoff sim signoff/cosal.toml pd --corner ss --at temp=-40 -j 3` on the detector of commit e78f763 with the bench's balance copy on `clk` of the attempt before it, a difference of 0.003 um2 of gate. The ss command below, on the final bench, ran the same 30 samples and read 10.01 ps for the window as well.
 
 The tt, ss and ff figures of the fix come from `signoff sim signoff/cosal.toml pd --corner C --samples 30 -j 1` on commit e78f763. Those commands also run the cold row's 30 samples at -40 C at their corner. At tt and ff they were stopped after the nominal run, before that set, and the 3-sigma figures were taken from the 30 run logs with the same statistic, which gives signoff's own figures on the ss, -40 C run. One run of the bench takes about 47 s of CPU at ss and at ss with -40 C (2,889 s for the 62 runs of the ss command, on a machine shared with other runs). The old detector's figures at ss with 30 samples come from the same command on a copy of the tree with the detector of commit 7e2e4a5, stopped after its 30 samples.
