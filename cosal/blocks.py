@@ -45,6 +45,14 @@ def inverter(name, node, pmos, nmos, nmos_length=0.15):
     return [device("pfet", pmos, 0.15, "vdd"), device("nfet", nmos, nmos_length, "0")]
 
 
+def detector_input(name, node):
+    """The detector's input inverter, or its balance copy, with gates on node."""
+    return [f"XM{name}_p {name} {node} vdd vdd sky130_fd_pr__pfet_01v8_lvt "
+            "W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+            f"XM{name}_n {name} {node} 0 0 sky130_fd_pr__nfet_01v8 "
+            "W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58"]
+
+
 def driver(name, source, node, pmos, nmos):
     """An inverter that drives node from source, with the output's junctions."""
     def device(kind, width, rail):
@@ -94,7 +102,7 @@ def forwarded_clock(period):
 def clkb_loads():
     """What clkb drives in cosal_analog besides the TDC."""
     return (["Cwclkb clkb 0 12f $ wire, estimate", "Cwref clkb 0 4f $ wire, estimate"] +
-            inverter("detector_ref", "clkb", 0.84, 1.5, 0.35) +
+            detector_input("detector_ref", "clkb") +
             inverter("divider_balance", "clkb", 0.84, 0.42))
 
 
@@ -141,8 +149,8 @@ def line_deck(title, models, vdd, period, settings, step):
         "* detector inputs, divider clock input and the balance load on clk",
     ]
     lines += clkb_loads()
-    lines += inverter("detector_fb", "clk_smp", 0.84, 1.5, 0.35) + \
-        inverter("balance", "clk", 0.84, 1.5, 0.35) + \
+    lines += detector_input("detector_fb", "clk_smp") + \
+        detector_input("balance", "clk") + \
         inverter("divider_input", "clk", 0.84, 0.42)
     lines += ["", "* TDC sense inputs on every tap, its clock gate and latch clocks on clkb"]
     for i, tap in enumerate(TAPS):
