@@ -37,7 +37,7 @@ XMDiv_n div_copy clk 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 
 * load clk with the balance of the TDC's clock load, as in cosal_analog
 XMbalance_tdc_p balance_tdc clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMbalance_tdc_n balance_tdc clk 0 0 sky130_fd_pr__nfet_01v8 W=1.62 L=0.15 ad=0.4698 as=0.4698 pd=3.78 ps=3.78
+XMbalance_tdc_n balance_tdc clk 0 0 sky130_fd_pr__nfet_01v8 W=1.62 L=0.15 ad=0.4698 as=0.4698 pd=3.82 ps=3.82 $ what clk lacks of the TDC clock load, as in cosal_analog
 
 * load clkb with the TDC's whole clock load: the gate, enabled, its latch clock
 * and the clkb devices of its gate latch
@@ -46,8 +46,8 @@ XMgt_p2 gate_n vdd vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd
 XMgt_n1 gate_n clkb gate_s 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMgt_n2 gate_s vdd 0 0 sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 Cwgate gate_n 0 10f $ wire, estimate
-XMdr_p sample_copy gate_n vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the four sampling clock drivers' gates
-XMdr_n sample_copy gate_n 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMdr_p drive_copy gate_n vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ the four sampling clock drivers' gates
+XMdr_n drive_copy gate_n 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMck_p1 clkb_n clkb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMck_n1 clkb_n clkb 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMla_p2 en_held clkb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -75,8 +75,10 @@ XMPT0 local0 vdd mux0 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=
 Clocal0 local0 0 10f $ the other taps' switches on the local node, estimate
 
 .control
-* run six cycles and time cycles 3 to 6
-let stop = 0.2e-9 + 6 * period
+* run seven cycles and time cycles 3 to 6
+* The last cycle leaves room for a clkb edge up to half a period late, which
+* mismatch at ss and -40 C can reach.
+let stop = 0.2e-9 + 7 * period
 tran 2p $&stop
 let half = v(vdd)[0] / 2
 let per = period

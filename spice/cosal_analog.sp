@@ -63,6 +63,13 @@ XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 
 XMbalance_n balance clk vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Cwbalance clk vss 4f
 
+* balance the TDC's clock load on clkb with what clk lacks of it
+* The TDC gate's NMOS is 1.2 um wider than the first line stage's, and its gate
+* latch puts 0.84 um of PMOS and 0.42 um of NMOS gate on clkb. The latch clock
+* inverter matches the TDC's bit 0 input on clk.
+XMbalance_tdc_p balance_tdc clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the gate latch's PMOS on clkb
+XMbalance_tdc_n balance_tdc clk vss vss sky130_fd_pr__nfet_01v8 W=1.62 L=0.15 ad=0.4698 as=0.4698 pd=3.82 ps=3.82 $ 1.2 um of gate NMOS and the latch keeper's 0.42 um
+
 * balance the divider's clock input on clk with a dummy on clkb
 XMbalance_div_p balance_div clkb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMbalance_div_n balance_div clkb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -7,18 +7,22 @@
 * pair below, and both together in between, down to 1.71 V at ss and -40 C.
 * The halves are mirror images with the inputs swapped. Match the loads on clk
 * and clkb outside this cell, since any difference shows as half-period error.
+* The pairs and mirrors are four times the width they need for speed. Their
+* threshold mismatch sets the skew between the halves, and the wider devices
+* both lower it and slew the amplifier node faster, so the same current error
+* costs less time.
 
 * half a, NMOS pair into a PMOS mirror
-XMNAa dn_a in_p vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the output side, to save reference current
-XMNBa amp_a in_n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the edge alone above 1.1 V common mode
-XMPDa dn_a dn_a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS, keeps XMNAa out of triode at ss and -40 C
-XMPMa amp_a dn_a vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=11.56 ps=11.56 $ 1.3 times the pair current, speeds the mirror edge at 1.2 V common mode
+XMNAa dn_a in_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the output side, to save reference current, 4 um for matching
+XMNBa amp_a in_n vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the edge alone above 1.1 V common mode
+XMPDa dn_a dn_a vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS, keeps XMNAa out of triode at ss and -40 C
+XMPMa amp_a dn_a vdd vdd sky130_fd_pr__pfet_01v8 W=20.8 L=0.15 ad=6.032 as=6.032 pd=42.18 ps=42.18 $ 1.3 times the pair current, speeds the mirror edge at 1.2 V common mode
 
 * half a, PMOS pair into an NMOS mirror
-XMPCa dp_a in_p vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the output side, to save reference current
-XMPEa amp_a in_n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the edge alone at 0.6 V common mode, 1.1 V of gate drive at 1.71 V
-XMNDa dp_a dp_a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the output side, like the pair
-XMNMa amp_a dp_a vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit mirror, the PMOS pair needs no speed-up
+XMPCa dp_a in_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the output side, to save reference current
+XMPEa amp_a in_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the edge alone at 0.6 V common mode, 1.1 V of gate drive at 1.71 V
+XMNDa dp_a dp_a vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the output side, like the pair
+XMNMa amp_a dp_a vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit mirror, the PMOS pair needs no speed-up
 
 * half a, buffer
 * The buffer gives both halves' amplifiers the same load whatever clk and mux0
@@ -36,22 +40,24 @@ XMN5a mux0 buf_a vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 
 * half a, copy of the load on clk
 * mux0 carries the gates and wire that clk drives (first line stage, TDC input,
 * divider input, detector balance), so tap 0 stays one stage ahead of tap 1.
+* It leaves out the TDC balance on clk, whose 3 fF on mux0 put the loop delay
+* at minimum code over its limit at ss and -40 C.
 XML5p mux0_load mux0 vdd vdd sky130_fd_pr__pfet_01v8 W=5.1 L=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78 $ 3 + 0.42 + 0.84 + 0.84 um of PMOS gate on clk
 XML5n mux0_load mux0 vss vss sky130_fd_pr__nfet_01v8 W=2.04 L=0.15 ad=0.5916 as=0.5916 pd=4.66 ps=4.66 $ 1.2 + 0.42 + 0.42 um of NMOS gate on clk
 XML5b mux0_load mux0 vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the detector balance device
 XCL5 mux0 vss sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 $ 5 fF, half the wire on clk less the mux0 route, so the step from tap 0 to tap 1 matches the others
 
 * half b, NMOS pair into a PMOS mirror
-XMNAb dn_b in_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirrors half a
-XMNBb amp_b in_p vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPDb dn_b dn_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPMb amp_b dn_b vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 ad=1.508 as=1.508 pd=11.56 ps=11.56
+XMNAb dn_b in_n vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirrors half a
+XMNBb amp_b in_p vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPDb dn_b dn_b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPMb amp_b dn_b vdd vdd sky130_fd_pr__pfet_01v8 W=20.8 L=0.15 ad=6.032 as=6.032 pd=42.18 ps=42.18
 
 * half b, PMOS pair into an NMOS mirror
-XMPCb dp_b in_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrors half a
-XMPEb amp_b in_p vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNDb dp_b dp_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNMb amp_b dp_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPCb dp_b in_n vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors half a
+XMPEb amp_b in_p vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNDb dp_b dp_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNMb amp_b dp_b vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * half b, buffer
 XMP3b buf_b amp_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirrors half a
