@@ -53,8 +53,25 @@ Longer devices lower the threshold mismatch but slow the amplifier node, which g
 
 ## Fix
 
-The pairs and mirrors are four times as wide (attempt 4), and the output stages and buffer are as before. The row is still missed by a factor of 3 to 10. Meeting it by sizing alone would take about 100 times the pair area, so the receiver needs an input stage whose output does not slew with the input current (a differential pair into a low-impedance load ahead of the gain stages) sized for about 2 mV of input offset, or a trim of the skew. That is open.
+The pairs and mirrors are four times as wide (attempt 4), and the output stages and buffer are as before. On commit 96fa6fc, `signoff sim signoff/cosal.toml rx --corner C --at swing=0.2,0.4 --samples 30 -j 2` (schematic) reads:
 
-The TDC's clock load on `clkb` is now matched on `clk` by `XMbalance_tdc_p` and `XMbalance_tdc_n` in `cosal_analog`, and the copy of the load of `clk` on `mux0` (and its dummy) includes them. The line and supply benches copy the TDC's gate as the enabled gate it is, with the sampling clock drivers it drives, in place of an inverter with an open output.
+| Corner | Swing a side | Mean | Sigma | 3 sigma | Delay, mean | Power, mean |
+|---|---|---|---|---|---|---|
+| tt | 200 mV | 0.20 ps | 4.77 ps | 14.3 ps | 155 ps | 3.21 mW |
+| tt | 400 mV | 0.12 ps | 2.44 ps | 7.3 ps | 136 ps | 2.76 mW |
+| ss | 200 mV | 0.32 ps | 6.35 ps | 19.1 ps | 197 ps | 2.78 mW |
+| ss | 400 mV | 0.16 ps | 3.04 ps | 9.1 ps | 169 ps | 2.42 mW |
+| ss, -40 C | 200 mV | 1.90 ps | 12.2 ps | 36.5 ps | 242 ps | 1.45 mW |
+| ss, -40 C | 400 mV | 0.90 ps | 5.35 ps | 16.1 ps | 199 ps | 1.50 mW |
 
-The output stages were left at a line tap's drive, because a stronger `mux0` stage unbalances the first coarse step. 2 fF more on `clkb` still moves its rise by 2.2 ps at tt and 3.0 ps at ss with -40 C (attempt 4, nominal), which is open.
+The row is still missed by a factor of 2 to 10, worst at 200 mV a side. Widening alone would need about 4 times the width and current again at tt, and about 10 times at ss with -40 C. The receiver needs an input stage whose output does not slew with the input current (a differential pair into a low-impedance load ahead of the gain stages) sized for about 2 mV of input offset, or a trim of the skew. That is open.
+
+The wider devices cost current. The receiver draws 2.41 mW at ss with the nominal input and up to 5.8 mW at 1.2 V common mode (line bench), against 0.92 and 2.6 mW before. Its delay at ss is 169 ps with the nominal input.
+
+## Loads on clk and clkb
+
+The TDC's clock load on `clkb` is now matched on `clk` by `XMbalance_tdc_p` and `XMbalance_tdc_n` in `cosal_analog`. The TDC gate's NMOS is 1.2 um wider than the first line stage's, and the gate latch adds 0.84 um of PMOS and 0.42 um of NMOS. The line and supply benches copy the TDC's gate as the enabled gate it is, with the sampling clock drivers it drives, in place of an inverter with an open output, and carry the same balance on `clk`. The nominal skew in the `rx` bench is -0.07 ps at tt and 0.22 ps at ss with -40 C, and the line bench's half-period error at ss is 0.05 ps at code 1 and 0.10 ps at code 0.
+
+The copy of the load of `clk` on `mux0` leaves the new balance out. With it included, the loop delay at minimum code at ss, -40 C and 1.2 V common mode read 576.7 ps against its limit of 575 ps (line bench at ss, schematic). Without it, the worst is 568.4 ps. The heavier `clk` lengthens the first coarse step, and `fine_range_steps` at ss is 1.30 against 1.41 before.
+
+The output stages were left at a line tap's drive, because a stronger `mux0` stage unbalances the first coarse step (attempt 6). 2 fF more on `clkb` still moves its rise by 2.2 ps at tt and 3.0 ps at ss with -40 C (attempt 4, nominal, the bench's decks), so the balance must match the real load to well within 1 fF. That is open.
