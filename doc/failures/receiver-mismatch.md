@@ -61,12 +61,14 @@ The pairs and mirrors are four times as wide (attempt 4), and the output stages 
 | tt | 400 mV | 0.12 ps | 2.44 ps | 7.3 ps | 136 ps | 2.76 mW |
 | ss | 200 mV | 0.32 ps | 6.35 ps | 19.1 ps | 197 ps | 2.78 mW |
 | ss | 400 mV | 0.16 ps | 3.04 ps | 9.1 ps | 169 ps | 2.42 mW |
+| ff | 200 mV | -0.26 ps | 3.28 ps | 9.9 ps | 117 ps | 5.12 mW |
+| ff | 400 mV | -0.13 ps | 1.71 ps | 5.1 ps | 104 ps | 4.14 mW |
 | ss, -40 C | 200 mV | 1.90 ps | 12.2 ps | 36.5 ps | 242 ps | 1.45 mW |
 | ss, -40 C | 400 mV | 0.90 ps | 5.35 ps | 16.1 ps | 199 ps | 1.50 mW |
 
 The row is still missed by a factor of 2 to 10, worst at 200 mV a side. Widening alone would need about 4 times the width and current again at tt, and about 10 times at ss with -40 C. The receiver needs an input stage whose output does not slew with the input current (a differential pair into a low-impedance load ahead of the gain stages) sized for about 2 mV of input offset, or a trim of the skew. That is open.
 
-The wider devices cost current. The receiver draws 2.41 mW at ss with the nominal input and up to 5.8 mW at 1.2 V common mode (line bench), against 0.92 and 2.6 mW before. Its delay at ss is 169 ps with the nominal input.
+The wider devices cost current. With the nominal input the receiver draws 2.75 mW at tt and 2.41 mW at ss, against 1.02 and 0.92 mW before, and up to 7.3 mW at tt with 1.2 V common mode (line bench, schematic). Its delay with the nominal input is 136 ps at tt and 169 ps at ss, against 164 and 204 ps before.
 
 ## Loads on clk and clkb
 
