@@ -146,11 +146,12 @@ def line_deck(title, models, vdd, period, settings, step):
         wrap(f"Xfine mux_out {bus('ftq', 15)} fine_out vdd 0 cosal_fine"),
         "Xoutbuf fine_out clk_smp vdd 0 cosal_outbuf",
         "",
-        "* detector inputs, divider clock input and the balance load on clk",
+        "* detector inputs, divider clock input and the balance loads on clk",
     ]
     lines += clkb_loads()
     lines += detector_input("detector_fb", "clk_smp") + \
         detector_input("balance", "clk") + \
+        inverter("balance_tdc", "clk", 0.84, 1.62) + \
         inverter("divider_input", "clk", 0.84, 0.42)
     lines += ["", "* TDC sense inputs on every tap, its clock gate and latch clocks on clkb"]
     for i, tap in enumerate(TAPS):
