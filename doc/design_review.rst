@@ -199,7 +199,7 @@ Review of the first loop
 Review of the register port, model and corners
 ----------------------------------------------
 
-The landed register port, logic bench, fitted model, relock comparison, steps and supply benches and crossings were read side by side, and the logic cases were run in Icarus on copies of the project's testbench. A later reading of the revised plan added DR40 to DR44. The rows that concern the sampling phase at ``clk_smp`` (DR29 to DR32, DR41 and DR42) stand open, and the design work on them is not done yet.
+The landed register port, logic bench, fitted model, relock comparison, steps and supply benches and crossings were read side by side, and the logic cases were run in Icarus on copies of the project's testbench. A later reading of the revised plan added DR40 to DR44. The rows that concern the sampling phase at ``clk_smp`` (DR29 to DR32, DR41 and DR42) now have benches and rows. Several of those rows are still unmet and stand in ``signoff/pending`` with their best figures.
 
 .. list-table::
    :header-rows: 1
@@ -213,23 +213,23 @@ The landed register port, logic bench, fitted model, relock comparison, steps an
    * - DR29
      - At ss and 800 MHz the fall at ``clk_smp`` takes 210 to 240 ps and lands about 107 ps later than the rise through the fine and output stages, so the high time runs from 628 to 669 ps with the code.
      - serious
-     - Open. Balance the output stage and the stages ahead of it, so the duty cycle at ``clk_smp`` holds at every coarse code.
-     - Open: line bench rows for both edges and the duty error at ``clk_smp``, and a loop figure for the fall against half a period after the rise.
+     - The output stage has a 28 um PMOS and a 9 um regular-threshold NMOS, and the fine stage a 3 um low-threshold NMOS, so both edges fit 150 ps at the lock codes at every corner. With the receiver's wider pairs the duty error at the lock codes is 4.4% at tt and 4.9% at ss, but 14.4% at ss with -40 C, because each coarse stage takes 6 to 11 ps of high time and the fine and output stages can give it back only by breaking the edge budget or the fine range (``doc/failures/sampler-edges.md``). The cold row and the edge rows at the runt codes are pending.
+     - Rows ``smp_rise``, ``smp_fall`` and ``smp_duty`` and their cold copies, from the line bench's code sweep, and the loop's ``fall_error_ps``.
    * - DR30
      - The line and supply benches load ``clkb`` without two of the TDC's devices gated by it, about 2 fF of 42 fF.
      - minor
-     - Open. Instance the TDC's full clock load, and print the receiver's half-period error in the loop.
-     - Open: a loop figure and project row for the in-loop half-period error.
+     - The line, supply, detector and receiver benches copy the TDC's whole clock load (the enabled gate with its drivers and the gate latch), and ``cosal_analog`` balances it on ``clk`` (``XMbalance_tdc_p``, ``XMbalance_tdc_n``). 2 fF on ``clkb`` still moves its rise by 2.2 ps at tt, so the balance must match the load closely.
+     - Row ``rx_half_period_loop`` (loop bench), and the line bench's ``rx_half_period*`` rows.
    * - DR31
      - The receiver's mismatch is never simulated, and a Pelgrom estimate puts its 3-sigma skew at 6 to 12 ps at 200 mV a side.
      - serious
-     - Open. A receiver mismatch bench with 30 samples, and a static phase error budget that adds the receiver's and the detector's 3-sigma parts.
-     - Open: a project row on the receiver's 3-sigma skew, and the budget in the README.
+     - The ``rx`` bench with 30 samples. The pairs and mirrors are four times as wide, which takes the 3-sigma skew at 200 mV a side from 60.8 to 14.3 ps at tt and from 231 to 36.5 ps at ss with -40 C, at 1.7 mW more at tt. Still unmet, and pending: the pseudo-differential receiver needs a low-offset input stage or a skew trim (``doc/failures/receiver-mismatch.md``).
+     - Rows ``rx_skew`` and ``rx_skew_cold``, and the static phase error budget in the README.
    * - DR32
      - The detector is benched with edges that the loop never gives it, and its offset depends on the slopes (-7.8 ps nominal at ss with -40 C).
      - serious
-     - Open. An input stage that trips at mid-supply, and the ``pd`` bench driven by the loop's own edges.
-     - Open: the ``pd`` bench printing both inputs' edges, and a project row for the window at ss with -40 C.
+     - Each detector input passes three inverters, alike for both, whose first stage is fast against the input edge. The ``pd`` bench takes ``ref`` from a receiver with the ``clkb`` load and ``fb`` from the fine and output stages into the sampler load. The nominal offset is within 1 ps at every corner and at ss with -40 C, against 3.6 to 8.5 ps for the old input stage on the same bench (``doc/failures/detector-inputs.md``).
+     - Row ``pd_window_cold`` (10.0 ps of 15 at ss with -40 C), and ``ref_edge_ps``, ``fb_edge_ps`` and ``fb_fall_ps`` of the ``pd`` bench. With the merged receiver the 3-sigma offset and dead zone at ss read 9.2 and 4.0 ps.
    * - DR33
      - The ``steps`` bench judged picosecond figures with a 10 ps time step, 125 steps a cycle at 800 MHz.
      - minor
@@ -273,13 +273,13 @@ The landed register port, logic bench, fitted model, relock comparison, steps an
    * - DR41
      - A reference slowed to match ``clk_smp`` moves the lock point by its added delay.
      - serious
-     - Open. No matching load on ``clkb``. The detector's input stage trips at mid-supply.
-     - Open: row ``phase_error`` at ss and the in-loop half-period row.
+     - No matching load on ``clkb``. Both detector inputs pass the same fast inverter chain, so the decision follows the mid-supply crossings within 1 ps, and the balance copy on ``clk`` follows its input inverter.
+     - Rows ``phase_error`` at ss, ``rx_half_period_loop`` and ``pd_offset_budget``.
    * - DR42
      - The duty fix meets dead ends already recorded, and a pulse at ``clk_smp`` that never crosses mid-supply voids a whole run.
      - serious
-     - Open. A swing row at ``clk_smp`` at every code, the ``steps`` bench rerun at every corner after a change ahead of the mux.
-     - Open: the swing row. The ``late_captures`` sweep of the ``steps`` bench (DR34) finds the window within its own run at ss.
+     - The line bench's code sweep measures the swing at every coarse and fine code, and a missing crossing fails its figure without voiding the run. The ``steps`` bench runs at every corner in CI.
+     - Rows ``smp_peak`` and ``smp_dip`` and their cold copies. ``smp_peak`` fails at 800 MHz at ss from coarse code 20 and at ss with -40 C from coarse code 19, and is pending. The ``late_captures`` sweep of the ``steps`` bench (DR34) finds the window within its own run at ss.
    * - DR43
      - The time step and the CPU budget disagreed, and the loop runs and ``steps`` bench alone took 13,500 s.
      - minor

@@ -84,6 +84,19 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 
 The figures come from the CI run of `.ci/run` on a fresh clone of commit 75dc587 (`signoff run signoff/cosal.toml`), which took 87 minutes and 32,900 s of CPU on the 8 cores of this machine. CPU times are from a machine loaded well past its cores, so they read high against a run alone. A worst figure over several runs is given in the ss column when ss gave it. The full table of that run is its `build/signoff/cosal/spec/table.md`. The relock run now reads its lock codes mid-cycle and starts from a model lock code read the same way, so its figures are not comparable with those of earlier runs. `doc/lock-transient.png` draws that run's relock at tt against the model (`make lock-transient LOOP_RUN=build/signoff/cosal/spec/loop/tt` in the CI clone).
 
+### Static phase error budget at ss
+
+The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static phase error is timed from `clk`, so the receiver's skew between its halves and the detector's offset add to the loop's own error one for one. The budget below adds the loop's systematic error at ss to the root sum of squares of the receiver's and the detector's 3-sigma parts, against the 25 ps limit. All three figures are from `signoff sim` runs at ss on commit 0889b58 (schematic): the `loop` bench's `phase_error_ps`, the `rx` bench's sigma of `rx_skew_ps` over 30 mismatch samples, and the `pd` bench's offset as its row reads it over 30 samples (the mean less 3 sigma, -9.2 ps). That figure holds the detector's nominal offset too, which the loop's error already contains, so the budget counts that part twice.
+
+| Part | 200 mV a side | 400 mV a side |
+|---|---|---|
+| Loop, systematic (`phase_error_ps`, 400 mV a side, nominal devices) | 4.9 ps | 4.9 ps |
+| Receiver skew, 3 sigma | 26.0 ps | 11.2 ps |
+| Detector offset, mean and 3 sigma | 9.2 ps | 9.2 ps |
+| Total, systematic plus root sum of squares | 32.5 ps | 19.4 ps |
+
+At 400 mV a side the budget holds with 5.6 ps to spare. At the smallest input swing the receiver's mismatch alone uses the whole budget, so the total is 7.5 ps over the limit. The receiver needs a low-offset input stage or a skew trim (rows `rx_skew` and `rx_skew_cold` in `signoff/pending`).
+
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
@@ -156,11 +169,33 @@ The path of each relock (every search and every single step, as codes) is writte
 
 ## Model bench
 
-`python3 benches/loop.py --fit-only` is the `model` command bench. It measures every block at the corner through block benches, two at a time: the line at every coarse code and at every fine code (500 MHz), the TDC's sampling instant after `clkb`, the detector's offset and dead zone, and the divider's capture instant and its `clk_ctl`, `ld` and output delays. It fits the stand-ins' tables from those figures (each tap's rise and fall delay, each multiplexer code and each fine code) and runs the fitted loop, with the same controller in `d_cosim`, from reset release at 500 and 800 MHz side by side. It prints `lock_cycles_500`, `lock_cycles_800`, the fitted figures (`fit_*`) and `cpu_s`. A loop that holds no lock within the allowed cycles prints the run length as a lower bound. `make tuning` draws the tuning curves of the three corners into `doc/tuning-curves.png`.
+`python3 benches/loop.py --fit-only` is the `model` command bench. It measures every block at the corner through block benches, two at a time: the line at every coarse code and at every fine code (500 MHz), the TDC's sampling instant after `clkb`, the detector's offset and dead zone, and the divider's capture instant and its `clk_ctl`, `ld` and output delays. It fits the stand-ins' tables from those figures (each tap's rise and fall delay, each multiplexer code and each fine code) and runs the fitted loop, with the same controller in `d_cosim`, from reset release at 500 and 800 MHz side by side. It prints `lock_cycles_500`, `lock_cycles_800`, the fitted figures (`fit_*`) and `cpu_s`. A loop that holds no lock within the allowed cycles prints the run length as a lower bound. `make tuning` draws the tuning curves of the three corners into `doc/tuning-curves.png` (schematic). The committed plot was drawn from the netlists of commit 0889b58.
 
 ## Logic bench
 
 `benches/logic.py` is a command bench with no corners. It runs the self-checking controller testbench (`tb/cosal_logic_tb.sv`) in Icarus around a plant written with the model's equations (`tb/cosal_plant.sv`): tap and fine-code delay tables, the detector's offset and dead zone, the TDC's sampling delay, the divider's decision latency and seeded decision noise, with one parameter set for each corner (`tb/plant_*.svh`). Each case prints its name and result, and the bench prints `failures`. The bench runs every case at `pclk` of 25, 100 and 200 MHz, and the case names carry the frequency. Cases that set their own `pclk` run once, and the two with a reference below 400 MHz skip 200 MHz, where one level of the clock-activity bit outlasts the port's time-out. The reset test (`tb/cosal_reset_tb.sv`) holds every input unknown during reset, then known, and prints `unknown_outputs`, the output bits still unknown after reset. `make logic` runs both outside `signoff`.
+
+## Line bench
+
+`benches/line.sp` places the receiver, coarse line, multiplexer, fine stage and output stage with copies of every next stage's gates as loads, and holds the codes from sources through 1 kohm kit resistors. It runs code 0 and code 1 at 800 MHz, fine code 15, and the maximum code at 500 MHz, and prints the minimum and maximum delay, the fine range and LSB, the coarse steps, the receiver's half-period error and delay, and each block's power (`rx_power_mw` and the others) at every input point it is run at.
+
+With the deck parameter `sweep` at 1, it also steps the codes in one transient a pass, each code held for two periods with the second one measured: fine codes 0 to 15 at coarse codes 0 and 1 (800 MHz), coarse codes 0 to 31 at fine code 8 (800 and 500 MHz), and coarse codes 0 to 31 at fine code 15 (800 MHz). It echoes every code's delay, edges, duty error and swing, names the codes that lock at each frequency (those whose delay, moved over the fine range, covers half a period), and prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| `smp_rise_max_ps`, `smp_fall_max_ps` | slowest 20 to 80% edge at `clk_smp`, fine code 8, every coarse code, both frequencies |
+| `smp_duty_error_800_pct`, `smp_duty_error_500_pct`, `smp_duty_error_max_pct` | largest fall less half a period after the rise, as a magnitude in percent of the period, over the codes that lock |
+| `smp_peak_min_pct`, `smp_dip_min_pct` | lowest peak and least fall below the supply of `clk_smp` over every code, in percent of the supply |
+
+A crossing is taken only where the waveform shows it, so a runt reads as an edge of a whole period or a duty error of 100% and fails its row without voiding the run. The sweep runs at the three corners and at every cold input point (`doc/failures/sampler-edges.md`).
+
+## Receiver bench
+
+`benches/rx.sp` drives the receiver as the line bench does, with copies of the chip's loads on `clk`, `clkb` and `mux0`, and prints `rx_skew_ps`, the rise of `clkb` less half a period after the rise of `clk` (mean of cycles 3 to 6 at 800 MHz, signed), with the receiver's delay and power. The rows `rx_skew` and `rx_skew_cold` judge it at 3 sigma about the mean of 30 mismatch samples, at 200 and 400 mV a side (`doc/failures/receiver-mismatch.md`).
+
+## Detector bench
+
+`benches/pd.sp` drives the detector with the loop's own edges. `ref` is `clkb` from a receiver with the chip's `clkb` load, and `fb` is `clk_smp` from the fine stage at code 8 and the output stage into the 200 fF sampler load, with the fine stage's input driven like the multiplexer output. A bisection over the `fb` phase finds the early and late thresholds, and the bench prints `offset_ps`, `deadzone_ps`, `offset_plus_deadzone_ps`, `decisions_ok`, `valid_ps`, `power_uw` and both inputs' edges (`ref_edge_ps`, `fb_edge_ps`, `fb_fall_ps`). The model bench fits the stand-in detector from the same deck (`doc/failures/detector-inputs.md`).
 
 ## Supply bench
 
