@@ -42,47 +42,54 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
 | Lock after reset release, 800 MHz | 256 cycles or less | 103 | 98 | 103 | `loop` bench, cold start | schematic |
-| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 4.83 | 8.26 | 7.37 | `loop` bench, cold start | schematic |
-| Peak phase error over the last 32 locked cycles | | 8.87 | 13.23 | 10.60 | `loop` bench, cold start | schematic |
-| Analog power, 800 MHz, locked | 8 mW or less at tt | 5.42 | 5.06 | 6.01 | `loop` bench, cold start | schematic |
-| Relock after an override 8 fine LSB off, transistors (reference cycles) | | 104 | 104 | 104 | `loop` bench, relock run | schematic |
-| Relock on the fitted model over the same distance, and its error | 20% or less | 96, 7.7% | 96, 7.7% | 96, 7.7% | `loop` bench, model replay | model |
-| Distance covered by the relock on transistors | 6 to 10 LSB | 6 | 6 | 6 | `loop` bench, relock run | schematic |
+| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 2.89 | 4.92 | 2.01 | `loop` bench, cold start | schematic |
+| Peak phase error over the last 32 locked cycles | | 6.96 | 5.25 | 2.01AK | `loop` bench, cold start | schematic |
+| Fall at `clk_smp` less half a period after the rise, in lock | | -52.0 | -49.0 | -39.3 | `loop` bench, cold start | schematic |
+| Rise of `clkb` against half a period after `clk`, in lock | 4 ps or less | 1.32 | 1.37 | 1.39 | `loop` bench, cold start | schematic |
+| Analog power, 800 MHz, locked | 8 mW or less at tt | 7.32 | 6.67 | 9.00 | `loop` bench, cold start | schematic |
+| Relock after an override 8 fine LSB off, transistors (reference cycles) | | 112 | 104 | 120 | `loop` bench, relock run | schematic |
+| Relock on the fitted model over the same distance, and its error | 20% or less | 104, 7.1% | 104, 0% | 120, 0% | `loop` bench, model replay | model |
+| Distance covered by the relock on transistors | 6 to 10 LSB | 7 | 7 | 8 | `loop` bench, relock run | schematic |
 | Searches after the release, both runs | none | 0 | 0 | 0 | `loop` bench | schematic and model |
-| Single steps to lock, transistors and model | within 1 | 10, 9 | 10, 9 | 10, 9 | `loop` bench | schematic and model |
+| Single steps to lock, transistors and model | within 1 | 11, 10 | 7, 10 (unmet) | 12, 12 | `loop` bench | schematic and model |
 | Lock after reset release, 500 MHz | 256 cycles or less | 100 | 100 | 100 | `model` bench | model |
 | Lock after reset release, 800 MHz | | 97 | 97 | 97 | `model` bench | model |
-| Loop delay at minimum code | 575 ps or less | 368 | 496 | 257 | `line` bench | schematic |
-| Loop delay at minimum code, 0.6 and 1.2 V common mode, 200 and 400 mV a side (worst) | 575 ps or less | | 497 | | `line` bench | schematic |
-| Loop delay at minimum code at ss and -40 C over the input range (worst) | 575 ps or less | | 572 | | `line` bench | schematic |
-| Loop delay at maximum code, 500 MHz | 1,100 ps or more | 2,602 | 3,452 | 1,967 | `line` bench | schematic |
-| Fine range over the largest coarse step | 1.2 steps or more | 1.63 | 1.41 | 1.73 | `line` bench | schematic |
-| Fine LSB (mean) | 13 ps or less | 7.8 | 8.9 | 6.5 | `line` bench | schematic |
-| Largest coarse step | | 71 | 94 | 57 | `line` bench | schematic |
-| Receiver half-period error, code 1 and code 0 | 4 ps or less | 1.48, 1.57 | 1.64, 1.81 | 1.39, 1.44 | `line` bench | schematic |
-| Receiver half-period error over the input range, and at ss and -40 C (worst) | 4 ps or less | | 1.74, 1.65 | | `line` bench | schematic |
-| Move of `clk` between coarse codes 0 and 1 | 1 ps or less | 0.09 | 0.17 | 0.05 | `line` bench | schematic |
-| Move of `clk` over the input range, and at ss and -40 C (worst) | 1 ps or less | | 0.43, 0.40 | | `line` bench | schematic |
-| Receiver delay, input pins to `clk` | budget 200 ps at ss | 164 | 204 | 123 | `line` bench | schematic |
-| Receiver power | budget 0.8 mW at tt | 1.02 | 0.92 | 1.31 | `line` bench | schematic |
-| Detector offset and dead zone, 3 sigma of 30 samples (worst over the corners) | 15 ps or less each | | 6.69, 4.37 | | `pd` bench | schematic |
-| Detector offset, nominal | 5 ps or less either way | -0.44 | 0.68 | 0.19 | `pd` bench | schematic |
-| Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 24.6 | 27.6 | 20.4 | `supply` bench | schematic |
-| Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 0 | 1 | 1 | `steps` bench | schematic |
-| TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 10 | `steps` bench | schematic |
-| Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic |
-| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.462 | 0.430 | 0.463 | `steps` bench | schematic |
-| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.12 | 3.66 (unmet) | 0.41 | `steps` bench | schematic |
-| Carries that move the edge the wrong way, of 24 | | 0 | 0 | 0 | `steps` bench | schematic |
-| Late captures of the code register over the loads (and, at ss, an `ld` sweep at 800 MHz), and the least margin before the fall of `rclk` | none | 0, 322 ps | 0, 186 ps | 0, 421 ps | `steps` bench | schematic |
-| Spread of the delay with no code load (the bench's floor) | 0.3 ps or less | 0.003 | 0.013 | 0.001 | `steps` bench | schematic |
-| Steps bench CPU time | | 3,792 s | 4,337 s | 3,924 s | `steps` bench | schematic |
-| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench | RTL around the model's plant |
-| Loop bench CPU time, cold start | 30 minutes a run | 1,596 s | 1,586 s | 1,630 s | `loop` bench | schematic |
-| Loop bench CPU time, relock run | 30 minutes a run | 2,063 s | 2,087 s | 2,135 s | `loop` bench | schematic |
-| Block benches, fit and model runs, CPU time of the `model` and `loop` benches together (the block decks run once a corner) | | 944 s | 928 s | 947 s | `model` and `loop` benches | schematic and model |
+| Loop delay at minimum code | 575 ps or less | 348 | 482 | 239 | `line` bench | schematic |
+| Loop delay at minimum code, 0.6 and 1.2 V common mode, 200 and 400 mV a side (worst) | 575 ps or less | 348 | 482 | 239 | `line` bench | schematic |
+| Loop delay at minimum code at ss and -40 C over the input range (worst) | 575 ps or less | | 542 | | `line` bench | schematic |
+| Loop delay at maximum code, 500 MHz | 1,100 ps or more | 2,586 | 3,440 | 1,951 | `line` bench | schematic |
+| Fine range over the largest coarse step | 1.2 steps or more | 1.41 | 1.22 | 1.48 | `line` bench | schematic |
+| Fine range at the ends of the input range (least, not judged) | | 1.37 | 1.14 | 1.47 | `line` bench | schematic |
+| Fine LSB (mean) | 13 ps or less | 7.4 | 8.3 | 6.2 | `line` bench | schematic |
+| Largest coarse step | | 79 | 102 | 63 | `line` bench | schematic |
+| Slowest rise and fall at `clk_smp`, fine code 8, every coarse code that crosses both levels | 150 ps or less | 96, 89 | 155, 142 (runts from code 21 at 800 MHz, unmet) | 76, 60 (991e011) | `line` bench, code sweep | schematic |
+| Duty error at `clk_smp` at the codes that lock, 500 and 800 MHz (worst) | 5% or less | 4.4% | 4.9% | 2.8% (991e011) | `line` bench, code sweep | schematic |
+| Duty error at `clk_smp`, ss and -40 C, 0.9 V (worst of 200 and 400 mV) | 5% or less | | 14.4% (unmet) | | `line` bench, code sweep | schematic |
+| Lowest peak of `clk_smp` over every code, of the supply | 90% or more | 101% | 0.6% (runts from code 20 at 800 MHz, unmet) | 101.5% (991e011) | `line` bench, code sweep | schematic |
+| Receiver half-period error, code 1 and code 0 | 4 ps or less | 0.16, 0.07 | 0.07, 0.08 | 0.33, 0.28 | `line` bench | schematic |
+| Receiver half-period error over the input range, and at ss and -40 C (worst) | 4 ps or less | 0.16 | 0.08, 2.84 | 0.33 | `line` bench | schematic |
+| Move of `clk` between coarse codes 0 and 1 | 1 ps or less | 0.09 | 0.15 | 0.05 | `line` bench | schematic |
+| Move of `clk` over the input range, and at ss and -40 C (worst) | 1 ps or less | 0.16 | 0.31, 0.26 | 0.15 | `line` bench | schematic |
+| Receiver skew, 3 sigma of 30 mismatch samples, 200 and 400 mV a side | 4 ps or less | 14.3, 7.3 (unmet) | 26.0, 11.2 (unmet) | 9.9, 5.1 (unmet) | `rx` bench | schematic |
+| Receiver skew at ss and -40 C, 3 sigma, 200 and 400 mV a side | 4 ps or less | | 45.3, 18.2 (unmet) | | `rx` bench | schematic |
+| Receiver delay, input pins to `clk` (over the input range) | budget 200 ps at ss | 137 (133 to 157) | 169 (162 to 199) | 105 (105 to 142) | `line` bench | schematic |
+| Receiver power (over the input range) | budget 0.8 mW at tt | 2.76 (3.80 to 7.27), over budget | 2.43 (3.20 to 5.79) | 4.14 (5.86 to 10.4) | `line` bench | schematic |
+| Detector offset and dead zone, 3 sigma of 30 samples about the mean | 15 ps or less each | -5.23, 3.18 | -9.23, 4.03 | 3.67, 2.38 | `pd` bench | schematic |
+| Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 10.0 | | `pd` bench | schematic |
+| Detector offset, nominal | 5 ps or less either way | 0.19 | -2.82 | 0.72 | `pd` bench | schematic |
+| Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 22.5 | 25.4 | 18.7 | `supply` bench | schematic |
+| Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | not run yet | `steps` bench | schematic |
+| TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | not run yet | `steps` bench | schematic |
+| Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | not run yet | `steps` bench | schematic |
+| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.443 | 0.438 | not run yet | `steps` bench | schematic |
+| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.38 | 7.72 (unmet) | not run yet | `steps` bench | schematic |
+| Late captures of the code register, `ld` swept at 800 MHz, and the least margin before the fall of `rclk` | none | 0, 325 ps | 0 | not run yet | `steps` bench | schematic |
+| Spread of the delay with no code load (the bench's floor) | 0.3 ps or less | 0.003 | 0.028 | not run yet | `steps` bench | schematic |
+| Steps bench CPU time | | 3,402 s | 3,937 s | not run yet | `steps` bench | schematic |
+| Loop bench CPU time, cold start and relock run | 30 minutes a run | 1,438 s, 1,929 s | 1,422 s, 1,820 s | 1,756 s, 2,504 s | `loop` bench | schematic |
+| Model bench CPU time | | 902 s | 881 s | 917 s | `model` bench | schematic and model |
 
-The figures come from the CI run of `.ci/run` on a fresh clone of commit 75dc587 (`signoff run signoff/cosal.toml`), which took 87 minutes and 32,900 s of CPU on the 8 cores of this machine. CPU times are from a machine loaded well past its cores, so they read high against a run alone. A worst figure over several runs is given in the ss column when ss gave it. The full table of that run is its `build/signoff/cosal/spec/table.md`. The relock run now reads its lock codes mid-cycle and starts from a model lock code read the same way, so its figures are not comparable with those of earlier runs. `doc/lock-transient.png` draws that run's relock at tt against the model (`make lock-transient LOOP_RUN=build/signoff/cosal/spec/loop/tt` in the CI clone).
+Every figure is from the netlists of commit 0889b58, which the later commits change only in documents and the pending list. The loop and steps figures at tt and ss, the code sweep's figures at tt and ss, the receiver skew at ss and at ss with -40 C, and the detector's figures at ss come from `signoff sim signoff/cosal.toml BENCH --corner C` runs on that commit (`--at sweep=1` for the sweep, 30 samples for the receiver and detector). The other line figures (with the cold points), the model and supply figures, and the ff loop figures come from the CI run of `.ci/run` on a fresh clone of commit 3ee5146, read from its run folders while it ran. That run had not reached the `steps` bench at ff when this table was written, so those cells say "not run yet", and the sweep's ff figures are those of the run on commit 991e011, before the receiver's pairs were widened. The receiver skew at tt and ff, the detector's nominal offset at tt and ff and its window at ss with -40 C come from runs on the branches that built them (commits 96fa6fc and e78f763), whose netlists differ from 0889b58 in the detector's input copies and the receiver's pairs respectively, so they are approximate. The detector's 3-sigma figures at tt and ff were computed from the CI run's 30 sample logs with the statistic of the rows (mean and 3 sigma), which gives the ss figures of the `signoff sim` run exactly. The CPU times are from a machine loaded well past its cores. The receiver draws well over its 0.8 mW budget at tt since its pairs were widened for matching, and up to 7.3 mW at 1.2 V common mode, so the analog power at that end of the input range would exceed the 8 mW row, which is judged at the nominal input only. `doc/lock-transient.png` draws the relock at tt of the `signoff sim` loop run on commit 0889b58 against the model (`make lock-transient LOOP_RUN=build/signoff/cosal.sim.loop/spec/loop/tt` after that run).
 
 ### Static phase error budget at ss
 
