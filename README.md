@@ -64,7 +64,7 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Largest coarse step | | 79 | 102 | 63 | `line` bench | schematic |
 | Slowest rise and fall at `clk_smp`, fine code 8, every coarse code that crosses both levels | 150 ps or less | 96, 89 | 155, 142 (runts from code 21 at 800 MHz, unmet) | 76, 60 | `line` bench, code sweep | schematic |
 | Duty error at `clk_smp` at the codes that lock, 500 and 800 MHz (worst) | 5% or less | 4.4% | 4.9% | 3.1% | `line` bench, code sweep | schematic |
-| Duty error at `clk_smp`, ss and -40 C, 0.9 V (worst of 200 and 400 mV) | 5% or less | | 14.4% (unmet) | | `line` bench, code sweep | schematic |
+| Duty error at `clk_smp` at ss and -40 C over the input range (worst) | 5% or less | | 15.3% (unmet) | | `line` bench, code sweep | schematic |
 | Lowest peak of `clk_smp` over every code, of the supply | 90% or more | 101% | 0.6% (runts from code 20 at 800 MHz, unmet) | 101.5% | `line` bench, code sweep | schematic |
 | Receiver half-period error, code 1 and code 0 | 4 ps or less | 0.16, 0.07 | 0.07, 0.08 | 0.33, 0.28 | `line` bench | schematic |
 | Receiver half-period error over the input range, and at ss and -40 C (worst) | 4 ps or less | 0.16 | 0.08, 2.84 | 0.33 | `line` bench | schematic |
@@ -76,7 +76,7 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Receiver power (over the input range) | budget 0.8 mW at tt | 2.76 (3.80 to 7.27), over budget | 2.43 (3.20 to 5.79) | 4.14 (5.86 to 10.4) | `line` bench | schematic |
 | Detector offset and dead zone, 3 sigma of 30 samples about the mean | 15 ps or less each | -5.23, 3.18 | -9.23, 4.03 | 3.67, 2.38 | `pd` bench | schematic |
 | Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 12.4 | | `pd` bench | schematic |
-| Detector offset, nominal | 5 ps or less either way | 0.19 | -2.82 | 0.72 | `pd` bench | schematic |
+| Detector offset, nominal | 5 ps or less either way | -0.49 | -2.82 | 0.44 | `pd` bench | schematic |
 | Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 22.5 | 25.4 | 18.7 | `supply` bench | schematic |
 | Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | not run yet | `steps` bench | schematic |
 | TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | not run yet | `steps` bench | schematic |
@@ -89,7 +89,7 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Loop bench CPU time, cold start and relock run | 30 minutes a run | 1,438 s, 1,929 s | 1,422 s, 1,820 s | 1,756 s, 2,504 s | `loop` bench | schematic |
 | Model bench CPU time | | 902 s | 881 s | 917 s | `model` bench | schematic and model |
 
-Every figure is from the netlists of commit 0889b58, which the later commits change only in documents and the pending list. The loop and steps figures at tt and ss, the code sweep's figures at tt and ss, the receiver skew at ss and at ss with -40 C, and the detector's figures at ss come from `signoff sim signoff/cosal.toml BENCH --corner C` runs on that commit (`--at sweep=1` for the sweep, 30 samples for the receiver and detector). The other line figures (with the cold points), the model and supply figures, and the ff loop figures come from the CI run of `.ci/run` on a fresh clone of commit 3ee5146, read from its run folders while it ran. That run had not finished the `steps` bench at ff when this table was written, so those cells say "not run yet", and the sweep's ff figures are from the same CI run. The detector's nominal offset at tt and ff comes from the run on the branch that built it (commit e78f763, with the receiver's pairs as they were before), so it is approximate. The receiver skew at tt and ff, the detector's 3-sigma figures at tt and ff and its window at ss with -40 C were computed from the CI run's 30 sample logs with the statistic of the rows (the mean and 3 sigma), which gives the ss figures of the `signoff sim` runs exactly. The CPU times are from a machine loaded well past its cores. The receiver draws well over its 0.8 mW budget at tt since its pairs were widened for matching, and up to 7.3 mW at 1.2 V common mode, so the analog power at that end of the input range would exceed the 8 mW row, which is judged at the nominal input only. `doc/lock-transient.png` draws the relock at tt of the `signoff sim` loop run on commit 0889b58 against the model (`make lock-transient LOOP_RUN=build/signoff/cosal.sim.loop/spec/loop/tt` after that run).
+Every figure is from the netlists of commit 0889b58, which the later commits change only in documents and the pending list. The loop and steps figures at tt and ss, the code sweep's figures at tt and ss, the receiver skew at ss and at ss with -40 C, and the detector's figures at ss come from `signoff sim signoff/cosal.toml BENCH --corner C` runs on that commit (`--at sweep=1` for the sweep, 30 samples for the receiver and detector). The other line figures (with the cold points), the model and supply figures, and the ff loop figures come from the CI run of `.ci/run` on a fresh clone of commit 3ee5146, read from its run folders while it ran. That run had not finished the `steps` bench at ff when this table was written, so those cells say "not run yet", and the sweep's ff figures are from the same CI run. The receiver skew at tt and ff, the detector's 3-sigma figures at tt and ff and its window at ss with -40 C were computed from the CI run's 30 sample logs with the statistic of the rows (the mean and 3 sigma), which gives the ss figures of the `signoff sim` runs exactly. The CPU times are from a machine loaded well past its cores. The receiver draws well over its 0.8 mW budget at tt since its pairs were widened for matching, and up to 7.3 mW at 1.2 V common mode, so the analog power at that end of the input range would exceed the 8 mW row, which is judged at the nominal input only. `doc/lock-transient.png` draws the relock at tt of the `signoff sim` loop run on commit 0889b58 against the model (`make lock-transient LOOP_RUN=build/signoff/cosal.sim.loop/spec/loop/tt` after that run).
 
 ### Static phase error budget at ss
 
