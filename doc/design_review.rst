@@ -223,13 +223,13 @@ The landed register port, logic bench, fitted model, relock comparison, steps an
    * - DR31
      - The receiver's mismatch is never simulated, and a Pelgrom estimate puts its 3-sigma skew at 6 to 12 ps at 200 mV a side.
      - serious
-     - The ``rx`` bench with 30 samples. The pairs and mirrors are four times as wide, which takes the 3-sigma skew at 200 mV a side from 60.8 to 14.3 ps at tt and from 231 to 36.5 ps at ss with -40 C, at 1.7 mW more at tt. Still unmet, and pending: the pseudo-differential receiver needs a low-offset input stage or a skew trim (``doc/failures/receiver-mismatch.md``).
+     - The ``rx`` bench with 30 samples. The pairs and mirrors are four times as wide, which takes the 3-sigma skew at 200 mV a side from 60.8 to 19.6 ps at tt and from 231 to 45.3 ps at ss with -40 C (CI run of commit 3ee5146), at 1.7 mW more at tt. Still unmet, and pending: the pseudo-differential receiver needs a low-offset input stage or a skew trim (``doc/failures/receiver-mismatch.md``).
      - Rows ``rx_skew`` and ``rx_skew_cold``, and the static phase error budget in the README.
    * - DR32
      - The detector is benched with edges that the loop never gives it, and its offset depends on the slopes (-7.8 ps nominal at ss with -40 C).
      - serious
      - Each detector input passes three inverters, alike for both, whose first stage is fast against the input edge. The ``pd`` bench takes ``ref`` from a receiver with the ``clkb`` load and ``fb`` from the fine and output stages into the sampler load. The nominal offset is within 1 ps at every corner and at ss with -40 C, against 3.6 to 8.5 ps for the old input stage on the same bench (``doc/failures/detector-inputs.md``).
-     - Row ``pd_window_cold`` (10.0 ps of 15 at ss with -40 C), and ``ref_edge_ps``, ``fb_edge_ps`` and ``fb_fall_ps`` of the ``pd`` bench. With the merged receiver the 3-sigma offset and dead zone at ss read 9.2 and 4.0 ps.
+     - Row ``pd_window_cold`` (12.4 ps of 15 at ss with -40 C, CI run of commit 3ee5146), and ``ref_edge_ps``, ``fb_edge_ps`` and ``fb_fall_ps`` of the ``pd`` bench. With the merged receiver the 3-sigma offset and dead zone at ss read 9.2 and 4.0 ps.
    * - DR33
      - The ``steps`` bench judged picosecond figures with a 10 ps time step, 125 steps a cycle at 800 MHz.
      - minor
