@@ -125,10 +125,7 @@ def netlist(corner, vdd, period, sources, tdc=True):
         "Cwclk clk 0 12f",
         "Cwclkb clkb 0 12f",
         "Cwmux0 mux0 0 6f",
-        "XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 "
-        "as=0.1218 pd=1.42 ps=1.42",
-        "XMbalance_n balance clk 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 "
-        "pd=6.58 ps=6.58",
+        *blocks.detector_input("balance", "clk"),
         "XMbalance_tdc_p balance_tdc clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 "
         "ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
         "XMbalance_tdc_n balance_tdc clk 0 0 sky130_fd_pr__nfet_01v8 W=1.62 L=0.15 "
