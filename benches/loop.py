@@ -2,12 +2,10 @@
 """Closed-loop bench, cold start, and the model bench's fit."""
 
 import argparse
-import fcntl
 import os
 import pathlib
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from time import monotonic
@@ -48,10 +46,6 @@ LINE_STEP = 5e-12
 TDC_STEP = 4e-12
 DIV8_STEP = 5e-12
 SIDE_BY_SIDE = 2
-
-# The model and loop benches of one corner run the same block decks. The first to
-# reach them runs them and keeps the results here, keyed by the decks' digest.
-SHARED_BLOCKS = ROOT / "build" / "block-runs"
 
 # The model bench's fitted loops step at 2 ps. A bridge sees a crossing up to one
 # step late, so the loop bench's model runs, whose replay is held to the transistor
@@ -473,30 +467,6 @@ SOURCES = {
 }
 
 
-def shared_block_runs(work, decks):
-    """Run the block decks, or read their results where the same decks already ran.
-
-    A lock on the digest makes a second bench wait for the first one's runs
-    rather than repeat them. Returns what run_side_by_side returns, with no
-    CPU time for runs that were read.
-    """
-    key = bench.deck_digest(text for _, text, _ in decks)
-    store = SHARED_BLOCKS / key
-    SHARED_BLOCKS.mkdir(parents=True, exist_ok=True)
-    with open(SHARED_BLOCKS / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (store / "complete").exists():
-            log(f"block decks identical to those already run in {store}, read from there")
-            return {name: (store / name, (store / name / "ngspice.log").read_text(), 0.0)
-                    for name, _, _ in decks}, 0.0
-        done, cpu = run_side_by_side(work, [(name, text) for name, text, _ in decks])
-        shutil.rmtree(store, ignore_errors=True)
-        for name, (folder, _, _) in done.items():
-            shutil.copytree(folder, store / name)
-        (store / "complete").write_text(f"{cpu:.1f} s of CPU in {work}\n")
-    return done, cpu
-
-
 def fit_blocks(corner, vdd, work, bench_name):
     """Run the block benches two at a time and fit the stand-ins.
 
@@ -505,7 +475,7 @@ def fit_blocks(corner, vdd, work, bench_name):
     """
     decks = block_decks(corner, vdd)
     log(f"block benches at {corner}: {', '.join(name for name, *_ in decks)}")
-    done, cpu = shared_block_runs(work, decks)
+    done, cpu = run_side_by_side(work, [(name, text) for name, text, _ in decks])
     waves = {name: wave for name, _, wave in decks}
 
     # Read the figures and fit

@@ -1,6 +1,5 @@
 """Shared parts of the command benches: corner, work folder, deck text and ngspice."""
 
-import hashlib
 import os
 import pathlib
 import re
@@ -73,31 +72,6 @@ def models(corner, vdd):
 def cells(names):
     """Include lines for the project's schematics, when signoff gives none."""
     return [f".include {ROOT / 'spice' / f'cosal_{name}.sp'}" for name in names]
-
-
-def deck_digest(texts):
-    """A digest of deck texts, each included file taken by its contents, not its path.
-
-    Decks that differ only in where their includes lie, or in the comment
-    lines of an included file, get the same digest. Files that an included
-    file includes in turn are taken by their paths.
-    """
-    digest = hashlib.sha256(SPICEINIT.encode())
-    for text in texts:
-        for line in text.splitlines():
-            found = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-            if not found:
-                digest.update(line.encode() + b"\n")
-                continue
-            path = pathlib.Path(found.group(1).strip("'\""))
-            try:
-                included = path.read_text(errors="replace").splitlines()
-            except OSError as error:
-                raise measure.MeasureError(f"cannot read the included {path}: {error}") from error
-            lines = [line for line in included if not line.lstrip().startswith("*")]
-            digest.update(hashlib.sha256("\n".join(lines).encode()).digest())
-        digest.update(b"\0")
-    return digest.hexdigest()
 
 
 def analysis_seconds(text):
