@@ -43,7 +43,7 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 |---|---|---|---|---|---|---|
 | Lock after reset release, 800 MHz | 256 cycles or less | 103 | 98 | 103 | `loop` bench, cold start | schematic |
 | Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 2.89 | 4.92 | 2.01 | `loop` bench, cold start | schematic |
-| Peak phase error over the last 32 locked cycles | | 6.96 | 5.25 | 2.01AK | `loop` bench, cold start | schematic |
+| Peak phase error over the last 32 locked cycles | | 6.96 | 5.25 | 2.01 | `loop` bench, cold start | schematic |
 | Fall at `clk_smp` less half a period after the rise, in lock | | -52.0 | -49.0 | -39.3 | `loop` bench, cold start | schematic |
 | Rise of `clkb` against half a period after `clk`, in lock | 4 ps or less | 1.32 | 1.37 | 1.39 | `loop` bench, cold start | schematic |
 | Analog power, 800 MHz, locked | 8 mW or less at tt | 7.32 | 6.67 | 9.00 | `loop` bench, cold start | schematic |
