@@ -194,7 +194,7 @@ With the deck parameter `sweep` at 1, it also steps the codes in one transient a
 | `smp_duty_error_800_pct`, `smp_duty_error_500_pct`, `smp_duty_error_max_pct` | largest fall less half a period after the rise, as a magnitude in percent of the period, over the codes that lock |
 | `smp_peak_min_pct`, `smp_dip_min_pct` | lowest peak and least fall below the supply of `clk_smp` over every code, in percent of the supply |
 
-A crossing is taken only where the waveform shows it, so a runt reads as an edge of a whole period or a duty error of 100% and fails its row without voiding the run. The sweep runs at the three corners and at every cold input point (`doc/failures/sampler-edges.md`).
+A crossing is taken only where the waveform shows it, so a runt reads as an edge of a whole period or a duty error of 100% and fails its row without voiding the run. A missing supply, tap or `clk_smp` vector, or a tap that never rises, leaves every sweep figure unprinted, so the rows fail. The sweep runs at the three corners and at every cold input point (`doc/failures/sampler-edges.md`). The sweep's measurement is `benches/line_sweep.ctl`, which the deck sources after each pass and the unit tests run on ideal waveforms (`tests/cases/line_sweep.sp`).
 
 ## Receiver bench
 
