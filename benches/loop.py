@@ -37,10 +37,14 @@ RELOCK_CYCLES = 160
 PCLK_PERIOD = 5e-9
 
 # Model bench: the fitted loop's frequencies, and the block benches' periods and steps.
-# The line runs at 500 MHz because at ss and 800 MHz the high pulse of a tap past
-# about 20 stages is too short to pass the multiplexer whole.
+# The coarse table is measured at 500 MHz, because at ss and 800 MHz the high pulse
+# of a tap past about 20 stages is too short to pass the multiplexer whole. The fine
+# table is measured again at each fitted loop's own frequency, because at ss and
+# 800 MHz the fine stage's output still settles from the pulse before, which moves
+# its delay against the one at 500 MHz.
 MODEL_FREQUENCIES = [500e6, 800e6]
-LINE_PERIOD = 1 / 500e6
+LINE_FREQUENCY = 500e6
+LINE_PERIOD = 1 / LINE_FREQUENCY
 BLOCK_PERIOD = 1 / 800e6
 LINE_STEP = 5e-12
 TDC_STEP = 4e-12
@@ -381,18 +385,40 @@ def single_run(args):
 
 # Model bench: block benches, fit and the fitted behavioural loop
 
-def block_decks(corner, vdd):
-    """The block benches of the fit, longest first, each as (name, deck text, waves)."""
+def fine_name(frequency):
+    return f"fine{frequency / 1e6:g}"
+
+
+def fine_skip(frequency):
+    """Cycles each fine code runs before the measured one.
+
+    At ss and 800 MHz the first edge after a fine code change still carries
+    the pulse before, at the old code (1.2 ps at fine code 14), so the sweeps
+    above 500 MHz measure each code's second cycle, which follows an edge at
+    the same code as in the loop. At 500 MHz the two cycles differ by 0.07 ps
+    or less.
+    """
+    return 0 if frequency == LINE_FREQUENCY else 1
+
+
+def block_decks(corner, vdd, frequencies):
+    """The block benches of the fit, longest first, each as (name, deck text, waves).
+
+    The line runs every coarse code at 500 MHz and every fine code at each
+    of the given frequencies.
+    """
     models, from_signoff = bench.models(corner, vdd)
     cells = [] if from_signoff else bench.cells(BLOCKS)
     solver = [".options klu"]
-    return [
-        ("coarse", *blocks.line_deck("Cosal model fit, line, every coarse code",
-                                     solver + models + cells, vdd, LINE_PERIOD,
-                                     blocks.coarse_settings(), LINE_STEP)),
-        ("fine", *blocks.line_deck("Cosal model fit, line, every fine code",
-                                   solver + models + cells, vdd, LINE_PERIOD,
-                                   blocks.fine_settings(), LINE_STEP)),
+    decks = [("coarse", *blocks.line_deck("Cosal model fit, line, every coarse code",
+                                          solver + models + cells, vdd, LINE_PERIOD,
+                                          blocks.coarse_settings(), LINE_STEP))]
+    for frequency in frequencies:
+        decks.append((fine_name(frequency), *blocks.line_deck(
+            f"Cosal model fit, line, every fine code, {frequency / 1e6:g} MHz",
+            solver + models + cells, vdd, 1 / frequency, blocks.fine_settings(), LINE_STEP,
+            fine_skip(frequency))))
+    return decks + [
         ("div8", *blocks.div8_deck("Cosal model fit, divider timing", models + cells, vdd,
                                    BLOCK_PERIOD, DIV8_STEP)),
         ("tdc", *blocks.tdc_deck("Cosal model fit, TDC sampling instant",
@@ -451,11 +477,14 @@ SOURCES = {
     "fit_tap_step_mean_ps": "line block bench, every coarse code",
     "fit_tap_step_min_ps": "line block bench, every coarse code",
     "fit_tap_step_max_ps": "line block bench, every coarse code",
-    "fit_fine_lsb_ps": "line block bench, every fine code",
-    "fit_fine_range_ps": "line block bench, every fine code",
+    "fit_fine_lsb_ps": "line block bench, every fine code, 500 MHz",
+    "fit_fine_range_ps": "line block bench, every fine code, 500 MHz",
+    "fit_fine_lsb_800_ps": "line block bench, every fine code, 800 MHz",
+    "fit_fine_range_800_ps": "line block bench, every fine code, 800 MHz",
     "fit_mux_delay_ps": "line block bench, every coarse code",
-    "fit_outbuf_delay_ps": "line block bench, every fine code",
-    "fit_outbuf_edge_ps": "line block bench, every fine code",
+    "fit_outbuf_delay_ps": "line block bench, every fine code, 500 MHz",
+    "fit_outbuf_delay_800_ps": "line block bench, every fine code, 800 MHz",
+    "fit_outbuf_edge_ps": "line block bench, every fine code, 500 MHz",
     "fit_rx_delay_ps": "line block bench",
     "fit_rx_skew_ps": "line block bench",
     "fit_tdc_delay_ps": "TDC block bench",
@@ -467,13 +496,17 @@ SOURCES = {
 }
 
 
-def fit_blocks(corner, vdd, work, bench_name):
-    """Run the block benches two at a time and fit the stand-ins.
+def fit_blocks(corner, vdd, work, bench_name, frequencies):
+    """Run the block benches two at a time and fit the stand-ins at each frequency.
 
-    Returns the fitted parameter file, the fitted parameters and the CPU
-    seconds; raises MeasureError when a bench fails or a figure is missing.
+    The stand-ins of every frequency share the tap, multiplexer, TDC,
+    detector and divider figures, and each takes the fine and output stage
+    tables measured at its own frequency. Returns the fitted parameter files
+    and parameters, each a dict by frequency, and the CPU seconds; raises
+    MeasureError when a bench fails or a figure is missing.
     """
-    decks = block_decks(corner, vdd)
+    measured = [LINE_FREQUENCY] + [f for f in frequencies if f != LINE_FREQUENCY]
+    decks = block_decks(corner, vdd, measured)
     log(f"block benches at {corner}: {', '.join(name for name, *_ in decks)}")
     done, cpu = run_side_by_side(work, [(name, text) for name, text, _ in decks])
     waves = {name: wave for name, _, wave in decks}
@@ -481,9 +514,13 @@ def fit_blocks(corner, vdd, work, bench_name):
     # Read the figures and fit
     coarse = blocks.read_line(done["coarse"][0] / "line.txt", waves["coarse"], vdd,
                               LINE_PERIOD, blocks.coarse_settings())
-    fine = blocks.read_line(done["fine"][0] / "line.txt", waves["fine"], vdd,
-                            LINE_PERIOD, blocks.fine_settings())
-    line = fit.line_tables(coarse, fine, LINE_PERIOD)
+    fines = {}
+    for frequency in measured:
+        name = fine_name(frequency)
+        fines[frequency] = blocks.read_line(done[name][0] / "line.txt", waves[name], vdd,
+                                            1 / frequency, blocks.fine_settings(),
+                                            fine_skip(frequency))
+    line = fit.line_tables(coarse, fines[LINE_FREQUENCY], LINE_PERIOD)
     instant, width, samples = blocks.read_tdc(done["tdc"][0] / "tdc.txt", waves["tdc"],
                                               vdd, BLOCK_PERIOD)
     log(f"TDC: sampling instant {instant * 1e12:.1f} ps after clkb, within "
@@ -496,17 +533,26 @@ def fit_blocks(corner, vdd, work, bench_name):
     log(f"divider: capture {divider['capture'] * 1e12:.1f} ps after the clock edge, "
         f"within {abs(divider['capture_width']) * 1e12:.1f} ps, over "
         f"{divider['cycles']} controller cycles")
-    params = fit.parameters(line, instant, thresholds, divider)
+    log(f"tap table the median of {len(coarse) + len(fines[LINE_FREQUENCY])} settings at "
+        f"{LINE_FREQUENCY / 1e6:g} MHz; stand-in path against each coarse code's own, at most "
+        f"{line['residual'] * 1e12:.2f} ps apart")
 
-    # Write the fitted parameters
-    params_path = work / "cosal_params_fitted.sp"
-    fit.write_params(params_path, params, corner, f"the {bench_name} bench "
-                     "(benches/loop.py) from its block benches")
-    log(f"fitted parameters in {params_path}")
-    log(f"fine table at coarse code {line['fine_coarse']}, tap table the median of "
-        f"{len(coarse) + len(fine)} settings; stand-in path against each coarse code's own, "
-        f"at most {line['residual'] * 1e12:.2f} ps apart")
-    return params_path, params, cpu
+    # Fit and write the parameters of each frequency
+    paths, params = {}, {}
+    for frequency in frequencies:
+        mhz = f"{frequency / 1e6:g}"
+        tables = dict(line)
+        if frequency != LINE_FREQUENCY:
+            tables.update(fit.fine_table(fines[frequency], line, 1 / frequency))
+        params[frequency] = fit.parameters(tables, instant, thresholds, divider)
+        paths[frequency] = work / f"cosal_params_fitted_{mhz}.sp"
+        fit.write_params(paths[frequency], params[frequency], corner,
+                         f"the {bench_name} bench (benches/loop.py) from its block benches, "
+                         f"with the fine table at {mhz} MHz")
+        fine = [value * 1e12 for value in tables["fine_rise"]]
+        log(f"fitted parameters for {mhz} MHz in {paths[frequency]}; fine table at coarse "
+            f"code {tables['fine_coarse']}, rise {fine[0]:.2f} to {fine[-1]:.2f} ps")
+    return paths, params, cpu
 
 
 def fit_run(args):
@@ -520,12 +566,20 @@ def fit_run(args):
         return 1
 
     try:
-        params_path, params, cpu = fit_blocks(corner, vdd, work, "model")
+        params_paths, params, cpu = fit_blocks(corner, vdd, work, "model", MODEL_FREQUENCIES)
     except measure.MeasureError as problem:
         log(f"block benches failed: {problem}")
         return 1
 
-    figures = fit.figures(params)
+    # Print the fit at 500 MHz, and the fine and output stage at 800 MHz
+    figures = fit.figures(params[LINE_FREQUENCY])
+    for frequency in MODEL_FREQUENCIES:
+        if frequency == LINE_FREQUENCY:
+            continue
+        mhz = f"{frequency / 1e6:g}"
+        other = fit.figures(params[frequency])
+        for name in ("fit_fine_lsb_ps", "fit_fine_range_ps", "fit_outbuf_delay_ps"):
+            figures[name.replace("_ps", f"_{mhz}_ps")] = other[name]
     for name, value in figures.items():
         log(f"{name} is from the {SOURCES[name]}, schematic, {corner}")
         print(f"{name} = {value:.2f}")
@@ -534,9 +588,9 @@ def fit_run(args):
     jobs = []
     for frequency in MODEL_FREQUENCIES:
         run = argparse.Namespace(
-            corner=corner, frequency=frequency, model=True, transistor=[], params=params_path,
-            power_up=False, edge=args.edge, start=args.start, step=FIT_LOOP_STEP,
-            max_cycles=args.max_cycles, codes=args.codes, hold_lock=True)
+            corner=corner, frequency=frequency, model=True, transistor=[],
+            params=params_paths[frequency], power_up=False, edge=args.edge, start=args.start,
+            step=FIT_LOOP_STEP, max_cycles=args.max_cycles, codes=args.codes, hold_lock=True)
         name = f"model{frequency / 1e6:g}"
         jobs.append((name, deck(run, vdd, vvp, work / name)))
         (work / name).mkdir(exist_ok=True)
@@ -649,9 +703,10 @@ def loop_run(args):
     if cold_vvp is None:
         return 1
     try:
-        params_path, _, fit_cpu = fit_blocks(corner, vdd, work, "loop")
+        params_paths, _, fit_cpu = fit_blocks(corner, vdd, work, "loop", [frequency])
         model = argparse.Namespace(
-            corner=corner, frequency=frequency, model=True, transistor=[], params=params_path,
+            corner=corner, frequency=frequency, model=True, transistor=[],
+            params=params_paths[frequency],
             power_up=False, edge=args.edge, start=args.start, step=1e-12,
             max_cycles=args.max_cycles, codes=True, hold_lock=True)
         (work / "model").mkdir(exist_ok=True)

@@ -12,10 +12,14 @@ START = 0.2e-9
 INPUT_EDGE = 60e-12 / 0.6
 TAPS = ["clk"] + [f"tap{i}" for i in range(1, 32)]
 
-# Line: each code setting is held for LINE_HOLD cycles after LINE_SETTLE
+# Line: each code setting is held for LINE_HOLD cycles, and as many more as a deck
+# skips before its measured cycle, after LINE_SETTLE
 LINE_SETTLE = 3
 LINE_HOLD = 2
 LINE_READY = 0.2e-9
+
+# Run on past the last setting, so that its edge still reaches the last tap at ss
+LINE_TAIL = 4e-9
 FINE_COARSE = 1
 
 # TDC: tap edges 20 ps apart, slipping 4 ps a cycle against clkb
@@ -116,26 +120,27 @@ def fine_settings():
     return [(FINE_COARSE, fine) for fine in range(16)]
 
 
-def change_time(number, period):
-    return START + (LINE_SETTLE + LINE_HOLD * number) * period
+def change_time(number, period, skip=0):
+    return START + (LINE_SETTLE + (LINE_HOLD + skip) * number) * period
 
 
-def line_deck(title, models, vdd, period, settings, step):
+def line_deck(title, models, vdd, period, settings, step, skip=0):
     """The delay path as cosal_analog places it, with the codes held from sources.
 
     Every tap carries a copy of the TDC's sense inputs, clkb the TDC's clock
     gate and latch inputs, and the multiplexer output the code register's
-    retime clock input, so each block sees its next stage.
+    retime clock input, so each block sees its next stage. Each setting is
+    held for skip more cycles than LINE_HOLD.
     """
     changes = {f"sel{i}": [] for i in range(32)}
     changes.update({f"ftq{i}": [] for i in range(15)})
     for number, (coarse, fine) in enumerate(settings):
-        when = change_time(number, period)
+        when = change_time(number, period, skip)
         for i in range(32):
             changes[f"sel{i}"].append((when, int(i == coarse)))
         for i in range(15):
             changes[f"ftq{i}"].append((when, int(i < fine)))
-    stop = change_time(len(settings), period)
+    stop = change_time(len(settings), period, skip) + LINE_TAIL
     lines = [title, ""] + list(models)
     lines += ["", "Vsupply vdd 0 {vdd}", ""] + forwarded_clock(period) + [
         "",
@@ -182,13 +187,13 @@ def line_deck(title, models, vdd, period, settings, step):
     return "\n".join(lines) + "\n", waves
 
 
-def read_line(path, waves, vdd, period, settings):
+def read_line(path, waves, vdd, period, settings, skip=0):
     """Edge times through the line bench, one record for each code setting.
 
     In each setting, the first edge to reach the selected input once the
-    codes have settled is followed to clk_smp, and back to the clk edge and
-    input edge that launched it, rising and falling. The path must end
-    before the next code change.
+    codes have settled and skip more cycles have passed is followed to
+    clk_smp, and back to the clk edge and input edge that launched it,
+    rising and falling. The path must end before the next code change.
     """
     time, values = measure.read_wrdata(path, vectors=waves)
     trace = dict(zip(waves, values))
@@ -197,8 +202,8 @@ def read_line(path, waves, vdd, period, settings):
     taps = [trace[f"v({tap})"] for tap in TAPS]
     records = []
     for number, (coarse, fine) in enumerate(settings):
-        ready = change_time(number, period) + LINE_READY
-        deadline = change_time(number + 1, period)
+        ready = change_time(number, period, skip) + skip * period + LINE_READY
+        deadline = change_time(number + 1, period, skip)
         selected = trace["v(mux0)"] if coarse == 0 else taps[coarse]
         record = {"coarse": coarse, "fine": fine}
         after = ready

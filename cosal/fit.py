@@ -37,21 +37,18 @@ def line_tables(coarse_records, fine_records, period):
     """Tap, multiplexer, fine, output stage and receiver figures from the line bench.
 
     coarse_records hold every coarse code at fine 0 and fine_records every
-    fine code at one coarse code, as read_line returns them. Every table is
-    built so that the stand-in path, clk to the selected tap, through the
-    multiplexer and fine stage to clk_smp, adds up to the measured path.
+    fine code at one coarse code, as read_line returns them, both at period.
+    Every table is built so that the stand-in path, clk to the selected tap,
+    through the multiplexer and fine stage to clk_smp, adds up to the
+    measured path.
     """
     codes = sorted(record["coarse"] for record in coarse_records)
     if codes != list(range(32)) or any(record["fine"] for record in coarse_records):
         raise MeasureError("the coarse sweep must hold codes 0 to 31 at fine code 0")
-    fines = sorted(record["fine"] for record in fine_records)
-    coarse_of_fine = {record["coarse"] for record in fine_records}
-    if fines != list(range(16)) or len(coarse_of_fine) != 1:
-        raise MeasureError("the fine sweep must hold fine codes 0 to 15 at one coarse code")
+    _fine_codes(fine_records)
     coarse_records = sorted(coarse_records, key=lambda record: record["coarse"])
-    fine_records = sorted(fine_records, key=lambda record: record["fine"])
     half = period / 2
-    tables = {"fine_coarse": coarse_of_fine.pop()}
+    tables = {}
 
     for sense in ("rise", "fall"):
         # Stage delays, the median over every setting
@@ -69,16 +66,8 @@ def line_tables(coarse_records, fine_records, period):
                    SHORTEST, half)
             for record in coarse_records]
 
-        # Output stage at fine code 0, and the fine table from the selected tap
-        first = fine_records[0][sense]
-        outbuf = _check(f"outbuf {sense}", first["sampler"] - first["fine"], SHORTEST, half)
-        mux = first["mux"] - first["selected"]
-        tables[f"outbuf_{sense}"] = outbuf
-        tables[f"fine_{sense}"] = [
-            _check(f"fine code {record['fine']} {sense}",
-                   record[sense]["sampler"] - record[sense]["selected"] - mux - outbuf,
-                   SHORTEST, half)
-            for record in fine_records]
+    # Fine stage and output stage at the same frequency
+    tables.update(fine_table(fine_records, tables, period))
 
     # Receiver, from every setting
     records = coarse_records + fine_records
@@ -88,10 +77,6 @@ def line_tables(coarse_records, fine_records, period):
     tables["rx_skew"] = _check("rx skew", _median(
         [record["rise"]["complement"] - record["rise"]["taps"][0] - half
          for record in records], "rx skew"), -half / 2, half / 2)
-    tables["outbuf_edge"] = _check("outbuf rise edge", fine_records[0]["rise"]["edge"],
-                                   SHORTEST, half)
-    tables["outbuf_edge_fall"] = _check("outbuf fall edge", fine_records[0]["fall"]["edge"],
-                                        SHORTEST, half)
 
     # Compare the stand-in path with every coarse setting's own clk_smp
     rise_reach = np.concatenate(([0.0], np.cumsum(tables["coarse_rise"])))
@@ -101,6 +86,48 @@ def line_tables(coarse_records, fine_records, period):
              tables["fine_rise"][0] + tables["outbuf_rise"]))
         for record in coarse_records)
     return tables
+
+
+def _fine_codes(fine_records):
+    """The coarse code of a fine sweep, which must hold fine codes 0 to 15 at one coarse code."""
+    fines = sorted(record["fine"] for record in fine_records)
+    coarse = {record["coarse"] for record in fine_records}
+    if fines != list(range(16)) or len(coarse) != 1:
+        raise MeasureError("the fine sweep must hold fine codes 0 to 15 at one coarse code")
+    return coarse.pop()
+
+
+def fine_table(fine_records, tables, period):
+    """Fine and output stage tables from a fine sweep at period.
+
+    tables holds the tap and multiplexer tables of line_tables. Each fine
+    code's delay is what is left of the path measured from clk to clk_smp at
+    the sweep's coarse code once the tap and multiplexer tables and the
+    output stage are taken off, so the stand-in path there adds up to the
+    path measured at this frequency.
+    """
+    coarse = _fine_codes(fine_records)
+    fine_records = sorted(fine_records, key=lambda record: record["fine"])
+    half = period / 2
+    result = {"fine_coarse": coarse}
+    for sense in ("rise", "fall"):
+        reach = np.concatenate(([0.0], np.cumsum(tables[f"coarse_{sense}"])))
+        before = reach[coarse] + tables[f"mux_{sense}"][coarse]
+
+        # Output stage at fine code 0
+        first = fine_records[0][sense]
+        outbuf = _check(f"outbuf {sense}", first["sampler"] - first["fine"], SHORTEST, half)
+        result[f"outbuf_{sense}"] = outbuf
+        result[f"fine_{sense}"] = [
+            _check(f"fine code {record['fine']} {sense}",
+                   record[sense]["sampler"] - record[sense]["taps"][0] - before - outbuf,
+                   SHORTEST, half)
+            for record in fine_records]
+    result["outbuf_edge"] = _check("outbuf rise edge", fine_records[0]["rise"]["edge"],
+                                   SHORTEST, half)
+    result["outbuf_edge_fall"] = _check("outbuf fall edge", fine_records[0]["fall"]["edge"],
+                                        SHORTEST, half)
+    return result
 
 
 def parameters(line, tdc_instant, pd_thresholds, divider):

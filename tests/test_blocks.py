@@ -62,11 +62,16 @@ def level_at(edges, first, when):
 LINE_PERIOD = 2 * NS
 LINE_STOP = 18 * NS
 LINE_SETTINGS = [(31, 3), (0, 9), (20, 12)]
-CLK_RISES = [(1 + 2 * k) * NS for k in range(9)]
-CLK_FALLS = [(2 + 2 * k) * NS for k in range(9)]
+CLK_RISES = [(1 + 2 * k) * NS for k in range(13)]
+CLK_FALLS = [(2 + 2 * k) * NS for k in range(13)]
 
 
-def line_waves(swap_inputs=False, drop_sampler=None):
+def line_waves(swap_inputs=False, drop_sampler=None, skip=0, memory=0.0):
+    """The line bench's waves, each setting held for skip more cycles.
+
+    With memory, the fine stage's delay moves by that much for each fine
+    code that the edge before it of the same sense was taken at above its own.
+    """
     waves = {"v(clk)": (CLK_RISES, CLK_FALLS)}
     for i in range(1, 32):
         waves[f"v(tap{i})"] = ([t + 65 * i * PS for t in CLK_RISES],
@@ -76,11 +81,12 @@ def line_waves(swap_inputs=False, drop_sampler=None):
     clkb = ([t + 3 * PS for t in CLK_FALLS], [t - 2 * PS for t in CLK_RISES])
 
     # Follow the selected input through the multiplexer, setting by setting
-    changes = [blocks.change_time(number, LINE_PERIOD) for number in range(len(LINE_SETTINGS))]
+    changes = [blocks.change_time(number, LINE_PERIOD, skip)
+               for number in range(len(LINE_SETTINGS))]
     mux = []
     for number, (coarse, fine) in enumerate(LINE_SETTINGS):
         start = changes[number] if number else 0.0
-        end = changes[number + 1] if number + 1 < len(changes) else LINE_STOP
+        end = changes[number + 1] if number + 1 < len(changes) else line_stop(skip)
         rises, falls = waves["v(mux0)"] if coarse == 0 else waves[f"v(tap{coarse})"]
         level = level_at(rises + falls, 0, start)
         if mux and mux[-1][1] != level:
@@ -89,8 +95,15 @@ def line_waves(swap_inputs=False, drop_sampler=None):
                 if start < when < end]
     mux_rises = [when + 100 * PS for when, rising, _ in mux if rising]
     mux_falls = [when + 90 * PS for when, rising, _ in mux if not rising]
-    fine_falls = [when + (250 + 10 * fine) * PS for when, rising, fine in mux if rising]
-    fine_rises = [when + (220 + 5 * fine) * PS for when, rising, fine in mux if not rising]
+    before = {0: LINE_SETTINGS[0][1], 1: LINE_SETTINGS[0][1]}
+    fine_falls, fine_rises = [], []
+    for when, rising, fine in mux:
+        held = memory * (before[rising] - fine)
+        before[rising] = fine
+        if rising:
+            fine_falls.append(when + (250 + 10 * fine) * PS + held)
+        else:
+            fine_rises.append(when + (220 + 5 * fine) * PS + held)
     sampler_rises = [t + 120 * PS for t in fine_falls]
     sampler_falls = [t + 80 * PS for t in fine_rises]
     if drop_sampler:
@@ -112,14 +125,18 @@ def line_waves(swap_inputs=False, drop_sampler=None):
     return traces
 
 
+def line_stop(skip):
+    return LINE_STOP + 8 * NS * skip
+
+
 def line_names():
     return ["v(in_p)", "v(in_n)", "v(clkb)", "v(mux0)"] + \
         [f"v({tap})" for tap in blocks.TAPS] + ["v(mux_out)", "v(fine_out)", "v(clk_smp)"]
 
 
-def write_line(path, traces, names=None):
+def write_line(path, traces, names=None, skip=0):
     names = names or line_names()
-    return write_waves(path, names, [traces[name] for name in names], LINE_STOP)
+    return write_waves(path, names, [traces[name] for name in names], line_stop(skip))
 
 
 def expected_line():
@@ -171,6 +188,20 @@ def test_line_delays_differ_by_edge(tmp_path):
     assert first["fall"]["sampler"] - first["fall"]["selected"] == pytest.approx(315 * PS)
     assert second["rise"]["sampler"] - second["rise"]["input"] == pytest.approx(640 * PS)
     assert second["fall"]["sampler"] - second["fall"]["input"] == pytest.approx(510 * PS)
+
+
+def test_line_skip_reads_the_edge_after_one_at_the_same_code(tmp_path):
+    paths = {}
+    for skip in (0, 1):
+        path = write_line(tmp_path / f"line{skip}.txt", line_waves(skip=skip, memory=2 * PS),
+                          skip=skip)
+        records = blocks.read_line(path, line_names(), VDD, LINE_PERIOD, LINE_SETTINGS, skip)
+        paths[skip] = [(record[sense]["sampler"] - record[sense]["selected"]) / PS
+                       for record in records for sense in ("rise", "fall")]
+
+    # The first cycle after a change carries the old code, the second does not
+    assert paths[0] == pytest.approx([400, 315, 448, 333, 490, 360], abs=0.01)
+    assert paths[1] == pytest.approx([400, 315, 460, 345, 490, 360], abs=0.01)
 
 
 def test_line_swapped_inputs_move_the_input_edge_by_half_a_period(tmp_path):

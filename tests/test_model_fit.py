@@ -145,11 +145,11 @@ FINE = [100 * PS + code * 9 * PS for code in range(16)]
 
 
 def record(coarse, fine_code, fine_table=FINE, start=5 * NS, mux=110 * PS, outbuf=120 * PS,
-           skew=2 * PS):
+           skew=2 * PS, period=PERIOD):
     """Edge times of a line whose figures are the tables above."""
     entry = {"coarse": coarse, "fine": fine_code}
     for sense, stages in (("rise", STAGE), ("fall", FALL)):
-        clock = start + (0 if sense == "rise" else PERIOD / 2)
+        clock = start + (0 if sense == "rise" else period / 2)
         taps = clock + np.concatenate(([0.0], np.cumsum(stages)))
         selected = taps[coarse]
         extra = 30 * PS if coarse else -10 * PS
@@ -157,7 +157,7 @@ def record(coarse, fine_code, fine_table=FINE, start=5 * NS, mux=110 * PS, outbu
         fine_time = mux_time + fine_table[fine_code]
         entry[sense] = {"input": clock - 190 * PS, "taps": taps, "selected": selected,
                         "mux": mux_time, "fine": fine_time, "sampler": fine_time + outbuf,
-                        "complement": clock + PERIOD / 2 + skew, "edge": 110 * PS}
+                        "complement": clock + period / 2 + skew, "edge": 110 * PS}
     return entry
 
 
@@ -209,6 +209,82 @@ def test_line_tables_with_a_negative_delay_fail():
     coarse[3]["rise"]["mux"] = coarse[3]["rise"]["taps"][0]
     with pytest.raises(MeasureError):
         fit.line_tables(coarse, fine, PERIOD)
+
+
+# Fine table at the fitted loop's own frequency
+
+SLOW = 2 * NS
+FINE_800 = [104 * PS + code * 9.6 * PS for code in range(16)]
+
+
+def line_500():
+    return fit.line_tables([record(code, 0, period=SLOW) for code in range(32)],
+                           [record(1, code, period=SLOW) for code in range(16)], SLOW)
+
+
+def sweep_800(table=FINE_800, **changes):
+    return [record(1, code, table, outbuf=126 * PS, **changes) for code in range(16)]
+
+
+def test_fine_table_at_800_known_answer():
+    line = line_500()
+    tables = fit.fine_table(sweep_800(), line, PERIOD)
+    assert tables["fine_rise"] == pytest.approx(FINE_800, abs=1e-16)
+    assert tables["fine_fall"] == pytest.approx(FINE_800, abs=1e-16)
+    assert tables["outbuf_rise"] == pytest.approx(126 * PS)
+    assert tables["outbuf_fall"] == pytest.approx(126 * PS)
+    assert tables["fine_coarse"] == 1
+    assert line["fine_rise"] == pytest.approx(FINE, abs=1e-16)
+    assert line["outbuf_rise"] == pytest.approx(120 * PS)
+
+
+def test_fine_table_at_800_carries_the_whole_path():
+    slower = fit.fine_table(sweep_800(mux=113 * PS), line_500(), PERIOD)
+    assert slower["fine_rise"] == pytest.approx([x + 3 * PS for x in FINE_800], abs=1e-16)
+    assert slower["fine_fall"] == pytest.approx([x + 3 * PS for x in FINE_800], abs=1e-16)
+
+
+def test_fine_table_follows_the_code_not_the_order():
+    swapped = list(FINE_800)
+    swapped[3], swapped[4] = swapped[4], swapped[3]
+    records = sweep_800(swapped)
+    records.reverse()
+    tables = fit.fine_table(records, line_500(), PERIOD)
+    assert tables["fine_rise"][3] == pytest.approx(FINE_800[4])
+    assert tables["fine_rise"][4] == pytest.approx(FINE_800[3])
+    assert tables["fine_rise"][5:] == pytest.approx(FINE_800[5:], abs=1e-16)
+
+
+def test_each_frequency_takes_its_own_fine_table():
+    line = line_500()
+    slow = fit.parameters(line, 185 * PS, (-3 * PS, 1 * PS, 300 * PS), DIVIDER)
+    fast = fit.parameters({**line, **fit.fine_table(sweep_800(), line, PERIOD)}, 185 * PS,
+                          (-3 * PS, 1 * PS, 300 * PS), DIVIDER)
+    assert [slow[f"fine_rise{code}"] for code in range(16)] == pytest.approx(FINE, abs=1e-16)
+    assert [fast[f"fine_rise{code}"] for code in range(16)] == pytest.approx(FINE_800,
+                                                                             abs=1e-16)
+    assert slow["outbuf_delay"] == pytest.approx(120 * PS)
+    assert fast["outbuf_delay"] == pytest.approx(126 * PS)
+    differ = {name for name in slow if slow[name] != pytest.approx(fast[name], abs=1e-16)}
+    assert differ == {f"fine_rise{code}" for code in range(16)} | \
+        {f"fine_fall{code}" for code in range(16)} | {"outbuf_delay", "outbuf_fall"}
+
+
+@pytest.mark.parametrize("records", [
+    [],
+    sweep_800()[:15],
+    sweep_800()[:8] + [record(2, code, FINE_800, outbuf=126 * PS) for code in range(8, 16)],
+], ids=["no sweep", "a code missing", "two coarse codes"])
+def test_fine_table_with_a_missing_input_fails(records):
+    with pytest.raises(MeasureError):
+        fit.fine_table(records, line_500(), PERIOD)
+
+
+def test_fine_table_with_a_garbled_edge_fails():
+    records = sweep_800()
+    records[6]["fall"]["sampler"] = records[6]["fall"]["taps"][0]
+    with pytest.raises(MeasureError):
+        fit.fine_table(records, line_500(), PERIOD)
 
 
 # Parameters and their file
