@@ -389,16 +389,21 @@ def fine_name(frequency):
     return f"fine{frequency / 1e6:g}"
 
 
-def fine_skip(frequency):
-    """Cycles each fine code runs before the measured one.
+def fine_form(frequency):
+    """Cycles each fine code runs before the measured one, and the tracking form.
 
-    At ss and 800 MHz the first edge after a fine code change still carries
-    the pulse before, at the old code (1.2 ps at fine code 14), so the sweeps
-    above 500 MHz measure each code's second cycle, which follows an edge at
-    the same code as in the loop. At 500 MHz the two cycles differ by 0.07 ps
-    or less.
+    The sweeps above 500 MHz are where the loop bench's relock runs, so they
+    are measured as the loop tracks. At ss and 800 MHz the first edge after a
+    fine code change still carries the pulse before, at the old code (1.2 ps
+    at fine code 14), so they measure each code's second cycle, and they place
+    the real TDC, gated off, and the real code register, in place of the
+    copies of their inputs. With the copies the path at ss read 2.5 ps longer
+    and clkb 1.5 ps later than in the loop. At 500 MHz the two cycles differ
+    by 0.07 ps or less.
     """
-    return 0 if frequency == LINE_FREQUENCY else 1
+    if frequency == LINE_FREQUENCY:
+        return 0, False
+    return 1, True
 
 
 def block_decks(corner, vdd, frequencies):
@@ -417,7 +422,7 @@ def block_decks(corner, vdd, frequencies):
         decks.append((fine_name(frequency), *blocks.line_deck(
             f"Cosal model fit, line, every fine code, {frequency / 1e6:g} MHz",
             solver + models + cells, vdd, 1 / frequency, blocks.fine_settings(), LINE_STEP,
-            fine_skip(frequency))))
+            *fine_form(frequency))))
     return decks + [
         ("div8", *blocks.div8_deck("Cosal model fit, divider timing", models + cells, vdd,
                                    BLOCK_PERIOD, DIV8_STEP)),
@@ -484,6 +489,7 @@ SOURCES = {
     "fit_mux_delay_ps": "line block bench, every coarse code",
     "fit_outbuf_delay_ps": "line block bench, every fine code, 500 MHz",
     "fit_outbuf_delay_800_ps": "line block bench, every fine code, 800 MHz",
+    "fit_rx_skew_800_ps": "line block bench, every fine code, 800 MHz",
     "fit_outbuf_edge_ps": "line block bench, every fine code, 500 MHz",
     "fit_rx_delay_ps": "line block bench",
     "fit_rx_skew_ps": "line block bench",
@@ -519,7 +525,7 @@ def fit_blocks(corner, vdd, work, bench_name, frequencies):
         name = fine_name(frequency)
         fines[frequency] = blocks.read_line(done[name][0] / "line.txt", waves[name], vdd,
                                             1 / frequency, blocks.fine_settings(),
-                                            fine_skip(frequency))
+                                            fine_form(frequency)[0])
     line = fit.line_tables(coarse, fines[LINE_FREQUENCY], LINE_PERIOD)
     instant, width, samples = blocks.read_tdc(done["tdc"][0] / "tdc.txt", waves["tdc"],
                                               vdd, BLOCK_PERIOD)
@@ -544,6 +550,7 @@ def fit_blocks(corner, vdd, work, bench_name, frequencies):
         tables = dict(line)
         if frequency != LINE_FREQUENCY:
             tables.update(fit.fine_table(fines[frequency], line, 1 / frequency))
+            tables["rx_skew"] = fit.rx_skew(fines[frequency], 1 / frequency)
         params[frequency] = fit.parameters(tables, instant, thresholds, divider)
         paths[frequency] = work / f"cosal_params_fitted_{mhz}.sp"
         fit.write_params(paths[frequency], params[frequency], corner,
@@ -551,7 +558,8 @@ def fit_blocks(corner, vdd, work, bench_name, frequencies):
                          f"with the fine table at {mhz} MHz")
         fine = [value * 1e12 for value in tables["fine_rise"]]
         log(f"fitted parameters for {mhz} MHz in {paths[frequency]}; fine table at coarse "
-            f"code {tables['fine_coarse']}, rise {fine[0]:.2f} to {fine[-1]:.2f} ps")
+            f"code {tables['fine_coarse']}, rise {fine[0]:.2f} to {fine[-1]:.2f} ps, "
+            f"receiver skew {tables['rx_skew'] * 1e12:.2f} ps")
     return paths, params, cpu
 
 
@@ -578,7 +586,8 @@ def fit_run(args):
             continue
         mhz = f"{frequency / 1e6:g}"
         other = fit.figures(params[frequency])
-        for name in ("fit_fine_lsb_ps", "fit_fine_range_ps", "fit_outbuf_delay_ps"):
+        for name in ("fit_fine_lsb_ps", "fit_fine_range_ps", "fit_outbuf_delay_ps",
+                     "fit_rx_skew_ps"):
             figures[name.replace("_ps", f"_{mhz}_ps")] = other[name]
     for name, value in figures.items():
         log(f"{name} is from the {SOURCES[name]}, schematic, {corner}")

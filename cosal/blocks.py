@@ -124,22 +124,29 @@ def change_time(number, period, skip=0):
     return START + (LINE_SETTLE + (LINE_HOLD + skip) * number) * period
 
 
-def line_deck(title, models, vdd, period, settings, step, skip=0):
+def line_deck(title, models, vdd, period, settings, step, skip=0, tracking=False):
     """The delay path as cosal_analog places it, with the codes held from sources.
 
     Every tap carries a copy of the TDC's sense inputs, clkb the TDC's clock
     gate and latch inputs, and the multiplexer output the code register's
     retime clock input, so each block sees its next stage. Each setting is
-    held for skip more cycles than LINE_HOLD.
+    held for skip more cycles than LINE_HOLD. With tracking, the real TDC,
+    gated off, and the real code register, opened by init, take the place of
+    those copies, as the loop has them between searches, and the codes come
+    in as cg and ft.
     """
-    changes = {f"sel{i}": [] for i in range(32)}
-    changes.update({f"ftq{i}": [] for i in range(15)})
+    changes = {}
     for number, (coarse, fine) in enumerate(settings):
         when = change_time(number, period, skip)
-        for i in range(32):
-            changes[f"sel{i}"].append((when, int(i == coarse)))
-        for i in range(15):
-            changes[f"ftq{i}"].append((when, int(i < fine)))
+        if tracking:
+            gray = coarse ^ (coarse >> 1)
+            levels = {f"cg{i}": (gray >> i) & 1 for i in range(5)}
+            levels.update({f"ft{i}": int(i < fine) for i in range(15)})
+        else:
+            levels = {f"sel{i}": int(i == coarse) for i in range(32)}
+            levels.update({f"ftq{i}": int(i < fine) for i in range(15)})
+        for name, level in levels.items():
+            changes.setdefault(name, []).append((when, level))
     stop = change_time(len(settings), period, skip) + LINE_TAIL
     lines = [title, ""] + list(models)
     lines += ["", "Vsupply vdd 0 {vdd}", ""] + forwarded_clock(period) + [
@@ -158,14 +165,24 @@ def line_deck(title, models, vdd, period, settings, step, skip=0):
         detector_input("balance", "clk") + \
         inverter("balance_tdc", "clk", 0.84, 1.62) + \
         inverter("divider_input", "clk", 0.84, 0.42)
-    lines += ["", "* TDC sense inputs on every tap, its clock gate and latch clocks on clkb"]
-    for i, tap in enumerate(TAPS):
-        lines += inverter(f"tdc_input{i}", tap, 0.42, 0.42)
-    lines += inverter("tdc_gate", "clkb", 3, 2.4) + inverter("tdc_clock", "clkb", 0.42, 0.42)
-    lines += inverter("tdc_latch", "clkb", 0.84, 0.42)
-    lines += ["", "* retime and sample clock inputs of cosal_codereg"]
-    lines += inverter("retime_clock", "mux_out", 2.8, 0.7) + \
-        inverter("sample_clock", "mux_out", 0.42, 0.84)
+    if tracking:
+        lines += ["", "* TDC gated off, and the code register opened by init",
+                  wrap(f"Xtdc {' '.join(TAPS)} clkb tdc_en {bus('q', 32)} vdd 0 cosal_tdc"),
+                  "Vtdc_en tdc_en 0 0"]
+        for i in range(32):
+            lines += inverter(f"controller_input{i}", f"q{i}", 1, 0.65)
+        lines += [wrap(f"Xcodereg {bus('cg', 5)} {bus('ft', 15)} mux_out ld init "
+                       f"{bus('sel', 32)} {bus('ftq', 15)} vdd 0 cosal_codereg"),
+                  "Vld ld 0 0", "Vinit init 0 {vdd}"]
+    else:
+        lines += ["", "* TDC sense inputs on every tap, its clock gate and latch clocks on clkb"]
+        for i, tap in enumerate(TAPS):
+            lines += inverter(f"tdc_input{i}", tap, 0.42, 0.42)
+        lines += inverter("tdc_gate", "clkb", 3, 2.4) + inverter("tdc_clock", "clkb", 0.42, 0.42)
+        lines += inverter("tdc_latch", "clkb", 0.84, 0.42)
+        lines += ["", "* retime and sample clock inputs of cosal_codereg"]
+        lines += inverter("retime_clock", "mux_out", 2.8, 0.7) + \
+            inverter("sample_clock", "mux_out", 0.42, 0.84)
     lines += [
         "",
         "* wires of cosal_analog and 200 fF of samplers",
@@ -176,7 +193,7 @@ def line_deck(title, models, vdd, period, settings, step, skip=0):
         "Cwfb clk_smp 0 4f $ wire, estimate",
         "XCload clk_smp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85",
         "",
-        "* selects and fine thermometer through 1 kohm",
+        "* codes through 1 kohm",
     ]
     for name, times in changes.items():
         lines.append(wrap(f"V{name} {name}_source 0 {pwl(vdd, times[0][1], times[1:])}"))

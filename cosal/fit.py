@@ -74,9 +74,7 @@ def line_tables(coarse_records, fine_records, period):
     tables["rx_delay"] = _check("rx delay", _median(
         [record["rise"]["taps"][0] - record["rise"]["input"] for record in records], "rx"),
         SHORTEST, half)
-    tables["rx_skew"] = _check("rx skew", _median(
-        [record["rise"]["complement"] - record["rise"]["taps"][0] - half
-         for record in records], "rx skew"), -half / 2, half / 2)
+    tables["rx_skew"] = rx_skew(records, period)
 
     # Compare the stand-in path with every coarse setting's own clk_smp
     rise_reach = np.concatenate(([0.0], np.cumsum(tables["coarse_rise"])))
@@ -86,6 +84,14 @@ def line_tables(coarse_records, fine_records, period):
              tables["fine_rise"][0] + tables["outbuf_rise"]))
         for record in coarse_records)
     return tables
+
+
+def rx_skew(records, period):
+    """Rise of clkb less half a period after the rise of clk, the median over the records."""
+    half = period / 2
+    return _check("rx skew", _median(
+        [record["rise"]["complement"] - record["rise"]["taps"][0] - half
+         for record in records], "rx skew"), -half / 2, half / 2)
 
 
 def _fine_codes(fine_records):

@@ -415,3 +415,42 @@ def test_div8_header_in_another_order_is_not_misread(tmp_path):
     path = write_div8(tmp_path / "div8.txt", div8_waves(), names)
     with pytest.raises(MeasureError):
         blocks.read_div8(path, DIV8_NAMES, VDD, DIV8_PERIOD)
+
+
+# Line deck forms
+
+def source_levels(text, name, vdd):
+    """Levels of a PWL source in a deck, in order, as 0 or 1."""
+    line = next(line for line in text.splitlines() if line.startswith(f"V{name} "))
+    values = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()[1::2]]
+    levels = [round(value / vdd) for value in values]
+    return [level for n, level in enumerate(levels) if n == 0 or level != levels[n - 1]]
+
+
+def test_tracking_deck_places_the_real_tdc_and_code_register():
+    settings = [(1, 0), (2, 3), (3, 15)]
+    text, waves = blocks.line_deck("t", [], VDD, LINE_PERIOD, settings, 5 * PS, 1, tracking=True)
+    names = [line.split()[0] for line in text.splitlines() if line.strip()]
+    assert "Xtdc" in names and "Xcodereg" in names
+    assert "Vtdc_en tdc_en 0 0" in text and "Vinit init 0 {vdd}" in text and "Vld ld 0 0" in text
+    assert not any(name.startswith(("XMtdc_", "XMretime_clock", "XMsample_clock", "Vsel", "Vftq"))
+                   for name in names)
+
+    # Gray codes 1, 3, 2 and thermometer codes 0, 3, 15
+    assert source_levels(text, "cg0", VDD) == [1, 0]
+    assert source_levels(text, "cg1", VDD) == [0, 1]
+    assert source_levels(text, "ft2", VDD) == [0, 1]
+    assert source_levels(text, "ft3", VDD) == [0, 1]
+    assert source_levels(text, "ft14", VDD) == [0, 1]
+    assert waves[-1] == "v(clk_smp)"
+
+
+def test_copies_deck_drives_selects_and_fine_code():
+    settings = [(1, 0), (2, 3)]
+    text, _ = blocks.line_deck("t", [], VDD, LINE_PERIOD, settings, 5 * PS)
+    names = [line.split()[0] for line in text.splitlines() if line.strip()]
+    assert "Xtdc" not in names and "Xcodereg" not in names
+    assert source_levels(text, "sel1", VDD) == [1, 0]
+    assert source_levels(text, "sel2", VDD) == [0, 1]
+    assert source_levels(text, "ftq2", VDD) == [0, 1]
+    assert source_levels(text, "ftq3", VDD) == [0]

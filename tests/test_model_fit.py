@@ -270,6 +270,16 @@ def test_each_frequency_takes_its_own_fine_table():
         {f"fine_fall{code}" for code in range(16)} | {"outbuf_delay", "outbuf_fall"}
 
 
+@pytest.mark.parametrize("skew", [-1.5 * PS, 1.5 * PS], ids=["early", "late"])
+def test_receiver_skew_of_a_sweep(skew):
+    assert fit.rx_skew(sweep_800(skew=skew), PERIOD) == pytest.approx(skew, abs=1e-16)
+
+
+def test_receiver_skew_of_no_sweep_fails():
+    with pytest.raises(MeasureError):
+        fit.rx_skew([], PERIOD)
+
+
 @pytest.mark.parametrize("records", [
     [],
     sweep_800()[:15],

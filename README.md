@@ -176,7 +176,7 @@ The path of each relock (every search and every single step, as codes) is writte
 
 ## Model bench
 
-`python3 benches/loop.py --fit-only` is the `model` command bench. It measures every block at the corner through block benches, two at a time: the line at every coarse code at 500 MHz and at every fine code at 500 and at 800 MHz, the TDC's sampling instant after `clkb`, the detector's offset and dead zone, and the divider's capture instant and its `clk_ctl`, `ld` and output delays. It fits the stand-ins' tables from those figures (each tap's rise and fall delay, each multiplexer code and each fine code) and runs the fitted loop, with the same controller in `d_cosim`, from reset release at 500 and 800 MHz side by side. Each fitted loop takes the fine and output stage tables measured at its own frequency, because at ss the fine stage's delay at 800 MHz differs from that at 500 MHz, and the loop bench's model runs take the 800 MHz tables. The coarse table stays at 500 MHz, because at ss and 800 MHz the pulse of a tap past about 20 stages is too short to pass the multiplexer whole. At 800 MHz each fine code is held for three periods and its second period is measured, so the measured edge follows one at the same code. The bench prints `lock_cycles_500`, `lock_cycles_800`, the fitted figures (`fit_*`, with `fit_fine_lsb_800_ps`, `fit_fine_range_800_ps` and `fit_outbuf_delay_800_ps` from the 800 MHz tables) and `cpu_s`. A loop that holds no lock within the allowed cycles prints the run length as a lower bound. `make tuning` draws the tuning curves of the three corners into `doc/tuning-curves.png` (schematic). The committed plot was drawn from the netlists of commit 0889b58.
+`python3 benches/loop.py --fit-only` is the `model` command bench. It measures every block at the corner through block benches, two at a time: the line at every coarse code at 500 MHz and at every fine code at 500 and at 800 MHz, the TDC's sampling instant after `clkb`, the detector's offset and dead zone, and the divider's capture instant and its `clk_ctl`, `ld` and output delays. It fits the stand-ins' tables from those figures (each tap's rise and fall delay, each multiplexer code and each fine code) and runs the fitted loop, with the same controller in `d_cosim`, from reset release at 500 and 800 MHz side by side. Each fitted loop takes the fine and output stage tables measured at its own frequency, because at ss the fine stage's delay at 800 MHz differs from that at 500 MHz, and the loop bench's model runs take the 800 MHz tables. The coarse table stays at 500 MHz, because at ss and 800 MHz the pulse of a tap past about 20 stages is too short to pass the multiplexer whole. The 800 MHz fine sweep is measured as the loop tracks. Each fine code is held for three periods and its second period is measured, so the measured edge follows one at the same code, and the real TDC, gated off, and the real code register, opened by `init`, take the place of the copies of their inputs. The 800 MHz stand-ins also take the receiver's skew from that sweep. The bench prints `lock_cycles_500`, `lock_cycles_800`, the fitted figures (`fit_*`, with `fit_fine_lsb_800_ps`, `fit_fine_range_800_ps`, `fit_outbuf_delay_800_ps` and `fit_rx_skew_800_ps` from the 800 MHz sweep) and `cpu_s`. A loop that holds no lock within the allowed cycles prints the run length as a lower bound. `make tuning` draws the tuning curves of the three corners into `doc/tuning-curves.png` (schematic). The committed plot was drawn from the netlists of commit 0889b58.
 
 ## Logic bench
 
