@@ -53,8 +53,10 @@ SIDE_BY_SIDE = 2
 
 # The model bench's fitted loops step at 2 ps. A bridge sees a crossing up to one
 # step late, so the loop bench's model runs, whose replay is held to the transistor
-# relock step by step, keep 1 ps.
+# relock step by step, take 0.25 ps. The detector's dead zone is about 1 ps at ss,
+# and at 1 ps the stand-in edges scattered across it by up to 1 ps.
 FIT_LOOP_STEP = 2e-12
+REPLAY_STEP = 0.25e-12
 
 
 def transistor_step(frequency):
@@ -716,7 +718,7 @@ def loop_run(args):
         model = argparse.Namespace(
             corner=corner, frequency=frequency, model=True, transistor=[],
             params=params_paths[frequency],
-            power_up=False, edge=args.edge, start=args.start, step=1e-12,
+            power_up=False, edge=args.edge, start=args.start, step=REPLAY_STEP,
             max_cycles=args.max_cycles, codes=True, hold_lock=True)
         (work / "model").mkdir(exist_ok=True)
         done, seconds = run_side_by_side(work, [("model", deck(model, vdd, cold_vvp,
