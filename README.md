@@ -156,7 +156,7 @@ More targets run outside CI:
 - The cold start at 800 MHz. Every node begins at 0 V, the supply ramps up in 1 ns with no operating point, the controller is held in reset and released at 10 ns, and the code register is opened by the controller's `code_init` from the first `clk_ctl` edge in reset until the first TDC sample. The run stops 34 reference cycles after lock.
 - The relock run. It starts in override at the model's lock code moved by 8 fine LSB. The code register is preset to that code through `init`, and the controller is preset in override with lock low by the relock wrapper (`model/cosal_ctrl_relock.sv`), which is bench code and not part of the controller. Before the controller leaves reset, the wrapper writes `ovr_en` = 0 through the register port, so the port's first load after reset releases the override. The run stops 34 reference cycles after lock.
 
-The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. Relock counts reference cycles from the `clk_ctl` edge at which the controller applies the release to the next rising edge of lock, and fails if lock was high at the release or never rises. The bench prints the distance the transistor run covered (start code to final lock code, in single steps), and the fitted model then replays exactly that distance from its own lock code. A lock code is read in the middle of the controller cycle whose edge raised lock, because the controller moves the code on that same edge. The transistor runs take a largest time step of 200 steps a reference cycle, 6.25 ps at 800 MHz (`doc/loop-time-step.md`). The loop bench runs its own block decks in its own run folder, as the model bench does. The two benches once shared one run of the block decks through a file lock, and that sharing was removed, because a bench's figures must come from its own run.
+The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. Relock counts reference cycles from the `clk_ctl` edge at which the controller applies the release to the next rising edge of lock, and fails if lock was high at the release or never rises. The bench prints the distance the transistor run covered (start code to final lock code, in single steps), and the fitted model then replays exactly that distance from its own lock code. A lock code is read in the middle of the controller cycle whose edge raised lock, because the controller moves the code on that same edge. The transistor runs take a largest time step of 200 steps a reference cycle, 6.25 ps at 800 MHz (`doc/loop-time-step.md`), and the model's lock run and replay take 0.25 ps, because at ss the detector's dead zone is about 1 ps wide (`doc/failures/relock-steps-ss.md`). The loop bench runs its own block decks in its own run folder, as the model bench does. The two benches once shared one run of the block decks through a file lock, and that sharing was removed, because a bench's figures must come from its own run.
 
 | Figure | Meaning |
 |---|---|

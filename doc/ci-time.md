@@ -50,7 +50,7 @@ These levers were taken after the CI run of commit 6b5dcac. The savings are esti
 | Lever | Bench | Estimated saving in CI | Accuracy check |
 |---|---|---|---|
 | 200 steps a reference cycle (6.25 ps) in place of 5 ps | `loop`, transistor runs | about 2,000 s of 13,100 s | Run once at every corner (`doc/loop-time-step.md`). Every figure is within 0.5 ps and one cycle of the 5 ps runs, and the relock paths are the same. The accepted time points fell by 19%. |
-| The `model` and `loop` benches of one corner share the block decks' runs, under a digest of the decks with each included file taken by its contents and its comment lines left out | `loop` | about 2,670 s (the loop bench's block benches, about 890 s a corner) | Nothing is simulated differently. The `model` bench at tt was run twice with `signoff sim` on commit 962d43b: the second run read the first one's block runs, printed the same figures, and took 71 s of CPU in place of 860 s. The digests of the two benches' decks in the CI run of 6b5dcac are equal at tt. A fault's patched netlist gives another digest, so the `fine_polarity` fault runs its own block decks. |
+| The `model` and `loop` benches of one corner share the block decks' runs, under a digest of the decks with each included file taken by its contents and its comment lines left out | `loop` | about 2,670 s (the loop bench's block benches, about 890 s a corner) | Nothing is simulated differently. The `model` bench at tt was run twice with `signoff sim` on commit 962d43b: the second run read the first one's block runs, printed the same figures, and took 71 s of CPU in place of 860 s. The digests of the two benches' decks in the CI run of 6b5dcac are equal at tt. A fault's patched netlist gives another digest, so the `fine_polarity` fault runs its own block decks. The sharing was removed later (below). |
 | The `ld` sweep runs at ss only, and at every corner the capture of each load in the load decks is judged against the same 100 ps margin | `steps` | about 1,800 s (17 sweep decks at tt and at ff, about 18% of the bench there) | The sweep decks at ss are unchanged. The load decks are the same decks with two more vectors saved. |
 
 Tried and not taken:
@@ -58,6 +58,21 @@ Tried and not taken:
 - 250 steps a cycle in the `steps` bench (8 ps at 500 MHz, 6.15 ps at 650 MHz, 5 ps at 800 MHz). The 500 MHz load deck stopped at 63.2 ns with "Timestep too small" (trouble with node `vcode_init#branch`) at tt and again at ss, so every deck keeps a largest step of 5 ps.
 - `.options bypass=1` on a sweep deck of the `steps` bench at tt (schematic, 800 MHz, 4.7 ns). It cut the analysis time by 12% to 23% against two runs without it, but moved the rises of `mux_out` by up to 1.0 ps and the rise of `capture` by 1.4 ps, and `capture` fell once more before the deck's end.
 - The front end is no lever. With the kit's settings in `.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`), subcircuit expansion and parsing of the full line netlist take about 6 s a run. Without them they took 54 s on the same deck.
+
+## Block runs no longer shared
+
+The sharing of block runs between the `model` and `loop` benches was removed again. A bench's figures must come from its own run, and with the shared folder one bench's fit could come from the other bench's block runs. Each bench now runs its own block decks in its own run folder, so the loop bench pays for its block benches again at every corner.
+
+The fit has also grown. It runs the line at every fine code at 800 MHz as well, with each code held for three periods and the real TDC and code register in place (`doc/failures/relock-steps-ss.md`), and the loop bench's model runs take 0.25 ps steps in place of 1 ps. The CPU times below are from single runs on commit acca868 (schematic and model), on a machine less loaded than for the figures above, so compare them with each other only.
+
+| Run | Command | CPU |
+|---|---|---|
+| `model` bench, tt | `signoff sim signoff/cosal.toml model --corner tt -j 2` | 575.7 s, of which the 800 MHz fine sweep 277.1 s, the coarse sweep 118.8 s, the 500 MHz fine sweep 65.8 s, the detector, TDC and divider benches 72.6 s, the two fitted loops 41.5 s |
+| `model` bench, tt, fault `fine_polarity` (patched copy) | the same, in a patched copy of the tree | 624.2 s |
+| `loop` bench, ss, block benches, model run and replay at 1 ps (commit fbeb91a) | `signoff sim signoff/cosal.toml loop --corner ss -j 2` | 584.9 s (`model_cpu_s`) |
+| model lock run and replay at 0.25 ps, ss | script outside the repository on the block runs of the run above | 94.0 s and 137.7 s, against 30.2 s and 52.5 s at 1 ps in the loop bench run above |
+
+So a fit with its fitted loops costs about 580 s at tt, and the loop bench's block benches, model run and replay about 770 s, in each of three corners for each bench.
 
 ## Why 13,000 s is out of reach
 
@@ -67,4 +82,5 @@ The two benches that simulate the whole line on transistors set the floor. The t
 
 - The line block benches are three quarters of a fit now (612 s of 817 s at tt), and they run at their largest step of 5 ps all the way. A schedule that changes the codes at one phase of the input but in less than two periods would need each setting's wait to follow its tap's phase at the corner.
 - The `fine_polarity` fault reruns the whole `model` bench at every corner. The patched netlist also fails the `line` bench's row `fine_range` (-1.59 steps at tt against at least 1.2), so a fault entry aimed at that row would cost 3 runs of about 83 s in place of 3 of about 985 s. The patch's own text names the model bench, so the fault was left as it is.
-- The loop bench's own fitted runs still take 1 ps steps, because its replay is held to the transistor relock step by step and has not been run at 2 ps.
+- The loop bench's own fitted runs take 0.25 ps steps, because its replay is held to the transistor relock step by step and the detector's dead zone at ss is about 1 ps wide.
+- The 800 MHz fine sweep with the real TDC and code register costs about 4.5 times the sweep with their copies (277 s against 60 s). In the hand runs the gated-off TDC gave the skew and the code register most of the path, so smaller copies of just those parts might replace the real blocks, once they are shown to give the same tables.
