@@ -43,7 +43,7 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 |---|---|---|---|---|---|---|
 | Lock after reset release, 800 MHz | 256 cycles or less | 103 | 98 | 103 | `loop` bench, cold start | schematic |
 | Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 2.89 | 4.92 | 2.01 | `loop` bench, cold start | schematic |
-| Peak phase error over the last 32 locked cycles | | 6.96 | 5.25 | 2.01AK | `loop` bench, cold start | schematic |
+| Peak phase error over the last 32 locked cycles | | 6.96 | 5.25 | 2.01 | `loop` bench, cold start | schematic |
 | Fall at `clk_smp` less half a period after the rise, in lock | | -52.0 | -49.0 | -39.3 | `loop` bench, cold start | schematic |
 | Rise of `clkb` against half a period after `clk`, in lock | 4 ps or less | 1.32 | 1.37 | 1.39 | `loop` bench, cold start | schematic |
 | Analog power, 800 MHz, locked | 8 mW or less at tt | 7.32 | 6.67 | 9.00 | `loop` bench, cold start | schematic |
@@ -156,7 +156,7 @@ More targets run outside CI:
 - The cold start at 800 MHz. Every node begins at 0 V, the supply ramps up in 1 ns with no operating point, the controller is held in reset and released at 10 ns, and the code register is opened by the controller's `code_init` from the first `clk_ctl` edge in reset until the first TDC sample. The run stops 34 reference cycles after lock.
 - The relock run. It starts in override at the model's lock code moved by 8 fine LSB. The code register is preset to that code through `init`, and the controller is preset in override with lock low by the relock wrapper (`model/cosal_ctrl_relock.sv`), which is bench code and not part of the controller. Before the controller leaves reset, the wrapper writes `ovr_en` = 0 through the register port, so the port's first load after reset releases the override. The run stops 34 reference cycles after lock.
 
-The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. Relock counts reference cycles from the `clk_ctl` edge at which the controller applies the release to the next rising edge of lock, and fails if lock was high at the release or never rises. The bench prints the distance the transistor run covered (start code to final lock code, in single steps), and the fitted model then replays exactly that distance from its own lock code. A lock code is read in the middle of the controller cycle whose edge raised lock, because the controller moves the code on that same edge. The transistor runs take a largest time step of 200 steps a reference cycle, 6.25 ps at 800 MHz (`doc/loop-time-step.md`). The `model` and `loop` benches of one corner run the same block decks, so the first to reach them runs them and the other reads their results from `build/block-runs/`, under a digest of the decks with each included file taken by its contents.
+The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 100 fF pads, and `clk_smp` drives 200 fF of kit MIM capacitors. Relock counts reference cycles from the `clk_ctl` edge at which the controller applies the release to the next rising edge of lock, and fails if lock was high at the release or never rises. The bench prints the distance the transistor run covered (start code to final lock code, in single steps), and the fitted model then replays exactly that distance from its own lock code. A lock code is read in the middle of the controller cycle whose edge raised lock, because the controller moves the code on that same edge. The transistor runs take a largest time step of 200 steps a reference cycle, 6.25 ps at 800 MHz (`doc/loop-time-step.md`), and the model's lock run and replay take 0.25 ps, because at ss the detector's dead zone is about 1 ps wide (`doc/failures/relock-steps-ss.md`). The loop bench runs its own block decks in its own run folder, as the model bench does. The two benches once shared one run of the block decks through a file lock, and that sharing was removed, because a bench's figures must come from its own run.
 
 | Figure | Meaning |
 |---|---|
@@ -170,13 +170,13 @@ The input clock comes from a 50 ohm kit resistor per side with 60 ps edges into 
 | `relock_distance_lsb` | single steps from the start code to the final lock code on transistors |
 | `relock_searches` | searches after the release, both runs together |
 | `relock_steps`, `relock_steps_model`, `relock_step_difference` | single steps to lock in each run, and their difference |
-| `cpu_s`, `relock_cpu_s`, `model_cpu_s` | ngspice CPU time of the cold start, of the relock run, and of the block benches (none when another bench ran the same decks) and model runs |
+| `cpu_s`, `relock_cpu_s`, `model_cpu_s` | ngspice CPU time of the cold start, of the relock run, and of the block benches and model runs |
 
 The path of each relock (every search and every single step, as codes) is written to the bench's log. `python3 benches/loop.py --cold-only` runs the cold start alone, `python3 benches/loop.py --model` runs the same loop on the first-cut stand-ins, and `make lock-transient` draws the relock transient of the last typical-corner loop run into `doc/lock-transient.png`.
 
 ## Model bench
 
-`python3 benches/loop.py --fit-only` is the `model` command bench. It measures every block at the corner through block benches, two at a time: the line at every coarse code and at every fine code (500 MHz), the TDC's sampling instant after `clkb`, the detector's offset and dead zone, and the divider's capture instant and its `clk_ctl`, `ld` and output delays. It fits the stand-ins' tables from those figures (each tap's rise and fall delay, each multiplexer code and each fine code) and runs the fitted loop, with the same controller in `d_cosim`, from reset release at 500 and 800 MHz side by side. It prints `lock_cycles_500`, `lock_cycles_800`, the fitted figures (`fit_*`) and `cpu_s`. A loop that holds no lock within the allowed cycles prints the run length as a lower bound. `make tuning` draws the tuning curves of the three corners into `doc/tuning-curves.png` (schematic). The committed plot was drawn from the netlists of commit 0889b58.
+`python3 benches/loop.py --fit-only` is the `model` command bench. It measures every block at the corner through block benches, two at a time: the line at every coarse code at 500 MHz and at every fine code at 500 and at 800 MHz, the TDC's sampling instant after `clkb`, the detector's offset and dead zone, and the divider's capture instant and its `clk_ctl`, `ld` and output delays. It fits the stand-ins' tables from those figures (each tap's rise and fall delay, each multiplexer code and each fine code) and runs the fitted loop, with the same controller in `d_cosim`, from reset release at 500 and 800 MHz side by side. Each fitted loop takes the fine and output stage tables measured at its own frequency, because at ss the fine stage's delay at 800 MHz differs from that at 500 MHz, and the loop bench's model runs take the 800 MHz tables. The coarse table stays at 500 MHz, because at ss and 800 MHz the pulse of a tap past about 20 stages is too short to pass the multiplexer whole. The 800 MHz fine sweep is measured as the loop tracks. Each fine code is held for three periods and its second period is measured, so the measured edge follows one at the same code, and the real TDC, gated off, and the real code register, opened by `init`, take the place of the copies of their inputs. The 800 MHz stand-ins also take the receiver's skew from that sweep. The bench prints `lock_cycles_500`, `lock_cycles_800`, the fitted figures (`fit_*`, with `fit_fine_lsb_800_ps`, `fit_fine_range_800_ps`, `fit_outbuf_delay_800_ps` and `fit_rx_skew_800_ps` from the 800 MHz sweep) and `cpu_s`. A loop that holds no lock within the allowed cycles prints the run length as a lower bound. `make tuning` draws the tuning curves of the three corners into `doc/tuning-curves.png` (schematic). The committed plot was drawn from the netlists of commit 0889b58.
 
 ## Logic bench
 
@@ -194,7 +194,7 @@ With the deck parameter `sweep` at 1, it also steps the codes in one transient a
 | `smp_duty_error_800_pct`, `smp_duty_error_500_pct`, `smp_duty_error_max_pct` | largest fall less half a period after the rise, as a magnitude in percent of the period, over the codes that lock |
 | `smp_peak_min_pct`, `smp_dip_min_pct` | lowest peak and least fall below the supply of `clk_smp` over every code, in percent of the supply |
 
-A crossing is taken only where the waveform shows it, so a runt reads as an edge of a whole period or a duty error of 100% and fails its row without voiding the run. The sweep runs at the three corners and at every cold input point (`doc/failures/sampler-edges.md`).
+A crossing is taken only where the waveform shows it, so a runt reads as an edge of a whole period or a duty error of 100% and fails its row without voiding the run. A missing supply, tap or `clk_smp` vector, or a tap that never rises, leaves every sweep figure unprinted, so the rows fail. The sweep runs at the three corners and at every cold input point (`doc/failures/sampler-edges.md`). The sweep's measurement is `benches/line_sweep.ctl`, which the deck sources after each pass and the unit tests run on ideal waveforms (`tests/cases/line_sweep.sp`).
 
 ## Receiver bench
 
