@@ -12,8 +12,12 @@ Voutbuf vdd_outbuf 0 {vdd}
 Vload vdd 0 {vdd}
 
 * drive the forwarded clock, swing p-p each side around cm, 60 ps 20-80% edges
-Vinp src_p 0 pulse({cm-swing/2} {cm+swing/2} 0.2n 100p 100p {period/2-100p} {period})
-Vinn src_n 0 pulse({cm+swing/2} {cm-swing/2} 0.2n 100p 100p {period/2-100p} {period})
+Vinp clock_p 0 pulse({cm-swing/2} {cm+swing/2} 0.2n 100p 100p {period/2-100p} {period})
+Vinn clock_n 0 pulse({cm+swing/2} {cm-swing/2} 0.2n 100p 100p {period/2-100p} {period})
+* hold both inputs at cm for the operating point, so the receiver's coupling
+* capacitors start charged to the input's mean, then step to the first level
+Vstartp src_p clock_p pulse({swing/2} 0 0 1p 1p 1 2)
+Vstartn src_n clock_n pulse({-swing/2} 0 0 1p 1p 1 2)
 XRp src_p in_p sky130_fd_pr__res_generic_po W=2 L=2.08 $ 50 ohm
 XRn src_n in_n sky130_fd_pr__res_generic_po W=2 L=2.08
 XCpadp in_p 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 100 fF pad
@@ -254,14 +258,16 @@ XRftq14 ftq_src14 ftq14 sky130_fd_pr__res_generic_po W=1 L=20
 .control
 
 * run the minimum code at 800 MHz
+* Time the sixth cycle, by which the receiver's coupling has settled from the
+* start of the clock.
 echo "line: code 0, fine 0, 800 MHz"
-tran 4p 5.2n
+tran 4p 8.95n
 let half = v(vdd)[0] / 2
 let edge_lo = v(vdd)[0] * 0.2
 let edge_hi = v(vdd)[0] * 0.8
 let in_diff = v(in_p) - v(in_n)
-meas tran t_in when in_diff=0 rise=3
-meas tran t_clk when v(tap0)=$&half rise=3
+meas tran t_in when in_diff=0 rise=6 td=0.1n
+meas tran t_clk when v(tap0)=$&half rise=1 td=$&t_in
 meas tran t_mux when v(mux_out)=$&half rise=1 td=$&t_clk
 meas tran t_fine when v(fine_out)=$&half fall=1 td=$&t_mux
 meas tran t_smp when v(clk_smp)=$&half rise=1 td=$&t_clk
@@ -285,12 +291,12 @@ print delay_min_ps delay_min_from_input_ps mux_ps fine_ps outbuf_ps outbuf_edge_
 echo "line: code 1, fine 0, 800 MHz"
 alterparam code=1
 reset
-tran 4p 5.2n
+tran 4p 8.95n
 let half = v(vdd)[0] / 2
 let in_diff = v(in_p) - v(in_n)
-meas tran t_in when in_diff=0 rise=3
-meas tran t_clk when v(tap0)=$&half rise=3
-meas tran t_sel when v(tap1)=$&half rise=3
+meas tran t_in when in_diff=0 rise=6 td=0.1n
+meas tran t_clk when v(tap0)=$&half rise=1 td=$&t_in
+meas tran t_sel when v(tap1)=$&half rise=1 td=$&t_clk
 meas tran t_smp when v(clk_smp)=$&half rise=1 td=$&t_sel
 meas tran t_clkb when v(clkb)=$&half rise=1 td=$&t_clk
 meas tran t_30 when v(tap30)=$&half rise=2
@@ -306,8 +312,8 @@ let path = t_smp - t_clk
 set path_fine_0 = "$&path"
 set step_first = "$&step_first"
 set step_last = "$&step_last"
-let from = 0.2e-9 + 2 * 1.25e-9
-let to = 0.2e-9 + 3 * 1.25e-9
+let from = 0.2e-9 + 5 * 1.25e-9
+let to = 0.2e-9 + 6 * 1.25e-9
 meas tran i_rx avg i(Vrx) from=$&from to=$&to
 meas tran i_coarse avg i(Vcoarse) from=$&from to=$&to
 meas tran i_mux avg i(Vmux) from=$&from to=$&to
@@ -323,10 +329,12 @@ print rx_power_mw coarse_power_mw mux_fine_power_mw outbuf_power_mw
 echo "line: code 1, fine 15, 800 MHz"
 alterparam fine=15
 reset
-tran 4p 5.2n
+tran 4p 8.95n
 let half = v(vdd)[0] / 2
-meas tran t_clk when v(tap0)=$&half rise=3
-meas tran t_sel when v(tap1)=$&half rise=3
+let in_diff = v(in_p) - v(in_n)
+meas tran t_in when in_diff=0 rise=6 td=0.1n
+meas tran t_clk when v(tap0)=$&half rise=1 td=$&t_in
+meas tran t_sel when v(tap1)=$&half rise=1 td=$&t_clk
 meas tran t_smp when v(clk_smp)=$&half rise=1 td=$&t_sel
 let fine_range_ps = (t_smp - t_clk - $path_fine_0) * 1e12
 let fine_lsb_ps = fine_range_ps / 15

@@ -18,8 +18,12 @@ Vdd vdd 0 {vdd}
 Vpd vdd_pd 0 {vdd}
 
 * drive the forwarded clock as the line bench does, in_p falling at start so clkb rises
-Vinp src_p 0 PULSE({cm+swing/2} {cm-swing/2} {start} 100p 100p {per/2-100p} {per})
-Vinn src_n 0 PULSE({cm-swing/2} {cm+swing/2} {start} 100p 100p {per/2-100p} {per})
+Vinp clock_p 0 PULSE({cm+swing/2} {cm-swing/2} {start} 100p 100p {per/2-100p} {per})
+Vinn clock_n 0 PULSE({cm-swing/2} {cm+swing/2} {start} 100p 100p {per/2-100p} {per})
+* hold both inputs at cm for the operating point, so the receiver's coupling
+* capacitors start charged to the input's mean, then step to the first level
+Vstartp src_p clock_p PULSE({-swing/2} 0 0 1p 1p 1 2)
+Vstartn src_n clock_n PULSE({swing/2} 0 0 1p 1p 1 2)
 XRp src_p in_p sky130_fd_pr__res_generic_po W=2 L=2.08 $ 50 ohm
 XRn src_n in_n sky130_fd_pr__res_generic_po W=2 L=2.08
 XCpadp in_p 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 100 fF pad

@@ -12,8 +12,12 @@
 Vdd vdd 0 sin({vdd} {ripple_mv*0.5m} 10Meg 0 0 0)
 
 * drive the forwarded clock, 400 mV each side at 0.9 V, 60 ps 20-80% edges
-Vinp src_p 0 pulse(0.7 1.1 0.2n 100p 100p {period/2-100p} {period})
-Vinn src_n 0 pulse(1.1 0.7 0.2n 100p 100p {period/2-100p} {period})
+Vinp clock_p 0 pulse(0.7 1.1 0.2n 100p 100p {period/2-100p} {period})
+Vinn clock_n 0 pulse(1.1 0.7 0.2n 100p 100p {period/2-100p} {period})
+* hold both inputs at cm for the operating point, so the receiver's coupling
+* capacitors start charged to the input's mean, then step to the first level
+Vstartp src_p clock_p pulse(0.2 0 0 1p 1p 1 2)
+Vstartn src_n clock_n pulse(-0.2 0 0 1p 1p 1 2)
 XRp src_p in_p sky130_fd_pr__res_generic_po W=2 L=2.08 $ 50 ohm
 XRn src_n in_n sky130_fd_pr__res_generic_po W=2 L=2.08
 XCpadp in_p 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 100 fF pad

@@ -88,10 +88,14 @@ def forwarded_clock(period):
     high = period / 2 - INPUT_EDGE
     return [
         "* forwarded clock, 400 mV p-p a side around 0.9 V",
-        f"Vclk_p source_p 0 PULSE(0.7 1.1 {START:g} {INPUT_EDGE:g} {INPUT_EDGE:g} {high:g} "
+        f"Vclk_p clock_p 0 PULSE(0.7 1.1 {START:g} {INPUT_EDGE:g} {INPUT_EDGE:g} {high:g} "
         f"{period:g})",
-        f"Vclk_n source_n 0 PULSE(1.1 0.7 {START:g} {INPUT_EDGE:g} {INPUT_EDGE:g} {high:g} "
+        f"Vclk_n clock_n 0 PULSE(1.1 0.7 {START:g} {INPUT_EDGE:g} {INPUT_EDGE:g} {high:g} "
         f"{period:g})",
+        "* hold both inputs at 0.9 V for the operating point, so the receiver's",
+        "* coupling capacitors start charged to the mean, then step to the first level",
+        "Vstart_p source_p clock_p PULSE(0.2 0 0 1p 1p 1 2)",
+        "Vstart_n source_n clock_n PULSE(-0.2 0 0 1p 1p 1 2)",
         "XRsource_p source_p in_p sky130_fd_pr__res_generic_po w=2 l=2.02",
         "XRsource_n source_n in_n sky130_fd_pr__res_generic_po w=2 l=2.02",
         "XCpad_p in_p 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92",
