@@ -1,41 +1,54 @@
 * Cosal clock receiver
 .subckt cosal_rx in_p in_n clk clkb mux0 vdd vss
 
-* Each half is an NMOS and a PMOS pseudo-differential pair, sources on the
-* rails, each with a mirror load, summed on one node. No device stacks more
-* than two deep, so the NMOS pair carries the input above about 0.9 V, the PMOS
-* pair below, and both together in between, down to 1.71 V at ss and -40 C.
-* The halves are mirror images with the inputs swapped. Match the loads on clk
-* and clkb outside this cell, since any difference shows as half-period error.
-* The pairs and mirrors are four times the width they need for speed. Their
-* threshold mismatch sets the skew between the halves, and the wider devices
-* both lower it and slew the amplifier node faster, so the same current error
-* costs less time.
+* input coupling
+* The inputs are AC coupled and biased from the amplifier's own output common
+* mode, because no DC-coupled complementary pair carries current from 0.6 to
+* 1.2 V of input common mode at ss, 1.71 V and -40 C. The coupling makes the
+* amplifier's bias, and its current, independent of the input common mode.
+XCinp in_p gate_p sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 290 fF, five times the gate load, so the gates keep 85% of the swing
+XCinn in_n gate_n sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XRbp gate_p bias vss sky130_fd_pr__res_high_po W=0.35 L=6 $ 6.3 kohm, 2 ns with the coupling: settles a stop within 20 ns, passes 500 MHz
+XRbn gate_n bias vss sky130_fd_pr__res_high_po W=0.35 L=6
 
-* half a, NMOS pair into a PMOS mirror
-XMNAa dn_a in_p vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the output side, to save reference current, 4 um for matching
-XMNBa amp_a in_n vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the edge alone above 1.1 V common mode
-XMPDa dn_a dn_a vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS, keeps XMNAa out of triode at ss and -40 C
-XMPMa amp_a dn_a vdd vdd sky130_fd_pr__pfet_01v8 W=20.8 L=0.15 ad=6.032 as=6.032 pd=42.18 ps=42.18 $ 1.3 times the pair current, speeds the mirror edge at 1.2 V common mode
+* self-biased complementary amplifier
+* Both tails take their gates from bias, the midpoint of the two load
+* resistors, so the output common mode sets the current and the current does
+* not follow the input.
+XMPT tail_p bias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low threshold and wide, so the stack keeps its current at ss and -40 C
+XMPA amp_a gate_p tail_p vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the low-threshold device's shortest length; regular PMOS leaves the stack 12 times weaker at ss and -40 C
+XMPB amp_b gate_n tail_p vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNA amp_a gate_p tail_n vss sky130_fd_pr__nfet_01v8 W=9 L=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ twice the minimum length; small, since the second coupling blocks its offset
+XMNB amp_b gate_n tail_n vss sky130_fd_pr__nfet_01v8 W=9 L=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMNT tail_n bias vss vss sky130_fd_pr__nfet_01v8 W=11 L=0.3 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 250 uA at tt, 110 uA at ss and -40 C
+XRla amp_a bias sky130_fd_pr__res_generic_po W=1 L=80 $ 3.8 kohm, a gain near 3 with no clipping at 200 mV a side
+XRlb amp_b bias sky130_fd_pr__res_generic_po W=1 L=80
 
-* half a, PMOS pair into an NMOS mirror
-XMPCa dp_a in_p vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the output side, to save reference current
-XMPEa amp_a in_n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the edge alone at 0.6 V common mode, 1.1 V of gate drive at 1.71 V
-XMNDa dp_a dp_a vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the output side, like the pair
-XMNMa amp_a dp_a vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit mirror, the PMOS pair needs no speed-up
+* coupling to the converters
+* The amplifier stays linear at the crossing, so its own offset is a DC shift
+* at its output, which these capacitors block. Its pairs can then be small and
+* fast, and only the converters' offsets separate the halves.
+XC2a amp_a cin_a sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, five times the converters' gates
+XC2b amp_b cin_b sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XR2a cin_a bias vss sky130_fd_pr__res_high_po W=1 L=3.75 $ 1.6 kohm, 0.4 ns: settles within three cycles at 800 MHz and still holds the converters switched at 500 MHz
+XR2b cin_b bias vss sky130_fd_pr__res_high_po W=1 L=3.75
 
-* half a, buffer
-* The buffer gives both halves' amplifiers the same load whatever clk and mux0
-* drive. Without it the slow mirror edge at the ends of the common-mode range
-* took up to 6 ps of half-period error from the load difference.
-XMP3a buf_a amp_a vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out 2.5 into the output stages
-XMN3a buf_a amp_a vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed low, its falling edge starts the rise of clk
+* half a converter, clk
+* Each converter is a self-biased complementary stage whose bias side sets its
+* own tails. The halves are identical with their inputs swapped, and each
+* drives its output stages directly, so no slow node lies between them.
+XMCPTa ctail_pa cbias_a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sized with the pairs for the drive of 30 fF of output stage gates at ss and -40 C
+XMCPAa cbias_a cin_a ctail_pa vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ the converter's offset over the amplified slope sets most of the skew
+XMCPBa conv_a cin_b ctail_pa vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCNAa cbias_a cin_a ctail_na vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ twice the minimum length
+XMCNBa conv_a cin_b ctail_na vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XMCNTa ctail_na cbias_a vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * half a, output stages
-XMP4a clk buf_a vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same drive as a line tap, so every mux input sees one source strength
-XMN4a clk buf_a vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMP5a mux0 buf_a vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a line tap's drive, the mux sees one source strength
-XMN5a mux0 buf_a vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP4a clk conv_a vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same drive as a line tap, so every mux input sees one source strength
+XMN4a clk conv_a vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP5a mux0 conv_a vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a line tap's drive, the mux sees one source strength
+XMN5a mux0 conv_a vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * half a, copy of the load on clk
 * mux0 carries the gates and wire that clk drives (first line stage, TDC input,
@@ -48,29 +61,21 @@ XML5b mux0_load mux0 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 
 XML5c mux0_load mux0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and its PMOS
 XCL5 mux0 vss sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 $ 5 fF, half the wire on clk less the mux0 route, so the step from tap 0 to tap 1 matches the others
 
-* half b, NMOS pair into a PMOS mirror
-XMNAb dn_b in_n vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirrors half a
-XMNBb amp_b in_p vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPDb dn_b dn_b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPMb amp_b dn_b vdd vdd sky130_fd_pr__pfet_01v8 W=20.8 L=0.15 ad=6.032 as=6.032 pd=42.18 ps=42.18
-
-* half b, PMOS pair into an NMOS mirror
-XMPCb dp_b in_n vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors half a
-XMPEb amp_b in_p vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMNDb dp_b dp_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNMb amp_b dp_b vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* half b, buffer
-XMP3b buf_b amp_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirrors half a
-XMN3b buf_b amp_b vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* half b converter, clkb
+XMCPTb ctail_pb cbias_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirrors half a
+XMCPAb cbias_b cin_b ctail_pb vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCPBb conv_b cin_a ctail_pb vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMCNAb cbias_b cin_b ctail_nb vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XMCNBb conv_b cin_a ctail_nb vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XMCNTb ctail_nb cbias_b vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * half b, output stage
-XMP4b clkb buf_b vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirrors XMP4a
-XMN4b clkb buf_b vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP4b clkb conv_b vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirrors XMP4a
+XMN4b clkb conv_b vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * half b, dummy of the mux tap 0 output
-XMP5b mux0_dummy buf_b vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirrors XMP5a
-XMN5b mux0_dummy buf_b vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP5b mux0_dummy conv_b vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirrors XMP5a
+XMN5b mux0_dummy conv_b vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMD5p mux0_dummy vdd vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ an off mux input switch, its drain diffusion
 XMD5n mux0_dummy vss vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLD5p dummy_load mux0_dummy vdd vdd sky130_fd_pr__pfet_01v8 W=4.26 L=0.15 ad=1.2354 as=1.2354 pd=9.1 ps=9.1 $ mirrors XML5p
