@@ -1,15 +1,32 @@
 * Cosal receiver testbench
 
-.param period=1.25n cm=0.9 swing=0.4
+.param period=1.25n cm=0.9 swing=0.4 start=0 hold=20n span=40n mode=0
 .csparam period={period}
+.csparam supply={vdd}
+.csparam start={start}
+.csparam hold={hold}
+.csparam span={span}
 
 * supply the receiver on its own for the power figure
-Vrx vdd_rx 0 {vdd}
-Vload vdd 0 {vdd}
+* mode 0 is the running clock, mode 1 a power-up with the inputs at 0 V until
+* the clock starts, mode 2 a clock held high from the operating point until it
+* starts again.
+Vrx vdd_rx 0 pulse({mode==1 ? 0 : vdd} {vdd} 0 1n 1n 1 2)
+Vload vdd 0 pulse({mode==1 ? 0 : vdd} {vdd} 0 1n 1n 1 2)
 
 * drive the forwarded clock, swing p-p each side around cm, 60 ps 20-80% edges
-Vinp src_p 0 pulse({cm-swing/2} {cm+swing/2} 0.2n 100p 100p {period/2-100p} {period})
-Vinn src_n 0 pulse({cm+swing/2} {cm-swing/2} 0.2n 100p 100p {period/2-100p} {period})
+Vinp clock_p 0 pulse({cm-swing/2} {cm+swing/2} {first} 100p 100p {period/2-100p} {period})
+Vinn clock_n 0 pulse({cm+swing/2} {cm-swing/2} {first} 100p 100p {period/2-100p} {period})
+
+* hold both inputs at cm for the operating point
+* The receiver's inputs are AC coupled, so its coupling capacitors must start
+* charged to the input's mean. These sources step to the clock's first level at
+* once, or at hold in modes 1 and 2, 0.2 ns before the clock starts.
+.param first={mode==0 ? 0.2n : hold+0.2n}
+.param step_at={mode==0 ? 0 : hold}
+.param step_time={mode==0 ? 1p : 100p}
+Vstartp src_p clock_p pulse({mode==1 ? swing/2-cm : (mode==2 ? swing : swing/2)} 0 {step_at} {step_time} {step_time} 1 2)
+Vstartn src_n clock_n pulse({mode==1 ? -swing/2-cm : (mode==2 ? -swing : -swing/2)} 0 {step_at} {step_time} {step_time} 1 2)
 XRp src_p in_p sky130_fd_pr__res_generic_po W=2 L=2.08 $ 50 ohm
 XRn src_n in_n sky130_fd_pr__res_generic_po W=2 L=2.08
 XCpadp in_p 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 100 fF pad
@@ -75,10 +92,8 @@ XMPT0 local0 vdd mux0 vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=
 Clocal0 local0 0 10f $ the other taps' switches on the local node, estimate
 
 .control
-* run seven cycles and time cycles 3 to 6
-* The last cycle leaves room for a clkb edge up to half a period late, which
-* mismatch at ss and -40 C can reach.
-let stop = 0.2e-9 + 7 * period
+* run eleven cycles and time cycles 7 to 10, after the coupling has settled
+let stop = 0.2e-9 + 11 * period
 tran 2p $&stop
 let half = v(vdd)[0] / 2
 let per = period
@@ -88,10 +103,10 @@ let in_diff = v(in_p) - v(in_n)
 let skew_sum = 0
 let delay_sum = 0
 let cycles = 0
-let k = 3
-while k <= 6
-  meas tran t_in when in_diff=0 rise=$&k
-  meas tran t_clk when v(clk)=$&half rise=$&k
+let k = 7
+while k <= 10
+  meas tran t_in when in_diff=0 rise=$&k td=0.1n
+  meas tran t_clk when v(clk)=$&half rise=1 td=$&t_in
   meas tran t_clkb when v(clkb)=$&half rise=1 td=$&t_clk
   let skew_sum = skew_sum + (t_clkb - t_clk - per / 2)
   let delay_sum = delay_sum + (t_clk - t_in)
@@ -102,11 +117,36 @@ let rx_skew_ps = skew_sum / cycles * 1e12
 let rx_delay_ps = delay_sum / cycles * 1e12
 
 * take the receiver's power over the same whole cycles
-let from = 0.2e-9 + 2 * per
-let to = 0.2e-9 + 6 * per
+let from = 0.2e-9 + 6 * per
+let to = 0.2e-9 + 10 * per
 meas tran i_rx avg i(Vrx) from=$&from to=$&to
 let rx_power_mw = -i_rx * v(vdd)[0] * 1e3
 print rx_skew_ps rx_delay_ps rx_power_mw
+
+* run the start transients when the deck asks for them
+if start = 1
+
+* Power up with the inputs at 0 V, so the receiver passes through its state
+* with no current, and start the clock hold after the supply ramp.
+let stop = hold + span + 2 * period
+set stop = "$&stop"
+set span = "$&span"
+alterparam mode = 1
+reset
+echo "rx: power-up from 0 V, inputs at 0 V until the clock starts after $&hold s"
+tran 2p $stop 0 2p uic
+set figure = rx_start_ns
+source $ROOT/benches/rx_start.ctl
+
+* Hold the clock high from the operating point, as after a long stop, and
+* start it again at the same time.
+alterparam mode = 2
+reset
+echo "rx: clock held high until it starts again after $&hold s"
+tran 2p $stop 0 2p
+set figure = rx_return_ns
+source $ROOT/benches/rx_start.ctl
+end
 .endc
 
 .end
