@@ -28,4 +28,4 @@ The sweeps with the real blocks were run by hand on the deck of the fit, with th
 
 ## Open
 
-The agreement of attempt 3 rests on the model's edges at (1, 4) lying 0.2 ps inside the fitted dead zone, while the transistor detector holds at 3.58 ps before `clkb`, 0.2 ps past the fitted early threshold. The detector block bench does not reproduce that. With the real TDC gated off on `clkb` it holds between -2.87 and -1.61 ps, with the fine stage at code 4 between -2.25 and -1.27 ps, and sampled at the divider's capture instant it does not move (hand runs of the detector deck of the fit at ss). The model's path still runs 0.45 ps long at a 0.25 ps step. A change of a fraction of a picosecond in either can turn a hold into a dither again. The loop bench at tt and ff was not run on these commits.
+The agreement of attempt 3 rests on the model's edges at (1, 4) lying 0.2 ps inside the fitted dead zone, while the transistor detector holds at 3.58 ps before `clkb`, 0.2 ps past the fitted early threshold. The detector block bench does not reproduce that. With the real TDC gated off on `clkb` it holds between -2.87 and -1.61 ps, with the fine stage at code 4 between -2.25 and -1.27 ps, and sampled at the divider's capture instant it does not move (hand runs of the detector deck of the fit at ss). The model's path still runs 0.45 ps long at a 0.25 ps step. A change of a fraction of a picosecond in either can turn a hold into a dither again. The loop bench at tt on commit 46b9154, which carries all three attempts, still meets the relock rows: 11 steps on transistors against 10 on the model, and 112 against 104 reference cycles (7.14%). The loop bench at ff was not run on these commits.
