@@ -283,13 +283,48 @@ The landed register port, logic bench, fitted model, relock comparison, steps an
    * - DR43
      - The time step and the CPU budget disagreed, and the loop runs and ``steps`` bench alone took 13,500 s.
      - minor
-     - 200 or more steps a cycle in the ``steps`` bench with its own floor row, the CPU time of each bench recorded, and the total printed by ``.ci/run``. The transistor loop was run at 10 ps at every corner and not taken, because the phase error at ff moved by 0.68 ps. It now runs at 200 steps a cycle (6.25 ps), within 0.38 ps and the same relock path at every corner. The ``model`` and ``loop`` benches share their block runs, and the ``ld`` sweep runs at ss only. The detector fault now fails a nominal row. The total was 32,900 s in the CI run of commit 75dc587, still over 13,000 s (pending).
+     - 200 or more steps a cycle in the ``steps`` bench with its own floor row, the CPU time of each bench recorded, and the total printed by ``.ci/run``. The transistor loop was run at 10 ps at every corner and not taken, because the phase error at ff moved by 0.68 ps. It now runs at 200 steps a cycle (6.25 ps), within 0.38 ps and the same relock path at every corner. The ``model`` and ``loop`` benches shared their block runs for a time, which DR48 undid, and the ``ld`` sweep runs at ss only. The detector fault now fails a nominal row. The total was 32,900 s in the CI run of commit 75dc587, still over 13,000 s (pending).
      - Row ``step_floor``, the notes on the loop's time step and on CI time, and the total CPU line of ``.ci/run``.
    * - DR44
      - Some logic cases could not be judged as written: lock counted from a first clock edge that comes before ``rst_n``, and a release exactly four taps away that sits on both the window and the run limit.
      - testbench
      - Lock is counted from the later of the ``rst_n`` release and the first clock edge, and the release cases are defined by the distance the controller computes (32 eighths tracks, 33 searches).
      - The logic bench cases of DR35 and DR38.
+
+Review of the sampling phase
+----------------------------
+
+The landed sampling-phase work was read and run on a clean clone. It left the receiver's skew between ``clk`` and ``clkb`` deciding both the static phase error and the power, and four findings were added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR45
+     - The pseudo-differential receiver halves have no tail current, so each half's delay follows its own current and a current mismatch becomes skew in proportion to the receiver's delay. 3 sigma of 30 samples read 26.0 ps at ss and 45.3 ps at ss with -40 C (200 mV a side) against 4 ps, and the static phase error budget at ss read 32.5 ps against 25.
+     - serious
+     - RX_DR45_FIX
+     - Rows ``rx_skew`` and ``rx_skew_cold``. RX_DR45_STATUS
+   * - DR46
+     - The widened pairs drew 2.76 mW at tt and up to 7.27 mW at 1.2 V common mode, which left the analog power at 7.32 mW of the 8 mW row before the controller.
+     - serious
+     - RX_DR46_FIX
+     - Row ``rx_power`` (0.8 mW at tt, nominal input), the power printed by the ``rx`` bench at every input point, and row ``power``. RX_DR46_STATUS
+   * - DR47
+     - At ss and 800 MHz a carry down from (2, 0) to (1, 7) moves the first edge 16.8 ps and ``step_single_edge`` reads 7.72 ps against 3 ps, and ``relock_steps`` reads 3 against 1. Both were put down to the fine stage settling from the pulse before.
+     - serious
+     - Single loads on the ``steps`` netlist show the fine stage adds 0.15 ps to the worst first edge. The error lies at the multiplexer output, where the new select is still turning on as the new tap rises. The fine stage does not settle at its upper codes (6 ps early at code 8 after a step down), but each of three fine-stage designs that settle it made the row worse, so none was adopted (``doc/failures/fine-stage-settling.md``). The fix needs the code register to switch the selects about 70 ps earlier at ss. The model now fits its fine table at 800 MHz for the 800 MHz loops, with the real TDC and code register in the fit's deck, and its lock and replay runs step at 0.25 ps (``doc/failures/relock-steps-ss.md``).
+     - Rows ``step_single_edge`` and ``relock_steps``, both still pending at ss.
+   * - DR48
+     - The ``model`` and ``loop`` benches read each other's block runs through a file lock, so one bench's figure could come from another bench's run.
+     - minor
+     - Each bench runs its own block decks in its own folder, with no cache and no lock. CI's CPU time grows by the repeated fits.
+     - CI's wall time and total CPU, printed by ``.ci/run``.
 
 Logic cases shown to fail
 -------------------------

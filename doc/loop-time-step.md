@@ -58,6 +58,22 @@ The 10 ps CPU times come from a machine shared with other runs, and they are hig
 
 At tt the 10 ps relock run locked at the same cycle and took the same number of steps, but `relock_distance_lsb` read 7 instead of 8. The loop dithers between fine codes 7 and 8 at coarse code 3 when it locks, and the controller raises lock on the same `clk_ctl` edge at which it moves the fine code. Both come from one controller event through identical bridges, so `ft7` falls through half the supply at exactly the instant `lock` rises through it (208.231 ns in the 10 ps run). The level of `ft7` sampled at the rise of lock is then the threshold itself, and floating-point rounding decides whether the final code reads 7 or 8. Because the model replays the distance read, `relock_cycles_model` and `relock_error_pct` moved with it. The tt relock deck of the 10 ps run was run again alone at 5 ps (3,201 s of CPU). It followed the same path of codes, locked at 208.2345 ns after 120 cycles, and read the final code as (3, 7) and the distance as 8, as in the CI run. The sampled `ft7` level was 2e-13 V below the threshold at 5 ps and 1.6e-13 V above it at 10 ps. The bench now reads the lock code and the relock's final code in the middle of the controller cycle whose edge raised lock, where the code that edge applied has settled. Read that way from the saved waveforms, the 10 ps relock run at tt ends at (3, 7), 8 LSB from its start, and the model's lock code at tt becomes (3, 6) instead of (3, 7), so the next loop runs start their relock one LSB lower than the runs above.
 
+## Recheck on the self-biased receiver
+
+The 6.25 ps step was checked again at ss after the output stage was balanced, the detector got its new inputs and the receiver became the self-biased differential circuit. Two loop benches ran side by side on commit c0ab119 (`signoff sim signoff/cosal.toml loop --corner ss -j 2`, schematic), one as committed and one on a scratch copy with `TRANSISTOR_STEPS_PER_CYCLE` at 250 (5 ps). The receiver's converter tails were widened after that commit, so the final netlists differ from these in the receiver alone.
+
+| Figure at ss | 6.25 ps | 5 ps |
+|---|---|---|
+| `lock_cycles` | 98 | 98 |
+| `phase_error_ps`, peak | 3.40, 3.70 | 3.38, 3.69 |
+| `half_period_error_ps` | 1.36 | 1.34 |
+| `fall_error_ps` | -92.04 | -92.05 |
+| `power_mw` | 5.483 | 5.482 |
+| Relock path, transistors | (1, 11) to (1, 4), 7 steps, 104 cycles | the same |
+| `cpu_s`, `relock_cpu_s` | 702 s, 859 s | 798 s, 1,025 s |
+
+Every figure moved by 0.02 ps or less and the relock took the same path, so the loop keeps 200 steps a cycle. The checks at tt and ff were not rerun.
+
 ## trtol with XSPICE devices
 
 When a circuit contains any XSPICE `A` device and trtol is above 1, ngspice sets trtol to 1 at the start of every analysis and prints "Reducing trtol to 1 for xspice 'A' devices". It is done in `CKTdoJob` (ngspice source, `src/spicelib/analysis/cktdojob.c`), whose comment gives the reason as smaller steps and more accuracy. The loop decks hold `A` devices (the bridges and the controller's `d_cosim`), and the message appears again at every resume of the chunked transient (eight times in an 80 ns run of 10 ns chunks). ngspice 45 was used. The default trtol of 7 cannot be restored with `.options trtol`, because any value above 1 is reduced. Only the front-end variable `xtrtol` overrides it (`set xtrtol=7` in `.spiceinit` or in the `.control` block), and ngspice then prints "Override trtol to 7 for xspice 'A' devices".
