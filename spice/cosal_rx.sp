@@ -47,8 +47,8 @@ XMCNTa ctail_na cbias_a vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.18 ad=2.9 as=2.
 * The buffer gives both halves' converters the same load whatever clk and mux0
 * drive. Without it the code-dependent load on mux0 moved the rise of clk by up
 * to 1.7 ps between coarse codes 0 and 1 at ss and -40 C.
-XMP3a buf_a conv_a vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out 2.5 into the output stages
-XMN3a buf_a conv_a vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed low, its falling edge starts the rise of clk
+XMP3a buf_a conv_a vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak, so the converter's rising edge meets less fight; 3 um put the supply jitter at 30.1 ps
+XMN3a buf_a conv_a vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed low, its falling edge starts the rise of clk; fan-out 2.5 into the output stages
 
 * half a, output stages
 XMP4a clk buf_a vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same drive as a line tap, so every mux input sees one source strength
@@ -76,7 +76,7 @@ XMCNBb conv_b cin_b ctail_nb vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as
 XMCNTb ctail_nb cbias_b vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * half b, buffer
-XMP3b buf_b conv_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirrors half a
+XMP3b buf_b conv_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirrors half a
 XMN3b buf_b conv_b vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * half b, output stage
