@@ -36,19 +36,19 @@ XR2b cin_b bias vss sky130_fd_pr__res_high_po W=1 L=3.75
 * half a converter, clk
 * Each converter is a self-biased complementary stage whose bias side sets its
 * own tails. The halves are identical with their inputs swapped.
-XMCPTa ctail_pa cbias_a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sized with the pairs for a full-swing edge at ss and -40 C
+XMCPTa ctail_pa cbias_a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ wide tails keep the converter's current, and its delay, less dependent on the supply
 XMCPAa cbias_a cin_b ctail_pa vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ the converter's offset over the amplified slope sets most of the skew
 XMCPBa conv_a cin_a ctail_pa vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMCNAa cbias_a cin_b ctail_na vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ twice the minimum length
 XMCNBa conv_a cin_a ctail_na vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XMCNTa ctail_na cbias_a vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCNTa ctail_na cbias_a vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * half a, buffer
 * The buffer gives both halves' converters the same load whatever clk and mux0
 * drive. Without it the code-dependent load on mux0 moved the rise of clk by up
 * to 1.7 ps between coarse codes 0 and 1 at ss and -40 C.
-XMP3a buf_a conv_a vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak, so the converter's rising edge meets less fight; 3 um put the supply jitter at 30.1 ps
-XMN3a buf_a conv_a vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed low, its falling edge starts the rise of clk; fan-out 2.5 into the output stages
+XMP3a buf_a conv_a vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out 2.5 into the output stages; 1.5 um left clk high 80 ps long at ss
+XMN3a buf_a conv_a vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed low, its falling edge starts the rise of clk
 
 * half a, output stages
 XMP4a clk buf_a vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same drive as a line tap, so every mux input sees one source strength
@@ -68,15 +68,15 @@ XML5c mux0_load mux0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218
 XCL5 mux0 vss sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 $ 5 fF, half the wire on clk less the mux0 route, so the step from tap 0 to tap 1 matches the others
 
 * half b converter, clkb
-XMCPTb ctail_pb cbias_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirrors half a
+XMCPTb ctail_pb cbias_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ mirrors half a
 XMCPAb cbias_b cin_a ctail_pb vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMCPBb conv_b cin_b ctail_pb vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMCNAb cbias_b cin_a ctail_nb vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98
 XMCNBb conv_b cin_b ctail_nb vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XMCNTb ctail_nb cbias_b vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCNTb ctail_nb cbias_b vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * half b, buffer
-XMP3b buf_b conv_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirrors half a
+XMP3b buf_b conv_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirrors half a
 XMN3b buf_b conv_b vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * half b, output stage
