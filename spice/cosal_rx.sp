@@ -6,7 +6,7 @@
 * mode, because no DC-coupled complementary pair carries current from 0.6 to
 * 1.2 V of input common mode at ss, 1.71 V and -40 C. The coupling makes the
 * amplifier's bias, and its current, independent of the input common mode.
-XCinp in_p gate_p sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 290 fF, five times the gate load, so the gates keep 85% of the swing
+XCinp in_p gate_p sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 290 fF, about six times the pairs' gates, so the gates keep 85% of the swing
 XCinn in_n gate_n sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XRbp gate_p bias vss sky130_fd_pr__res_high_po W=0.35 L=6 $ 6.3 kohm, 2 ns with the coupling: settles a stop within 20 ns, passes 500 MHz
 XRbn gate_n bias vss sky130_fd_pr__res_high_po W=0.35 L=6
@@ -21,14 +21,14 @@ XMPB amp_b gate_n tail_p vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2
 XMNA amp_a gate_p tail_n vss sky130_fd_pr__nfet_01v8 W=9 L=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ twice the minimum length; small, since the second coupling blocks its offset
 XMNB amp_b gate_n tail_n vss sky130_fd_pr__nfet_01v8 W=9 L=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMNT tail_n bias vss vss sky130_fd_pr__nfet_01v8 W=11 L=0.3 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 250 uA at tt, 110 uA at ss and -40 C
-XRla amp_a bias sky130_fd_pr__res_generic_po W=1 L=80 $ 3.8 kohm, a gain near 3 with no clipping at 200 mV a side
+XRla amp_a bias sky130_fd_pr__res_generic_po W=1 L=80 $ 3.8 kohm, a gain near 3, low enough to stay linear through the crossing
 XRlb amp_b bias sky130_fd_pr__res_generic_po W=1 L=80
 
 * coupling to the converters
 * The amplifier stays linear at the crossing, so its own offset is a DC shift
 * at its output, which these capacitors block. Its pairs can then be small and
 * fast, and only the converters' offsets separate the halves.
-XC2a amp_a cin_a sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, five times the converters' gates
+XC2a amp_a cin_a sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, two to four times the gates of the two converters on each side
 XC2b amp_b cin_b sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XR2a cin_a bias vss sky130_fd_pr__res_high_po W=1 L=3.75 $ 1.6 kohm, 0.4 ns: settles within three cycles at 800 MHz and still holds the converters switched at 500 MHz
 XR2b cin_b bias vss sky130_fd_pr__res_high_po W=1 L=3.75

@@ -184,7 +184,7 @@ The path of each relock (every search and every single step, as codes) is writte
 
 ## Line bench
 
-`benches/line.sp` places the receiver, coarse line, multiplexer, fine stage and output stage with copies of every next stage's gates as loads, and holds the codes from sources through 1 kohm kit resistors. It runs code 0 and code 1 at 800 MHz, fine code 15, and the maximum code at 500 MHz, and prints the minimum and maximum delay, the fine range and LSB, the coarse steps, the receiver's half-period error and delay, and each block's power (`rx_power_mw` and the others) at every input point it is run at.
+`benches/line.sp` places the receiver, coarse line, multiplexer, fine stage and output stage with copies of every next stage's gates as loads, and holds the codes from sources through 1 kohm kit resistors. It runs code 0 and code 1 at 800 MHz, fine code 15, and the maximum code at 500 MHz, timing the 800 MHz runs at their sixth cycle, once the receiver's coupling has settled, and prints the minimum and maximum delay, the fine range and LSB, the coarse steps, the receiver's half-period error and delay, and each block's power (`rx_power_mw` and the others) at every input point it is run at.
 
 With the deck parameter `sweep` at 1, it also steps the codes in one transient a pass, each code held for two periods with the second one measured: fine codes 0 to 15 at coarse codes 0 and 1 (800 MHz), coarse codes 0 to 31 at fine code 8 (800 and 500 MHz), and coarse codes 0 to 31 at fine code 15 (800 MHz). It echoes every code's delay, edges, duty error and swing, names the codes that lock at each frequency (those whose delay, moved over the fine range, covers half a period), and prints these figures:
 
@@ -198,7 +198,21 @@ A crossing is taken only where the waveform shows it, so a runt reads as an edge
 
 ## Receiver bench
 
-`benches/rx.sp` drives the receiver as the line bench does, with copies of the chip's loads on `clk`, `clkb` and `mux0`, and prints `rx_skew_ps`, the rise of `clkb` less half a period after the rise of `clk` (mean of cycles 3 to 6 at 800 MHz, signed), with the receiver's delay and power. The rows `rx_skew` and `rx_skew_cold` judge it at 3 sigma about the mean of 30 mismatch samples, at 200 and 400 mV a side (`doc/failures/receiver-mismatch.md`).
+The receiver (`spice/cosal_rx.sp`) is one self-biased complementary amplifier, after Bazes' self-biased CMOS differential amplifier (M. Bazes, "Two novel fully complementary self-biased CMOS differential amplifiers", IEEE JSSC 1991), and two identical self-biased converters with their inputs swapped, one for `clk` and one for `clkb`. Each converter drives a buffer inverter and the output stages of its half, as before (`mux0` and its dummy). The inputs are AC coupled through 290 fF kit capacitors, and the gates are biased from the amplifier's own output common mode through kit resistors, so the amplifier's current does not follow the input's common mode and is the same from 0.6 to 1.2 V. The amplifier's outputs reach the converters through a second pair of capacitors, biased from the same node, which block the amplifier's own offset. The design and its attempts are in `doc/failures/receiver-mismatch.md`.
+
+Because the inputs are AC coupled, every bench that drives the receiver holds both inputs at the common mode for the operating point and steps them to the clock's first level at once, so the coupling capacitors start charged to the input's mean.
+
+`benches/rx.sp` drives the receiver as the line bench does, with copies of the chip's loads on `clk`, `clkb` and `mux0`, and prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| `rx_skew_ps` | rise of `clkb` less half a period after the rise of `clk`, mean of cycles 7 to 10 at 800 MHz, signed |
+| `rx_delay_ps` | input crossing to the rise of `clk`, same cycles |
+| `rx_power_mw` | receiver supply power over cycles 7 to 10, output stages and their loads included |
+| `rx_start_ns` | with `start` at 1: power-up from 0 V with the inputs at 0 V until the clock starts 20 ns later; time from the first input edge to the edge after which every rise of `clk` and `clkb` is there and within 1 ps of the settled half-period error |
+| `rx_return_ns` | with `start` at 1: the clock held high from the operating point, as after a long stop, and started again; the same time |
+
+The power-up run passes through the state in which both tails carry no current (bias node and outputs high, gates low), and the receiver leaves it as its gates charge towards the bias node. The settle time is set by the input coupling (about 2 ns) and the second coupling (about 0.4 ns). The settled half-period error is the mean of the run's last four cycles. The measurement is `benches/rx_start.ctl`, which the unit tests run on ideal waveforms. The rows `rx_skew` and `rx_skew_cold` judge `rx_skew_ps` at 3 sigma about the mean of 30 mismatch samples, at 200 and 400 mV a side. `rx_power` holds the power at tt with the nominal input, and `rx_start` and `rx_return` hold the settle times within 20 ns, the two controller cycles at 800 MHz that the lock budget gives the reset before the TDC samples, at every corner and at ss with -40 C. Run the power over the input range with `--at cm=0.6,0.9,1.2 --at swing=0.2,0.4`.
 
 ## Detector bench
 

@@ -11,3 +11,17 @@ The new receiver costs power. It draws 1.02 mW at tt with the nominal input agai
 ## Runs
 
 These figures come from runs on the netlists before and at commit 98fa26f that were not recorded, except that the CI runs of commits 94c99d5 and daee80e give the same 1.02 mW at tt and 204 ps at ss (line bench, schematic). In the CI run of commit daee80e, on later netlists, the worst half-period error over the input range is 1.75 ps, 1.62 ps at ss with -40 C, and `clk` moves by 0.42 ps at most between codes 0 and 1.
+
+## DC-coupled self-biased amplifier
+
+The self-biased complementary amplifier that replaced the pseudo-differential halves was first checked DC-coupled, with operating points at ss, 1.71 V and -40 C (NMOS pair 24/0.3 um, PMOS pair 30/0.3 um, tails 10 and 20 um, hand runs of the kit's continuous models on commit 3563c49, schematic). Its NMOS and PMOS pairs carry the same current in series, so both pairs must conduct at once:
+
+| Input common mode | Current, regular PMOS | Current, low-threshold PMOS |
+|---|---|---|
+| 0.6 V | 1.6 uA | 3.0 uA |
+| 0.9 V | 0.09 uA | 105 uA |
+| 1.2 V | below 0.001 uA | 12 uA |
+
+At 1.2 V the PMOS pair has no gate drive left and at 0.6 V the NMOS pair has none, so the amplifier stops at the ends of the range, and with low-threshold PMOS its current follows the common mode 35 to 1. A DC-coupled amplifier of this kind can't cover the range. The inputs are now AC coupled and biased from the amplifier's own output common mode, which makes the amplifier's operating point the same at every input common mode (`doc/failures/receiver-mismatch.md`).
+
+With the gates at the amplifier's own bias, a stack with regular PMOS pairs still carries 12 times less current at ss and -40 C than at tt (49 and 4.1 uA for the same sizes), while low-threshold PMOS pairs keep 42% of it (335 and 141 uA). The amplifier and converters therefore use low-threshold PMOS for their pairs and PMOS tails.

@@ -77,3 +77,58 @@ The TDC's clock load on `clkb` is now matched on `clk` by `XMbalance_tdc_p` and 
 The copy of the load of `clk` on `mux0` leaves the new balance out. With it included, the loop delay at minimum code at ss, -40 C and 1.2 V common mode read 576.7 ps against its limit of 575 ps (line bench at ss, schematic). Without it, the worst is 568.4 ps. The heavier `clk` lengthens the first coarse step, and `fine_range_steps` at ss is 1.30 against 1.41 before.
 
 The output stages were left at a line tap's drive, because a stronger `mux0` stage unbalances the first coarse step (attempt 6). 2 fF more on `clkb` still moves its rise by 2.2 ps at tt and 3.0 ps at ss with -40 C (attempt 4, nominal, the bench's decks), so the balance must match the real load to well within 1 fF. That is open.
+
+## Self-biased receiver
+
+The receiver is now one self-biased complementary amplifier and two self-biased converters (README, "Receiver bench"). Its inputs are AC coupled and biased from the amplifier's own output common mode, because a DC-coupled amplifier of this kind carries no current at one end of the input range at ss, 1.71 V and -40 C (`doc/failures/receiver-headroom.md`). The amplifier's load resistors set a gain near 3, low enough that it stays linear through the crossing, and its outputs reach the converters through a second pair of capacitors biased from the same node. A linear stage's offset is a DC shift at its output, which that coupling blocks, so the amplifier's pairs no longer set the skew and can be small and fast. Each converter drives a buffer inverter and its half's output stages.
+
+Every stage after the coupling compares a small, slow signal, so the converters' offsets over the amplified slope, and their current mismatch times their delay, set the skew. The amplifier's outputs reach at most 6 to 8 mV/ps of differential slope at 200 mV a side for the 110 to 250 uA the receiver can spend on them, and the converters need several hundred microamps more before their own offset stops mattering. The receiver therefore misses both the skew rows and the power budget, with about half the skew of the pseudo-differential receiver at half its power.
+
+### Method
+
+Each device's share was found with nominal transients of copies of the `rx` bench, one device at a time with a 1 mV source in series with its gate, combined with the kit's threshold mismatch per device (the kit's models vary the threshold only). On the pseudo-differential receiver this reads 5.1 and 2.4 ps of sigma at tt with 200 and 400 mV a side, where 30 samples read 6.5 and 3.0 ps, so it reads about 20% low. The attempts were sized with it, and the adopted netlists were then run with 30 samples.
+
+### Attempts
+
+| Attempt | Circuit | Result |
+|---|---|---|
+| 1 | DC-coupled amplifier | no current at 1.2 V (regular PMOS) or current following the common mode 35 to 1 (low-threshold PMOS) at ss and -40 C, operating points only |
+| 2 | AC-coupled amplifier feeding the converters directly, with buffers | sigma 6 to 10 ps at tt with 200 mV a side for 1.0 to 1.1 mW, and 4.4 ps at 1.9 mW; delay 350 to 500 ps. The converters sat at the amplifier's common mode with little gate drive and slewed, and their slow edges turned the amplifier's offset into four times the skew that its offset over the input slope would give |
+| 3 | second coupling to the converters, converters driving the output stages directly (commit cff1f4c) | sigma 2.97 and 1.81 ps at tt; the rise of `clk` moved 0.68 ps between coarse codes 0 and 1 at ss, 1.14 ps over the input range and 1.68 ps at ss with -40 C (limit 1 ps), and `fine_range_steps` read 1.15 at ss (limit 1.2), because the converter's slow edge reached both `clk` and `mux0` and the load on `mux0` changes with the code |
+| 3, adopted | the same with a 3/3 um buffer inverter before the output stages (commit 2abcb6c), then wider converter tails (commit 6dc4c07) | below |
+
+A buffer PMOS of 1.5 um (commit 191ccda) took 0.4 ps off the receiver's share of the supply jitter, but left `clk` high 80 ps longer than half a period at ss and put `fine_range_steps` at 1.12. It was not kept. The converter tails were widened instead (PMOS 28 um, NMOS 12/0.15 um), which brings the supply jitter under its limit.
+
+### Figures
+
+`signoff sim signoff/cosal.toml rx --corner C --samples 30 --at temp=T --at swing=0.2,0.4 -j 3` on commit 2abcb6c (schematic), with T the corner's own temperature so that both skew rows run one set of samples:
+
+| Corner | Sigma, 200 mV a side | Sigma, 400 mV a side | Row figure, worst of both | Before (row figure) |
+|---|---|---|---|---|
+| tt | 3.35 ps | 2.87 ps | 10.5 ps | 19.6 ps |
+| ss | 4.91 ps | 3.55 ps | 15.0 ps | 26.0 ps |
+| ss, -40 C | 7.34 ps | 6.65 ps | 22.9 ps | 45.3 ps |
+| ff | 2.10 ps | 2.20 ps | 7.0 ps | 14.4 ps |
+
+Commit 6dc4c07 only widens the converter tails. The method above reads its sigma 5% higher at tt, 11% higher at ss and 3% lower at ss with -40 C than commit 2abcb6c's, all with 200 mV a side. It has not been run with samples, because the mismatch runs allowed for this work were spent. At 400 mV a side the skew is no better than before, because the converters' and buffers' share does not scale with the input slope.
+
+The shares at 200 mV a side on commit 6dc4c07, by the method above (sigma):
+
+| Group | tt | ss | ss, -40 C |
+|---|---|---|---|
+| Converter pairs | 3.69 ps | 5.56 ps | 7.39 ps |
+| Buffer inverters | 1.08 ps | 1.66 ps | 1.91 ps |
+| Amplifier pairs | 0.76 ps | 0.97 ps | 1.95 ps |
+| Output stages | 0.61 ps | 0.76 ps | 1.11 ps |
+| Converter tails | 0.15 ps | 0.24 ps | 0.71 ps |
+| Amplifier tails | under 0.01 ps | under 0.01 ps | under 0.01 ps |
+
+Power and delay on commit 6dc4c07 (`signoff sim signoff/cosal.toml rx --corner C --samples 0 --at start=1 -j 3` and `line --corner C --at sweep=0`, schematic): 1.51 mW at tt with the nominal input, 1.51 to 1.66 mW over the input range at tt (the common mode changes nothing, 200 mV a side draws the most), 1.32 mW at ss, 1.92 mW at ff and 0.91 mW at ss with -40 C, against the 0.8 mW budget. The delay from the input pins to `clk` is 274 ps at tt, 363 ps at ss and 194 ps at ff, against a budget of 200 ps at ss.
+
+### Other rows
+
+On commit 6dc4c07 (schematic) the line bench's rows that the receiver touches are met at tt, ss and ff and at ss with -40 C over the input range (`signoff sim signoff/cosal.toml line --corner C --at sweep=0 -j 3`): at ss the rise of `clk` moves 0.22 ps between codes 0 and 1 (0.25 ps at worst over the input range, 0.22 ps at -40 C), `fine_range_steps` is 1.26, the half-period error is at most 0.74 ps and `delay_min_cold` reads 542.0 ps. The supply bench at ss reads 29.88 ps against 30 ps, of which the receiver's own spread is 8.25 ps against its 3 ps share of the budget (25.4 ps in the CI run of commit 3ee5146). The self-biased stages' current follows the supply, and the converter alone moves 4.5 ps for 20 mV. The code sweep at ss with -40 C over the six input points (`--at temp=-40 --at cm=0.6,0.9,1.2 --at swing=0.2,0.4 --at sweep=1`) reads a duty error at `clk_smp` of up to 19.0% (15.3% before) and a lowest peak of 0.18% of the supply, both rows open before. The detector rows at ss on commit 2abcb6c read an offset of -9.95 ps and a dead zone of 5.97 ps at 3 sigma, 14.4 ps of window at ss with -40 C, and -3.11 ps of nominal offset on commit 6dc4c07, all met.
+
+### Open
+
+The skew rows need the converters' offset over a steeper amplified slope, which this amplifier can give only for more current than the power budget allows, or a skew trim. The power row needs the amplifier and converters at about a third of their current, which would raise the skew further. Both rows stay open.
