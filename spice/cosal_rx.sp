@@ -6,7 +6,7 @@
 * mode, because no DC-coupled complementary pair carries current from 0.6 to
 * 1.2 V of input common mode at ss, 1.71 V and -40 C. The coupling makes the
 * amplifier's bias, and its current, independent of the input common mode.
-XCinp in_p gate_p sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 290 fF, five times the gate load, so the gates keep 85% of the swing
+XCinp in_p gate_p sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 290 fF, about six times the pairs' gates, so the gates keep 85% of the swing
 XCinn in_n gate_n sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XRbp gate_p bias vss sky130_fd_pr__res_high_po W=0.35 L=6 $ 6.3 kohm, 2 ns with the coupling: settles a stop within 20 ns, passes 500 MHz
 XRbn gate_n bias vss sky130_fd_pr__res_high_po W=0.35 L=6
@@ -21,14 +21,14 @@ XMPB amp_b gate_n tail_p vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2
 XMNA amp_a gate_p tail_n vss sky130_fd_pr__nfet_01v8 W=9 L=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ twice the minimum length; small, since the second coupling blocks its offset
 XMNB amp_b gate_n tail_n vss sky130_fd_pr__nfet_01v8 W=9 L=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMNT tail_n bias vss vss sky130_fd_pr__nfet_01v8 W=11 L=0.3 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 250 uA at tt, 110 uA at ss and -40 C
-XRla amp_a bias sky130_fd_pr__res_generic_po W=1 L=80 $ 3.8 kohm, a gain near 3 with no clipping at 200 mV a side
+XRla amp_a bias sky130_fd_pr__res_generic_po W=1 L=80 $ 3.8 kohm, a gain near 3, low enough to stay linear through the crossing
 XRlb amp_b bias sky130_fd_pr__res_generic_po W=1 L=80
 
 * coupling to the converters
 * The amplifier stays linear at the crossing, so its own offset is a DC shift
 * at its output, which these capacitors block. Its pairs can then be small and
 * fast, and only the converters' offsets separate the halves.
-XC2a amp_a cin_a sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, five times the converters' gates
+XC2a amp_a cin_a sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, two to four times the gates of the two converters on each side
 XC2b amp_b cin_b sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XR2a cin_a bias vss sky130_fd_pr__res_high_po W=1 L=3.75 $ 1.6 kohm, 0.4 ns: settles within three cycles at 800 MHz and still holds the converters switched at 500 MHz
 XR2b cin_b bias vss sky130_fd_pr__res_high_po W=1 L=3.75
@@ -36,18 +36,18 @@ XR2b cin_b bias vss sky130_fd_pr__res_high_po W=1 L=3.75
 * half a converter, clk
 * Each converter is a self-biased complementary stage whose bias side sets its
 * own tails. The halves are identical with their inputs swapped.
-XMCPTa ctail_pa cbias_a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sized with the pairs for a full-swing edge at ss and -40 C
+XMCPTa ctail_pa cbias_a vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ wide tails keep the converter's current, and its delay, less dependent on the supply
 XMCPAa cbias_a cin_b ctail_pa vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ the converter's offset over the amplified slope sets most of the skew
 XMCPBa conv_a cin_a ctail_pa vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMCNAa cbias_a cin_b ctail_na vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ twice the minimum length
 XMCNBa conv_a cin_a ctail_na vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XMCNTa ctail_na cbias_a vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCNTa ctail_na cbias_a vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * half a, buffer
 * The buffer gives both halves' converters the same load whatever clk and mux0
 * drive. Without it the code-dependent load on mux0 moved the rise of clk by up
 * to 1.7 ps between coarse codes 0 and 1 at ss and -40 C.
-XMP3a buf_a conv_a vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out 2.5 into the output stages
+XMP3a buf_a conv_a vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out 2.5 into the output stages; 1.5 um left clk high 80 ps long at ss
 XMN3a buf_a conv_a vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed low, its falling edge starts the rise of clk
 
 * half a, output stages
@@ -68,12 +68,12 @@ XML5c mux0_load mux0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218
 XCL5 mux0 vss sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 $ 5 fF, half the wire on clk less the mux0 route, so the step from tap 0 to tap 1 matches the others
 
 * half b converter, clkb
-XMCPTb ctail_pb cbias_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirrors half a
+XMCPTb ctail_pb cbias_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ mirrors half a
 XMCPAb cbias_b cin_a ctail_pb vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMCPBb conv_b cin_b ctail_pb vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMCNAb cbias_b cin_a ctail_nb vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98
 XMCNBb conv_b cin_b ctail_nb vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XMCNTb ctail_nb cbias_b vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCNTb ctail_nb cbias_b vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * half b, buffer
 XMP3b buf_b conv_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirrors half a
