@@ -308,13 +308,13 @@ The landed sampling-phase work was read and run on a clean clone. It left the re
    * - DR45
      - The pseudo-differential receiver halves have no tail current, so each half's delay follows its own current and a current mismatch becomes skew in proportion to the receiver's delay. 3 sigma of 30 samples read 26.0 ps at ss and 45.3 ps at ss with -40 C (200 mV a side) against 4 ps, and the static phase error budget at ss read 32.5 ps against 25.
      - serious
-     - RX_DR45_FIX
-     - Rows ``rx_skew`` and ``rx_skew_cold``. RX_DR45_STATUS
+     - One self-biased complementary amplifier with two identical self-biased converters, inputs swapped. Its inputs are AC coupled through MIM capacitors and biased from the amplifier's own output common mode, because a DC-coupled amplifier of this kind carries no current at 1.2 V common mode at ss with -40 C, and a second coupling blocks the amplifier's own offset ahead of the converters (``doc/failures/receiver-headroom.md``, ``doc/failures/receiver-mismatch.md``). The skew halved, to 10.5, 15.0 and 7.0 ps at 3 sigma at tt, ss and ff and 22.9 ps at ss with -40 C (30 samples on commit 2abcb6c), still over 4 ps. The converters' offsets over the amplifier's output slope set most of it.
+     - Rows ``rx_skew`` and ``rx_skew_cold``. Both pending after three topologies, with their best figures. The static phase error budget at ss closes with it (README, "Static phase error budget at ss").
    * - DR46
      - The widened pairs drew 2.76 mW at tt and up to 7.27 mW at 1.2 V common mode, which left the analog power at 7.32 mW of the 8 mW row before the controller.
      - serious
-     - RX_DR46_FIX
-     - Row ``rx_power`` (0.8 mW at tt, nominal input), the power printed by the ``rx`` bench at every input point, and row ``power``. RX_DR46_STATUS
+     - The tail currents are set by the circuit and the AC coupling makes them independent of the input common mode. The receiver draws 1.51 mW at tt with the nominal input and 1.51 to 1.66 mW over the input range, down from 2.76 and 7.27 mW. About 0.4 mW of it drives the chip's loads, so the plan's 0.8 mW leaves the amplifier and converters too little for the skew row.
+     - Row ``rx_power`` (0.8 mW at tt, nominal input), the power printed by the ``rx`` bench at every input point, and row ``power``. ``rx_power`` is pending after the same three topologies. The start after power-up and after a clock stop is held by rows ``rx_start`` and ``rx_return`` (20 ns) at every corner and at ss with -40 C.
    * - DR47
      - At ss and 800 MHz a carry down from (2, 0) to (1, 7) moves the first edge 16.8 ps and ``step_single_edge`` reads 7.72 ps against 3 ps, and ``relock_steps`` reads 3 against 1. Both were put down to the fine stage settling from the pulse before.
      - serious
