@@ -213,7 +213,7 @@ The landed register port, logic bench, fitted model, relock comparison, steps an
    * - DR29
      - At ss and 800 MHz the fall at ``clk_smp`` takes 210 to 240 ps and lands about 107 ps later than the rise through the fine and output stages, so the high time runs from 628 to 669 ps with the code.
      - serious
-     - The output stage has a 28 um PMOS and a 9 um regular-threshold NMOS, and the fine stage a 3 um low-threshold NMOS, so both edges fit 150 ps at the lock codes at every corner. With the receiver's wider pairs the duty error at the lock codes is 4.4% at tt and 4.9% at ss, but 14.4% at ss with -40 C, because each coarse stage takes 6 to 11 ps of high time and the fine and output stages can give it back only by breaking the edge budget or the fine range (``doc/failures/sampler-edges.md``). The cold row and the edge rows at the runt codes are pending.
+     - The output stage has a 28 um PMOS and an 8 um regular-threshold NMOS, and the fine stage a 3 um low-threshold NMOS and 1 um switch PMOS, so both edges fit 150 ps at the lock codes at every corner. The self-biased receiver's buffer PMOS is 2 um, so that ``clk`` brings enough high time into the line (``doc/failures/sampler-duty-receiver.md``). With the receiver's wider pairs the duty error at the lock codes is 4.4% at tt and 4.9% at ss, but 14.4% at ss with -40 C, because each coarse stage takes 6 to 11 ps of high time and the fine and output stages can give it back only by breaking the edge budget or the fine range (``doc/failures/sampler-edges.md``). The cold row and the edge rows at the runt codes are pending.
      - Rows ``smp_rise``, ``smp_fall`` and ``smp_duty`` and their cold copies, from the line bench's code sweep, and the loop's ``fall_error_ps``.
    * - DR30
      - The line and supply benches load ``clkb`` without two of the TDC's devices gated by it, about 2 fF of 42 fF.

@@ -47,7 +47,7 @@ XMCNTa ctail_na cbias_a vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3
 * The buffer gives both halves' converters the same load whatever clk and mux0
 * drive. Without it the code-dependent load on mux0 moved the rise of clk by up
 * to 1.7 ps between coarse codes 0 and 1 at ss and -40 C.
-XMP3a buf_a conv_a vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out 2.5 into the output stages; 1.5 um left clk high 80 ps long at ss
+XMP3a buf_a conv_a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weaker than the NMOS, so clk falls later and its high time makes up what the line takes; 3 um left clk_smp's duty error at 7.4% at ss, 1.5 um kept clk high 80 ps too long for the code register's window
 XMN3a buf_a conv_a vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed low, its falling edge starts the rise of clk
 
 * half a, output stages
@@ -76,7 +76,7 @@ XMCNBb conv_b cin_b ctail_nb vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.3 ad=2.088 as
 XMCNTb ctail_nb cbias_b vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * half b, buffer
-XMP3b buf_b conv_b vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirrors half a
+XMP3b buf_b conv_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirrors half a
 XMN3b buf_b conv_b vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * half b, output stage

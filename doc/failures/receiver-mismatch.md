@@ -97,7 +97,7 @@ Each device's share was found with nominal transients of copies of the `rx` benc
 | 3 | second coupling to the converters, converters driving the output stages directly (commit cff1f4c) | sigma 2.97 and 1.81 ps at tt; the rise of `clk` moved 0.68 ps between coarse codes 0 and 1 at ss, 1.14 ps over the input range and 1.68 ps at ss with -40 C (limit 1 ps), and `fine_range_steps` read 1.15 at ss (limit 1.2), because the converter's slow edge reached both `clk` and `mux0` and the load on `mux0` changes with the code |
 | 3, adopted | the same with a 3/3 um buffer inverter before the output stages (commit 2abcb6c), then wider converter tails (commit 6dc4c07) | below |
 
-A buffer PMOS of 1.5 um (commit 191ccda) took 0.4 ps off the receiver's share of the supply jitter, but left `clk` high 80 ps longer than half a period at ss and put `fine_range_steps` at 1.12. It was not kept. The converter tails were widened instead (PMOS 28 um, NMOS 12/0.15 um), which brings the supply jitter under its limit.
+A buffer PMOS of 1.5 um (commit 191ccda) took 0.4 ps off the receiver's share of the supply jitter, but left `clk` high 80 ps longer than half a period at ss and put `fine_range_steps` at 1.12. It was not kept. The converter tails were widened instead (PMOS 28 um, NMOS 12/0.15 um), which brings the supply jitter under its limit. The buffer PMOS later went to 2 um, with a wider switch PMOS in the fine stage that gives the fine range back, because at 3 um the duty error at `clk_smp` read 7.4% (`doc/failures/sampler-duty-receiver.md`).
 
 ### Figures
 
