@@ -43,7 +43,7 @@ Cwclkb clkb 0 12f $ wire, estimate
 Cwmux0 mux0 0 6f $ wire, estimate
 
 * balance clk against the detector input and its wire on clkb
-XMBal_p balance tap0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBal_p balance tap0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMBal_n balance tap0 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Cwbal tap0 0 4f $ wire, estimate, matches Cwref
 
@@ -139,7 +139,7 @@ XMBt_n en_copy clkb keep_copy 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 
 XMBt_h en_copy 0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the latch output high, as with the gate enabled
 
 * load clkb with the detector reference input
-XMBr_p ref_copy clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBr_p ref_copy clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMBr_n ref_copy clkb 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Cwref clkb 0 4f $ wire, estimate
 
@@ -156,7 +156,7 @@ XCsmp2 clk_smp 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 XCsmp3 clk_smp 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 Cwsmp clk_smp 0 20f $ wire, estimate
 Cwfb clk_smp 0 4f $ wire, estimate
-XMFb_p fb_copy clk_smp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFb_p fb_copy clk_smp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMFb_n fb_copy clk_smp 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hold the codes as static levels behind 1 kohm

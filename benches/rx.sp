@@ -79,10 +79,10 @@ XMDivb_n divb_copy clkb 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0
 * These two copies follow the detector's input stage (cosal_pd) and the balance
 * devices XMbalance_p, XMbalance_n and Cwbalance of cosal_analog. Change them
 * together with the detector.
-XMref_p ref_copy clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMref_p ref_copy clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMref_n ref_copy clkb 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Cwref clkb 0 4f $ wire, estimate
-XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMbalance_n balance clk 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Cwbalance clk 0 4f $ wire, estimate
 

@@ -230,9 +230,13 @@ def sweep_deck(corner, vdd, period, coarse, phase, step):
     """One carry up from (coarse, 15) with ld at one phase, long enough for its capture.
 
     ld can miss the first rising edge of rclk after it and wait a period for
-    the next, so the deck runs 2.25 periods past the rise of ld.
+    the next, so the deck runs 2.25 periods past the rise of ld. The load comes
+    two periods later than the first code change could, so that ld never meets
+    the first rising edges of rclk, while the self-biased receiver's coupling
+    still settles and the code register's sample of ld has no earlier edge to
+    compare with.
     """
-    when = START + 0.6 * period
+    when = START + 2.6 * period
     rise = when + (0.75 + phase) * period
     start_levels = code_levels(coarse, 15)
     new_levels = code_levels(coarse + 1, 8)

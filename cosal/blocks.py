@@ -52,7 +52,7 @@ def inverter(name, node, pmos, nmos, nmos_length=0.15):
 def detector_input(name, node):
     """The detector's input inverter, or its balance copy, with gates on node."""
     return [f"XM{name}_p {name} {node} vdd vdd sky130_fd_pr__pfet_01v8_lvt "
-            "W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+            "W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1",
             f"XM{name}_n {name} {node} 0 0 sky130_fd_pr__nfet_01v8 "
             "W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58"]
 

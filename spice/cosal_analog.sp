@@ -59,7 +59,7 @@ Cwclkb clkb vss 12f
 Cwmux0 mux0 vss 6f
 
 * balance clk against the detector's reference input and its wire on clkb
-XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMbalance_p balance clk vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMbalance_n balance clk vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Cwbalance clk vss 4f
 

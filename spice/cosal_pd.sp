@@ -7,16 +7,17 @@
 * edge, and with the earlier 1.5/0.35 um input NMOS the detector read 3.6 to
 * 8.5 ps of offset. The input NMOS is therefore wide and of minimum length,
 * with one small inverter as its only load, so it switches early in the slow
-* edge. Its trip point matters less than its speed here. The first two stages
+* edge. Its trip point matters less than its speed, but a PMOS of three times
+* the minimum width lifts it enough to take 1.6 ps of offset off at ss. The first two stages
 * are sized for matching as well, since mismatch there is read against the slow
 * edge of fb. Keep the copies of the input inverter on clk and in the
 * receiver's mux0 load equal to it.
 
 * input inverters
 XMi1n ref_a ref vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast pull-down against the slow fb edge, 0.45 um2 for matching, 5.6 fF of input at tt
-XMi1p ref_a ref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum low-threshold PMOS, restores ref_a between edges, trip point 0.40 to 0.44 of the supply
+XMi1p ref_a ref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ low threshold, restores ref_a between edges; three times the minimum width lifts the trip point towards mid-supply, so the slow fb edge against the fast ref edge reads 1.6 ps less offset at ss
 XMi2n fb_a fb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMi1n
-XMi2p fb_a fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMi1p
+XMi2p fb_a fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as XMi1p
 
 * second inverters, the only load of the input inverters
 XMj1n ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, trip point sigma about 14 mV at ss and -40 C, still a light load

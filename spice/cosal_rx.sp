@@ -64,7 +64,7 @@ XMN5a mux0 buf_a vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 
 XML5p mux0_load mux0 vdd vdd sky130_fd_pr__pfet_01v8 W=4.26 L=0.15 ad=1.2354 as=1.2354 pd=9.1 ps=9.1 $ 3 + 0.42 + 0.84 um of PMOS gate on clk
 XML5n mux0_load mux0 vss vss sky130_fd_pr__nfet_01v8 W=2.04 L=0.15 ad=0.5916 as=0.5916 pd=4.66 ps=4.66 $ 1.2 + 0.42 + 0.42 um of NMOS gate on clk
 XML5b mux0_load mux0 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ the detector balance device's NMOS
-XML5c mux0_load mux0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ and its PMOS
+XML5c mux0_load mux0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ and its PMOS
 XCL5 mux0 vss sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 $ 5 fF, half the wire on clk less the mux0 route, so the step from tap 0 to tap 1 matches the others
 
 * half b converter, clkb
@@ -91,7 +91,7 @@ XMD5n mux0_dummy vss vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0
 XMLD5p dummy_load mux0_dummy vdd vdd sky130_fd_pr__pfet_01v8 W=4.26 L=0.15 ad=1.2354 as=1.2354 pd=9.1 ps=9.1 $ mirrors XML5p
 XMLD5n dummy_load mux0_dummy vss vss sky130_fd_pr__nfet_01v8 W=2.04 L=0.15 ad=0.5916 as=0.5916 pd=4.66 ps=4.66
 XMLD5b dummy_load mux0_dummy vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMLD5c dummy_load mux0_dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLD5c dummy_load mux0_dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XCLD5 mux0_dummy vss sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55
 
 .ends cosal_rx

@@ -51,3 +51,18 @@ The figures of attempts 1 and 2 come from scratch copies of the bench decks with
 All figures are from the schematic. The nominal figures of the old detector come from `signoff sim signoff/cosal.toml pd --corner C --samples 0` on the new bench with the detector of commit 7e2e4a5. The ss with -40 C figures of the fix come from `signoff sim signoff/cosal.toml pd --corner ss --at temp=-40 -j 3` on the detector of commit e78f763 with the bench's balance copy on `clk` of the attempt before it, a difference of 0.003 um2 of gate. The ss command below, on the final bench, ran the same 30 samples and read 10.01 ps for the window as well.
 
 The tt, ss and ff figures of the fix come from `signoff sim signoff/cosal.toml pd --corner C --samples 30 -j 1` on commit e78f763. Those commands also run the cold row's 30 samples at -40 C at their corner. At tt and ff they were stopped after the nominal run, before that set, and the 3-sigma figures were taken from the 30 run logs with the same statistic, which gives signoff's own figures on the ss, -40 C run. One run of the bench takes about 47 s of CPU at ss and at ss with -40 C (2,889 s for the 62 runs of the ss command, on a machine shared with other runs). The old detector's figures at ss with 30 samples come from the same command on a copy of the tree with the detector of commit 7e2e4a5, stopped after its 30 samples.
+
+## With the self-biased receiver
+
+The first CI run with the self-biased receiver and the duty fix (commit 8a6ccfa) read the row `pd_window_cold` at 15.49 ps against 15 ps (mean 7.80 ps, sigma 2.57 ps over 30 samples at ss with -40 C), and the goal for the sum of the offset and dead zone rows at 17.39 ps against 15 ps (offset -10.85 ps and dead zone 6.54 ps at ss, 3 sigma about the mean). The nominal offset at ss read -3.90 ps and at ss with -40 C -5.47 ps, against -2.82 ps at ss on commit 3563c49. The self-biased receiver's `clkb` rises faster than the old receiver's (its buffer, with a 2 um PMOS, lets `buf_b` fall with little contention), so `ref` and `fb` differ more in edge rate, and the input inverter's low trip point turns that difference into offset.
+
+A wider low-threshold PMOS in the input inverter lifts the trip point towards mid-supply. Nominal runs at ss (`signoff sim signoff/cosal.toml pd --corner ss --samples 0`, at 125 C and -40 C, on copies of the tree at commit 8a6ccfa with the detector's input PMOS and all its copies changed):
+
+| Input PMOS (low threshold, L = 0.35 um) | Offset, ss | Dead zone, ss | Offset, ss and -40 C | Dead zone, ss and -40 C |
+|---|---|---|---|---|
+| 0.42 um (8a6ccfa) | -3.90 ps | 2.43 ps | -5.47 ps | 1.51 ps |
+| 0.84 um | -2.38 ps | 1.31 ps | -4.40 ps | 1.00 ps |
+| 1.26 um, adopted | -2.23 ps | 1.28 ps | -4.05 ps | 0.81 ps |
+| 2.0 um | -1.91 ps | 1.16 ps | -3.57 ps | 0.72 ps |
+
+With 30 samples (`--samples 30`), 1.26 um gives the cold window at 13.15 ps (offset mean -4.25 ps, sigma 2.79 ps), and 2.0 um 12.67 ps. At ss (125 C) the 30 samples give an offset of -9.13 ps and a dead zone of 5.52 ps at 3 sigma for 1.26 um, whose sum, the goal's figure, is 14.65 ps, and -8.85 and 5.37 ps (14.23 ps) for 2.0 um. The wider PMOS adds gate to `clkb`, `clk_smp` and, through the balance copies, to `clk` and `mux0`, and the supply jitter at ss (`signoff sim signoff/cosal.toml supply --corner ss`) reads 29.81 ps with 1.26 um and 29.97 ps with 2.0 um against 30 ps (29.76 ps before). 1.26 um leaves some margin on both; neither margin is wide. The CI figures of the change are in the README.
