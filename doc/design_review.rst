@@ -294,7 +294,7 @@ The landed register port, logic bench, fitted model, relock comparison, steps an
 Review of the sampling phase
 ----------------------------
 
-The landed sampling-phase work was read and run on a clean clone. It left the receiver's skew between ``clk`` and ``clkb`` deciding both the static phase error and the power, and four findings were added.
+The landed sampling-phase work was read and run on a clean clone. It left the receiver's skew between ``clk`` and ``clkb`` deciding both the static phase error and the power, and four findings were added (DR45 to DR48). The runs of the new receiver added three more (DR49 to DR51).
 
 .. list-table::
    :header-rows: 1
@@ -308,23 +308,38 @@ The landed sampling-phase work was read and run on a clean clone. It left the re
    * - DR45
      - The pseudo-differential receiver halves have no tail current, so each half's delay follows its own current and a current mismatch becomes skew in proportion to the receiver's delay. 3 sigma of 30 samples read 26.0 ps at ss and 45.3 ps at ss with -40 C (200 mV a side) against 4 ps, and the static phase error budget at ss read 32.5 ps against 25.
      - serious
-     - One self-biased complementary amplifier with two identical self-biased converters, inputs swapped. Its inputs are AC coupled through MIM capacitors and biased from the amplifier's own output common mode, because a DC-coupled amplifier of this kind carries no current at 1.2 V common mode at ss with -40 C, and a second coupling blocks the amplifier's own offset ahead of the converters (``doc/failures/receiver-headroom.md``, ``doc/failures/receiver-mismatch.md``). The skew halved, to 10.5, 15.0 and 7.0 ps at 3 sigma at tt, ss and ff and 22.9 ps at ss with -40 C (30 samples on commit 2abcb6c), still over 4 ps. The converters' offsets over the amplifier's output slope set most of it.
+     - One self-biased complementary amplifier with two identical self-biased converters, inputs swapped. Its inputs are AC coupled through MIM capacitors and biased from the amplifier's own output common mode, because a DC-coupled amplifier of this kind carries no current at 1.2 V common mode at ss with -40 C, and a second coupling blocks the amplifier's own offset ahead of the converters (``doc/failures/receiver-headroom.md``, ``doc/failures/receiver-mismatch.md``). The skew halved, to 10.5, 15.0 and 7.0 ps at 3 sigma at tt, ss and ff and 22.9 ps at ss with -40 C (30 samples on commit 2abcb6c), and 10.7, 15.8, 6.6 and 21.1 ps on the final netlists (CI run of commit 7b6758f), still over 4 ps. The converters' offsets over the amplifier's output slope set most of it.
      - Rows ``rx_skew`` and ``rx_skew_cold``. Both pending after three topologies, with their best figures. The static phase error budget at ss closes with it (README, "Static phase error budget at ss").
    * - DR46
      - The widened pairs drew 2.76 mW at tt and up to 7.27 mW at 1.2 V common mode, which left the analog power at 7.32 mW of the 8 mW row before the controller.
      - serious
-     - The tail currents are set by the circuit and the AC coupling makes them independent of the input common mode. The receiver draws 1.51 mW at tt with the nominal input and 1.51 to 1.66 mW over the input range, down from 2.76 and 7.27 mW. About 0.4 mW of it drives the chip's loads, so the plan's 0.8 mW leaves the amplifier and converters too little for the skew row.
+     - The tail currents are set by the circuit and the AC coupling makes them independent of the input common mode. The receiver draws 1.53 mW at tt with the nominal input and 1.53 to 1.68 mW over the input range (CI run of commit 7b6758f), down from 2.76 and 7.27 mW. About 0.4 mW of it drives the chip's loads, so the plan's 0.8 mW leaves the amplifier and converters too little for the skew row.
      - Row ``rx_power`` (0.8 mW at tt, nominal input), the power printed by the ``rx`` bench at every input point, and row ``power``. ``rx_power`` is pending after the same three topologies. The start after power-up and after a clock stop is held by rows ``rx_start`` and ``rx_return`` (20 ns) at every corner and at ss with -40 C.
    * - DR47
      - At ss and 800 MHz a carry down from (2, 0) to (1, 7) moves the first edge 16.8 ps and ``step_single_edge`` reads 7.72 ps against 3 ps, and ``relock_steps`` reads 3 against 1. Both were put down to the fine stage settling from the pulse before.
      - serious
      - Single loads on the ``steps`` netlist show the fine stage adds 0.15 ps to the worst first edge. The error lies at the multiplexer output, where the new select is still turning on as the new tap rises. The fine stage does not settle at its upper codes (6 ps early at code 8 after a step down), but each of three fine-stage designs that settle it made the row worse, so none was adopted (``doc/failures/fine-stage-settling.md``). The fix needs the code register to switch the selects about 70 ps earlier at ss. The model now fits its fine table at 800 MHz for the 800 MHz loops, with the real TDC and code register in the fit's deck, and its lock and replay runs step at 0.25 ps (``doc/failures/relock-steps-ss.md``).
-     - Rows ``step_single_edge`` and ``relock_steps``, both still pending at ss.
+     - Rows ``step_single_edge``, still pending at ss, and ``relock_steps``, met at every corner in the CI run of commit 7b6758f (``doc/failures/relock-steps-ss.md``).
    * - DR48
      - The ``model`` and ``loop`` benches read each other's block runs through a file lock, so one bench's figure could come from another bench's run.
      - minor
      - Each bench runs its own block decks in its own folder, with no cache and no lock. CI's CPU time grows by the repeated fits.
      - CI's wall time and total CPU, printed by ``.ci/run``.
+   * - DR49
+     - With the self-biased receiver (buffer PMOS 3 um) the duty error at ``clk_smp`` at the codes that lock read 7.34, 7.41 and 5.15% at tt, ss and ff against 5%, a short high time. A narrower buffer PMOS gives the high time back, but at 2 um the fine range at ss fell to 1.192 coarse steps against 1.2, because whatever lengthens the high time ahead of the fine stage shortens the low phase in which the fine stage recharges its output and loads.
+     - serious
+     - Receiver buffer PMOS 2 um, output-stage NMOS 8 um (a higher trip point and less gate on the fine stage's output) and fine-stage switch PMOS 1 um (the loads follow the output's rise, which gives the range back). Fourteen combinations were run (``doc/failures/sampler-duty-receiver.md``). The CI run of commit 8a6ccfa reads a duty error of 3.92, 3.78 and 2.46% and a fine range of 1.50, 1.29 and 1.55 steps at tt, ss and ff.
+     - Rows ``smp_duty`` and ``fine_range`` (line bench and its code sweep). The fall at the codes that lock is 142 ps at ss, under the 150 ps of ``smp_fall``, whose ss figure is pending for the runts of the long codes.
+   * - DR50
+     - The same CI run read the detector's cold window at 15.49 ps against 15 ps and the goal for its offset plus dead zone at 17.39 ps against 15 ps. ``clkb`` from the self-biased receiver rises faster than before, and the detector's input inverter trips at 0.40 to 0.44 of the supply, so the slow ``fb`` edge against the fast ``ref`` edge reads as offset, -3.90 ps at ss and -5.47 ps at ss with -40 C.
+     - serious
+     - The input inverter's low-threshold PMOS is 1.26 um instead of 0.42 um, in the detector and in every copy of its input on ``clk``, ``clkb``, ``clk_smp`` and ``mux0``. 30 samples read the cold window at 13.15 ps and the goal's sum at 14.65 ps at ss; 2.0 um gives 12.67 and 14.23 ps but takes the supply jitter at ss to 29.97 ps of 30 (``doc/failures/detector-inputs.md``).
+     - Rows ``pd_window_cold``, ``pd_offset``, ``pd_deadzone`` and ``pd_offset_budget``, and the goal ``pd_offset_plus_deadzone_ps``.
+   * - DR51
+     - The ``steps`` bench read one late capture at ss: the ld sweep's point at phase 0 raised ``ld`` before the second rise of ``rclk``, while the self-biased receiver's coupling still settled, and the code register saw no load.
+     - minor
+     - The sweep deck changes the codes two periods later, so that every ``ld`` comes after the start (``doc/failures/steps-sweep-start.md``). The fault was the bench's; ``ld`` comes many controller cycles after the clock starts.
+     - Row ``late_captures``.
 
 Logic cases shown to fail
 -------------------------

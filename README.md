@@ -41,68 +41,69 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock after reset release, 800 MHz | 256 cycles or less | 103 | 98 | 103 | `loop` bench, cold start | schematic |
-| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 2.89 | 4.92 | 2.01 | `loop` bench, cold start | schematic |
-| Peak phase error over the last 32 locked cycles | | 6.96 | 5.25 | 2.01 | `loop` bench, cold start | schematic |
-| Fall at `clk_smp` less half a period after the rise, in lock | | -52.0 | -49.0 | -39.3 | `loop` bench, cold start | schematic |
-| Rise of `clkb` against half a period after `clk`, in lock | 4 ps or less | 1.32 | 1.37 | 1.39 | `loop` bench, cold start | schematic |
-| Analog power, 800 MHz, locked | 8 mW or less at tt | 7.32 | 6.67 | 9.00 | `loop` bench, cold start | schematic |
-| Relock after an override 8 fine LSB off, transistors (reference cycles) | | 112 | 104 | 120 | `loop` bench, relock run | schematic |
-| Relock on the fitted model over the same distance, and its error | 20% or less | 104, 7.1% | 104, 0% | 120, 0% | `loop` bench, model replay | model |
+| Lock after reset release, 800 MHz | 256 cycles or less | 98 | 98 | 98 | `loop` bench, cold start | schematic |
+| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 4.16 | 3.23 | 3.28 | `loop` bench, cold start | schematic |
+| Peak phase error over the last 32 locked cycles | | 8.53 | 8.89 | 6.66 | `loop` bench, cold start | schematic |
+| Fall at `clk_smp` less half a period after the rise, in lock | | -44.2 | -27.7 | -29.6 | `loop` bench, cold start | schematic |
+| Rise of `clkb` against half a period after `clk`, in lock | 4 ps or less | 1.34 | 1.40 | 1.44 | `loop` bench, cold start | schematic |
+| Analog power, 800 MHz, locked | 8 mW or less at tt | 6.09 | 5.61 | 6.81 | `loop` bench, cold start | schematic |
+| Relock after an override 8 fine LSB off, transistors (reference cycles) | | 112 | 112 | 120 | `loop` bench, relock run | schematic |
+| Relock on the fitted model over the same distance, and its error | 20% or less | 104, 7.1% | 104, 7.1% | 120, 0% | `loop` bench, model replay | model |
 | Distance covered by the relock on transistors | 6 to 10 LSB | 7 | 7 | 8 | `loop` bench, relock run | schematic |
 | Searches after the release, both runs | none | 0 | 0 | 0 | `loop` bench | schematic and model |
-| Single steps to lock, transistors and model | within 1 | 11, 10 | 7, 10 (unmet) | 12, 12 | `loop` bench | schematic and model |
+| Single steps to lock, transistors and model | within 1 | 11, 10 | 11, 10 | 12, 12 | `loop` bench | schematic and model |
 | Lock after reset release, 500 MHz | 256 cycles or less | 100 | 100 | 100 | `model` bench | model |
 | Lock after reset release, 800 MHz | | 97 | 97 | 97 | `model` bench | model |
-| Loop delay at minimum code | 575 ps or less | 348 | 482 | 239 | `line` bench | schematic |
-| Loop delay at minimum code, 0.6 and 1.2 V common mode, 200 and 400 mV a side (worst) | 575 ps or less | 348 | 482 | 239 | `line` bench | schematic |
-| Loop delay at minimum code at ss and -40 C over the input range (worst) | 575 ps or less | | 542 | | `line` bench | schematic |
-| Loop delay at maximum code, 500 MHz | 1,100 ps or more | 2,586 | 3,440 | 1,951 | `line` bench | schematic |
-| Fine range over the largest coarse step | 1.2 steps or more | 1.41 | 1.22 | 1.48 | `line` bench | schematic |
-| Fine range at the ends of the input range (least, not judged) | | 1.37 | 1.14 | 1.47 | `line` bench | schematic |
-| Fine LSB (mean) | 13 ps or less | 7.4 | 8.3 | 6.2 | `line` bench | schematic |
-| Largest coarse step | | 79 | 102 | 63 | `line` bench | schematic |
-| Slowest rise and fall at `clk_smp`, fine code 8, every coarse code that crosses both levels | 150 ps or less | 96, 89 | 155, 142 (runts from code 21 at 800 MHz, unmet) | 76, 60 | `line` bench, code sweep | schematic |
-| Duty error at `clk_smp` at the codes that lock, 500 and 800 MHz (worst) | 5% or less | 4.4% | 4.9% | 3.1% | `line` bench, code sweep | schematic |
-| Duty error at `clk_smp` at ss and -40 C over the input range (worst) | 5% or less | | 15.3% (unmet) | | `line` bench, code sweep | schematic |
-| Lowest peak of `clk_smp` over every code, of the supply | 90% or more | 101% | 0.6% (runts from code 20 at 800 MHz, unmet) | 101.5% | `line` bench, code sweep | schematic |
-| Receiver half-period error, code 1 and code 0 | 4 ps or less | 0.16, 0.07 | 0.07, 0.08 | 0.33, 0.28 | `line` bench | schematic |
-| Receiver half-period error over the input range, and at ss and -40 C (worst) | 4 ps or less | 0.16 | 0.08, 2.84 | 0.33 | `line` bench | schematic |
-| Move of `clk` between coarse codes 0 and 1 | 1 ps or less | 0.09 | 0.15 | 0.05 | `line` bench | schematic |
-| Move of `clk` over the input range, and at ss and -40 C (worst) | 1 ps or less | 0.16 | 0.31, 0.26 | 0.15 | `line` bench | schematic |
-| Receiver skew, 3 sigma of 30 mismatch samples, 200 and 400 mV a side | 4 ps or less | 19.6, 9.0 (unmet) | 26.0, 11.2 (unmet) | 14.4, 6.8 (unmet) | `rx` bench | schematic |
-| Receiver skew at ss and -40 C, 3 sigma, 200 and 400 mV a side | 4 ps or less | | 45.3, 18.2 (unmet) | | `rx` bench | schematic |
-| Receiver delay, input pins to `clk` (over the input range) | budget 200 ps at ss | 137 (133 to 157) | 169 (162 to 199) | 105 (105 to 142) | `line` bench | schematic |
-| Receiver power (over the input range) | budget 0.8 mW at tt | 2.76 (3.80 to 7.27), over budget | 2.43 (3.20 to 5.79) | 4.14 (5.86 to 10.4) | `line` bench | schematic |
-| Detector offset and dead zone, 3 sigma of 30 samples about the mean | 15 ps or less each | -5.23, 3.18 | -9.23, 4.03 | 3.67, 2.38 | `pd` bench | schematic |
-| Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 12.4 | | `pd` bench | schematic |
-| Detector offset, nominal | 5 ps or less either way | -0.49 | -2.82 | 0.44 | `pd` bench | schematic |
-| Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 22.5 | 25.4 | 18.7 | `supply` bench | schematic |
-| Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | not run yet | `steps` bench | schematic |
-| TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | not run yet | `steps` bench | schematic |
-| Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | not run yet | `steps` bench | schematic |
-| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.443 | 0.438 | not run yet | `steps` bench | schematic |
-| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.38 | 7.72 (unmet) | not run yet | `steps` bench | schematic |
-| Late captures of the code register, `ld` swept at 800 MHz, and the least margin before the fall of `rclk` | none | 0, 325 ps | 0 | not run yet | `steps` bench | schematic |
-| Spread of the delay with no code load (the bench's floor) | 0.3 ps or less | 0.003 | 0.028 | not run yet | `steps` bench | schematic |
-| Steps bench CPU time | | 3,402 s | 3,937 s | not run yet | `steps` bench | schematic |
-| Loop bench CPU time, cold start and relock run | 30 minutes a run | 1,438 s, 1,929 s | 1,422 s, 1,820 s | 1,756 s, 2,504 s | `loop` bench | schematic |
-| Model bench CPU time | | 902 s | 881 s | 917 s | `model` bench | schematic and model |
+| Loop delay at minimum code | 575 ps or less | 351 | 485 | 240 | `line` bench | schematic |
+| Loop delay at minimum code, 0.6 and 1.2 V common mode, 200 and 400 mV a side (worst) | 575 ps or less | 351 | 485 | 240 | `line` bench | schematic |
+| Loop delay at minimum code at ss and -40 C over the input range (worst) | 575 ps or less | | 545 | | `line` bench | schematic |
+| Loop delay at maximum code, 500 MHz | 1,100 ps or more | 2,580 | 3,437 | 1,941 | `line` bench | schematic |
+| Fine range over the largest coarse step | 1.2 steps or more | 1.50 | 1.28 | 1.55 | `line` bench | schematic |
+| Fine range at the ends of the input range (least, not judged) | | 1.48 | 1.23 | 1.54 | `line` bench | schematic |
+| Fine LSB (mean) | 13 ps or less | 7.9 | 8.8 | 6.5 | `line` bench | schematic |
+| Largest coarse step | | 79 | 103 | 63 | `line` bench | schematic |
+| Slowest rise and fall at `clk_smp`, fine code 8, every coarse code that crosses both levels | 150 ps or less | 96, 101 | runts from code 22 at 800 MHz (unmet); 126, 143 at the codes that lock | 76, 67 | `line` bench, code sweep | schematic |
+| Duty error at `clk_smp` at the codes that lock, 500 and 800 MHz (worst) | 5% or less | 4.0% | 3.8% | 2.5% | `line` bench, code sweep | schematic |
+| Duty error at `clk_smp` at ss and -40 C over the input range (worst) | 5% or less | | 14.1% (unmet) | | `line` bench, code sweep | schematic |
+| Lowest peak of `clk_smp` over every code, of the supply | 90% or more | 101% | 0.5% (runts from code 20 at 800 MHz, unmet) | 101% | `line` bench, code sweep | schematic |
+| Receiver half-period error, code 1 and code 0 | 4 ps or less | 0.10, 0.01 | 0.00, 0.26 | 0.35, 0.29 | `line` bench | schematic |
+| Receiver half-period error over the input range, and at ss and -40 C (worst) | 4 ps or less | 0.12 | 0.31, 0.65 | 0.35 | `line` bench | schematic |
+| Move of `clk` between coarse codes 0 and 1 | 1 ps or less | 0.11 | 0.26 | 0.06 | `line` bench | schematic |
+| Move of `clk` over the input range, and at ss and -40 C (worst) | 1 ps or less | 0.13 | 0.33, 0.25 | 0.06 | `line` bench | schematic |
+| Receiver skew, mean and 3 sigma of 30 mismatch samples (worse side), 200 and 400 mV a side | 4 ps or less | -11.0, -8.8 (unmet) | -16.2, -10.7 (unmet) | -7.0, -7.0 (unmet) | `rx` bench | schematic |
+| Receiver skew at ss and -40 C, mean and 3 sigma, 200 and 400 mV a side | 4 ps or less | | -21.8, -19.4 (unmet) | | `rx` bench | schematic |
+| Receiver delay, input pins to `clk` (over the input range; at ss and -40 C) | budget 200 ps at ss | 271 (271 to 278) | 358 (358 to 376; 387 to 399) | 193 (193 to 197) | `line` bench | schematic |
+| Receiver power, nominal input (over the input range) | 0.8 mW at tt | 1.53 (1.53 to 1.68), unmet | 1.34 (1.34 to 1.43) | 1.94 (1.94 to 2.20) | `rx` and `line` benches | schematic |
+| Receiver start after power-up, and after a clock stop (ns; at ss and -40 C) | 20 ns or less | 6.25, 10.0 | 6.25, 15.0 (5.0, 16.25) | 5.0, 3.75 | `rx` bench | schematic |
+| Detector offset and dead zone, 3 sigma of 30 samples about the mean | 15 ps or less each | -5.11, 3.43 | -9.13, 5.52 | 4.13, 2.63 | `pd` bench | schematic |
+| Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 13.15 | | `pd` bench | schematic |
+| Detector offset, nominal | 5 ps or less either way | 0.04 | -2.23 | 0.45 | `pd` bench | schematic |
+| Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 25.6 | 29.8 | 20.7 | `supply` bench | schematic |
+| Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 1 | `steps` bench | schematic |
+| TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic |
+| Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic |
+| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.447 | 0.454 | 0.462 | `steps` bench | schematic |
+| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.32 | 7.67 (unmet) | 0.30 | `steps` bench | schematic |
+| Late captures of the code register, `ld` swept at 800 MHz at ss, and the least margin before the fall of `rclk` | none | 0, 324 ps | 0, 197 ps | 0, 421 ps | `steps` bench | schematic |
+| Spread of the delay with no code load (the bench's floor) | 0.3 ps or less | 0.005 | 0.062 | 0.001 | `steps` bench | schematic |
+| Steps bench CPU time | | 1,418 s | 1,714 s | 1,513 s | `steps` bench | schematic |
+| Loop bench CPU time, cold start and relock run | 30 minutes a run | 800 s, 1,045 s | 785 s, 1,029 s | 871 s, 1,170 s | `loop` bench | schematic |
+| Model bench CPU time | | 654 s | 608 s | 658 s | `model` bench | schematic and model |
 
-Every figure is from the netlists of commit 0889b58, which the later commits change only in documents and the pending list. The loop and steps figures at tt and ss, the code sweep's figures at tt and ss, the receiver skew at ss and at ss with -40 C, and the detector's figures at ss come from `signoff sim signoff/cosal.toml BENCH --corner C` runs on that commit (`--at sweep=1` for the sweep, 30 samples for the receiver and detector). The other line figures (with the cold points), the model and supply figures, and the ff loop figures come from the CI run of `.ci/run` on a fresh clone of commit 3ee5146, read from its run folders while it ran. That run had not finished the `steps` bench at ff when this table was written, so those cells say "not run yet", and the sweep's ff figures are from the same CI run. The receiver skew at tt and ff, the detector's 3-sigma figures at tt and ff and its window at ss with -40 C were computed from the CI run's 30 sample logs with the statistic of the rows (the mean and 3 sigma), which gives the ss figures of the `signoff sim` runs exactly. The CPU times are from a machine loaded well past its cores. The receiver draws well over its 0.8 mW budget at tt since its pairs were widened for matching, and up to 7.3 mW at 1.2 V common mode, so the analog power at that end of the input range would exceed the 8 mW row, which is judged at the nominal input only. `doc/lock-transient.png` draws the relock at tt of the `signoff sim` loop run on commit 0889b58 against the model (`make lock-transient LOOP_RUN=build/signoff/cosal.sim.loop/spec/loop/tt` after that run).
+Every figure is from the CI run of `.ci/run` on a clean clone of commit 7b6758f (schematic), read from its run folders and its report; the later commits change only documents and the pending list. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy. `doc/lock-transient.png` draws the relock at tt of an earlier `signoff sim` loop run, on commit 0889b58, against the model (`make lock-transient LOOP_RUN=build/signoff/cosal.sim.loop/spec/loop/tt` after that run); it was not redrawn for the self-biased receiver.
 
 ### Static phase error budget at ss
 
-The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static phase error is timed from `clk`, so the receiver's skew between its halves and the detector's offset add to the loop's own error one for one. The budget below adds the loop's systematic error at ss to the root sum of squares of the receiver's and the detector's 3-sigma parts, against the 25 ps limit. All three figures are from `signoff sim` runs at ss on commit 0889b58 (schematic): the `loop` bench's `phase_error_ps`, the `rx` bench's sigma of `rx_skew_ps` over 30 mismatch samples, and the `pd` bench's offset as its row reads it over 30 samples (the mean less 3 sigma, -9.2 ps). That figure holds the detector's nominal offset too, which the loop's error already contains, so the budget counts that part twice.
+The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static phase error is timed from `clk`, so the receiver's skew between its halves and the detector's offset add to the loop's own error one for one. The budget below adds the loop's systematic error at ss to the root sum of squares of the receiver's and the detector's 3-sigma parts, against the 25 ps limit. All three figures are from the CI run of commit 7b6758f (schematic): the `loop` bench's `phase_error_ps`, 3 sigma of the `rx` bench's `rx_skew_ps` over 30 mismatch samples, and the `pd` bench's offset as its row reads it over 30 samples (the mean less 3 sigma, -9.13 ps). That figure holds the detector's nominal offset too, which the loop's error already contains, so the budget counts that part twice.
 
 | Part | 200 mV a side | 400 mV a side |
 |---|---|---|
-| Loop, systematic (`phase_error_ps`, 400 mV a side, nominal devices) | 4.9 ps | 4.9 ps |
-| Receiver skew, 3 sigma | 26.0 ps | 11.2 ps |
-| Detector offset, mean and 3 sigma | 9.2 ps | 9.2 ps |
-| Total, systematic plus root sum of squares | 32.5 ps | 19.4 ps |
+| Loop, systematic (`phase_error_ps`, 400 mV a side, nominal devices) | 3.2 ps | 3.2 ps |
+| Receiver skew, 3 sigma | 15.8 ps | 10.6 ps |
+| Detector offset, mean and 3 sigma | 9.1 ps | 9.1 ps |
+| Total, systematic plus root sum of squares | 21.5 ps | 17.2 ps |
 
-At 400 mV a side the budget holds with 5.6 ps to spare. At the smallest input swing the receiver's mismatch alone uses the whole budget, so the total is 7.5 ps over the limit. The receiver needs a low-offset input stage or a skew trim (rows `rx_skew` and `rx_skew_cold` in `signoff/pending`).
+The budget holds at both input swings, with 3.5 ps to spare at 200 mV a side, where the receiver's mismatch is still the largest part. With the pseudo-differential receiver it read 32.5 and 19.4 ps. The receiver's own row (`rx_skew`, 4 ps) is still unmet and pending.
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -226,6 +227,6 @@ The power-up run passes through the state in which both tails carry no current (
 
 `benches/steps.py` is a command bench that checks how the code register lands a code change on `clk_smp`. It places the receiver, coarse line, multiplexer, code register, fine stage and output stage as `cosal_analog` does, with the detector and copies of the divider's and TDC's input gates as their loads, and drives `cg`, `ft`, `ld` and `code_init` from sources through 1 kohm kit resistors with 100 ps edges. Every deck runs with a largest step of 5 ps, which is 250 steps a cycle at 800 MHz and 400 at 500 MHz. At 500, 650 and 800 MHz it first lets the TDC sample the line with the codes held at (1, 8), and takes the lock code as the coarse code whose delay at fine code 8 lies nearest half a period (the tap times plus the path from tap 1). The offset error is the TDC reading less the lock code, against the offset register's reset value in `rtl/cosal_ctrl.sv`.
 
-At ss it then finds the code register's capture window at 800 MHz on short decks of its own, because the window comes latest at the slow corner. Each deck holds the codes at (c, 15) around the lock code c, loads (c + 1, 8) with one `ld` pulse and stops 2.25 periods after `ld` rises. `ld` is swept over one period in eight phases, and the pair of phases between which `ld` starts to miss a rising edge of `rclk` is split into quarters until it is 5 ps wide or less. A capture has settled when `capture` crosses half the supply and stays there until the fall of `rclk` that opens the bank. It is late when that happens less than 100 ps before the fall, or never. At every corner the capture of every load in the decks below is judged the same way, at four `ld` phases and three frequencies, so a change in tap or mux timing that moves the window toward those phases is still found at tt and ff.
+At ss it then finds the code register's capture window at 800 MHz on short decks of its own, because the window comes latest at the slow corner. Each deck holds the codes at (c, 15) around the lock code c, changes them 2.6 periods after the clock starts, once the receiver's coupling has settled, loads (c + 1, 8) with one `ld` pulse and stops 2.25 periods after `ld` rises. `ld` is swept over one period in eight phases, and the pair of phases between which `ld` starts to miss a rising edge of `rclk` is split into quarters until it is 5 ps wide or less. A capture has settled when `capture` crosses half the supply and stays there until the fall of `rclk` that opens the bank. It is late when that happens less than 100 ps before the fall, or never. At every corner the capture of every load in the decks below is judged the same way, at four `ld` phases and three frequencies, so a change in tap or mux timing that moves the window toward those phases is still found at tt and ff.
 
 It then runs, around the lock code c, a carry up from (c, 15) to (c + 1, 8), a coarse step down and up between (c + 1, 8) and (c, 8), and a carry down from (c + 1, 0) to (c, 7), each with `ld` at four phases a quarter period apart, and ends each deck with a window of the same length with no load. The codes change 0.35 of a period after an input edge, `ld` rises one period plus the phase later and lasts one period, and the next change follows four periods later. For each case it counts the rising edges at `clk_smp` against those of `clk` (one in each period-wide window around the old delay), takes the shortest high and low pulse, and prints the delay's move at every edge. It prints `offset_error_taps` (worst of the three frequencies), `tdc_reach_taps` (taps past the first unreached one at 500 MHz), `edge_count_errors`, `shortest_pulse_ratio` (shortest pulse over the period), `intermediate_delay_ps` (how far any edge between the old and new delay lies from both), `wrong_way_moves`, `carry_move_min_ps`, `step_floor_ps` (the largest spread of the delay over the windows with no load, the bench's own numerical floor), `late_captures`, `capture_margin_min_ps` (the least time from a settled capture to its fall of `rclk`) and `cpu_s`. The moves are judged as measured, not less the floor. `late_captures` counts the late captures of the loads and, at ss, of the sweep. The three frequencies, and three sweep decks at a time, run side by side, one ngspice process each.

@@ -110,7 +110,7 @@ A buffer PMOS of 1.5 um (commit 191ccda) took 0.4 ps off the receiver's share of
 | ss, -40 C | 7.34 ps | 6.65 ps | 22.9 ps | 45.3 ps |
 | ff | 2.10 ps | 2.20 ps | 7.0 ps | 14.4 ps |
 
-Commit 6dc4c07 only widens the converter tails. The method above reads its sigma 5% higher at tt, 11% higher at ss and 3% lower at ss with -40 C than commit 2abcb6c's, all with 200 mV a side. It has not been run with samples, because the mismatch runs allowed for this work were spent. At 400 mV a side the skew is no better than before, because the converters' and buffers' share does not scale with the input slope.
+Commit 6dc4c07 only widens the converter tails. The method above reads its sigma 5% higher at tt, 11% higher at ss and 3% lower at ss with -40 C than commit 2abcb6c's, all with 200 mV a side. It was not run with samples then. The CI run of commit 7b6758f, whose receiver also has the 2 um buffer PMOS (`doc/failures/sampler-duty-receiver.md`), reads 3 sigma of 10.7, 15.8 and 6.6 ps at tt, ss and ff and 21.1 ps at ss with -40 C, worst of 200 and 400 mV a side (sigma 3.55, 5.27, 2.19 and 7.02 ps at 200 mV). At 400 mV a side the skew is no better than before, because the converters' and buffers' share does not scale with the input slope.
 
 The shares at 200 mV a side on commit 6dc4c07, by the method above (sigma):
 

@@ -31,3 +31,7 @@ The sweeps with the real blocks were run by hand on the deck of the fit, with th
 The agreement of attempt 3 rests on the model's edges at (1, 4) lying 0.2 ps inside the fitted dead zone, while the transistor detector holds at 3.58 ps before `clkb`, 0.2 ps past the fitted early threshold. The detector block bench does not reproduce that. With the real TDC gated off on `clkb` it holds between -2.87 and -1.61 ps, with the fine stage at code 4 between -2.25 and -1.27 ps, and sampled at the divider's capture instant it does not move (hand runs of the detector deck of the fit at ss). The model's path still runs 0.45 ps long at a 0.25 ps step. A change of a fraction of a picosecond in either can turn a hold into a dither again. The loop bench at tt on commit 46b9154, which carries all three attempts, still meets the relock rows: 11 steps on transistors against 10 on the model, and 112 against 104 reference cycles (7.14%). The loop bench at ff was not run on these commits.
 
 The loop bench at ss was then run on the merged netlists with the self-biased receiver and all three attempts (`signoff sim signoff/cosal.toml loop --corner ss -j 2` on commit c0ab119, schematic). The model's own lock code came out at (1, 3) again, so the relock started at (1, 11). The transistors went to (1, 4) in 7 steps and held, and the model took 10 steps to lock, dithering between (1, 3) and (1, 4). Both took 104 reference cycles. `relock_step_difference` read 3 and `relock_error_pct` 0, so row `relock_steps` is still missed at ss, and its best figure is the 2 steps of attempt 2. What is left is the sub-picosecond placement of the model's edges against its fitted dead zone described above. A fit of the detector's thresholds in the loop's own operating point (TDC gated off, fine stage at the lock code, the receiver that drives it) is the next step that has not been tried.
+
+## Met on the final netlists
+
+The CI run of commit 8a6ccfa (the duty fix, detector input PMOS 0.42 um) read 3 steps against 1 at tt, with the transistors going from (3, 14) to (3, 7) in 7 steps and holding while the model, from (3, 13), dithered between (3, 6) and (3, 7) for 10 steps, and 1 step at ss. The CI run of commit 7b6758f, with the detector's input PMOS at 1.26 um, reads 11 against 10 steps at tt and ss and 12 against 12 at ff, so the row is met at every corner there. Since a hold or a dither turns on sub-picosecond placement against a dead zone of about 1 ps, the row can flip with any change of the blocks that moves the lock point by a fraction of a picosecond; it is a fragile row rather than a mended one.

@@ -32,3 +32,5 @@ A wider output-stage PMOS raises its trip point, but its gate is more for the fi
 ## Fix
 
 Receiver buffer PMOS 2 um, output-stage NMOS 8 um, and the fine stage's switch PMOS 1 um (the last row but two). The minimum delay at ss grows by 5 ps, to 483 ps, and the fine LSB at ss to 8.8 ps. The code register's window at ss is the one the longer high time of `clk` could cost; the `steps` bench judges it (late captures and the first edge after a step).
+
+The CI runs of commits 8a6ccfa and 7b6758f (the second with the detector's wider input PMOS, `doc/failures/detector-inputs.md`) read the duty error at 3.92, 3.78 and 2.46%, then 4.03, 3.85 and 2.54%, at tt, ss and ff, and the fine range at 1.50, 1.29 and 1.55, then 1.50, 1.28 and 1.55 steps. The cold duty error, pending, went from 19.0% to 14.1%. The code register's window at ss holds: no late capture, with 197 ps to spare (`steps` bench, CI run of commit 7b6758f).
