@@ -53,7 +53,7 @@ loop: setup rtl
 unit: setup rtl lint ctrl-smoke
 	$(PY) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

@@ -36,28 +36,28 @@ XMd1n ref_d ref_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435
 XMd1p ref_d ref_n vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the NMOS, so both edges of ref_d match
 XMd2n fb_d fb_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMd1n
 XMd2p fb_d fb_n vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMd1p
-XXAa1a a_fb fb_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ latch a, wider than XXAa2a so fb must lead by half the dead zone to win a
-XXAa1b a_fb a_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XXAa1c a_fb fb_d a_fb_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, twice the PMOS so the first input to rise wins quickly
+XXAa1a a_fb fb_d vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ latch a, resets a_fb while fb is low; 1.2 um brings the node back to the supply before the next edge at 800 MHz at ss with the drawn wire, where 0.7 um left it 0.14 V low and read 6.5 ps of offset
+XXAa1b a_fb a_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ cross-coupled, wider than XXAa2b so fb must lead by half the dead zone to win a
+XXAa1c a_fb fb_d a_fb_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, wide so the first input to rise wins quickly
 XXAa1d a_fb_s a_ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXAa2a a_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ latch a, ref side, the narrower of the pair
-XXAa2b a_ref a_fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XXAa2a a_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XXAa1a
+XXAa2b a_ref a_fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the narrower of the pair
 XXAa2c a_ref ref_d a_ref_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XXAa1c
 XXAa2d a_ref_s a_fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXAb1a b_fb fb_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ latch b, mirror of latch a: narrower on the fb side, so ref must lead to win b
-XXAb1b b_fb b_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XXAb1a b_fb fb_d vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XXAa1a
+XXAb1b b_fb b_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ latch b, mirror of latch a: narrower on the fb side, so ref must lead to win b
 XXAb1c b_fb fb_d b_fb_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XXAa1c
 XXAb1d b_fb_s b_ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XXAb2a b_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ latch b, ref side, as XXAa1a
-XXAb2b b_ref b_fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XXAb2a b_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XXAa1a
+XXAb2b b_ref b_fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XXAa1b
 XXAb2c b_ref ref_d b_ref_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XXAa1c
 XXAb2d b_ref_s b_fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMw1 window ref_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ window low while either inverted input is high, minimum for its small load
 XMw2 window fb_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMw3 window_s ref_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series PMOS pair raises the window once both inputs are high, four times XMw1
 XMw4 window fb_n window_s vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQe1 early_s a_fb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ early_x rises only when fb has won both latches, series PMOS twice the NMOS
-XQe2 early_x b_fb early_s vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQe1 early_s b_fb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ early_x rises only when fb has won both latches, series PMOS twice the NMOS; b_fb on top mirrors a_ref in the late path
+XQe2 early_x a_fb early_s vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQe3 early_x window early_t vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down enabled by the window, high once both inputs are high
 XQe4 early_t a_fb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down while fb has lost either latch
 XQe5 early_t b_fb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -105,11 +105,11 @@ The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static
 
 The budget holds at both input swings, with 3.5 ps to spare at 200 mV a side, where the receiver's mismatch is still the largest part. With the pseudo-differential receiver it read 32.5 and 19.4 ps. The receiver's own row (`rx_skew`, 4 ps) is still unmet and pending.
 
-Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. No block has been drawn yet, so no figure comes from an extracted layout. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
+Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. "Extracted" means the detector's Magic extraction (capacitance only) in place of its schematic, with the other blocks as schematic; every bench that holds the detector simulates it so. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with its XSPICE code models and `ivlng` (the Icarus Verilog link of `d_cosim`), Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`. The project needs `signoff` as a tool: it judges every figure against the specification's limits, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the tools of this machine: ngspice 45 with its XSPICE code models and `ivlng` (the Icarus Verilog link of `d_cosim`), Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`. The project needs `signoff` as a tool: it judges every figure against the specification's limits, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the typical-corner loop bench (the fit, the cold start and the relock run on transistors, and the model's replay). It shows the bench's log as it runs, and prints `lock_cycles`, `phase_error_ps` and the relock figures at the end:
 
@@ -135,6 +135,8 @@ More targets run outside CI:
 | `make lock-transient` | the relock transient of the last `make loop` run, drawn into `doc/lock-transient.png` |
 | `make crossings` | each block's shortest bench in the four crossings, recorded in `doc/crossings.md` |
 | `make swaps` | the loop's bring-up on the stand-ins with one block at a time on transistors (`doc/block-swaps.md`) |
+| `make layout` | the detector's layout from `layout/cosal_pd.tcl` in Magic, into `build/layout/cosal_pd.gds` (also made by `make test`) |
+| `make layout-plot` | the detector's layout drawn into `doc/cosal_pd-layout.png` by `layout/plot_layout.py` with KLayout's Python module (`$PYTHON_EXE`) |
 
 ## Layout of the repository
 
@@ -146,7 +148,8 @@ More targets run outside CI:
 | `benches/` | ngspice decks and the loop and steps bench commands |
 | `cosal/` | measurement code, the block benches and fit of the model, the relock measurements, and the shared parts of the command benches |
 | `tb/` | the controller's smoke testbench, the logic bench with its plant and parameter sets, and the reset test |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `layout/` | the Magic script that draws the detector, and the layout plot's generator |
+| `signoff/` | the locked limits, the configurations and the pending list |
 | `doc/` | design review, failure notes, the record of the loop's block-by-block bring-up, the crossing runs and the plots |
 | `tests/` | unit tests, cases, fixtures and fault patches |
 
@@ -218,6 +221,31 @@ The power-up run passes through the state in which both tails carry no current (
 ## Detector bench
 
 `benches/pd.sp` drives the detector with the loop's own edges. `ref` is `clkb` from a receiver with the chip's `clkb` load, and `fb` is `clk_smp` from the fine stage at code 8 and the output stage into the 200 fF sampler load, with the fine stage's input driven like the multiplexer output. A bisection over the `fb` phase finds the early and late thresholds, and the bench prints `offset_ps`, `deadzone_ps`, `offset_plus_deadzone_ps`, `decisions_ok`, `valid_ps`, `power_uw` and both inputs' edges (`ref_edge_ps`, `fb_edge_ps`, `fb_fall_ps`). The model bench fits the stand-in detector from the same deck (`doc/failures/detector-inputs.md`).
+
+## Detector layout
+
+The detector is the one drawn block. `layout/cosal_pd.tcl` draws it in Magic from `spice/cosal_pd.sp` (`make layout`, into `build/layout/`), and both configurations simulate its extraction, capacitance only: `signoff/cosal.toml` gives `cosal_pd` its layout key, and `signoff/cosal_pd.toml` (kind analog) holds the detector alone with the `pd` bench. The other blocks of the `pd` bench stay schematic there and are judged in `signoff/cosal.toml`.
+
+![Detector layout](doc/cosal_pd-layout.png)
+
+The `ref` path is drawn left of the axis and the `fb` path as its mirror image on the right, so every device, contact and wire of one path has its twin. Each path is one row of columns from the axis outwards: the window devices, the two latch halves, the NC2MOS stages and the output inverter, then the four input inverters, with `ref` and `fb` entering on equal short wires at the outer edges. NMOS hang from one line and PMOS stand on another above the gap, between a substrate-tapped `vss` rail and a well-tapped `vdd` rail that both halves share. Every device is its own island with 0.29 um of diffusion each side, the junction areas of the schematic. The latches' cross-coupling crosses the axis on four metal 2 tracks, in an order that gives each node and its mirror image the same neighbours. Every port is labelled on metal in the top cell. The plot above is drawn from the GDS by `layout/plot_layout.py` (`make layout-plot`), and is committed with it.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area (`cosal_pd.area_um2`) | 400 um2 (39.2 by 10.2 um) | `signoff run signoff/cosal_pd.toml` |
+| Wiring capacitance (`cosal_pd.wiring_fF`) | 72.8 fF | `signoff run signoff/cosal_pd.toml` |
+| DRC (KLayout deck and Magic's full rules), LVS | clean, match | `signoff run` on both configurations |
+| Offset plus dead zone, 3 sigma of 30 samples (`pd_window`, `pd_window_corners`) | 6.32, 11.98, 4.79 ps at tt, ss, ff | `signoff run signoff/cosal_pd.toml` |
+
+Extraction moved the detector's offset more than its mismatch did. The table gives the `pd` bench's nominal offset and dead zone (`signoff sim signoff/cosal_pd.toml pd --samples 0`, with and without `--schematic`):
+
+| Corner | Offset, schematic | Offset, extracted | Dead zone, schematic | Dead zone, extracted |
+|---|---|---|---|---|
+| tt | -0.03 ps | -1.01 ps | 0.18 ps | 0.34 ps |
+| ss | -2.08 ps | -4.52 ps | 0.22 ps | 0.40 ps |
+| ff | 0.51 ps | -0.09 ps | 0.00 ps | 0.14 ps |
+
+The first drawn cell read -8.72 ps at ss, because the latch node that won one cycle was still recharging at the next edge. The reset PMOS of the latches were widened and the cross-coupling tracks reordered (`doc/failures/detector-layout.md`). The wiring also raised the detector's power at tt from 291 to 417 uW. At ss with -40 C the offset plus dead zone reads 16.24 ps at 3 sigma against the project's 15 ps row `pd_window_cold`, which is pending.
 
 ## Supply bench
 
