@@ -51,7 +51,7 @@ proc bridge {y x1 x2} { rect li [expr {min($x1,$x2)-0.085}] [expr {$y-0.1}] [exp
 
 # One transistor: diffusion from x0, gate of length l, contacts each side.
 # kind is n, p or plvt; the NMOS hangs from ntop, the PMOS stands on pbot.
-# Returns the contact centres and the li extent {xleft xright ylo yhi}.
+# Returns the contact columns' x centres and the contacts' y extent.
 proc mos {kind x0 w l} {
     global ntop pbot
     if {$kind eq "n"} {

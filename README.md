@@ -41,19 +41,19 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock after reset release, 800 MHz | 256 cycles or less | 98 | 98 | 98 | `loop` bench, cold start | schematic |
-| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 4.16 | 3.23 | 3.28 | `loop` bench, cold start | schematic |
-| Peak phase error over the last 32 locked cycles | | 8.53 | 8.89 | 6.66 | `loop` bench, cold start | schematic |
-| Fall at `clk_smp` less half a period after the rise, in lock | | -44.2 | -27.7 | -29.6 | `loop` bench, cold start | schematic |
-| Rise of `clkb` against half a period after `clk`, in lock | 4 ps or less | 1.34 | 1.40 | 1.44 | `loop` bench, cold start | schematic |
-| Analog power, 800 MHz, locked | 8 mW or less at tt | 6.09 | 5.61 | 6.81 | `loop` bench, cold start | schematic |
-| Relock after an override 8 fine LSB off, transistors (reference cycles) | | 112 | 112 | 120 | `loop` bench, relock run | schematic |
+| Lock after reset release, 800 MHz | 256 cycles or less | 98 | 98 | 98 | `loop` bench, cold start | schematic, extracted detector |
+| Static phase error at `clk_smp`, 800 MHz | 25 ps or less | 3.96 | 3.01 | 3.12 | `loop` bench, cold start | schematic, extracted detector |
+| Peak phase error over the last 32 locked cycles | | 8.33 | 8.67 | 6.50 | `loop` bench, cold start | schematic, extracted detector |
+| Fall at `clk_smp` less half a period after the rise, in lock | | -44.1 | -27.6 | -29.7 | `loop` bench, cold start | schematic, extracted detector |
+| Rise of `clkb` against half a period after `clk`, in lock | 4 ps or less | 0.41 | 0.25 | 0.70 | `loop` bench, cold start | schematic, extracted detector |
+| Analog power, 800 MHz, locked | 8 mW or less at tt | 6.24 | 5.75 | 6.98 | `loop` bench, cold start | schematic, extracted detector |
+| Relock after an override 8 fine LSB off, transistors (reference cycles) | | 112 | 112 | 120 | `loop` bench, relock run | schematic, extracted detector |
 | Relock on the fitted model over the same distance, and its error | 20% or less | 104, 7.1% | 104, 7.1% | 120, 0% | `loop` bench, model replay | model |
-| Distance covered by the relock on transistors | 6 to 10 LSB | 7 | 7 | 8 | `loop` bench, relock run | schematic |
-| Searches after the release, both runs | none | 0 | 0 | 0 | `loop` bench | schematic and model |
-| Single steps to lock, transistors and model | within 1 | 11, 10 | 11, 10 | 12, 12 | `loop` bench | schematic and model |
-| Lock after reset release, 500 MHz | 256 cycles or less | 100 | 100 | 100 | `model` bench | model |
-| Lock after reset release, 800 MHz | | 97 | 97 | 97 | `model` bench | model |
+| Distance covered by the relock on transistors | 6 to 10 LSB | 7 | 7 | 8 | `loop` bench, relock run | schematic, extracted detector |
+| Searches after the release, both runs | none | 0 | 0 | 0 | `loop` bench | schematic, extracted detector, and model |
+| Single steps to lock, transistors and model | within 1 | 11, 10 | 11, 10 | 12, 12 | `loop` bench | schematic, extracted detector, and model |
+| Lock after reset release, 500 MHz | 256 cycles or less | 100 | 100 | 100 | `model` bench | model, fitted with the extracted detector |
+| Lock after reset release, 800 MHz | | 97 | 97 | 97 | `model` bench | model, fitted with the extracted detector |
 | Loop delay at minimum code | 575 ps or less | 351 | 485 | 240 | `line` bench | schematic |
 | Loop delay at minimum code, 0.6 and 1.2 V common mode, 200 and 400 mV a side (worst) | 575 ps or less | 351 | 485 | 240 | `line` bench | schematic |
 | Loop delay at minimum code at ss and -40 C over the input range (worst) | 575 ps or less | | 545 | | `line` bench | schematic |
@@ -75,35 +75,36 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Receiver delay, input pins to `clk` (over the input range; at ss and -40 C) | budget 200 ps at ss | 271 (271 to 278) | 358 (358 to 376; 387 to 399) | 193 (193 to 197) | `line` bench | schematic |
 | Receiver power, nominal input (over the input range) | 0.8 mW at tt | 1.53 (1.53 to 1.68), unmet | 1.34 (1.34 to 1.43) | 1.94 (1.94 to 2.20) | `rx` and `line` benches | schematic |
 | Receiver start after power-up, and after a clock stop (ns; at ss and -40 C) | 20 ns or less | 6.25, 10.0 | 6.25, 15.0 (5.0, 16.25) | 5.0, 3.75 | `rx` bench | schematic |
-| Detector offset and dead zone, 3 sigma of 30 samples about the mean | 15 ps or less each | -5.11, 3.43 | -9.13, 5.52 | 4.13, 2.63 | `pd` bench | schematic |
-| Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 13.15 | | `pd` bench | schematic |
-| Detector offset, nominal | 5 ps or less either way | 0.04 | -2.23 | 0.45 | `pd` bench | schematic |
+| Detector offset and dead zone, 3 sigma of 30 samples about the mean | 15 ps or less each | -6.11, 3.04 | -11.32, 3.12 | 4.36, 2.23 | `pd` bench | schematic, extracted detector |
+| Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 16.24 (unmet) | | `pd` bench | schematic, extracted detector |
+| Detector offset, nominal | 5 ps or less either way | -1.01 | -4.52 | -0.09 | `pd` bench | schematic, extracted detector |
+| Detector offset plus dead zone, 3 sigma of 30 samples (`signoff/cosal_pd.toml`) | 15 ps or less | 6.32 | 11.98 | 4.79 | `pd` bench | extracted |
 | Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 25.6 | 29.8 | 20.7 | `supply` bench | schematic |
-| Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 1 | `steps` bench | schematic |
-| TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic |
-| Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic |
-| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.447 | 0.454 | 0.462 | `steps` bench | schematic |
-| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.32 | 7.67 (unmet) | 0.30 | `steps` bench | schematic |
-| Late captures of the code register, `ld` swept at 800 MHz at ss, and the least margin before the fall of `rclk` | none | 0, 324 ps | 0, 197 ps | 0, 421 ps | `steps` bench | schematic |
-| Spread of the delay with no code load (the bench's floor) | 0.3 ps or less | 0.005 | 0.062 | 0.001 | `steps` bench | schematic |
-| Steps bench CPU time | | 1,418 s | 1,714 s | 1,513 s | `steps` bench | schematic |
-| Loop bench CPU time, cold start and relock run | 30 minutes a run | 800 s, 1,045 s | 785 s, 1,029 s | 871 s, 1,170 s | `loop` bench | schematic |
-| Model bench CPU time | | 654 s | 608 s | 658 s | `model` bench | schematic and model |
+| Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 1 | `steps` bench | schematic, extracted detector |
+| TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic, extracted detector |
+| Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic, extracted detector |
+| Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.447 | 0.454 | 0.462 | `steps` bench | schematic, extracted detector |
+| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.33 | 7.64 (unmet) | 0.30 | `steps` bench | schematic, extracted detector |
+| Late captures of the code register, `ld` swept at 800 MHz at ss, and the least margin before the fall of `rclk` | none | 0, 324 ps | 0, 197 ps | 0, 421 ps | `steps` bench | schematic, extracted detector |
+| Spread of the delay with no code load (the bench's floor) | 0.3 ps or less | 0.005 | 0.062 | 0.001 | `steps` bench | schematic, extracted detector |
+| Steps bench CPU time | | 1,355 s | 1,616 s | 1,415 s | `steps` bench | schematic, extracted detector |
+| Loop bench CPU time, cold start and relock run | 30 minutes a run | 737 s, 987 s | 724 s, 979 s | 788 s, 1,076 s | `loop` bench | schematic, extracted detector |
+| Model bench CPU time | | 822 s | 790 s | 837 s | `model` bench | schematic, extracted detector, and model |
 
-Every figure is from the CI run of `.ci/run` on a clean clone of commit 7b6758f (schematic), read from its run folders and its report; the later commits change only documents and the pending list. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy. `doc/lock-transient.png` draws the relock at tt of an earlier `signoff sim` loop run, on commit 0889b58, against the model (`make lock-transient LOOP_RUN=build/signoff/cosal.sim.loop/spec/loop/tt` after that run); it was not redrawn for the self-biased receiver.
+Every figure is from the CI run of `.ci/run` on a clean clone of commit 33c4a98, read from its run folders and its reports. The rows of benches that hold no detector read exactly as in the CI run of commit 7b6758f, whose netlists they share. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy. `doc/lock-transient.png` draws the relock at tt of an earlier `signoff sim` loop run, on commit 0889b58, against the model (`make lock-transient LOOP_RUN=build/signoff/cosal.sim.loop/spec/loop/tt` after that run); it was not redrawn for the self-biased receiver.
 
 ### Static phase error budget at ss
 
-The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static phase error is timed from `clk`, so the receiver's skew between its halves and the detector's offset add to the loop's own error one for one. The budget below adds the loop's systematic error at ss to the root sum of squares of the receiver's and the detector's 3-sigma parts, against the 25 ps limit. All three figures are from the CI run of commit 7b6758f (schematic): the `loop` bench's `phase_error_ps`, 3 sigma of the `rx` bench's `rx_skew_ps` over 30 mismatch samples, and the `pd` bench's offset as its row reads it over 30 samples (the mean less 3 sigma, -9.13 ps). That figure holds the detector's nominal offset too, which the loop's error already contains, so the budget counts that part twice.
+The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static phase error is timed from `clk`, so the receiver's skew between its halves and the detector's offset add to the loop's own error one for one. The budget below adds the loop's systematic error at ss to the root sum of squares of the receiver's and the detector's 3-sigma parts, against the 25 ps limit. All three figures are from the CI run of commit 33c4a98: the `loop` bench's `phase_error_ps` with the extracted detector, 3 sigma of the `rx` bench's `rx_skew_ps` over 30 mismatch samples (schematic), and the `pd` bench's offset on the extracted detector as its row reads it over 30 samples (the mean less 3 sigma, -11.32 ps). That figure holds the detector's nominal offset too, which the loop's error already contains, so the budget counts that part twice.
 
 | Part | 200 mV a side | 400 mV a side |
 |---|---|---|
-| Loop, systematic (`phase_error_ps`, 400 mV a side, nominal devices) | 3.2 ps | 3.2 ps |
+| Loop, systematic (`phase_error_ps`, 400 mV a side, nominal devices) | 3.0 ps | 3.0 ps |
 | Receiver skew, 3 sigma | 15.8 ps | 10.6 ps |
-| Detector offset, mean and 3 sigma | 9.1 ps | 9.1 ps |
-| Total, systematic plus root sum of squares | 21.5 ps | 17.2 ps |
+| Detector offset, mean and 3 sigma | 11.3 ps | 11.3 ps |
+| Total, systematic plus root sum of squares | 22.4 ps | 18.5 ps |
 
-The budget holds at both input swings, with 3.5 ps to spare at 200 mV a side, where the receiver's mismatch is still the largest part. With the pseudo-differential receiver it read 32.5 and 19.4 ps. The receiver's own row (`rx_skew`, 4 ps) is still unmet and pending.
+The budget holds at both input swings, with 2.6 ps to spare at 200 mV a side, where the receiver's mismatch is still the largest part. With the detector's schematic it read 21.5 and 17.2 ps, and with the pseudo-differential receiver 32.5 and 19.4 ps. The receiver's own row (`rx_skew`, 4 ps) is still unmet and pending.
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. "Extracted" means the detector's Magic extraction (capacitance only) in place of its schematic, with the other blocks as schematic; every bench that holds the detector simulates it so. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -232,12 +233,12 @@ The `ref` path is drawn left of the axis and the `fb` path as its mirror image o
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (`cosal_pd.area_um2`) | 400 um2 (39.2 by 10.2 um) | `signoff run signoff/cosal_pd.toml` |
-| Wiring capacitance (`cosal_pd.wiring_fF`) | 72.8 fF | `signoff run signoff/cosal_pd.toml` |
-| DRC (KLayout deck and Magic's full rules), LVS | clean, match | `signoff run` on both configurations |
-| Offset plus dead zone, 3 sigma of 30 samples (`pd_window`, `pd_window_corners`) | 6.32, 11.98, 4.79 ps at tt, ss, ff | `signoff run signoff/cosal_pd.toml` |
+| Area (`cosal_pd.area_um2`) | 400 um2 (39.2 by 10.2 um) | `signoff run signoff/cosal_pd.toml`, CI run of commit 33c4a98 |
+| Wiring capacitance (`cosal_pd.wiring_fF`) | 72.8 fF | `signoff run signoff/cosal_pd.toml`, CI run of commit 33c4a98 |
+| DRC (KLayout deck and Magic's full rules), LVS | clean, match | `signoff run` on both configurations, CI run of commit 33c4a98 |
+| Offset plus dead zone, 3 sigma of 30 samples (`pd_window`, `pd_window_corners`) | 6.32, 11.98, 4.79 ps at tt, ss, ff | `signoff run signoff/cosal_pd.toml`, CI run of commit 33c4a98 |
 
-Extraction moved the detector's offset more than its mismatch did. The table gives the `pd` bench's nominal offset and dead zone (`signoff sim signoff/cosal_pd.toml pd --samples 0`, with and without `--schematic`):
+Extraction moved the detector's offset more than its mismatch did. The table gives the `pd` bench's nominal offset and dead zone (`signoff sim signoff/cosal_pd.toml pd --samples 0` at each corner, with and without `--schematic`, on the netlists of commit 33c4a98):
 
 | Corner | Offset, schematic | Offset, extracted | Dead zone, schematic | Dead zone, extracted |
 |---|---|---|---|---|

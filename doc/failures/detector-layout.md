@@ -30,6 +30,8 @@ The mechanism was found by probing the latch nodes just before the decisive edge
 
 ## Attempts
 
+Each attempt was run with `signoff sim signoff/cosal.toml pd --corner ss` (30 samples at ss and at ss with -40 C) on a copy of the tree with the extracted detector; the adopted design's figures are those of the CI run of commit 33c4a98. The input PMOS attempt was made on the design before the last reordering of the tracks.
+
 | Attempt | Offset, nominal ss | `pd_offset` / `pd_deadzone` at ss, 3 sigma | `pd_window_cold` |
 |---|---|---|---|
 | First layout | -8.72 ps | not run | not run |
@@ -38,5 +40,8 @@ The mechanism was found by probing the latch nodes just before the decisive edge
 | Reset PMOS 1.4 and 1.2 um, cross-coupled PMOS 0.7 and 0.6 um | -4.35 ps | -11.09 / 9.26 ps | 19.71 ps |
 | Reset PMOS 1.2 um on both sides, Y track moved | -4.48 ps | -11.30 / 3.64 ps | 16.57 ps |
 | Input PMOS 2.0 um in the detector and every copy | -3.97 ps | -10.85 / 3.57 ps | 16.04 ps |
+| Cross-coupling tracks reordered as above (adopted) | -4.52 ps | -11.32 / 3.12 ps | 16.24 ps |
 
 The input PMOS of 2.0 um was not adopted: it took the supply jitter at ss to 29.97 ps of 30 for half a picosecond on the cold window.
+
+The cold window (`pd_window_cold`, 15 ps) stays unmet and pending. With the wiring removed from the extraction its nominal offset at ss with -40 C reads -3.83 ps against -6.40 ps, so most of what is left is the drawn wire on the latch, `window` and input-chain nets, which the next floorplan should shorten (the window devices sit between the axis and the latches and lengthen every cross-coupling track by 2.4 um).
