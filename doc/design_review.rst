@@ -358,10 +358,10 @@ The detector was drawn in Magic, extracted (capacitance only) and put back into 
    * - DR52
      - The first drawn detector read a nominal offset of -8.72 ps at ss against -2.26 ps for its schematic, and drew 452 uW instead of 282 uW at tt. At 800 MHz at ss the latch node that had won the previous cycle was still recharging when the next edge came (1.47 to 1.58 V against 1.72 V), because its 0.6 or 0.7 um reset PMOS charged about 10 fF of gate and wire, so each decision started from the last one.
      - serious
-     - Reset PMOS 1.2 um on both sides of each latch, with the dead zone's skew kept in the cross-coupled pair (0.7 and 0.6 um). The cross-coupling tracks lie in an order that keeps each node's neighbours equal to its mirror image's and the two nodes of one latch apart, and the track from the latch to the output stage runs away from the ``d`` track (``doc/failures/detector-layout.md``). The nominal offset at ss reads -4.52 ps after extraction.
+     - Reset PMOS 1.2 um on both sides of each latch, with the dead zone's skew kept in the cross-coupled pair (0.7 and 0.6 um). The cross-coupling tracks lie in an order that keeps each node's neighbours equal to its mirror image's and the two nodes of one latch apart, and the track from the latch to the output stage runs away from the ``d`` track (``doc/failures/detector-layout.md``). The nominal offset at ss reads -4.52 ps on the extracted detector (CI run of commit 33c4a98; the -8.72 and -2.26 ps above are ``signoff sim`` nominal runs of the first drawn cell and its schematic).
      - Rows ``pd_window`` and ``pd_window_corners`` (``signoff/cosal_pd.toml``), ``pd_offset``, ``pd_deadzone``, ``pd_offset_budget``, the goal ``pd_offset_plus_deadzone_ps``, and ``pd_window_cold``, which reads 16.24 ps at ss with -40 C against 15 ps and is pending with six recorded attempts.
    * - DR53
-     - The locked row ``pd_window`` runs its 30 samples at tt alone, where the detector has the most margin (6.5 ps against 15 ps), so a layout fault that moves the offset at ss would pass it. A detour of 40 um on the ``fb`` input beside its own first two inverters read 10.40 ps at tt and 16.52 ps at ss.
+     - The locked row ``pd_window`` runs its 30 samples at tt alone, where the detector has the most margin (6.5 ps against 15 ps), so a layout fault that moves the offset at ss would pass it. A detour of 40 um on the ``fb`` input beside its own first two inverters read 10.40 ps at tt and 16.52 ps at ss (``signoff sim`` with 30 samples on a copy of the tree before the last reordering of the tracks, extracted); the planted fault reads 16.34 ps at ss in the CI run of commit 33c4a98.
      - minor
      - A project row, ``pd_window_corners``, holds the same figure and statistic at tt, ss and ff. The planted fault ``pd_layout_detour`` is aimed at it. With capacitance-only extraction a detour shows only as its capacitance and coupling, so a straight run of metal to the port would barely move the offset; the planted detour couples to the input's own inverter outputs.
      - Fault ``pd_layout_detour`` (row ``pd_window_corners``).

@@ -6,7 +6,7 @@ The first drawn detector matched its schematic in LVS, but its extraction (capac
 
 ## Cause
 
-Removing every wiring capacitor from the extracted netlist gives the schematic's figures back exactly, so the devices were drawn as the schematic has them. Removing groups of capacitors at ss showed where the offset comes from:
+Removing every wiring capacitor from the extracted netlist gives the schematic's figures back exactly, so the devices were drawn as the schematic has them. Removing groups of capacitors at ss showed where the offset comes from (the `pd` bench's nominal run at ss, run by ngspice on copies of the first cell's extracted netlist with the capacitors edited):
 
 | Capacitors removed | Offset at ss | Dead zone at ss |
 |---|---|---|
