@@ -146,6 +146,28 @@ set y_y [expr {$pbot+1.6}]
 set y_prow [expr {$pbot+0.28}]
 set y_n [expr {$pbot+0.9}]
 
+# Draw one latch half in columns k and k+1: the cross-coupled gate of
+# PMOS width wp, then the input gate. The drain lane of k+1 runs from the
+# lower cross track up to top, and the cross gate's lane down to bottom.
+proc latch_half {k wp top bottom} {
+    global G D ntop pcy y_cross_x y_d y_prow
+    set j [expr {$k+1}]
+    column $k r 2 $wp
+    column $j r 2 1.2
+    tiecol $k n s
+    tiecol $k p s
+    tiecol $j p s
+    bridge [expr {$ntop-0.5}] [cx $k n d] [cx $j n s]
+    strap $k p d
+    strap $j n d
+    strap $j p d
+    lane $D($j) [expr {[lindex $y_cross_x 1]-0.16}] $top
+    jog $y_prow $D($k) $D($j)
+    lane $G($k) $bottom [expr {$pcy+0.2}]
+    lane $G($j) [expr {$y_d+0.16}] [expr {$pcy-0.2}]
+    via $G($j) $y_d
+}
+
 # Draw one path: s = 1 for fb (right), -1 for ref (left)
 proc half {s} {
     global side G D ntop pbot y_window y_n y_d y_cross_x y_cross_y y_local y_y y_prow pcy
@@ -161,37 +183,10 @@ proc half {s} {
     lane $G(0) [expr {$pcy-0.2}] [expr {$y_n+0.16}]
     via $G(0) $y_n
 
-    # latch half Y: cross gate, then input gate on d
-    column 1 r 2 0.7
-    column 2 r 2 1.2
-    tiecol 1 n s
-    tiecol 1 p s
-    tiecol 2 p s
-    bridge [expr {$ntop-0.5}] [cx 1 n d] [cx 2 n s]
-    strap 1 p d
-    strap 2 n d
-    strap 2 p d
-    lane $D(2) [expr {[lindex $y_cross_x 1]-0.16}] [expr {$y_y+0.16}]
-    jog $y_prow $D(1) $D(2)
-    lane $G(1) [expr {[lindex $y_cross_x 1]-0.16}] [expr {$pcy+0.2}]
-    lane $G(2) [expr {$y_d+0.16}] [expr {$pcy-0.2}]
-    via $G(2) $y_d
-
-    # latch half X
-    column 3 r 2 0.6
-    column 4 r 2 1.2
-    tiecol 3 n s
-    tiecol 3 p s
-    tiecol 4 p s
-    bridge [expr {$ntop-0.5}] [cx 3 n d] [cx 4 n s]
-    strap 3 p d
-    strap 4 n d
-    strap 4 p d
-    lane $D(4) [expr {[lindex $y_cross_x 1]-0.16}] [expr {$pbot+1.2}]
-    jog $y_prow $D(3) $D(4)
-    lane $G(3) [expr {min([lindex $y_cross_y 0],[lindex $y_cross_y 1])-0.16}] [expr {$pcy+0.2}]
-    lane $G(4) [expr {$y_d+0.16}] [expr {$pcy-0.2}]
-    via $G(4) $y_d
+    # latch halves Y and X
+    latch_half 1 0.7 [expr {$y_y+0.16}] [expr {[lindex $y_cross_x 1]-0.16}]
+    latch_half 3 0.6 [expr {$pbot+1.2}] \
+        [expr {min([lindex $y_cross_y 0],[lindex $y_cross_y 1])-0.16}]
 
     # cross-coupling: this half's X to the other's cross gate of Y, Y to X
     set yx [lindex $y_cross_x $i]
@@ -237,9 +232,7 @@ proc half {s} {
     bridge [expr {$ntop-0.5}] [cx 8 n d] [cx 9 n s]
     lane $G(8) [expr {$pcy-0.2}] [expr {$y_prow+0.16}]
     jog $y_prow $D(6) $G(8)
-    lassign [cy 8 p] y1 y2
-    mcon [cx 8 p d] $y1 $y2
-    lane $D(8) [expr {$y1-0.06}] [expr {$y2+0.06}]
+    strap 8 p d
     strap 9 n d
     lane $D(9) [expr {$ntop-0.3}] [expr {$y_prow+0.16}]
     jog $y_prow $D(8) $G(10)
@@ -286,7 +279,6 @@ half -1
 set side 1
 track $y_window [expr {-$G(9)}] $G(9)
 lassign [cy 0 p] y1 y2
-set side 1
 mcon $D(0) $y1 $y2
 set side -1
 tie $D(0) $y1 $y2
