@@ -37,7 +37,7 @@ def main():
 
     # Draw the phase after the release for both runs
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for name, label, style in (("relock_transistors.csv", "transistors (schematic)", "-"),
+    for name, label, style in (("relock_transistors.csv", "transistors (schematic, extracted detector)", "-"),
                                ("relock_model.csv", "fitted model", "--")):
         cycles, phase = read_trace(folder / name)
         log(f"{name}: {len(cycles)} edges")
