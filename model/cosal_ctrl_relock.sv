@@ -109,7 +109,7 @@ module cosal_ctrl_relock #(
         ctrl.core.fine       = START_FINE;
         ctrl.core.cg         = start_gray;
         ctrl.core.ft         = start_thermometer;
-        ctrl.core.code_init  = 1'b0;
+        ctrl.core.bank_shut  = 1'b1;
         ctrl.core.lock       = 1'b0;
     end
 

@@ -40,33 +40,26 @@ module cosal_core #(
     output logic        activity
 );
 
-    // Phases, as read in the status register
-    localparam logic [2:0] RESET    = 3'd0;
-    localparam logic [2:0] TDC      = 3'd1;
-    localparam logic [2:0] LOAD     = 3'd2;
-    localparam logic [2:0] SAR      = 3'd3;
-    localparam logic [2:0] RETRY    = 3'd4;
-    localparam logic [2:0] TRACK    = 3'd5;
-    localparam logic [2:0] FAIL     = 3'd6;
-    localparam logic [2:0] OVERRIDE = 3'd7;
+    // Phases that the core itself tests or sets, as numbered in cosal_step
+    localparam logic [2:0] RESET = 3'd0;
+    localparam logic [2:0] LOAD  = 3'd2;
+    localparam logic [2:0] SAR   = 3'd3;
+    localparam logic [2:0] RETRY = 3'd4;
+    localparam logic [2:0] TRACK = 3'd5;
+    localparam logic [2:0] FAIL  = 3'd6;
 
-    localparam int LOCK_COUNT = 4;
-    localparam int RUN_LIMIT  = 32;
-
-    logic [2:0]  phase, phase_next;
-    logic [1:0]  count, count_next;
-    logic [1:0]  retries, retries_next;
+    logic [2:0]  phase;
+    logic [1:0]  count;
+    logic [1:0]  retries;
     logic [5:0]  tdc_code;
-    logic        capture;
-    logic [4:0]  coarse, coarse_next;
-    logic [3:0]  fine, fine_next;
-    logic        tdc_en_next, lock_next;
-    logic        cal_fail, fail_next;
-    logic [7:0]  lost_count, lost_next;
-    logic [2:0]  streak, streak_next;
-    logic [5:0]  run, run_next;
-    logic        last_up, last_down, last_up_next, last_down_next;
-    logic        releasing, releasing_next;
+    logic [4:0]  coarse;
+    logic [3:0]  fine;
+    logic        cal_fail;
+    logic [7:0]  lost_count;
+    logic [2:0]  streak;
+    logic [5:0]  run;
+    logic        last_up, last_down;
+    logic        releasing;
 
     logic [5:0]  k;
 
@@ -96,13 +89,12 @@ module cosal_core #(
 
     // Use the fields of a load in the cycle that applies it
     logic       ovr_on, restart;
-    logic [4:0] target_coarse, offset_now;
+    logic [4:0] target_coarse;
     logic [3:0] target_fine, carry_now;
 
     assign ovr_on        = load ? load_ovr_en     : ovr_en;
     assign target_coarse = load ? load_ovr_coarse : ovr_coarse;
     assign target_fine   = load ? load_ovr_fine   : ovr_fine;
-    assign offset_now    = load ? load_offset     : offset;
     assign carry_now     = load ? load_carry      : carry;
 
     // The search starts at once after reset, with the reset offset and carry.
@@ -121,215 +113,156 @@ module cosal_core #(
                      (phase == SAR || phase == RETRY || phase == TRACK || phase == FAIL);
     assign restart = load && (load_restart || reload) && !load_ovr_en;
 
+    // Clamp a TDC reading minus an offset to the coarse range
+    function automatic logic [4:0] clamp_start(input logic [5:0] reading, input logic [4:0] shift);
+        logic signed [6:0] start;
+        start = $signed({1'b0, reading}) - $signed({2'b00, shift});
+        return start < 7'sd0 ? 5'd0 : start > 7'sd31 ? 5'd31 : start[4:0];
+    endfunction
+
+    // Subtract both offsets from the registered reading and let the load
+    // toggle pick one, which keeps the subtraction off the toggle's path
+    logic [4:0] start_code;
+    assign start_code = load ? clamp_start(tdc_code, load_offset) : clamp_start(tdc_code, offset);
+
+    // Compare the estimate with the held codes. The estimate lies more than
+    // 32 eighths of a tap from 8 * coarse + fine - 8 exactly when it reaches
+    // coarse + 4, or coarse + 5 from fine 8 up, or falls to coarse - 6 at fine
+    // 0, coarse - 5 at fine 1 to 8 or coarse - 4 above. Both bounds come from
+    // registers, so only the two comparisons follow the estimate.
+    logic [6:0]        far_above;
+    logic signed [6:0] far_below;
+    logic              far;
+    assign far_above = {2'b00, coarse} + 7'd4 + {6'b0, fine[3]};
+    assign far_below = $signed({2'b00, coarse}) +
+                       (fine == 4'd0 ? -7'sd6 : fine <= 4'd8 ? -7'sd5 : -7'sd4);
+    assign far       = {2'b00, start_code} >= far_above || $signed({2'b00, start_code}) <= far_below;
+
     // Decode the decision, both flags count as a hold
     logic up, down;
     assign up   = early && !late;
     assign down = late && !early;
 
-    // Clamp the TDC reading minus the offset to the coarse range
-    logic signed [6:0] start;
-    logic [4:0]        start_code;
-    assign start      = $signed({1'b0, tdc_code}) - $signed({2'b00, offset_now});
-    assign start_code = start < 7'sd0  ? 5'd0  :
-                        start > 7'sd31 ? 5'd31 : start[4:0];
+    // Next state for each decision
+    // The divider's decision arrives two reference periods before clk_ctl, so
+    // the sequencer is evaluated once for a hold, once for a step up and once
+    // for a step down, and the decision only selects among them.
+    localparam int STATE_WIDTH = 3 + 2 + 2 + 1 + 5 + 4 + 1 + 1 + 1 + 1 + 8 + 3 + 6 + 1 + 1 + 1 + 5 + 15;
 
-    // Compare the estimate with the held codes in eighths of a tap
-    logic signed [9:0] distance;
-    logic              far;
-    assign distance = $signed({2'b00, start_code, 3'b000}) - $signed({2'b00, coarse, 3'b000})
-                      - $signed({6'b0, fine}) + 10'sd8;
-    assign far      = distance > 10'sd32 || distance < -10'sd32;
+    for (genvar option = 0; option < 3; option++) begin : decide
+        logic [2:0]  phase_next;
+        logic [1:0]  count_next;
+        logic [1:0]  retries_next;
+        logic        capture;
+        logic [4:0]  coarse_next;
+        logic [3:0]  fine_next;
+        logic        tdc_en_next, init_next, lock_next, fail_next;
+        logic [7:0]  lost_next;
+        logic [2:0]  streak_next;
+        logic [5:0]  run_next;
+        logic        last_up_next, last_down_next, releasing_next;
+        logic [4:0]  gray_next;
+        logic [14:0] thermometer_next;
+        logic [STATE_WIDTH-1:0] state;
 
-    // Classify the tracking decision
-    logic repeated, runaway, overflow;
-    assign repeated = (up && last_up) || (down && last_down);
-    // Apply the run limit only in lock. A release may lie up to four taps off,
-    // which can take more than RUN_LIMIT steps to track.
-    assign runaway  = lock && repeated && run == 6'(RUN_LIMIT - 1);
-    assign overflow = (up && fine == 4'd15 && coarse == 5'd31) ||
-                      (down && fine == 4'd0 && coarse == 5'd0);
+        cosal_step #(.DECISION(option)) step (
+            .phase           (phase),
+            .count           (count),
+            .retries         (retries),
+            .coarse          (coarse),
+            .fine            (fine),
+            .lock            (lock),
+            .cal_fail        (cal_fail),
+            .lost_count      (lost_count),
+            .streak          (streak),
+            .run             (run),
+            .last_up         (last_up),
+            .last_down       (last_down),
+            .releasing       (releasing),
+            .ovr_on          (ovr_on),
+            .restart         (restart),
+            .target_coarse   (target_coarse),
+            .target_fine     (target_fine),
+            .carry_now       (carry_now),
+            .phase_next      (phase_next),
+            .count_next      (count_next),
+            .retries_next    (retries_next),
+            .capture         (capture),
+            .coarse_next     (coarse_next),
+            .fine_next       (fine_next),
+            .tdc_en_next     (tdc_en_next),
+            .init_next       (init_next),
+            .lock_next       (lock_next),
+            .fail_next       (fail_next),
+            .lost_next       (lost_next),
+            .streak_next     (streak_next),
+            .run_next        (run_next),
+            .last_up_next    (last_up_next),
+            .last_down_next  (last_down_next),
+            .releasing_next  (releasing_next),
+            .gray_next       (gray_next),
+            .thermometer_next(thermometer_next)
+        );
 
-    // Sequencer
-    always_comb begin
-        phase_next     = phase;
-        count_next     = count;
-        retries_next   = retries;
-        capture        = 1'b0;
-        coarse_next    = coarse;
-        fine_next      = fine;
-        tdc_en_next    = 1'b0;
-        lock_next      = lock;
-        fail_next      = cal_fail;
-        lost_next      = lost_count;
-        streak_next    = streak;
-        run_next       = run;
-        last_up_next   = last_up;
-        last_down_next = last_down;
-        releasing_next = releasing;
-
-        if (ovr_on && phase != OVERRIDE) begin
-            // Enter override with the codes held, freezing both counters
-            phase_next     = OVERRIDE;
-            lock_next      = 1'b0;
-            releasing_next = 1'b0;
-        end else if (restart) begin
-            phase_next     = TDC;
-            count_next     = 2'd0;
-            tdc_en_next    = 1'b1;
-            lock_next      = 1'b0;
-            fail_next      = 1'b0;
-            releasing_next = 1'b0;
-        end else begin
-            case (phase)
-                RESET: begin
-                    count_next = count + 2'd1;
-                    if (count == 2'd1) begin
-                        phase_next  = TDC;
-                        count_next  = 2'd0;
-                        tdc_en_next = 1'b1;
-                    end
-                end
-
-                // Read the TDC one edge after the enable has fallen
-                TDC: begin
-                    count_next = count + 2'd1;
-                    if (count == 2'd1) begin
-                        phase_next = LOAD;
-                        capture    = 1'b1;
-                    end
-                end
-
-                LOAD: begin
-                    releasing_next = 1'b0;
-                    if (releasing && !far) begin
-                        // Resume tracking from the held codes
-                        phase_next     = TRACK;
-                        streak_next    = 3'd0;
-                        run_next       = 6'd0;
-                        last_up_next   = 1'b0;
-                        last_down_next = 1'b0;
-                    end else begin
-                        coarse_next  = start_code;
-                        fine_next    = 4'd8;
-                        count_next   = 2'd3;
-                        retries_next = 2'd0;
-                        phase_next   = SAR;
-                    end
-                end
-
-                // Keep the trial bit unless late, then try the next one
-                SAR: begin
-                    if (down)
-                        fine_next[count] = 1'b0;
-                    if (count != 2'd0) begin
-                        fine_next[count - 2'd1] = 1'b1;
-                        count_next              = count - 2'd1;
-                    end else if (fine_next == 4'd0 || fine_next == 4'd15) begin
-                        if (retries == 2'd3) begin
-                            phase_next = FAIL;
-                            fail_next  = 1'b1;
-                        end else begin
-                            phase_next   = RETRY;
-                            retries_next = retries + 2'd1;
-                        end
-                    end else begin
-                        phase_next     = TRACK;
-                        streak_next    = 3'd0;
-                        run_next       = 6'd0;
-                        last_up_next   = 1'b0;
-                        last_down_next = 1'b0;
-                    end
-                end
-
-                // Step coarse toward the rail the SAR ended on
-                RETRY: begin
-                    if (fine == 4'd15 && coarse != 5'd31)
-                        coarse_next = coarse + 5'd1;
-                    else if (fine == 4'd0 && coarse != 5'd0)
-                        coarse_next = coarse - 5'd1;
-                    fine_next  = 4'd8;
-                    count_next = 2'd3;
-                    phase_next = SAR;
-                end
-
-                TRACK: begin
-                    if (runaway || overflow) begin
-                        // Drop lock and search again from the TDC
-                        phase_next  = TDC;
-                        count_next  = 2'd0;
-                        tdc_en_next = 1'b1;
-                        lock_next   = 1'b0;
-                        if (lock && lost_count != 8'hff)
-                            lost_next = lost_count + 8'd1;
-                    end else begin
-                        // Step fine, carrying into coarse at either end
-                        if (up) begin
-                            if (fine == 4'd15) begin
-                                coarse_next = coarse + 5'd1;
-                                fine_next   = carry_now;
-                            end else begin
-                                fine_next = fine + 4'd1;
-                            end
-                        end else if (down) begin
-                            if (fine == 4'd0) begin
-                                coarse_next = coarse - 5'd1;
-                                fine_next   = 4'd15 - carry_now;
-                            end else begin
-                                fine_next = fine - 4'd1;
-                            end
-                        end
-
-                        // Count alternating decisions, a repeated step being
-                        // the first of a new run
-                        if (repeated)
-                            streak_next = 3'd1;
-                        else if (streak != 3'(LOCK_COUNT))
-                            streak_next = streak + 3'd1;
-                        if (streak_next == 3'(LOCK_COUNT))
-                            lock_next = 1'b1;
-
-                        // Track the same-sign run and the last step
-                        if (repeated)
-                            run_next = run + 6'd1;
-                        else if (up || down)
-                            run_next = 6'd1;
-                        else
-                            run_next = 6'd0;
-                        if (up || down) begin
-                            last_up_next   = up;
-                            last_down_next = down;
-                        end
-                    end
-                end
-
-                FAIL: ;
-
-                OVERRIDE: begin
-                    if (!ovr_on) begin
-                        // Release, measuring once before the codes may move
-                        phase_next     = TDC;
-                        count_next     = 2'd0;
-                        tdc_en_next    = 1'b1;
-                        fail_next      = 1'b0;
-                        releasing_next = 1'b1;
-                    end else if (coarse != target_coarse) begin
-                        // Walk coarse first, then fine, one step a cycle
-                        if (coarse < target_coarse)
-                            coarse_next = coarse + 5'd1;
-                        else
-                            coarse_next = coarse - 5'd1;
-                    end else if (fine != target_fine) begin
-                        if (fine < target_fine)
-                            fine_next = fine + 4'd1;
-                        else
-                            fine_next = fine - 4'd1;
-                    end
-                end
-
-                default: phase_next = RESET;
-            endcase
-        end
+        assign state = {phase_next, count_next, retries_next, capture, coarse_next, fine_next,
+                        tdc_en_next, init_next, lock_next, fail_next, lost_next, streak_next,
+                        run_next, last_up_next, last_down_next, releasing_next, gray_next,
+                        thermometer_next};
     end
+
+    // Load phase
+    // The estimate and its distance from the held codes settle late in the
+    // cycle, so the load phase's next state is built here from them alone.
+    logic        loading, resume;
+    logic [4:0]  load_coarse;
+    logic [14:0] held_thermometer;
+    logic [STATE_WIDTH-1:0] load_state;
+
+    assign loading     = phase == LOAD && !ovr_on && !restart;
+    assign resume      = releasing && !far;
+    assign load_coarse = resume ? coarse : start_code;
+
+    always_comb
+        for (int i = 0; i < 15; i++)
+            held_thermometer[i] = 4'(i) < fine;
+
+    assign load_state = {resume ? TRACK : SAR, resume ? count : 2'd3, resume ? retries : 2'd0,
+                         1'b0, load_coarse, resume ? fine : 4'd8, 1'b0, 1'b0, lock, cal_fail,
+                         lost_count, resume ? 3'd0 : streak, resume ? 6'd0 : run,
+                         resume ? 1'b0 : last_up, resume ? 1'b0 : last_down, 1'b0,
+                         load_coarse ^ (load_coarse >> 1), resume ? held_thermometer : 15'h00ff};
+
+    // Select the next state by the decision, which comes last
+    logic [STATE_WIDTH-1:0] state_hold, state_up, state_down, state_next;
+    assign state_hold = loading ? load_state : decide[0].state;
+    assign state_up   = loading ? load_state : decide[1].state;
+    assign state_down = loading ? load_state : decide[2].state;
+    assign state_next = up ? state_up : down ? state_down : state_hold;
+
+    logic [2:0]  phase_next;
+    logic [1:0]  count_next;
+    logic [1:0]  retries_next;
+    logic        capture;
+    logic [4:0]  coarse_next;
+    logic [3:0]  fine_next;
+    logic        tdc_en_next, init_next, lock_next, fail_next;
+    logic [7:0]  lost_next;
+    logic [2:0]  streak_next;
+    logic [5:0]  run_next;
+    logic        last_up_next, last_down_next, releasing_next;
+    logic [4:0]  gray_next;
+    logic [14:0] thermometer_next;
+
+    assign {phase_next, count_next, retries_next, capture, coarse_next, fine_next,
+            tdc_en_next, init_next, lock_next, fail_next, lost_next, streak_next,
+            run_next, last_up_next, last_down_next, releasing_next, gray_next,
+            thermometer_next} = state_next;
+
+    // Hold the bank opening inverted, in a register that resets to 0. A
+    // set flop's clock-to-output is 0.4 ns longer at the slow corner, and
+    // code_init must settle before ld.
+    logic bank_shut;
+    assign code_init = !bank_shut;
 
     // Sequencer registers
     always_ff @(posedge clk or negedge rst_n)
@@ -341,7 +274,7 @@ module cosal_core #(
             coarse     <= 5'd0;
             fine       <= 4'd0;
             tdc_en     <= 1'b0;
-            code_init  <= 1'b1;
+            bank_shut  <= 1'b0;
             lock       <= 1'b0;
             cal_fail   <= 1'b0;
             lost_count <= 8'd0;
@@ -357,14 +290,11 @@ module cosal_core #(
             count      <= count_next;
             retries    <= retries_next;
             if (capture)
-                tdc_code <= k;
+                tdc_code   <= k;
             coarse     <= coarse_next;
             fine       <= fine_next;
             tdc_en     <= tdc_en_next;
-            // Open the code register bank until the TDC has run once, so its
-            // selects leave any power-up state before the line is used. A
-            // release keeps it shut, because the codes must move by single steps.
-            code_init  <= phase_next == RESET || (tdc_en_next && !releasing_next);
+            bank_shut  <= !init_next;
             lock       <= lock_next;
             cal_fail   <= fail_next;
             lost_count <= lost_next;
@@ -373,9 +303,8 @@ module cosal_core #(
             last_up    <= last_up_next;
             last_down  <= last_down_next;
             releasing  <= releasing_next;
-            cg         <= coarse_next ^ (coarse_next >> 1);
-            for (int i = 0; i < 15; i++)
-                ft[i] <= 4'(i) < fine_next;
+            cg         <= gray_next;
+            ft         <= thermometer_next;
         end
 
     // Apply a load

@@ -260,8 +260,10 @@ module cosal_logic_tb;
             end
             if (phase === FAIL && phase_prev !== FAIL)
                 fail_entries++;
+            // Take the estimate's distance from the held codes in eighths of a tap
             if (phase === LOAD && `CORE.releasing === 1'b1)
-                release_distance = int'(`CORE.distance);
+                release_distance = 8 * int'(`CORE.start_code) - 8 * int'(`CORE.coarse) -
+                                   int'(`CORE.fine) + 8;
             phase_prev   = phase;
             cg_prev      = cg;
             ft_prev      = ft;
