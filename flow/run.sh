@@ -28,6 +28,7 @@ done
 case $work/ in
   "$root"/build/*) ;;
   "$root"/*) echo "flow: $work lies in the source tree outside build/" >&2; exit 1 ;;
+  /opt/*) echo "flow: $work lies under /opt" >&2; exit 1 ;;
 esac
 
 # Start from an empty work folder, so that no stage of an older run is reused
@@ -52,15 +53,15 @@ status=0
     OPENROAD_EXE="$(command -v openroad)" \
     YOSYS_EXE="$(command -v yosys)" \
     KLAYOUT_CMD="$(command -v klayout)" \
-    finish
-) > "$work/flow.log" 2>&1 || status=$?
+    finish 2>&1 | tee "$work/flow.log" | grep --line-buffered -E '^Running [a-z_]+\.tcl, stage' |
+    sed -u "s/^/flow: /"
+) || status=$?
 elapsed=$(( $(date +%s) - start ))
 
-# Report the stages and the run time
-grep -E '^Running [a-z_]+\.tcl, stage' "$work/flow.log" | sed 's/^/flow: /' || true
+# Report the run time and any failure
 echo "flow: run time $elapsed s"
 if [[ $status -ne 0 ]]; then
-  echo "flow: make exited with $status, last lines of $work/flow.log:" >&2
+  echo "flow: make failed, last lines of $work/flow.log:" >&2
   tail -n 30 "$work/flow.log" >&2
   exit 1
 fi
