@@ -2,6 +2,7 @@
 """Closed-loop bench, cold start, and the model bench's fit."""
 
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -10,10 +11,12 @@ import subprocess
 import sys
 from time import monotonic
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cosal import bench, blocks, fit, measure, relock  # noqa: E402
+from cosal import bench, blocks, fit, harness, measure, noise, relock  # noqa: E402
 from cosal.bench import bus, wrap  # noqa: E402
 
 BLOCKS = ["rx", "coarse", "tdc", "codereg", "mux", "fine", "outbuf", "pd", "div8"]
@@ -57,6 +60,13 @@ SIDE_BY_SIDE = 2
 # and at 1 ps the stand-in edges scattered across it by up to 1 ps.
 FIT_LOOP_STEP = 2e-12
 REPLAY_STEP = 0.25e-12
+
+# Noise budget: the edge at clk_smp at 800 MHz, its jitter from 10 kHz to 400 MHz.
+# The kick decks take 250 steps a cycle (5 ps), where unkicked cycles with
+# other step points move the edge by about 0.02 ps, against 0.03 to 0.09 ps at 6.25 ps.
+NOISE_FREQUENCY = 800e6
+NOISE_BAND = (10e3, 400e6)
+NOISE_STEP = 5e-12
 
 
 def transistor_step(frequency):
@@ -605,7 +615,8 @@ def fit_run(args):
         run = argparse.Namespace(
             corner=corner, frequency=frequency, model=True, transistor=[],
             params=params_paths[frequency], power_up=False, edge=args.edge, start=args.start,
-            step=FIT_LOOP_STEP, max_cycles=args.max_cycles, codes=args.codes, hold_lock=True)
+            step=FIT_LOOP_STEP, max_cycles=args.max_cycles,
+            codes=args.codes or frequency == NOISE_FREQUENCY, hold_lock=True)
         name = f"model{frequency / 1e6:g}"
         jobs.append((name, deck(run, vdd, vvp, work / name)))
         (work / name).mkdir(exist_ok=True)
@@ -633,8 +644,168 @@ def fit_run(args):
             f"{figures['error'] * 1e12:.2f} ps, peak {figures['peak'] * 1e12:.2f} ps")
         print(f"lock_cycles_{mhz} = {figures['cycles']}")
         print(f"model_phase_error_{mhz}_ps = {figures['error'] * 1e12:.2f}")
+
+    # Estimate the random jitter at the 800 MHz lock code. A budget that can't be
+    # formed leaves its figures out, so its rows fail as not measured while the
+    # fit's figures stand.
+    try:
+        code, _ = lock_code(done[f"model{NOISE_FREQUENCY / 1e6:g}"][0], vdd, NOISE_FREQUENCY)
+        log(f"noise budget at {code}, the code at which the fitted {NOISE_FREQUENCY / 1e6:g} "
+            "MHz loop declares lock")
+        cpu += noise_run(corner, vdd, work, code)
+    except measure.MeasureError as problem:
+        log(f"noise budget not estimated: {problem}")
     log(f"ngspice CPU time {cpu:.1f} s, wall time {monotonic() - began:.0f} s")
     print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+# Noise budget: impulse sensitivities from kicks, device noise from .noise
+
+def noise_run(corner, vdd, work, code, scale=1.0, trim=True):
+    """Estimate the random jitter at clk_smp at one code; returns the CPU seconds.
+
+    Raises MeasureError when a run fails or a figure can't be formed.
+    """
+    period = 1 / NOISE_FREQUENCY
+    models, _ = bench.models(corner, vdd)
+    path = harness.Path(harness.netlist_text(os.environ.get("SIGNOFF_NETLIST")), *code, trim)
+    path.estimate_capacitance(path.top_text(vdd, period))
+    log(f"noise: {len(path.kicked)} nets kicked {harness.KICKS} times each, "
+        f"{sum(device.stage is not None for device in path.devices)} devices, "
+        f"coarse stages 1 to {path.coarse} in use")
+
+    # Run the path unkicked for its windows and bias points
+    waves = harness.reference_waves(path)
+    reference = path.deck("Cosal noise, unkicked reference", models, vdd, period,
+                          harness.reference_stop(period), NOISE_STEP, {}, waves,
+                          "reference.txt")
+    done, cpu = run_side_by_side(work, [("noise_reference", reference)])
+    time, values = measure.read_wrdata(done["noise_reference"][0] / "reference.txt",
+                                       vectors=waves)
+    trace = dict(zip(waves, values))
+    kick_plan = harness.plan(path, time, trace, vdd, period)
+    rises = measure.crossings(time, trace["v(clk_smp)"], vdd / 2, "rise")
+    floor = max(abs(harness.edge_at(rises, kick_plan, number))
+                for number in range(harness.SETTLE, kick_plan.cycle + 1))
+    for stage, (start, stop) in kick_plan.windows.items():
+        log(f"noise: {stage} window {(start - kick_plan.edge) * 1e12:.0f} to "
+            f"{(stop - kick_plan.edge) * 1e12:.0f} ps from the edge at clk_smp")
+
+    # Kick the nets, and take the device noise at the kick instants
+    decks = harness.kick_decks(path, kick_plan, SIDE_BY_SIDE, scale)
+    points, placed = harness.noise_points(path, kick_plan, time, trace, vdd)
+    jobs = [(f"noise_kick{number}", path.deck(
+        f"Cosal noise, kicks {number}", models, vdd, period, deck.stop, NOISE_STEP,
+        deck.kicks, ["v(clk_smp)"], "kick.txt")) for number, deck in enumerate(decks, 1)]
+    chunks = [points[first:first + harness.NOISE_DECK_POINTS]
+              for first in range(0, len(points), harness.NOISE_DECK_POINTS)]
+    jobs += [(f"noise_devices{number}", harness.noise_deck(
+        "Cosal noise, device noise at the bias points along the edge", models, chunk))
+        for number, chunk in enumerate(chunks, 1)]
+    log(f"noise: {len(decks)} kick decks of {max(len(deck.cycles) for deck in decks)} nets, "
+        f"{len(points)} device bias points")
+    done, seconds = run_side_by_side(work, jobs)
+    cpu += seconds
+
+    # Sensitivity of each net, against the reference edge
+    sensitivities, carry = {}, 0.0
+    for number, deck in enumerate(decks, 1):
+        time, (smp,) = measure.read_wrdata(done[f"noise_kick{number}"][0] / "kick.txt",
+                                           vectors=["v(clk_smp)"])
+        rises = measure.crossings(time, smp, vdd / 2, "rise")
+        for cycle in deck.floor_cycles:
+            floor = max(floor, abs(harness.edge_at(rises, kick_plan, cycle)))
+        for node in deck.nets:
+            shifts = [harness.edge_at(rises, kick_plan, cycle) for cycle in deck.cycles[node]]
+            charges = [scale * kick_plan.charges[node]] * len(shifts)
+            sensitivities[node] = noise.sensitivity(shifts, [0.0] * len(shifts), charges)
+            peak = max(abs(value) for value in shifts)
+            left = abs(harness.edge_at(rises, kick_plan, deck.carry_cycles[node]))
+            carry = max(carry, left)
+            log(f"noise: {node} peak shift {peak * 1e12:.3f} ps for "
+                f"{kick_plan.charges[node] * scale * 1e15:.3f} fC, at the window's ends "
+                f"{abs(shifts[0]) * 1e12:.3f} and {abs(shifts[-1]) * 1e12:.3f} ps, "
+                f"{left * 1e12:.4f} ps left in the next cycle")
+
+    # Combine with the device noise
+    densities, frequency = {}, None
+    for number, chunk in enumerate(chunks, 1):
+        folder = done[f"noise_devices{number}"][0]
+        found, part = harness.read_noise(folder / "noise.raw", folder / "op.raw",
+                                         [tag for tag, *_ in chunk])
+        if frequency is not None and not np.array_equal(found, frequency):
+            raise measure.MeasureError("the noise decks swept different frequencies")
+        frequency = found
+        densities.update(part)
+    devices, blocks_share, total = noise.budget(
+        harness.sources(path, kick_plan, sensitivities, placed, densities), frequency,
+        NOISE_FREQUENCY, *NOISE_BAND)
+    top = noise.dominant({name: share.total for name, share in devices.items()})
+    log("rj_ps is an estimate from simulated impulse sensitivities (charge kicks in "
+        "transient) and device noise (.noise at the bias points along the edge), not a "
+        "measurement; ngspice has no periodic noise analysis and its devices are silent in "
+        "transient")
+    log("no loop filtering is applied, because the loop's bang-bang tracking is far slower "
+        "than 10 kHz at sub-ps amplitudes")
+    log(f"dominant device {top} ({noise.rms_ps(devices[top].total):.3f} ps, white "
+        f"{noise.rms_ps(devices[top].white):.3f}, flicker "
+        f"{noise.rms_ps(devices[top].flicker):.3f})")
+    print(f"rj_ps = {noise.rms_ps(total.total):.3f}")
+    print(f"rj_white_ps = {noise.rms_ps(total.white):.3f}")
+    print(f"rj_flicker_ps = {noise.rms_ps(total.flicker):.3f}")
+    for block, share in blocks_share.items():
+        log(f"{block}: white {noise.rms_ps(share.white):.3f} ps, flicker "
+            f"{noise.rms_ps(share.flicker):.3f} ps")
+        print(f"rj_{block}_ps = {noise.rms_ps(share.total):.3f}")
+    print(f"noise_floor_ps = {floor * 1e12:.4f}")
+    print(f"noise_carry_ps = {carry * 1e12:.4f}")
+    print(f"noise_cpu_s = {cpu:.1f}")
+    write_noise(work / "noise.json", corner, code, frequency, blocks_share, total, devices,
+                sensitivities, kick_plan)
+    return cpu
+
+
+def write_noise(path, corner, code, frequency, blocks_share, total, devices, sensitivities,
+                kick_plan):
+    """Phase noise by source at 800 MHz against offset, for make phase-noise."""
+    offsets = np.logspace(np.log10(NOISE_BAND[0]), np.log10(NOISE_BAND[1]), 45)
+
+    def curve(share):
+        density = share.white_density + noise.density_at(frequency, share.flicker_density,
+                                                          offsets)
+        return [round(float(value), 2) if np.isfinite(value) else None
+                for value in noise.phase_noise_dbc(density, NOISE_FREQUENCY)]
+    record = {
+        "about": "Phase noise at clk_smp, an estimate from simulated impulse sensitivities "
+                 "and device noise, not a measurement",
+        "corner": corner, "code": list(code), "carrier_hz": NOISE_FREQUENCY,
+        "offset_hz": [float(value) for value in offsets],
+        "total_dbc_hz": curve(total),
+        "blocks_dbc_hz": {block: curve(share) for block, share in blocks_share.items()},
+        "rj_ps": noise.rms_ps(total.total),
+        "blocks_ps": {block: noise.rms_ps(share.total) for block, share in blocks_share.items()},
+        "devices_ps": {name: {"white": noise.rms_ps(share.white),
+                              "flicker": noise.rms_ps(share.flicker)}
+                       for name, share in devices.items()},
+        "sensitivity_s_per_c": {node: {"instants_ps": [round((t - kick_plan.edge) * 1e12, 2)
+                                                       for t in kick_plan.instants[node]],
+                                       "values": [float(v) for v in values]}
+                                for node, values in sensitivities.items()},
+    }
+    path.write_text(json.dumps(record, indent=1) + "\n")
+
+
+def noise_only(args):
+    """The noise budget alone at a given code, outside signoff, for development."""
+    corner, vdd, work = bench.setting(args.corner, args.dir,
+                                      lambda corner: ROOT / "build" / "loop" / f"{corner}-noise")
+    try:
+        coarse, fine = (int(value) for value in args.code.split(","))
+        noise_run(corner, vdd, work, (coarse, fine), args.kick_scale, not args.untrimmed)
+    except (ValueError, measure.MeasureError) as problem:
+        log(f"noise budget failed: {problem}")
+        return 1
     return 0
 
 
@@ -869,6 +1040,14 @@ def main():
                         help="start from every node at 0 V and ramp the supply, with no operating point")
     parser.add_argument("--cold-only", action="store_true",
                         help="run the transistor cold start alone, with no fit and no relock")
+    parser.add_argument("--noise-only", action="store_true",
+                        help="run the noise budget alone at --code, with no fit")
+    parser.add_argument("--code", default="1,8", help="coarse,fine code for --noise-only")
+    parser.add_argument("--kick-scale", type=float, default=1.0,
+                        help="scale of every kick's charge, for --noise-only")
+    parser.add_argument("--untrimmed", action="store_true",
+                        help="with --noise-only, place the whole coarse line and multiplexer "
+                        "and kick every net of the multiplexer")
     parser.add_argument("--codes", action="store_true",
                         help="also write the controller signals to codes.txt")
     args = parser.parse_args()
@@ -876,6 +1055,8 @@ def main():
         parser.error("--transistor swaps blocks into the stand-in loop, so it needs --model")
     if args.fit_only and (args.model or args.power_up or args.transistor):
         parser.error("--fit-only runs its own fitted stand-ins, from the operating point")
+    if args.noise_only:
+        return noise_only(args)
     if args.fit_only:
         return fit_run(args)
     if args.model or args.cold_only:
