@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Stop before any bench when the kit is missing. Targets that only build,
 # lint or test the logic and the stand-ins run without it.
-KIT_FREE_GOALS := setup rtl lint ctrl-smoke unit logic lock-transient pending clean
+KIT_FREE_GOALS := setup rtl lint ctrl-smoke unit logic lock-transient phase-noise pending clean
 ifneq ($(filter-out $(KIT_FREE_GOALS),$(or $(MAKECMDGOALS),$(.DEFAULT_GOAL))),)
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set. Set it to the folder that holds sky130A)

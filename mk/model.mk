@@ -11,3 +11,9 @@ LOOP_RUN ?= build/signoff/cosal.sim.loop/spec/loop/tt
 .PHONY: lock-transient
 lock-transient: setup
 	$(PY) model/lock_transient.py $(LOOP_RUN) --corner tt
+
+# Draw the phase noise by source of a model bench run into doc/phase-noise.png
+NOISE_RUN ?= build/noise-ss/spec/model/ss
+.PHONY: phase-noise
+phase-noise: setup
+	$(PY) model/phase_noise.py $(NOISE_RUN)/noise.json --out doc/phase-noise.png
