@@ -751,6 +751,8 @@ def noise_run(corner, vdd, work, code, scale=1.0, trim=True):
     log(f"dominant device {top} ({noise.rms_ps(devices[top].total):.3f} ps, white "
         f"{noise.rms_ps(devices[top].white):.3f}, flicker "
         f"{noise.rms_ps(devices[top].flicker):.3f})")
+    print(f"noise_coarse_code = {code[0]}")
+    print(f"noise_fine_code = {code[1]}")
     print(f"rj_ps = {noise.rms_ps(total.total):.3f}")
     print(f"rj_white_ps = {noise.rms_ps(total.white):.3f}")
     print(f"rj_flicker_ps = {noise.rms_ps(total.flicker):.3f}")

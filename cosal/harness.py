@@ -77,6 +77,11 @@ def spice_number(text):
     return float(found.group(1)) * scale.get(found.group(2), 1.0)
 
 
+def natural(name):
+    """Sort key that puts load2 before load10."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
 def logical_lines(text):
     """Lines with continuations joined and comments dropped, in lower case."""
     lines = []
@@ -344,40 +349,22 @@ class Path:
                         continue
                     kicked.append(node)
 
-        # Fine stage: its output, one load that is on, the gate of an on and an off switch
+        # Fine stage: its output, one load that is connected, and the gates of one
+        # connected and one open load. Loads of a kind are exact copies, so they share.
         kicked.append("fine_out")
-        ports, items = self.copies["fine"]
-        code = {f"ftq{k}": k for k in range(15)}
-        loads = {}
-        for item in items:
-            if item.mosfet and "out" in (item.nodes[0], item.nodes[2]) and \
-                    item.nodes[1] in code:
-                load = item.nodes[2] if item.nodes[0] == "out" else item.nodes[0]
-                loads[load] = code[item.nodes[1]]
-        gates = {}
-        for item in items:
-            if item.mosfet and item.nodes[1] in code and item.nodes[0] != "out" and \
-                    item.nodes[0] not in loads:
-                gates[code[item.nodes[1]]] = item.nodes[0]
-        if sorted(loads.values()) != list(range(15)) or sorted(gates) != list(range(15)):
-            raise MeasureError("the fine stage does not hold 15 switched loads with their gates")
-        by_code = {code: load for load, code in loads.items()}
         if self.trim:
             self.floating = set()
-        for on, members in ((True, range(self.fine)), (False, range(self.fine, 15))):
-            members = list(members)
-            if not members:
-                continue
+        for connected, members in self.fine_loads():
             first = members[0]
-            kicked.append(f"xfine.{gates[first]}")
-            for k in members[1:]:
-                self.nets[f"xfine.{gates[k]}"].representative = f"xfine.{gates[first]}"
-            if on:
-                kicked.append(f"xfine.{by_code[first]}")
-                for k in members[1:]:
-                    self.nets[f"xfine.{by_code[k]}"].representative = f"xfine.{by_code[first]}"
+            kicked.append(f"xfine.{first[1]}")
+            for load, gate in members[1:]:
+                self.nets[f"xfine.{gate}"].representative = f"xfine.{first[1]}"
+                if connected:
+                    self.nets[f"xfine.{load}"].representative = f"xfine.{first[0]}"
+            if connected:
+                kicked.append(f"xfine.{first[0]}")
             else:
-                self.floating |= {f"xfine.{by_code[k]}" for k in members}
+                self.floating |= {f"xfine.{load}" for load, _ in members}
 
         # Each kicked net belongs to the stage that drives it
         for node in kicked:
@@ -387,6 +374,38 @@ class Path:
             net.kicked = True
             net.owner = self._owner(node)
         self.kicked = kicked
+
+    def fine_loads(self):
+        """The fine stage's loads as (connected, [(load net, switch gate net), ...]).
+
+        A load is connected when its NMOS switch's gate is high: the code bit
+        itself, or its complement from the stage's own inverter.
+        """
+        ports, items = self.copies["fine"]
+        bits = {f"ftq{k}": k < self.fine for k in range(15)}
+        inverted = {item.nodes[0]: not bits[item.nodes[1]] for item in items
+                    if item.mosfet and item.nodes[1] in bits and "out" not in
+                    (item.nodes[0], item.nodes[2])}
+        loads = {}
+        for item in items:
+            if not item.mosfet or "out" not in (item.nodes[0], item.nodes[2]) or \
+                    {item.nodes[0], item.nodes[2]} & {"vdd", "vss"}:
+                continue
+            load = item.nodes[2] if item.nodes[0] == "out" else item.nodes[0]
+            entry = loads.setdefault(load, {})
+            entry["nfet" if "nfet" in item.model else "pfet"] = item.nodes[1]
+        groups = {True: [], False: []}
+        for load, gates in sorted(loads.items(), key=lambda pair: natural(pair[0])):
+            if set(gates) != {"nfet", "pfet"}:
+                raise MeasureError(f"fine load {load} has no pair of switches")
+            level = bits.get(gates["nfet"], inverted.get(gates["nfet"]))
+            inner = [gate for gate in gates.values() if gate in inverted]
+            if level is None or len(inner) != 1:
+                raise MeasureError(f"fine load {load} has no code bit on its switches")
+            groups[level].append((load, inner[0]))
+        if len(loads) != 15:
+            raise MeasureError(f"the fine stage holds {len(loads)} switched loads, not 15")
+        return [(level, members) for level, members in groups.items() if members]
 
     def _owner(self, node):
         for device in self.devices:

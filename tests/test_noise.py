@@ -249,3 +249,15 @@ def test_density_between_points_follows_a_power_law():
     assert noise.density_at(FREQUENCY, 1e-20 / FREQUENCY, at) == pytest.approx(1e-20 / at)
     with pytest.raises(MeasureError):
         noise.density_at(FREQUENCY, 1e-20 / FREQUENCY, np.array([1e3]))
+
+
+def test_fine_loads_follow_their_switch_polarity():
+    text = harness.netlist_text()
+    path = harness.Path(text, 3, 8)
+    connected = dict(path.fine_loads())
+    assert [load for load, _ in connected[True]] == [f"load{k}" for k in range(8)]
+    for k in range(15):
+        text = text.replace(f"XMS{k} out ftq{k} ", f"XMS{k} out ftqb{k} ")
+        text = text.replace(f"XMT{k} out ftqb{k} ", f"XMT{k} out ftq{k} ")
+    swapped = dict(harness.Path(text, 3, 8).fine_loads())
+    assert [load for load, _ in swapped[True]] == [f"load{k}" for k in range(8, 15)]
