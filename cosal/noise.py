@@ -1,4 +1,4 @@
-"""Random jitter from impulse sensitivities and device noise."""
+"""Random jitter estimate from impulse sensitivities and device noise."""
 
 import math
 from dataclasses import dataclass
