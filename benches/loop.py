@@ -708,25 +708,36 @@ def noise_run(corner, vdd, work, code, scale=1.0, trim=True):
     done, seconds = run_side_by_side(work, jobs)
     cpu += seconds
 
-    # Sensitivity of each net, against the reference edge
-    sensitivities, carry = {}, 0.0
+    # Find the floor in every deck's unkicked cycles, then each net's sensitivity
+    rises = {}
     for number, deck in enumerate(decks, 1):
         time, (smp,) = measure.read_wrdata(done[f"noise_kick{number}"][0] / "kick.txt",
                                            vectors=["v(clk_smp)"])
-        rises = measure.crossings(time, smp, vdd / 2, "rise")
+        rises[number] = measure.crossings(time, smp, vdd / 2, "rise")
         for cycle in deck.floor_cycles:
-            floor = max(floor, abs(harness.edge_at(rises, kick_plan, cycle)))
+            floor = max(floor, abs(harness.edge_at(rises[number], kick_plan, cycle)))
+    sensitivities, carry, largest = {}, 0.0, 0.0
+    for number, deck in enumerate(decks, 1):
         for node in deck.nets:
-            shifts = [harness.edge_at(rises, kick_plan, cycle) for cycle in deck.cycles[node]]
+            shifts = [harness.edge_at(rises[number], kick_plan, cycle)
+                      for cycle in deck.cycles[node]]
             charges = [scale * kick_plan.charges[node]] * len(shifts)
-            sensitivities[node] = noise.sensitivity(shifts, [0.0] * len(shifts), charges)
+            sensitivities[node] = noise.sensitivity(shifts, [0.0] * len(shifts), charges,
+                                                    floor)
             peak = max(abs(value) for value in shifts)
-            left = abs(harness.edge_at(rises, kick_plan, deck.carry_cycles[node]))
+            largest = max(largest, peak)
+            left = abs(harness.edge_at(rises[number], kick_plan, deck.carry_cycles[node]))
             carry = max(carry, left)
             log(f"noise: {node} peak shift {peak * 1e12:.3f} ps for "
                 f"{kick_plan.charges[node] * scale * 1e15:.3f} fC, at the window's ends "
                 f"{abs(shifts[0]) * 1e12:.3f} and {abs(shifts[-1]) * 1e12:.3f} ps, "
-                f"{left * 1e12:.4f} ps left in the next cycle")
+                f"{left * 1e12:.4f} ps left in the next cycle"
+                + (", within the floor" if peak <= floor else ""))
+
+    # A floor near the largest shift would hide every net's sensitivity
+    if not floor < largest / 10:
+        raise measure.MeasureError(f"the numerical floor of {floor * 1e12:.3f} ps is not well "
+                                   f"under the largest shift, {largest * 1e12:.3f} ps")
 
     # Combine with the device noise
     densities, frequency = {}, None

@@ -33,14 +33,21 @@ def next_rise(rises, expected, period):
     return float(near[0])
 
 
-def sensitivity(kicked, reference, charge):
-    """h = (t_kicked - t_reference) / q, in s/C, for each kick."""
+def sensitivity(kicked, reference, charge, floor=0.0):
+    """h = (t_kicked - t_reference) / q, in s/C, for each kick.
+
+    A shift no larger than the numerical floor is taken as none. Divided by
+    a small kick, the floor alone would otherwise read as a sensitivity.
+    """
     kicked = _finite("kicked edge times", kicked)
     reference = _finite("reference edge times", reference)
     charge = _finite("kick charges", charge)
     if np.any(charge == 0):
         raise MeasureError("a kick carries no charge")
-    return (kicked - reference) / charge
+    if not floor >= 0:
+        raise MeasureError(f"a numerical floor of {floor:g} s")
+    shift = kicked - reference
+    return np.where(np.abs(shift) > floor, shift, 0.0) / charge
 
 
 # Sensitivity as a function of time

@@ -261,3 +261,11 @@ def test_fine_loads_follow_their_switch_polarity():
         text = text.replace(f"XMT{k} out ftqb{k} ", f"XMT{k} out ftq{k} ")
     swapped = dict(harness.Path(text, 3, 8).fine_loads())
     assert [load for load, _ in swapped[True]] == [f"load{k}" for k in range(8, 15)]
+
+
+def test_shifts_within_the_floor_count_as_none():
+    h = noise.sensitivity([0.03 * PS, -0.05 * PS, 0.5 * PS], [0.0] * 3, [0.01 * FC] * 3,
+                          floor=0.04 * PS)
+    assert h == pytest.approx([0.0, -5e3, 50e3])
+    with pytest.raises(MeasureError):
+        noise.sensitivity([0.1 * PS], [0.0], [FC], floor=float("nan"))
