@@ -19,6 +19,8 @@ rx_n ─┴─[rx]──┬───────────▶│ coarse │─
                       └──── early, late ◀── [pd] ◀── ref = clkb, fb = clk_smp ◀─────────────┘
 ```
 
+The datasheet (`doc/datasheet.md`) gives the pins, the operation, every row of the specification with its figures, the power by block and the integration notes.
+
 ## Registers
 
 The controller has an APB port on its own clock `pclk` (25 to 200 MHz, asynchronous to `clk_ctl`) with its own active-low reset `presetn`. PREADY is always high, so the port never waits on `clk_ctl`. Any other offset, an unaligned offset, or a write to 0x0C or 0x10 answers PSLVERR and changes nothing. Unused bits read 0.
@@ -54,6 +56,12 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Single steps to lock, transistors and model | within 1 | 11, 10 | 11, 10 | 12, 12 | `loop` bench | schematic, extracted detector, and model |
 | Lock after reset release, 500 MHz | 256 cycles or less | 100 | 100 | 100 | `model` bench | model, fitted with the extracted detector |
 | Lock after reset release, 800 MHz | | 97 | 97 | 97 | `model` bench | model, fitted with the extracted detector |
+| Random jitter added at `clk_smp`, 10 kHz to 400 MHz, 800 MHz (estimate, not a measurement) | 3 ps rms or less (stretch 1.5) | 0.27 | 0.61 | 0.20 | `model` bench, noise budget | estimate from simulated sensitivities and device noise, schematic |
+| Controller routing violations | none | 0 | | | `flow` bench | routed netlist |
+| Controller worst setup slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | 0 ns or more | 0.040 (at ss_100C_1v60) | | | `flow` bench | routed netlist with its parasitics |
+| Controller worst hold slack, same libraries and derate | 0 ns or more | 0.055 (at ff_n40C_1v95) | | | `flow` bench | routed netlist with its parasitics |
+| Controller power at 100 MHz, tt_025C_1v80, stated activity | 1.5 mW or less (stretch) | 5.61 (unmet) | | | `flow` bench | routed netlist with its parasitics |
+| Analog and controller power | 8 mW or less | 11.85 (unmet) | | | `loop` and `flow` benches | as the two rows |
 | Loop delay at minimum code | 575 ps or less | 351 | 485 | 240 | `line` bench | schematic |
 | Loop delay at minimum code, 0.6 and 1.2 V common mode, 200 and 400 mV a side (worst) | 575 ps or less | 351 | 485 | 240 | `line` bench | schematic |
 | Loop delay at minimum code at ss and -40 C over the input range (worst) | 575 ps or less | | 545 | | `line` bench | schematic |
@@ -91,7 +99,7 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Loop bench CPU time, cold start and relock run | 30 minutes a run | 737 s, 987 s | 724 s, 979 s | 788 s, 1,076 s | `loop` bench | schematic, extracted detector |
 | Model bench CPU time | | 822 s | 790 s | 837 s | `model` bench | schematic, extracted detector, and model |
 
-Every figure is from the CI run of `.ci/run` on a clean clone of commit 33c4a98, read from its run folders and its reports. The rows of benches that hold no detector read exactly as in the CI run of commit 7b6758f, whose netlists they share. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy. `doc/lock-transient.png` draws the relock at tt of an earlier `signoff sim` loop run, on commit 0889b58, against the model (`make lock-transient LOOP_RUN=build/signoff/cosal.sim.loop/spec/loop/tt` after that run); it was not redrawn for the self-biased receiver.
+Every figure is from the CI run of `.ci/run` on a clean clone of commit 33c4a98, read from its run folders and its reports, except the random jitter estimate, from `signoff sim signoff/cosal.toml model` at each corner on commit a1123b8, and the controller's rows, from `signoff sim signoff/cosal.toml flow` on commit 750e573. The controller's RTL was restructured for timing in that change, and the logic, model and loop benches of the CI run of commit 4cef808 run the restructured controller. The rows of benches that hold no detector read exactly as in the CI run of commit 7b6758f, whose netlists they share. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy. `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
 
 ### Static phase error budget at ss
 
@@ -110,7 +118,7 @@ Every figure names the run that made it. "Schematic" means the hand-written tran
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with its XSPICE code models and `ivlng` (the Icarus Verilog link of `d_cosim`), Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`. The project needs `signoff` as a tool: it judges every figure against the specification's limits, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the tools of this machine: the OpenROAD flow scripts in `$FLOW_HOME` with OpenROAD, OpenSTA and KLayout, ngspice 45 with its XSPICE code models and `ivlng` (the Icarus Verilog link of `d_cosim`), Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, Magic, the SKY130 PDK under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`. The project needs `signoff` as a tool: it judges every figure against the specification's limits, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the typical-corner loop bench (the fit, the cold start and the relock run on transistors, and the model's replay). It shows the bench's log as it runs, and prints `lock_cycles`, `phase_error_ps` and the relock figures at the end:
 
@@ -137,6 +145,9 @@ More targets run outside CI:
 | `make crossings` | each block's shortest bench in the four crossings, recorded in `doc/crossings.md` |
 | `make swaps` | the loop's bring-up on the stand-ins with one block at a time on transistors (`doc/block-swaps.md`) |
 | `make layout` | the detector's layout from `layout/cosal_pd.tcl` in Magic, into `build/layout/cosal_pd.gds` (also made by `make test`) |
+| `make flow` | the controller through the stock OpenROAD flow and OpenSTA, into `build/flow` |
+| `make phase-noise` | the phase noise by source of a `model` bench run (`NOISE_RUN`, default `build/noise-ss/spec/model/ss`) drawn into `doc/phase-noise.png` |
+| `make power-blocks` | the analog blocks at the typical lock code, one supply a block, each block's power printed |
 | `make layout-plot` | the detector's layout drawn into `doc/cosal_pd-layout.png` by `layout/plot_layout.py` with KLayout's Python module (`$PYTHON_EXE`) |
 
 ## Layout of the repository
@@ -144,14 +155,15 @@ More targets run outside CI:
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file for the nine analog blocks, and the composite `cosal_analog` |
-| `rtl/` | the controller, one module a file |
+| `rtl/` | the controller, one module a file (`cosal_step` is the sequencer's next state for one decision) |
+| `flow/` | the OpenROAD flow script, its configuration, constraints and hooks |
 | `model/` | behavioural stand-ins of the analog blocks, their first-cut parameters, the controller's `d_cosim` wrappers, and the plot generators |
 | `benches/` | ngspice decks and the loop and steps bench commands |
 | `cosal/` | measurement code, the block benches and fit of the model, the relock measurements, and the shared parts of the command benches |
 | `tb/` | the controller's smoke testbench, the logic bench with its plant and parameter sets, and the reset test |
 | `layout/` | the Magic script that draws the detector, and the layout plot's generator |
 | `signoff/` | the locked limits, the configurations and the pending list |
-| `doc/` | design review, failure notes, the record of the loop's block-by-block bring-up, the crossing runs and the plots |
+| `doc/` | the datasheet, design review, failure notes, the record of the loop's block-by-block bring-up, the crossing runs and the plots |
 | `tests/` | unit tests, cases, fixtures and fault patches |
 
 ## Loop bench
@@ -182,6 +194,16 @@ The path of each relock (every search and every single step, as codes) is writte
 ## Model bench
 
 `python3 benches/loop.py --fit-only` is the `model` command bench. It measures every block at the corner through block benches, two at a time: the line at every coarse code at 500 MHz and at every fine code at 500 and at 800 MHz, the TDC's sampling instant after `clkb`, the detector's offset and dead zone, and the divider's capture instant and its `clk_ctl`, `ld` and output delays. It fits the stand-ins' tables from those figures (each tap's rise and fall delay, each multiplexer code and each fine code) and runs the fitted loop, with the same controller in `d_cosim`, from reset release at 500 and 800 MHz side by side. Each fitted loop takes the fine and output stage tables measured at its own frequency, because at ss the fine stage's delay at 800 MHz differs from that at 500 MHz, and the loop bench's model runs take the 800 MHz tables. The coarse table stays at 500 MHz, because at ss and 800 MHz the pulse of a tap past about 20 stages is too short to pass the multiplexer whole. The 800 MHz fine sweep is measured as the loop tracks. Each fine code is held for three periods and its second period is measured, so the measured edge follows one at the same code, and the real TDC, gated off, and the real code register, opened by `init`, take the place of the copies of their inputs. The 800 MHz stand-ins also take the receiver's skew from that sweep. The bench prints `lock_cycles_500`, `lock_cycles_800`, the fitted figures (`fit_*`, with `fit_fine_lsb_800_ps`, `fit_fine_range_800_ps`, `fit_outbuf_delay_800_ps` and `fit_rx_skew_800_ps` from the 800 MHz sweep) and `cpu_s`. A loop that holds no lock within the allowed cycles prints the run length as a lower bound. `make tuning` draws the tuning curves of the three corners into `doc/tuning-curves.png` (schematic). The committed plot was drawn from the netlists of commit 0889b58.
+
+## Noise budget
+
+The `model` bench ends with an estimate of the random jitter that the DLL adds to the rising edge at `clk_smp` at 800 MHz, integrated from 10 kHz to 400 MHz, and prints it as `rj_ps` with each block's share (`rj_rx_ps`, `rj_coarse_ps`, `rj_mux_ps`, `rj_fine_ps`, `rj_outbuf_ps`) and its white and flicker parts. It is an estimate from simulated sensitivities and device noise, not a measurement, because ngspice has no periodic noise analysis and its devices are silent in transient. Each net of the clock path at the fitted loop's 800 MHz lock code takes 20 small charge kicks in one transient, which give its impulse sensitivity, and `.noise` at the bias points along the edge gives each device's thermal and flicker drain noise. The device terms are combined as the difference of the sensitivities of its drain and source nets, and the devices and blocks are summed in power (`cosal/noise.py`). It also prints the code of the estimate (`noise_coarse_code`, `noise_fine_code`), the numerical floor of the kick decks (`noise_floor_ps`), the shift still left in the cycle after a net's last kick (`noise_carry_ps`) and the noise part's CPU time (`noise_cpu_s`, which `cpu_s` includes). The method, its checks and its figures are in `doc/noise-budget.md`, and `make phase-noise` draws the phase noise by source into `doc/phase-noise.png`.
+
+## Controller flow
+
+`flow/run.sh` runs the stock OpenROAD flow scripts (`$FLOW_HOME`, platform sky130hd) on the whole controller of `rtl/`, register port included, into a work folder that it is given, with `flow/config.mk` and `flow/constraint.sdc`. The flow repairs at two corners (`CORNERS = slow fast`), ss_100C_1v60 and ff_n40C_1v95. The kit has no 125 °C library, so ss_100C_1v60 stands for ss at 125 °C, because its 1.60 V supply slows the cells more than the missing 25 °C would. `clk_ctl` runs at 100 MHz and `pclk` at 200 MHz, asynchronous to each other, and every crossing between them is bounded by one period of the receiving clock with no hold check. The port delays follow the Interfaces and timing table at 800 MHz: `early` and `late` arrive 7.05 to 7.5 ns after `clk_ctl`, `tdc_q` up to 3.3 ns, and the code outputs must settle 2.05 ns after `clk_ctl`, at the earliest rise of `ld`. The APB ports take 40% of the `pclk` period outside.
+
+`benches/flow.py` is the `flow` command bench, with no corners. It runs the flow, then times the routed design with its OpenRCX parasitics in one OpenSTA session per library with a 5% derate (`benches/flow_sta.tcl`), and takes power at tt_025C_1v80 at 100 MHz with the clocks at their own rate, the decisions switching once a controller cycle and every other input and register output once in ten cycles of its clock. It prints `route_violations`, `setup_slack_ns` and `hold_slack_ns` (the worse of the two libraries, each logged) and `power_mw`. The reports are read by `cosal/flow_reports.py`, which fails on a missing or garbled report. The timing fix that the slow library needed is in `doc/failures/controller-flow.md`. The controller's power (5.61 mW) is over its 1.5 mW row, mostly in the clock tree and the `pclk`-domain registers, and is pending.
 
 ## Logic bench
 

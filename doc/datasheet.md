@@ -202,11 +202,11 @@ The loop bench gives the analog power of the whole DLL, locked at 800 MHz at tt:
 
 ![Tuning curves](tuning-curves.png)
 
-Delay from the input to `clk_smp` against the coarse and fine codes at tt, ss and ff (`make tuning`, schematic, netlists of commit 0889b58).
+Delay from `clk` to `clk_smp` against the coarse code (fine code 0) and the fine code (coarse code 1) at tt, ss and ff, 500 MHz (`make tuning`, line block bench, schematic, netlists of commit 4377acf).
 
 ![Lock transient](lock-transient.png)
 
-Relock after an override release at tt, transistors against the fitted model (`make lock-transient`, `loop` bench on commit 0889b58, before the self-biased receiver).
+Relock from 8 fine LSB off lock after the override's release at tt, 800 MHz, transistors against the fitted model (`make lock-transient` after `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d, schematic with the extracted detector).
 
 ![Phase noise by source](phase-noise.png)
 
