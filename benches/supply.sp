@@ -382,82 +382,39 @@ while k lt 32
 end
 echo "supply: estimated lock code $&estimate_code"
 
-* sweep the coarse code from the estimate until the path crosses half a period
-set code_now = "$&estimate_code"
-set direction = 0
-set path_before = 0
-set lock_code = -1
-set lock_path = 0
-repeat 32
-  alterparam code = $code_now
-  reset
-  save v(clk) v(clk_smp)
-  tran 2p 9n 0 10p
-  let half = supply / 2
-  let target = period / 2
-  meas tran t_clk when v(clk)=$&half rise=3
-  meas tran t_smp when v(clk_smp)=$&half rise=1 td=$&t_clk
-  let path = t_smp - t_clk
-  let path_ps = path * 1e12
-  echo "supply: code $code_now, path $&path_ps ps"
-  let code_run = $code_now
-  let path_before = $path_before
-  let lock = -1
-  let lock_path = 0
-  if $direction eq 0
-    let direction = 1 - 2 * (path gt target)
-  else
-    let direction = $direction
-    if (path - target) * direction ge 0
-      if abs(path - target) lt abs(path_before - target)
-        let lock = code_run
-        let lock_path = path
-      else
-        let lock = code_run - direction
-        let lock_path = path_before
-      end
-    end
-  end
-  let code_next = code_run + direction
-  if lock lt 0
-    if code_next lt 0 or code_next gt 31
-      let lock = code_run
-      let lock_path = path
-    end
-  end
-  set direction = "$&direction"
-  set path_before = "$&path"
-  set code_now = "$&code_next"
-  set lock_code = "$&lock"
-  set lock_path = "$&lock_path"
-  if lock ge 0
-    break
-  end
-end
-let lock_path_ps = $lock_path * 1e12
-echo "lock_code = $lock_code"
-echo "lock_path_ps = $&lock_path_ps"
-alterparam code = $lock_code
+* search the lock code from the estimate, coarse and fine
+set start_code = "$&estimate_code"
+source $ROOT/benches/supply_lock.ctl
+if $lock_code lt 0
+  echo "supply: no lock code found, so no figure is reported"
+else
+  let lock_path_ps = $lock_path * 1e12
+  echo "lock_code = $lock_code"
+  echo "lock_fine = $lock_fine"
+  echo "lock_path_ps = $&lock_path_ps"
+  alterparam code = $lock_code
+  alterparam fine = $lock_fine
 
-* Time the input edges at the lock code, first a short run without ripple, whose
-* spread shows the numerical error, then one ripple period with ripple. The ripple
-* period is exactly 50 clock periods, so a second one would repeat the same phases.
-foreach millivolts 0 20
-  let span = window
-  if $millivolts eq 0
-    let span = flat_window
-  end
-  let stop = settle + span + period
-  set tstop = "$&stop"
-  set span = "$&span"
-  alterparam ripple_mv = $millivolts
-  reset
-  save v(in_p) v(in_n) v(clk) v(clk_smp)
-  echo "supply: code $lock_code, $millivolts mV ripple, from $&settle s for $span s"
-  tran 2p $tstop 10n 10p
+  * Time the input edges at the lock code, first a short run without ripple, whose
+  * spread shows the numerical error, then one ripple period with ripple. The ripple
+  * period is exactly 50 clock periods, so a second one would repeat the same phases.
+  foreach millivolts 0 20
+    let span = window
+    if $millivolts eq 0
+      let span = flat_window
+    end
+    let stop = settle + span + period
+    set tstop = "$&stop"
+    set span = "$&span"
+    alterparam ripple_mv = $millivolts
+    reset
+    save v(in_p) v(in_n) v(clk) v(clk_smp)
+    echo "supply: code $lock_code, fine $lock_fine, $millivolts mV ripple, from $&settle s for $span s"
+    tran 2p $tstop 10n 10p
 
-  * time the edges in the window
-  source $ROOT/benches/supply_jitter.ctl
+    * time the edges in the window
+    source $ROOT/benches/supply_jitter.ctl
+  end
 end
 echo "supply: jitter_pp_ps is deterministic, from a noiseless run with 20 mV of 10 MHz ripple, not random jitter"
 rusage everything
