@@ -11,6 +11,7 @@ READING_HEADING = "## Reading"
 BLOCKS = {
     "line": "cosal_rx to cosal_outbuf",
     "pd": "cosal_pd",
+    "supply": "cosal_rx to cosal_outbuf",
     "tdc_block": "cosal_tdc",
     "tdc_aperture": "cosal_tdc",
     "codereg_block": "cosal_codereg",
@@ -126,12 +127,12 @@ def write_record(config, runs, crossings, benches, out):
         "For each crossing the target runs",
         "",
         "```",
-        f"signoff sim benches/crossings.toml {' '.join(benches)} --corner CROSSING --samples 0 -j 1",
+        f"signoff sim benches/crossings.toml {' '.join(benches)} --corner CROSSING --samples 0 -j 2",
         "```",
         "",
-        "with two crossings side by side, and keeps the log in `build/crossings/CROSSING.log`. "
-        "`benches/crossings.toml` includes `signoff/cosal.toml`, so every project row on the line and "
-        "detector benches is judged, and it adds the crossing corners, the block benches and rows for "
+        "with the four crossings side by side, and keeps the log in `build/crossings/CROSSING.log`. "
+        "`benches/crossings.toml` includes `signoff/cosal.toml`, so every project row on the line, "
+        "detector and supply benches is judged, and it adds the crossing corners, the block benches and rows for "
         "the block benches' own checks. A row with an input range (`at`) runs the line bench at each "
         "of its points and gives the worst value. The rows kept for ss at -40 °C (`_cold`) carry "
         "their own temperature, so at every crossing they run at -40 °C. The detector runs without "
@@ -181,7 +182,7 @@ def main():
     parser.add_argument("--runs", default="build/crossings")
     parser.add_argument("--out", default="doc/crossings.md")
     parser.add_argument("--crossings", default="ss_cold ff_hot_low ss_rc_low ff_rc_high")
-    parser.add_argument("--benches", default="line pd tdc_block tdc_aperture codereg_block div8_block")
+    parser.add_argument("--benches", default="line pd supply tdc_block tdc_aperture codereg_block div8_block")
     args = parser.parse_args()
 
     root = Path.cwd()
