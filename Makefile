@@ -53,8 +53,21 @@ loop: setup rtl
 unit: setup rtl lint ctrl-smoke
 	$(PY) -m pytest -q tests
 
+# Run every configuration side by side, since the tail of one leaves cores idle,
+# then show their logs in turn. Each run's exit status is kept.
 signoff: setup rtl layout
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; pids=(); \
+	for config in $(CONFIGS); do \
+	    log=build/logs/$$(basename $$config .toml).log; \
+	    echo "signoff run $$config, log in $$log"; \
+	    signoff run $$config > $$log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; index=0; \
+	for config in $(CONFIGS); do \
+	    wait $${pids[$$index]} || status=1; index=$$((index + 1)); \
+	    echo "signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
