@@ -363,13 +363,53 @@ The detector was drawn in Magic, extracted (capacitance only) and put back into 
    * - DR53
      - The locked row ``pd_window`` runs its 30 samples at tt alone, where the detector has the most margin (6.5 ps against 15 ps), so a layout fault that moves the offset at ss would pass it. A detour of 40 um on the ``fb`` input beside its own first two inverters read 10.40 ps at tt and 16.52 ps at ss (``signoff sim`` with 30 samples on a copy of the tree before the last reordering of the tracks, extracted); the planted fault reads 16.34 ps at ss in the CI run of commit 33c4a98.
      - minor
-     - A project row, ``pd_window_corners``, holds the same figure and statistic at tt, ss and ff. The planted fault ``pd_layout_detour`` is aimed at it. With capacitance-only extraction a detour shows only as its capacitance and coupling, so a straight run of metal to the port would barely move the offset; the planted detour couples to the input's own inverter outputs.
-     - Fault ``pd_layout_detour`` (row ``pd_window_corners``).
+     - A project row, ``pd_window_corners``, holds the same figure and statistic at tt, ss and ff. The planted fault ``pd_layout_detour`` was aimed at it and now at the nominal row ``pd_offset_budget_drawn`` (DR63); ``pd_window_corners`` itself moved to ``signoff/cosal.toml``, where it shares the runs of ``pd_offset``. With capacitance-only extraction a detour shows only as its capacitance and coupling, so a straight run of metal to the port would barely move the offset; the planted detour couples to the input's own inverter outputs.
+     - Row ``pd_window_corners``, and fault ``pd_layout_detour`` (row ``pd_offset_budget_drawn``).
    * - DR54
      - The fault ``pd_one_sided_skew`` added a gate capacitor to the schematic alone. With the detector drawn, the benches simulate the extraction, so a schematic-only change would fail LVS instead of moving the offset.
      - minor
      - The patch adds two PMOS gate capacitors on ``ref_n`` to the schematic and to the layout script alike, and the fault redraws the layout before the run.
      - Fault ``pd_one_sided_skew`` (row ``pd_offset_budget``).
+
+Static phase error, supply and CI time
+--------------------------------------
+
+A review of the landed receiver, drawn detector, flow and noise budget recomputed the static phase error budget, the supply bench's code and the CI time, and added DR56 to DR58, DR62 and DR63. The receiver's stop response (DR55, DR61, DR65) and the controller's power (DR59, DR60, DR64) are not yet covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR56
+     - The hand budget of the static phase error at ss took one nominal loop run's 3.0 ps for the loop and put the detector's mean inside the root sum of squares. With half a fine LSB of bang-bang residue (4.4 ps at ss) and the means added linearly it reads 26.5 ps at 200 mV a side, against 25 ps, and the binding row was judged on a nominal run only.
+     - serious
+     - The ``phase`` bench measures each of 30 mismatch samples at its own balance point, the worse of the two codes on either side, with the receiver, the path and the extracted detector together. The hand budget is gone from the README.
+     - Rows ``static_error`` (ss, 22.58 ps at 3 sigma, met) and ``static_error_cold`` (ss with -40 C, 25.22 ps, pending), from ``signoff sim signoff/cosal.toml phase --corner ss -j 2`` on the tree of this change.
+   * - DR57
+     - The supply bench ran at fine code 8 of the coarse code nearest half a period, up to 50 ps of path away from the loop's lock code, and never at ss with -40 C, where the kit's cells are most supply-sensitive.
+     - serious
+     - The bench finds the 500 MHz lock code itself, coarse and fine, and a project row holds the jitter at ss with -40 C. ``supply`` is one of the crossing benches.
+     - Rows ``supply_jitter`` (25.9, 28.8 and 20.8 ps at tt, ss and ff at codes (8, 11), (4, 14) and (13, 10)) and ``supply_jitter_cold`` (48.2 ps at (4, 11), pending; the receiver's own share 16.4 ps), from ``signoff sim signoff/cosal.toml supply`` at each corner on the tree of this change.
+   * - DR58
+     - The crossing record was on netlists older than the self-biased receiver, the regenerating ``ld`` latch and the detector's inputs, and every code-register row at ss with -40 C and at ff hot and low read "no value", because the bench ran into the default 30-minute bound.
+     - moderate
+     - ``make crossings`` runs on the current netlists with the supply bench added and a 90-minute bound on the code register's bench.
+     - ``doc/crossings.md``, regenerated from that run.
+   * - DR62
+     - A capacitor beside the sampler load can only delay ``clk_smp``, so about half the samples' balance points were out of reach of a bench that trims with one.
+     - moderate
+     - The ``phase`` bench moves the fine code, and the coarse code at the fine code's ends, through copies of the code register's output stages, and adds no element to the path.
+     - Rows ``static_error`` and ``static_error_cold``.
+   * - DR63
+     - Of the levers first named for CI time, only re-aiming faults cut CPU, and ``fine_polarity`` must keep a row of the model. Its rerun of ``lock_500`` at every corner also repeated the fit and the noise estimate three times.
+     - moderate
+     - ``fine_polarity`` is aimed at ``lock_500_typical``, the same figure at tt alone, so it reruns the model bench once. The noise estimate stays in the ``model`` bench, because the locked row ``random_jitter`` reads ``model.rj_ps``. ``pd_layout_detour`` is aimed at a nominal offset row of the drawn detector in place of 30 samples at three corners. The CPU bound is set against the same machine's run before the change, in ``doc/ci-time.md``.
+     - Faults ``fine_polarity`` and ``pd_layout_detour``, and the CI run's total CPU in ``doc/ci-time.md``.
 
 Logic cases shown to fail
 -------------------------

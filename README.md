@@ -86,8 +86,10 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Detector offset and dead zone, 3 sigma of 30 samples about the mean | 15 ps or less each | -6.11, 3.04 | -11.32, 3.12 | 4.36, 2.23 | `pd` bench | schematic, extracted detector |
 | Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 16.24 (unmet) | | `pd` bench | schematic, extracted detector |
 | Detector offset, nominal | 5 ps or less either way | -1.01 | -4.52 | -0.09 | `pd` bench | schematic, extracted detector |
-| Detector offset plus dead zone, 3 sigma of 30 samples (`signoff/cosal_pd.toml`) | 15 ps or less | 6.32 | 11.98 | 4.79 | `pd` bench | extracted |
-| Supply jitter, 20 mV at 10 MHz, 500 MHz (deterministic, noiseless run) | 30 ps or less | 25.6 | 29.8 | 20.7 | `supply` bench | schematic |
+| Detector offset plus dead zone, 3 sigma of 30 samples (`pd_window` at tt in `signoff/cosal_pd.toml`, `pd_window_corners` at every corner) | 15 ps or less | 6.32 | 11.98 | 4.79 | `pd` bench | extracted |
+| Supply jitter, 20 mV at 10 MHz, 500 MHz, at the bench's own lock code (deterministic, noiseless run) | 30 ps or less | 25.9 | 28.8 | 20.8 | `supply` bench, `signoff sim` on the tree of this change | schematic |
+| Supply jitter at ss and -40 C, at the lock code | 30 ps or less | | 48.2 (unmet) | | `supply` bench, `signoff sim --at temp=-40` on the tree of this change | schematic |
+| Static phase error with mismatch, 3 sigma of 30 samples, at ss and at ss and -40 C | 25 ps or less | | 22.58, 25.22 (cold unmet) | | `phase` bench, `signoff sim` on the tree of this change | schematic path, extracted detector |
 | Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 1 | `steps` bench | schematic, extracted detector |
 | TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic, extracted detector |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic, extracted detector |
@@ -101,18 +103,16 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 
 Every figure is from the CI run of `.ci/run` on a clean clone of commit 33c4a98, read from its run folders and its reports, except the random jitter estimate, from `signoff sim signoff/cosal.toml model` at each corner on commit a1123b8, and the controller's rows, from `signoff sim signoff/cosal.toml flow` on commit 750e573. The controller's RTL was restructured for timing in that change, and the logic, model and loop benches of the CI run of commit 4cef808 run the restructured controller. The rows of benches that hold no detector read exactly as in the CI run of commit 7b6758f, whose netlists they share. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy. `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
 
-### Static phase error budget at ss
+### Static phase error with mismatch
 
-The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static phase error is timed from `clk`, so the receiver's skew between its halves and the detector's offset add to the loop's own error one for one. The budget below adds the loop's systematic error at ss to the root sum of squares of the receiver's and the detector's 3-sigma parts, against the 25 ps limit. All three figures are from the CI run of commit 33c4a98: the `loop` bench's `phase_error_ps` with the extracted detector, 3 sigma of the `rx` bench's `rx_skew_ps` over 30 mismatch samples (schematic), and the `pd` bench's offset on the extracted detector as its row reads it over 30 samples (the mean less 3 sigma, -11.32 ps). That figure holds the detector's nominal offset too, which the loop's error already contains, so the budget counts that part twice.
+The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static phase error is timed from `clk`, so the receiver's skew between its halves, the detector's offset and the bang-bang residue of the fine code all reach the sampler one for one. The `phase` bench measures them together. It places the clock path at the 800 MHz lock code (receiver, the coarse line, mux, fine and output stages into the sampler load) and the extracted detector on its own edges, with mismatch on every device. For each of 30 samples it moves the fine code through the code register's output stages, the loop's own actuator, until two adjacent codes give different decisions, and prints `static_error_ps`, the larger magnitude over those two codes of the rise at `clk_smp` less the rise of `clk` plus half a period. The input is 200 mV a side, where the receiver skews most. The bench also prints each sample's receiver part (`rx_part_ps`, the rise of `clkb` less half a period after `clk`) and detector part (`pd_part_ps`, the rise of `clk_smp` less that of `clkb` at the code nearer balance), which split the error by block.
 
-| Part | 200 mV a side | 400 mV a side |
-|---|---|---|
-| Loop, systematic (`phase_error_ps`, 400 mV a side, nominal devices) | 3.0 ps | 3.0 ps |
-| Receiver skew, 3 sigma | 15.8 ps | 10.6 ps |
-| Detector offset, mean and 3 sigma | 11.3 ps | 11.3 ps |
-| Total, systematic plus root sum of squares | 22.4 ps | 18.5 ps |
+| Row | Limit | 3 sigma about the mean | Mean, sigma | Receiver part, sigma | Detector part, sigma |
+|---|---|---|---|---|---|
+| `static_error`, ss | 25 ps or less | 22.58 ps | 10.33 ps, 4.08 ps | 5.29 ps | 3.36 ps |
+| `static_error_cold`, ss at -40 C | 25 ps or less | 25.22 ps (unmet) | 9.17 ps, 5.35 ps | 7.05 ps | 3.40 ps |
 
-The budget holds at both input swings, with 2.6 ps to spare at 200 mV a side, where the receiver's mismatch is still the largest part. With the detector's schematic it read 21.5 and 17.2 ps, and with the pseudo-differential receiver 32.5 and 19.4 ps. The receiver's own row (`rx_skew`, 4 ps) is still unmet and pending.
+The figures are from `signoff sim signoff/cosal.toml phase --corner ss -j 2`, which runs both rows, on the tree of this change (schematic path, extracted detector). The receiver's part is the largest, and its sigma at ss matches the `rx` bench's 5.27 ps at 200 mV a side. The shares come from the split of each sample's own error, not from runs with mismatch on one block at a time. The cold row starts its search from that case's nominal lock code, (0, 8). A run costs about 31 s of CPU, 2.3 transients on average at ss and 2.7 at ss with -40 C.
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. "Extracted" means the detector's Magic extraction (capacitance only) in place of its schematic, with the other blocks as schematic; every bench that holds the detector simulates it so. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -247,7 +247,7 @@ The power-up run passes through the state in which both tails carry no current (
 
 ## Detector layout
 
-The detector is the one drawn block. `layout/cosal_pd.tcl` draws it in Magic from `spice/cosal_pd.sp` (`make layout`, into `build/layout/`), and both configurations simulate its extraction, capacitance only: `signoff/cosal.toml` gives `cosal_pd` its layout key, and `signoff/cosal_pd.toml` (kind analog) holds the detector alone with the `pd` bench. The other blocks of the `pd` bench stay schematic there and are judged in `signoff/cosal.toml`.
+The detector is the one drawn block. `layout/cosal_pd.tcl` draws it in Magic from `spice/cosal_pd.sp` (`make layout`, into `build/layout/`), and both configurations simulate its extraction, capacitance only: `signoff/cosal.toml` gives `cosal_pd` its layout key, and `signoff/cosal_pd.toml` (kind analog) holds the detector alone with the `pd` bench, its locked row `pd_window` at tt and a nominal offset row `pd_offset_budget_drawn` at every corner, at which the planted detour is aimed. Row `pd_window_corners`, the same window at tt, ss and ff, stands in `signoff/cosal.toml` on the runs of `pd_offset`. The other blocks of the `pd` bench stay schematic there and are judged in `signoff/cosal.toml`.
 
 ![Detector layout](doc/cosal_pd-layout.png)
 
@@ -272,7 +272,7 @@ The first drawn cell read -8.72 ps at ss, because the latch node that won one cy
 
 ## Supply bench
 
-`benches/supply.sp` runs the receiver, line, multiplexer, fine stage and output stage at 500 MHz with 20 mV peak to peak at 10 MHz on the one supply. It finds the code whose path lies nearest half a period inside the bench, then prints `jitter_pp_ps`, the peak-to-peak spread of the delay from each rising differential crossing at the input to the next rise of `clk_smp` over one ripple period, which holds exactly 50 input periods. It is a deterministic figure of a noiseless run, not random jitter. The measurement is `benches/supply_jitter.ctl`, which the unit tests run on ideal waveforms.
+`benches/supply.sp` runs the receiver, line, multiplexer, fine stage and output stage at 500 MHz with 20 mV peak to peak at 10 MHz on the one supply. It finds the 500 MHz lock code itself, as the loop would settle: it estimates the coarse code from the tap times of one run, bisects the fine code there, and moves the coarse code by one where the fine range does not reach half a period, so that the path from `clk` to `clk_smp` lies nearest half a period (`benches/supply_lock.ctl`, printed as `lock_code`, `lock_fine` and `lock_path_ps`). It then prints `jitter_pp_ps`, the peak-to-peak spread of the delay from each rising differential crossing at the input to the next rise of `clk_smp` over one ripple period, which holds exactly 50 input periods. It is a deterministic figure of a noiseless run, not random jitter. The measurements are `benches/supply_jitter.ctl` and `benches/supply_lock.ctl`, which the unit tests run on ideal waveforms. Row `supply_jitter` holds it at every corner and `supply_jitter_cold` at ss with -40 C, where the cells are most supply-sensitive.
 
 ## Steps bench
 

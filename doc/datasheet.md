@@ -120,7 +120,7 @@ Every figure below is printed by a bench and judged by `signoff run` against the
 | `pd_deadzone`: detector dead zone, 3 sigma of 30 samples | 15 ps or less | 3.04 | 3.12 | 2.23 | `pd` | extracted |
 | goal: offset plus dead zone (the two rows above) | 15 ps or less | 14.44 (worst corner, ss) | | | `pd` | extracted |
 | `pd_window` (`signoff/cosal_pd.toml`): offset plus dead zone of each sample, 3 sigma | 15 ps or less | 6.32 | 11.98 | 4.79 | `pd`, analog configuration | extracted |
-| `supply_jitter`: 20 mV p-p at 10 MHz, 500 MHz, deterministic | 30 ps p-p or less | 25.6 | 29.8 | 20.7 | `supply` | schematic |
+| `supply_jitter`: 20 mV p-p at 10 MHz, 500 MHz, deterministic, at the bench's own lock code | 30 ps p-p or less | 25.9 | 28.8 | 20.8 | `supply`, `signoff sim` at each corner on the tree that moved it to the lock code | schematic |
 | `random_jitter`: random jitter added, 10 kHz to 400 MHz, 800 MHz (estimate) | 3 ps rms or less | 0.27 | 0.61 | 0.20 | `model`, `signoff sim` at each corner on commit a1123b8 | estimate from the schematic's simulated sensitivities and device noise |
 | `random_jitter_stretch` | 1.5 ps rms or less (stretch) | 0.27 | 0.61 | 0.20 | as above | as above |
 | `power`: analog power, 800 MHz, locked, 200 fF load | 8 mW or less | 6.24 | (5.75) | (6.98) | `loop`, cold start | schematic, extracted detector |
@@ -152,6 +152,8 @@ The project holds the blocks to further rows that the budgets rely on. The main 
 | Fine LSB | 13 ps or less | 7.9 | 8.8 | 6.5 | `line` | schematic |
 | Detector offset, nominal | 5 ps or less either way | -1.01 | -4.52 | -0.09 | `pd` | extracted |
 | Detector offset plus dead zone at ss and -40 °C, 3 sigma of 30 samples | 15 ps or less | | 16.24 (unmet) | | `pd` | extracted |
+| Supply jitter at ss and -40 °C, at the lock code | 30 ps p-p or less | | 48.2 (unmet) | | `supply`, `signoff sim --at temp=-40` | schematic |
+| Static phase error at ss, and at ss and -40 °C, 3 sigma of 30 samples | 25 ps or less | | 22.58, 25.22 (cold unmet) | | `phase` | schematic path, extracted detector |
 | Offset error, TDC reading less the lock code, against 9 taps | 1 tap or less | 1 | 1 | 1 | `steps` | schematic, extracted detector |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` | schematic, extracted detector |
 | Shortest pulse at `clk_smp` over the code loads | 0.4 of the period or more | 0.447 | 0.454 | 0.462 | `steps` | schematic, extracted detector |
@@ -163,7 +165,14 @@ The README's results table lists every project row with its figures.
 
 ### Static phase error with mismatch
 
-The loop locks `clk_smp` to the rise of `clkb` at the detector, so the receiver's skew between its halves and the detector's offset add to the loop's own error one for one. At ss, the loop's systematic error (3.0 ps) plus the root sum of squares of the receiver's 3-sigma skew (15.8 ps at 200 mV a side) and the detector's offset at 3 sigma about its mean (11.3 ps) gives 22.4 ps at 200 mV a side and 18.5 ps at 400 mV, against 25 ps with no trim (CI run of commit 33c4a98).
+The loop locks `clk_smp` to the rise of `clkb` at the detector, so the receiver's skew between its halves, the detector's offset and the bang-bang residue of the fine code reach the sampler one for one. The `phase` bench measures them together on 30 mismatch samples of the clock path at the 800 MHz lock code with the extracted detector, 200 mV a side. Each sample's figure is the worse of the two fine codes on either side of its own balance point.
+
+| Row | Limit | 3 sigma | Receiver part, sigma | Detector part, sigma | Source |
+|---|---|---|---|---|---|
+| `static_error`, ss | 25 ps or less | 22.58 ps | 5.29 ps | 3.36 ps | schematic path, extracted detector |
+| `static_error_cold`, ss at -40 °C | 25 ps or less | 25.22 ps (unmet) | 7.05 ps | 3.40 ps | schematic path, extracted detector |
+
+Both rows are from `signoff sim signoff/cosal.toml phase --corner ss -j 2` on the tree that added the bench. The shares come from the split of each sample's own error into the receiver's skew and the detector's offset.
 
 ## Random jitter
 
@@ -234,6 +243,8 @@ These rows are printed as unmet by every CI run and stand in `signoff/pending` w
 |---|---|---|---|
 | Receiver skew (`rx_skew`, `rx_skew_cold`) | -16.2 ps at ss, -21.8 ps at ss and -40 °C | 4 ps | the converters' offsets over the amplifier's output slope; meeting it needs several hundred microamps more or a skew trim |
 | Receiver power (`rx_power`) | 1.53 mW | 0.8 mW | most of it in the converters, whose current sets the skew |
+| Static phase error at ss and -40 °C (`static_error_cold`) | 25.22 ps at 3 sigma | 25 ps | the receiver's skew, 7.05 ps sigma of its 30 samples there; the row at ss with 125 °C reads 22.58 ps and is met |
+| Supply jitter at ss and -40 °C (`supply_jitter_cold`) | 48.2 ps p-p | 30 ps | slow, cold cells are most supply-sensitive; the receiver alone spreads 16.4 ps |
 | Detector window at ss and -40 °C (`pd_window_cold`) | 16.24 ps | 15 ps | the drawn wiring slows the latch, which reads the slow edge of `clk_smp` against the fast edge of `clkb` as offset |
 | Edge between codes (`step_single_edge`) | 7.64 ps at ss | 3 ps | the new select is still turning on as the new tap rises at ss |
 | `clk_smp` peak, rise and fall on the long line (`smp_peak`, `smp_rise`, `smp_fall` and their cold rows) | runts from coarse code 20 at 800 MHz at ss | 90%, 150 ps | each coarse stage takes about 10 ps of high time, so the pulse shrinks to a runt on the long line; the codes that lock are not affected |
