@@ -84,3 +84,42 @@ The two benches that simulate the whole line on transistors set the floor. The t
 - The `fine_polarity` fault reruns the whole `model` bench at every corner. The patched netlist also fails the `line` bench's row `fine_range` (-1.59 steps at tt against at least 1.2), so a fault entry aimed at that row would cost 3 runs of about 83 s in place of 3 of about 985 s. The patch's own text names the model bench, so the fault was left as it is.
 - The loop bench's own fitted runs take 0.25 ps steps, because its replay is held to the transistor relock step by step and the detector's dead zone at ss is about 1 ps wide.
 - The 800 MHz fine sweep with the real TDC and code register costs about 4.5 times the sweep with their copies (277 s against 60 s). In the hand runs the gated-off TDC gave the skew and the code register most of the path, so smaller copies of just those parts might replace the real blocks, once they are shown to give the same tables.
+
+## Fourth round: the same machine before and after
+
+The CI run of commit 2ebae84 (the landed state before this round) was repeated here on a clean clone with an empty HOME, beside `../shared`, as the reference for this round. It finished green in 9,485 s (158 minutes) and took 44,549 s of CPU. The machine was not quiet during that run: from about 65 minutes in, four crossing runs (two simulations each, at nice 5) and the design runs of the `phase` and `supply` benches shared its 8 cores, so the load average stood at 11 to 19 against 11 to 13 for CI alone. Its wall time is therefore longer than a quiet run, and the CPU time of the benches that ran late (the `steps` bench above all, 2,128, 2,570 and 2,274 s at tt, ss and ff against 1,355, 1,616 and 1,415 s in the CI run of commit 33c4a98) is inflated by the shared caches, so the CPU saving below is measured against a reference that reads high.
+
+| Part of the reference run | CPU or wall time |
+|---|---|
+| `loop` bench, cold start, relock run, and fit with model runs (tt, ss, ff) | 1,090, 1,393, 1,050 s; 1,026, 1,384, 974 s; 1,137, 1,524, 1,089 s |
+| `model` bench, of which the noise estimate (tt, ss, ff) | 1,291 (468) s, 1,162 (370) s, 1,495 (637) s |
+| `steps` bench (tt, ss, ff) | 2,128, 2,570, 2,274 s |
+| Fault `fine_polarity`, `model` bench on the patched netlist (tt, ss, ff) | 804, 762, 803 s, with no noise estimate, because the fitted 800 MHz loop never locks |
+| `signoff/cosal.toml`, rows, then faults (wall) | 6,796 s, then 1,042 s |
+| `signoff/cosal_pd.toml`, row, then fault (wall, after the first configuration) | 798 s, then 770 s |
+
+The 20,240 Newton iterations and 5,180 time points of the first 30 ns of the typical cold start are the same with the controller of commit 33c4a98 and with today's restructured controller (134.7 and 130.3 s of analysis time, one hand run each of the same deck), so the growth of the transistor loop runs since the CI run of commit 33c4a98 (737 and 987 s at tt then) is not in the bench.
+
+### Levers taken
+
+| Lever | Saving in CPU | What it changes |
+|---|---|---|
+| Fault `pd_layout_detour` aimed at `pd_offset_budget_drawn`, a nominal offset row of the drawn detector at tt, ss and ff (plus or minus 5 ps, the plan's share for the detector), in place of `pd_window_corners` | 87 extracted detector runs, about 3,300 s | The patched layout reads -4.10, -8.62 and -2.38 ps at tt, ss and ff (`signoff sim signoff/cosal_pd.toml pd --samples 0` on a patched copy), so it is caught at ss. The clean detector reads -1.01, -4.52 and -0.09 ps. |
+| Row `pd_window_corners` moved from `signoff/cosal_pd.toml` to `signoff/cosal.toml`, where the same extracted detector already runs the same 30 samples at tt, ss and ff for `pd_offset` and `pd_deadzone` | 60 extracted detector runs, about 2,300 s | The row, its figure, samples and seeds are unchanged. `pd_window` at tt stays in the detector's own configuration. |
+| Fault `fine_polarity` aimed at `lock_500_typical`, row `lock_500` at tt alone | two `model` bench runs, about 1,570 s | The patched model reads 292 cycles at tt, against 256. |
+| The steps bench's rows first among the project rows, the `phase` and cold supply rows next | wall time | signoff starts runs in the order of the rows, and in the reference run the `steps` bench, the longest of the project rows, started 77 minutes in. |
+| Both configurations side by side (`make signoff`), each log printed once both end | wall time | The detector's configuration ran for 26 minutes after the first one ended in the reference run. |
+
+### Runs added
+
+| Run | CPU |
+|---|---|
+| `phase` bench, 30 samples at ss and 30 at ss with -40 C | about 1,860 s (about 31 s a run, `signoff sim` on a loaded machine) |
+| `supply` bench at ss with -40 C | about 200 s |
+| The lock code search of the `supply` bench, four probes at each of four runs | about 150 s |
+
+### Levers not taken
+
+- Starting the transistor cold start beside its own fit. The relock run needs the model's lock code, so it still waits for the fit, and it is the longer of the two (1,393 against 1,090 s at tt), so the bench would end no sooner.
+- Moving the noise estimate into a bench of its own. The locked row `random_jitter` reads `model.rj_ps`, which only a bench named `model` can print, and in the fault's rerun the estimate does not run anyway.
+- Restoring trtol to 7 in the transistor loop with `xtrtol`. At the loop's step cap the step is already set by the cap (`doc/loop-time-step.md`).
