@@ -426,19 +426,20 @@ def block_decks(corner, vdd, frequencies):
     """The block benches of the fit, longest first, each as (name, deck text, waves).
 
     The line runs every coarse code at 500 MHz and every fine code at each
-    of the given frequencies.
+    of the given frequencies. The fine sweeps at the higher frequencies hold
+    the real TDC and code register, so they take longest and start first.
     """
     models, from_signoff = bench.models(corner, vdd)
     cells = [] if from_signoff else bench.cells(BLOCKS)
     solver = [".options klu"]
-    decks = [("coarse", *blocks.line_deck("Cosal model fit, line, every coarse code",
+    fines = [(fine_name(frequency), *blocks.line_deck(
+        f"Cosal model fit, line, every fine code, {frequency / 1e6:g} MHz",
+        solver + models + cells, vdd, 1 / frequency, blocks.fine_settings(), LINE_STEP,
+        *fine_form(frequency))) for frequency in sorted(frequencies, reverse=True)]
+    coarse = ("coarse", *blocks.line_deck("Cosal model fit, line, every coarse code",
                                           solver + models + cells, vdd, LINE_PERIOD,
-                                          blocks.coarse_settings(), LINE_STEP))]
-    for frequency in frequencies:
-        decks.append((fine_name(frequency), *blocks.line_deck(
-            f"Cosal model fit, line, every fine code, {frequency / 1e6:g} MHz",
-            solver + models + cells, vdd, 1 / frequency, blocks.fine_settings(), LINE_STEP,
-            *fine_form(frequency))))
+                                          blocks.coarse_settings(), LINE_STEP))
+    decks = fines[:-1] + [coarse, fines[-1]]
     return decks + [
         ("div8", *blocks.div8_deck("Cosal model fit, divider timing", models + cells, vdd,
                                    BLOCK_PERIOD, DIV8_STEP)),

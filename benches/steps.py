@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import pathlib
 import re
 import sys
@@ -455,9 +454,6 @@ def main():
                                       lambda corner: ROOT / "build" / "steps" / corner)
     frequencies = args.frequency or FREQUENCIES
 
-    # Run below the transistor loop runs, which set the length of a sign-off run.
-    # Lower priority changes no figure, only the order in which the cores serve.
-    os.nice(10)
     sweep = corner in SWEEP_CORNERS
     if sweep and SWEEP_FREQUENCY not in frequencies:
         log(f"the ld sweep runs at {SWEEP_FREQUENCY / 1e6:g} MHz, which is not in the list")
