@@ -389,12 +389,12 @@ A review of the landed receiver, drawn detector, flow and noise budget recompute
      - The hand budget of the static phase error at ss took one nominal loop run's 3.0 ps for the loop and put the detector's mean inside the root sum of squares. With half a fine LSB of bang-bang residue (4.4 ps at ss) and the means added linearly it reads 26.5 ps at 200 mV a side, against 25 ps, and the binding row was judged on a nominal run only.
      - serious
      - The ``phase`` bench measures each of 30 mismatch samples at its own balance point, the worse of the two codes on either side, with the receiver, the path and the extracted detector together. The hand budget is gone from the README.
-     - Rows ``static_error`` (ss, 22.58 ps at 3 sigma, met) and ``static_error_cold`` (ss with -40 C, 25.22 ps, pending), from ``signoff sim signoff/cosal.toml phase --corner ss -j 2`` on the tree of this change.
+     - Rows ``static_error`` (ss, 22.58 ps at 3 sigma, met) and ``static_error_cold`` (ss with -40 C, 25.22 ps, pending), from ``signoff sim signoff/cosal.toml phase --corner ss -j 2`` on the tree of commit 9700cb4, and the same figures in the CI run of commit 6b90dfd.
    * - DR57
      - The supply bench ran at fine code 8 of the coarse code nearest half a period, up to 50 ps of path away from the loop's lock code, and never at ss with -40 C, where the kit's cells are most supply-sensitive.
      - serious
      - The bench finds the 500 MHz lock code itself, coarse and fine, and a project row holds the jitter at ss with -40 C. ``supply`` is one of the crossing benches.
-     - Rows ``supply_jitter`` (25.9, 28.8 and 20.8 ps at tt, ss and ff at codes (8, 11), (4, 14) and (13, 10)) and ``supply_jitter_cold`` (48.2 ps at (4, 11), pending; the receiver's own share 16.4 ps), from ``signoff sim signoff/cosal.toml supply`` at each corner on the tree of this change.
+     - Rows ``supply_jitter`` (25.9, 28.8 and 20.8 ps at tt, ss and ff at codes (8, 11), (4, 14) and (13, 10)) and ``supply_jitter_cold`` (48.2 ps at (4, 11), pending; the receiver's own share 16.4 ps), from ``signoff sim signoff/cosal.toml supply`` at each corner on the tree of commit 9700cb4, and the same figures in the CI run of commit 6b90dfd.
    * - DR58
      - The crossing record was on netlists older than the self-biased receiver, the regenerating ``ld`` latch and the detector's inputs, and every code-register row at ss with -40 C and at ff hot and low read "no value", because the bench ran into the default 30-minute bound.
      - moderate
@@ -409,7 +409,7 @@ A review of the landed receiver, drawn detector, flow and noise budget recompute
      - Of the levers first named for CI time, only re-aiming faults cut CPU, and ``fine_polarity`` must keep a row of the model. Its rerun of ``lock_500`` at every corner also repeated the fit and the noise estimate three times.
      - moderate
      - ``fine_polarity`` is aimed at ``lock_500_typical``, the same figure at tt alone, so it reruns the model bench once. The noise estimate stays in the ``model`` bench, because the locked row ``random_jitter`` reads ``model.rj_ps``. ``pd_layout_detour`` is aimed at a nominal offset row of the drawn detector in place of 30 samples at three corners. The CPU bound is set against the same machine's run before the change, in ``doc/ci-time.md``.
-     - Faults ``fine_polarity`` and ``pd_layout_detour``, and the CI run's total CPU in ``doc/ci-time.md``.
+     - Faults ``fine_polarity`` (292 cycles at tt against 256, caught) and ``pd_layout_detour`` (caught at ss), and the CI run of commit 6b90dfd: 70 minutes and 30,497 s of CPU, against 158 minutes and 44,549 s for commit 2ebae84 on the same machine (``doc/ci-time.md``).
 
 Logic cases shown to fail
 -------------------------

@@ -87,9 +87,9 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 16.24 (unmet) | | `pd` bench | schematic, extracted detector |
 | Detector offset, nominal | 5 ps or less either way | -1.01 | -4.52 | -0.09 | `pd` bench | schematic, extracted detector |
 | Detector offset plus dead zone, 3 sigma of 30 samples (`pd_window` at tt in `signoff/cosal_pd.toml`, `pd_window_corners` at every corner) | 15 ps or less | 6.32 | 11.98 | 4.79 | `pd` bench | extracted |
-| Supply jitter, 20 mV at 10 MHz, 500 MHz, at the bench's own lock code (deterministic, noiseless run) | 30 ps or less | 25.9 | 28.8 | 20.8 | `supply` bench, `signoff sim` on the tree of this change | schematic |
-| Supply jitter at ss and -40 C, at the lock code | 30 ps or less | | 48.2 (unmet) | | `supply` bench, `signoff sim --at temp=-40` on the tree of this change | schematic |
-| Static phase error with mismatch, 3 sigma of 30 samples, at ss and at ss and -40 C | 25 ps or less | | 22.58, 25.22 (cold unmet) | | `phase` bench, `signoff sim` on the tree of this change | schematic path, extracted detector |
+| Supply jitter, 20 mV at 10 MHz, 500 MHz, at the bench's own lock code (deterministic, noiseless run) | 30 ps or less | 25.9 | 28.8 | 20.8 | `supply` bench, CI run of commit 6b90dfd | schematic |
+| Supply jitter at ss and -40 C, at the lock code | 30 ps or less | | 48.2 (unmet) | | `supply` bench, CI run of commit 6b90dfd | schematic |
+| Static phase error with mismatch, 3 sigma of 30 samples, at ss and at ss and -40 C | 25 ps or less | | 22.58, 25.22 (cold unmet) | | `phase` bench, CI run of commit 6b90dfd | schematic path, extracted detector |
 | Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 1 | `steps` bench | schematic, extracted detector |
 | TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic, extracted detector |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic, extracted detector |
@@ -97,11 +97,11 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Delay of an edge between the old and new code, away from both | 3 ps or less | 1.33 | 7.64 (unmet) | 0.30 | `steps` bench | schematic, extracted detector |
 | Late captures of the code register, `ld` swept at 800 MHz at ss, and the least margin before the fall of `rclk` | none | 0, 324 ps | 0, 197 ps | 0, 421 ps | `steps` bench | schematic, extracted detector |
 | Spread of the delay with no code load (the bench's floor) | 0.3 ps or less | 0.005 | 0.062 | 0.001 | `steps` bench | schematic, extracted detector |
-| Steps bench CPU time | | 1,355 s | 1,616 s | 1,415 s | `steps` bench | schematic, extracted detector |
-| Loop bench CPU time, cold start and relock run | 30 minutes a run | 737 s, 987 s | 724 s, 979 s | 788 s, 1,076 s | `loop` bench | schematic, extracted detector |
-| Model bench CPU time | | 822 s | 790 s | 837 s | `model` bench | schematic, extracted detector, and model |
+| Steps bench CPU time | | 1,656 s | 1,994 s | 1,748 s | `steps` bench | schematic, extracted detector |
+| Loop bench CPU time, cold start and relock run | 30 minutes a run | 722 s, 970 s | 692 s, 958 s | 756 s, 1,076 s | `loop` bench | schematic, extracted detector |
+| Model bench CPU time, with the noise estimate | | 1,058 s | 963 s | 1,210 s | `model` bench | schematic, extracted detector, and model |
 
-Every figure is from the CI run of `.ci/run` on a clean clone of commit 33c4a98, read from its run folders and its reports, except the random jitter estimate, from `signoff sim signoff/cosal.toml model` at each corner on commit a1123b8, and the controller's rows, from `signoff sim signoff/cosal.toml flow` on commit 750e573. The controller's RTL was restructured for timing in that change, and the logic, model and loop benches of the CI run of commit 4cef808 run the restructured controller. The rows of benches that hold no detector read exactly as in the CI run of commit 7b6758f, whose netlists they share. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy. `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
+Every figure is from the CI run of `.ci/run` on a clean clone of commit 6b90dfd, read from its run folders and its reports; each figure equals that of the CI run of commit 33c4a98 (or, for the random jitter estimate and the controller's rows, of `signoff sim signoff/cosal.toml model` on commit a1123b8 and `signoff sim signoff/cosal.toml flow` on commit 750e573), except the CPU times and the rows added since. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy, with nothing else running (`doc/ci-time.md`). `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
 
 ### Static phase error with mismatch
 
@@ -112,7 +112,7 @@ The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static
 | `static_error`, ss | 25 ps or less | 22.58 ps | 10.33 ps, 4.08 ps | 5.29 ps | 3.36 ps |
 | `static_error_cold`, ss at -40 C | 25 ps or less | 25.22 ps (unmet) | 9.17 ps, 5.35 ps | 7.05 ps | 3.40 ps |
 
-The figures are from `signoff sim signoff/cosal.toml phase --corner ss -j 2`, which runs both rows, on the tree of this change (schematic path, extracted detector). The receiver's part is the largest, and its sigma at ss matches the `rx` bench's 5.27 ps at 200 mV a side. The shares come from the split of each sample's own error, not from runs with mismatch on one block at a time. The cold row starts its search from that case's nominal lock code, (0, 8). A run costs about 31 s of CPU, 2.3 transients on average at ss and 2.7 at ss with -40 C.
+The figures are from `signoff sim signoff/cosal.toml phase --corner ss -j 2`, which runs both rows, on the tree of commit 9700cb4, with the same row figures in the CI run of commit 6b90dfd (schematic path, extracted detector). The receiver's part is the largest, and its sigma at ss matches the `rx` bench's 5.27 ps at 200 mV a side. The shares come from the split of each sample's own error, not from runs with mismatch on one block at a time. The cold row starts its search from that case's nominal lock code, (0, 8). A run costs about 31 s of CPU, 2.3 transients on average at ss and 2.7 at ss with -40 C.
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. "Extracted" means the detector's Magic extraction (capacitance only) in place of its schematic, with the other blocks as schematic; every bench that holds the detector simulates it so. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -133,6 +133,8 @@ make test
 ```
 
 Both commands first make a Python environment in `build/venv` with numpy, scipy, matplotlib and pytest.
+
+`make test` runs both configurations side by side. On a clean clone of commit 6b90dfd on this machine (8 cores, 24 GB) `.ci/run` took 70 minutes and 30,497 s of CPU, and memory peaked at about 20 GB; the levers and their savings are in `doc/ci-time.md`. Run `make crossings` only where CI is not running too, because the two together overflow that memory.
 
 More targets run outside CI:
 
@@ -255,10 +257,10 @@ The `ref` path is drawn left of the axis and the `fb` path as its mirror image o
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (`cosal_pd.area_um2`) | 400 um2 (39.2 by 10.2 um) | `signoff run signoff/cosal_pd.toml`, CI run of commit 33c4a98 |
-| Wiring capacitance (`cosal_pd.wiring_fF`) | 72.8 fF | `signoff run signoff/cosal_pd.toml`, CI run of commit 33c4a98 |
-| DRC (KLayout deck and Magic's full rules), LVS | clean, match | `signoff run` on both configurations, CI run of commit 33c4a98 |
-| Offset plus dead zone, 3 sigma of 30 samples (`pd_window`, `pd_window_corners`) | 6.32, 11.98, 4.79 ps at tt, ss, ff | `signoff run signoff/cosal_pd.toml`, CI run of commit 33c4a98 |
+| Area (`cosal_pd.area_um2`) | 400 um2 (39.2 by 10.2 um) | `signoff run signoff/cosal_pd.toml`, CI run of commit 6b90dfd |
+| Wiring capacitance (`cosal_pd.wiring_fF`) | 72.8 fF | `signoff run signoff/cosal_pd.toml`, CI run of commit 6b90dfd |
+| DRC (KLayout deck and Magic's full rules), LVS | clean, match | `signoff run` on both configurations, CI run of commit 6b90dfd |
+| Offset plus dead zone, 3 sigma of 30 samples (`pd_window`, `pd_window_corners`) | 6.32, 11.98, 4.79 ps at tt, ss, ff | `pd_window` in `signoff run signoff/cosal_pd.toml` and `pd_window_corners` in `signoff run signoff/cosal.toml`, CI run of commit 6b90dfd |
 
 Extraction moved the detector's offset more than its mismatch did. The table gives the `pd` bench's nominal offset and dead zone (`signoff sim signoff/cosal_pd.toml pd --samples 0` at each corner, with and without `--schematic`, on the netlists of commit 33c4a98):
 

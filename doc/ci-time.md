@@ -109,6 +109,8 @@ The 20,240 Newton iterations and 5,180 time points of the first 30 ns of the typ
 | Fault `fine_polarity` aimed at `lock_500_typical`, row `lock_500` at tt alone | two `model` bench runs, about 1,570 s | The patched model reads 292 cycles at tt, against 256. |
 | The steps bench's rows first among the project rows, the `phase` and cold supply rows next | wall time | signoff starts runs in the order of the rows, and in the reference run the `steps` bench, the longest of the project rows, started 77 minutes in. |
 | Both configurations side by side (`make signoff`), each log printed once both end | wall time | The detector's configuration ran for 26 minutes after the first one ended in the reference run. |
+| The `steps` bench at the same priority as every other run, in place of nice 10 | wall time | It was lowered when the transistor loop runs were the last to end. It now starts about 24 minutes in, after the runs of the specification's own rows, and under nice 10 the shorter deck runs beside it took most of the cores, so its three simulations ran at about a third of a core each (a first attempt at the after run, below). |
+| The fit's 800 MHz fine sweep started first among its block benches | wall time, about 60 s of each fit | It holds the real TDC and code register and is the longest block bench (266 s at tt against 149 s for the coarse sweep); started third, it ended each fit about 60 s after the rest. The model and loop benches both fit, so both start their fitted loops sooner. |
 
 ### Runs added
 
@@ -118,8 +120,28 @@ The 20,240 Newton iterations and 5,180 time points of the first 30 ns of the typ
 | `supply` bench at ss with -40 C | about 200 s |
 | The lock code search of the `supply` bench, four probes at each of four runs | about 150 s |
 
+### The run after
+
+The CI run of commit 6b90dfd, on a clean clone with an empty HOME beside `../shared`, with nothing else running on the machine, finished green in 4,215 s (70.3 minutes) and took 30,497 s of CPU: 55.6% of the reference's wall time and 31.5% less CPU (33% less than the 45,463 s of the CI run of commit 2ebae84 at review). Part of the CPU saving is the reference's load, which inflated the CPU time of every run that shared the machine with the crossings; the levers above account for about 7,200 s of it.
+
+| Part of the run of commit 6b90dfd | CPU or wall time |
+|---|---|
+| `loop` bench, cold start, relock run, and fit with model runs (tt, ss, ff) | 722, 970, 914 s; 692, 958, 884 s; 756, 1,076, 945 s; 2,836, 2,835 and 2,992 s of wall time |
+| `model` bench, of which the noise estimate (tt, ss, ff) | 1,058 (339) s, 963 (275) s, 1,210 (463) s |
+| `steps` bench (tt, ss, ff) | 1,656, 1,994, 1,748 s |
+| `phase` bench, 60 runs | 2,150 s of elapsed time, as ngspice reports it, so the CPU time is at most that |
+| `supply` bench, four runs with the lock code search | 978 s of elapsed time |
+| Fault `fine_polarity`, `model` bench on the patched netlist at tt | 640 s of CPU, 331 s of wall time |
+| `signoff/cosal.toml`, rows, then faults (wall) | 3,803 s, then 334 s |
+| `signoff/cosal_pd.toml`, row, then fault (wall, beside the first) | 400 s, then 70 s |
+
+The `steps` bench started 24 minutes into the sign-off and its corners ended at 44 to 49 minutes, and the `loop` bench's three corners at 47 to 49 minutes (the times of their logs); the line bench's code sweeps for the rows at `clk_smp` then ran to 63 minutes and the faults to 69. The code sweeps, started last, are now the tail of the rows. Memory peaked at about 20 GB of the machine's 24 GB (free, read every 30 s), when the three `steps` corners ran beside the six transistor loop simulations.
+
+A first attempt at this run (commit a8cb0a6) did not finish: the crossings ran beside it, at the lowest scheduling class, and although they took little CPU they held about 4 GB, so the kernel's out-of-memory killer stopped the relock run of the `loop` bench at ss, which voided its rows. It was stopped at 52 minutes, and it showed the `steps` bench's three simulations at about a third of a core each under nice 10. The crossings now run only on a machine that CI does not share.
+
 ### Levers not taken
 
 - Starting the transistor cold start beside its own fit. The relock run needs the model's lock code, so it still waits for the fit, and it is the longer of the two (1,393 against 1,090 s at tt), so the bench would end no sooner.
 - Moving the noise estimate into a bench of its own. The locked row `random_jitter` reads `model.rj_ps`, which only a bench named `model` can print, and in the fault's rerun the estimate does not run anyway.
 - Restoring trtol to 7 in the transistor loop with `xtrtol`. At the loop's step cap the step is already set by the cap (`doc/loop-time-step.md`).
+- Running the `steps` bench's ld sweep at ss beside its three load runs, which need only the TDC readings that the sweep also starts from. It would take the sweep, about 8 to 10 minutes, off the slow corner's chain; the run above was under 80 minutes without it, so it was written and put back untested.

@@ -105,7 +105,7 @@ Writes go to fields in the `pclk` domain. The port carries all three writable re
 
 ## Specification
 
-Every figure below is printed by a bench and judged by `signoff run` against the specification's limits. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Extracted" means the detector's Magic extraction (capacitance only) in place of its schematic, with every other block as schematic. "Model" means the behavioural loop fitted to the block benches of the same run. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on a clean clone of commit 33c4a98.
+Every figure below is printed by a bench and judged by `signoff run` against the specification's limits. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Extracted" means the detector's Magic extraction (capacitance only) in place of its schematic, with every other block as schematic. "Model" means the behavioural loop fitted to the block benches of the same run. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on a clean clone of commit 6b90dfd, and every figure that the CI run of commit 33c4a98 also gave is the same there.
 
 | Row | Limit | tt | ss | ff | Bench and run | Source |
 |---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ Every figure below is printed by a bench and judged by `signoff run` against the
 | `pd_deadzone`: detector dead zone, 3 sigma of 30 samples | 15 ps or less | 3.04 | 3.12 | 2.23 | `pd` | extracted |
 | goal: offset plus dead zone (the two rows above) | 15 ps or less | 14.44 (worst corner, ss) | | | `pd` | extracted |
 | `pd_window` (`signoff/cosal_pd.toml`): offset plus dead zone of each sample, 3 sigma | 15 ps or less | 6.32 | 11.98 | 4.79 | `pd`, analog configuration | extracted |
-| `supply_jitter`: 20 mV p-p at 10 MHz, 500 MHz, deterministic, at the bench's own lock code | 30 ps p-p or less | 25.9 | 28.8 | 20.8 | `supply`, `signoff sim` at each corner on the tree that moved it to the lock code | schematic |
+| `supply_jitter`: 20 mV p-p at 10 MHz, 500 MHz, deterministic, at the bench's own lock code | 30 ps p-p or less | 25.9 | 28.8 | 20.8 | `supply`, CI run of commit 6b90dfd | schematic |
 | `random_jitter`: random jitter added, 10 kHz to 400 MHz, 800 MHz (estimate) | 3 ps rms or less | 0.27 | 0.61 | 0.20 | `model`, `signoff sim` at each corner on commit a1123b8 | estimate from the schematic's simulated sensitivities and device noise |
 | `random_jitter_stretch` | 1.5 ps rms or less (stretch) | 0.27 | 0.61 | 0.20 | as above | as above |
 | `power`: analog power, 800 MHz, locked, 200 fF load | 8 mW or less | 6.24 | (5.75) | (6.98) | `loop`, cold start | schematic, extracted detector |
@@ -152,7 +152,7 @@ The project holds the blocks to further rows that the budgets rely on. The main 
 | Fine LSB | 13 ps or less | 7.9 | 8.8 | 6.5 | `line` | schematic |
 | Detector offset, nominal | 5 ps or less either way | -1.01 | -4.52 | -0.09 | `pd` | extracted |
 | Detector offset plus dead zone at ss and -40 °C, 3 sigma of 30 samples | 15 ps or less | | 16.24 (unmet) | | `pd` | extracted |
-| Supply jitter at ss and -40 °C, at the lock code | 30 ps p-p or less | | 48.2 (unmet) | | `supply`, `signoff sim --at temp=-40` | schematic |
+| Supply jitter at ss and -40 °C, at the lock code | 30 ps p-p or less | | 48.2 (unmet) | | `supply`, CI run of commit 6b90dfd | schematic |
 | Static phase error at ss, and at ss and -40 °C, 3 sigma of 30 samples | 25 ps or less | | 22.58, 25.22 (cold unmet) | | `phase` | schematic path, extracted detector |
 | Offset error, TDC reading less the lock code, against 9 taps | 1 tap or less | 1 | 1 | 1 | `steps` | schematic, extracted detector |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` | schematic, extracted detector |
@@ -172,7 +172,7 @@ The loop locks `clk_smp` to the rise of `clkb` at the detector, so the receiver'
 | `static_error`, ss | 25 ps or less | 22.58 ps | 5.29 ps | 3.36 ps | schematic path, extracted detector |
 | `static_error_cold`, ss at -40 °C | 25 ps or less | 25.22 ps (unmet) | 7.05 ps | 3.40 ps | schematic path, extracted detector |
 
-Both rows are from `signoff sim signoff/cosal.toml phase --corner ss -j 2` on the tree that added the bench. The shares come from the split of each sample's own error into the receiver's skew and the detector's offset.
+Both rows are from `signoff sim signoff/cosal.toml phase --corner ss -j 2` on the tree of commit 9700cb4, and the CI run of commit 6b90dfd gives the same two figures. The shares come from the split of each sample's own error into the receiver's skew and the detector's offset.
 
 ## Random jitter
 
@@ -191,7 +191,7 @@ The receiver dominates at every corner, at ss through its amplifier's NMOS (`xrx
 
 ## Power by block
 
-The loop bench gives the analog power of the whole DLL, locked at 800 MHz at tt: 6.24 mW with the extracted detector (CI run of commit 33c4a98). The split below is from `make power-blocks` (`model/power_blocks.py`), which runs the blocks as `cosal_analog` places them at the typical lock code (3, 6) at 800 MHz, with every cell on its own supply, and averages over the last 8 reference cycles. It is a schematic run, with the detector's schematic, on the netlists of commit 33c4a98, and its total (6.03 mW) is 0.2 mW under the loop's, mostly because the extracted detector draws 0.12 mW more than its schematic.
+The loop bench gives the analog power of the whole DLL, locked at 800 MHz at tt: 6.24 mW with the extracted detector (CI runs of commits 33c4a98 and 6b90dfd). The split below is from `make power-blocks` (`model/power_blocks.py`), which runs the blocks as `cosal_analog` places them at the typical lock code (3, 6) at 800 MHz, with every cell on its own supply, and averages over the last 8 reference cycles. It is a schematic run, with the detector's schematic, on the netlists of commit 33c4a98, and its total (6.03 mW) is 0.2 mW under the loop's, mostly because the extracted detector draws 0.12 mW more than its schematic.
 
 | Block | Power at tt, mW | Note |
 |---|---|---|
