@@ -4,10 +4,9 @@ import dataclasses
 import math
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
+from spice_case import run_case
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "line_sweep.sp"
@@ -104,28 +103,14 @@ def pwl(points):
 
 def simulate(folder, sweep=None, invert=False, edit=None):
     """Run the sweep measurement on ideal waveforms; return its figures, lock codes and log."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH, so the measurement can't be tested"
     sweep = sweep or passes()
     fields = {"tap_first": f"{TAP_FIRST:g}", "tap_step": f"{TAP_STEP:g}"}
     for number, ((period, _), codes) in enumerate(zip(PASSES, sweep)):
         fields[f"smp{number}"] = pwl(waveform(codes, period, invert))
-    text = DECK.read_text()
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    assert "@" not in text
-    if edit:
-        text = edit(text)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs ROOT = {ROOT}\n")
-    print(f"ngspice on {folder / 'deck.sp'}")
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    stdout, log = run_case(folder, DECK, fields, edit)
+    figures = {name: float(value) for name, value in FIGURE.findall(stdout)}
     locking = {int(mhz): [int(code) for code in codes.split()]
-               for mhz, codes in LOCKING.findall(result.stdout)}
+               for mhz, codes in LOCKING.findall(stdout)}
     return figures, locking, log
 
 

@@ -2,10 +2,9 @@
 
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
+from spice_case import run_case
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "phase_edges.sp"
@@ -39,8 +38,6 @@ def decision(later):
 
 def simulate(folder, rx, error, early, late, edit=None):
     """Run the script on clkb rx and clk_smp error after clk plus half a period."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH, so the measurement can't be tested"
     clk = START + DELAY
     later = clk + PERIOD / 2 + max(rx, error)
     fields = {
@@ -50,21 +47,8 @@ def simulate(folder, rx, error, early, late, edit=None):
         "early": decision(later) if early else "0",
         "late": decision(later) if late else "0",
     }
-    text = DECK.read_text()
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    assert "@" not in text
-    if edit:
-        edited = edit(text)
-        assert edited != text, "the edit left the deck unchanged"
-        text = edited
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs ROOT = {ROOT}\n")
-    print(f"ngspice on {folder / 'deck.sp'}")
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    stdout, log = run_case(folder, DECK, fields, edit, edit_must_change=True)
+    figures = {name: float(value) for name, value in FIGURE.findall(stdout)}
     return figures, log
 
 

@@ -2,10 +2,9 @@
 
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
+from spice_case import run_case
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "rx_start.sp"
@@ -65,8 +64,6 @@ def errors(early, value=20 * PS):
 
 def simulate(folder, half_period_errors, missing_clk=(), missing_clkb=(), span=SPAN, edit=None):
     """Run the measurement script on ideal edges and return its figures and log."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH, so the measurement can't be tested"
     stop = CROSSING + span + 2 * PERIOD
     positive, negative = differential(stop)
     clk = [DELAY] * len(half_period_errors)
@@ -76,19 +73,8 @@ def simulate(folder, half_period_errors, missing_clk=(), missing_clkb=(), span=S
         "in_p": pwl(positive), "in_n": pwl(negative),
         "clk": pwl(clock(clk, missing_clk)), "clkb": pwl(clock(clkb, missing_clkb)),
     }
-    text = DECK.read_text()
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    assert "@" not in text
-    if edit:
-        text = edit(text)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs ROOT = {ROOT}\n")
-    print(f"ngspice on {folder / 'deck.sp'}")
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)
+    stdout, log = run_case(folder, DECK, fields, edit)
+    figures = {name: float(value) for name, value in FIGURE.findall(stdout)
                if name.endswith("_ns")}
     return figures, log
 

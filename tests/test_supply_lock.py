@@ -2,10 +2,9 @@
 
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
+from spice_case import run_case
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "supply_lock.sp"
@@ -20,22 +19,10 @@ PROBE = re.compile(r"^supply: code (\d+), fine (\d+), path", re.M)
 
 def search(folder, start, base, step=STEP, lsb=LSB, edit=None):
     """Run the search on a path of base + code * step + fine * lsb picoseconds."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH, so the search can't be tested"
-    text = DECK.read_text()
-    for name, value in {"start": str(start), "base": f"{base}p", "step": f"{step}p", "lsb": f"{lsb}p"}.items():
-        text = text.replace(f"@{name}@", value)
-    assert "@" not in text
-    if edit:
-        text = edit(text)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs ROOT = {ROOT}\n")
-    print(f"ngspice on {folder / 'deck.sp'}")
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
-    probes = [(int(code), int(fine)) for code, fine in PROBE.findall(result.stdout)]
+    fields = {"start": str(start), "base": f"{base}p", "step": f"{step}p", "lsb": f"{lsb}p"}
+    stdout, log = run_case(folder, DECK, fields, edit)
+    figures = {name: float(value) for name, value in FIGURE.findall(stdout)}
+    probes = [(int(code), int(fine)) for code, fine in PROBE.findall(stdout)]
     return figures, probes, log
 
 

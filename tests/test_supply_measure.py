@@ -3,10 +3,9 @@
 import math
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
+from spice_case import run_case
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "supply_jitter.sp"
@@ -74,8 +73,6 @@ def receivers():
 
 def simulate(folder, window, millivolts=20, span=SPAN, swap=False, missing=(), edit=None):
     """Run the measurement script on ideal edges and return its figures and log."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH, so the measurement can't be tested"
     stop = SETTLE + span + PERIOD
     positive, negative = differential(stop, swap)
     fields = {
@@ -84,19 +81,8 @@ def simulate(folder, window, millivolts=20, span=SPAN, swap=False, missing=(), e
         "in_p": pwl(positive), "in_n": pwl(negative),
         "clk": pwl(clock(receivers())), "clk_smp": pwl(clock(with_decoys(window), missing)),
     }
-    text = DECK.read_text()
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    assert "@" not in text
-    if edit:
-        text = edit(text)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs ROOT = {ROOT}\n")
-    print(f"ngspice on {folder / 'deck.sp'}")
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)
+    stdout, log = run_case(folder, DECK, fields, edit)
+    figures = {name: float(value) for name, value in FIGURE.findall(stdout)
                if name.endswith("_ps")}
     return figures, log
 
