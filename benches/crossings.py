@@ -18,7 +18,8 @@ BLOCKS = {
     "div8_block": "cosal_div8",
 }
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
-VALUE = re.compile(r"^(-?[0-9.]+(?:e[-+]?[0-9]+)?) \S+ \(")
+# the figure and its unit, which may hold spaces ("% of vdd"), before the limit
+VALUE = re.compile(r"^(-?[0-9.]+(?:e[-+]?[0-9]+)?) [^(]+ \(")
 
 
 def load_config(path, root):
@@ -137,7 +138,10 @@ def write_record(config, runs, crossings, benches, out):
         "of its points and gives the worst value. The rows kept for ss at -40 °C (`_cold`) carry "
         "their own temperature, so at every crossing they run at -40 °C. The detector runs without "
         "mismatch, so its offset and dead zone are single values held to the 3 sigma limits. "
-        "Every figure is from the schematic.",
+        "Every figure is from the schematic but the detector's, which signoff takes from its "
+        "extraction, as `signoff/cosal.toml` gives it a layout (the run's `netlists` folder holds "
+        "`cosal_pd.spice` in place of a schematic copy), although signoff's row lines say "
+        "\"on the schematic\".",
     ]
 
     # Tabulate every row at every crossing

@@ -19,81 +19,99 @@ and temperature of theirs.
 For each crossing the target runs
 
 ```
-signoff sim benches/crossings.toml line pd tdc_block tdc_aperture codereg_block div8_block --corner CROSSING --samples 0 -j 1
+signoff sim benches/crossings.toml line pd supply tdc_block tdc_aperture codereg_block div8_block --corner CROSSING --samples 0 -j 2
 ```
 
-with two crossings side by side, and keeps the log in `build/crossings/CROSSING.log`. `benches/crossings.toml` includes `signoff/cosal.toml`, so every project row on the line and detector benches is judged, and it adds the crossing corners, the block benches and rows for the block benches' own checks. A row with an input range (`at`) runs the line bench at each of its points and gives the worst value. The rows kept for ss at -40 °C (`_cold`) carry their own temperature, so at every crossing they run at -40 °C. The detector runs without mismatch, so its offset and dead zone are single values held to the 3 sigma limits. Every figure is from the schematic.
+with the four crossings side by side, and keeps the log in `build/crossings/CROSSING.log`. `benches/crossings.toml` includes `signoff/cosal.toml`, so every project row on the line, detector and supply benches is judged, and it adds the crossing corners, the block benches and rows for the block benches' own checks. A row with an input range (`at`) runs the line bench at each of its points and gives the worst value. The rows kept for ss at -40 °C (`_cold`) carry their own temperature, so at every crossing they run at -40 °C. The detector runs without mismatch, so its offset and dead zone are single values held to the 3 sigma limits. Every figure is from the schematic but the detector's, which signoff takes from its extraction, as `signoff/cosal.toml` gives it a layout (the run's `netlists` folder holds `cosal_pd.spice` in place of a schematic copy), although signoff's row lines say "on the schematic".
 
 ## Results
 
 | Block | Bench | Row | Limit | Unit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| cosal_rx to cosal_outbuf | line | delay_min | at most 575 | ps | 561.4 pass | 322.8 pass | 468.6 pass | 267.0 pass |
-| cosal_rx to cosal_outbuf | line | delay_max | at least 1100 | ps | 3338.2 pass | 2473.7 pass | 3419.4 pass | 1972.0 pass |
-| cosal_rx to cosal_outbuf | line | fine_range | at least 1.2 | steps | 1.44 pass | 1.39 pass | 1.29 pass | 1.85 pass |
-| cosal_rx | line | rx_half_period | at most 4 | ps | 1.56 pass | 1.43 pass | 1.64 pass | 1.4 pass |
-| cosal_rx | line | rx_half_period_code0 | at most 4 | ps | 1.72 pass | 1.51 pass | 1.81 pass | 1.45 pass |
-| cosal_rx | line | rx_clk_move | at most 1 | ps | 0.16 pass | 0.076 pass | 0.172 pass | 0.048 pass |
-| cosal_rx | line | rx_half_period_input | at most 4 | ps | 1.54 pass | 1.55 pass | 1.77 pass | 1.44 pass |
-| cosal_rx | line | rx_clk_move_input | at most 1 | ps | 0.393 pass | 0.245 pass | 0.442 pass | 0.119 pass |
-| cosal_rx to cosal_outbuf | line | delay_min_input | at most 575 | ps | 561.8 pass | 323.5 pass | 469.2 pass | 267.1 pass |
-| cosal_rx | line | rx_half_period_cold | at most 4 | ps | 1.62 pass | 1.42 pass | 1.65 pass | 1.44 pass |
-| cosal_rx | line | rx_clk_move_cold | at most 1 | ps | 0.393 pass | 0.184 pass | 0.431 pass | 0.119 pass |
-| cosal_rx to cosal_outbuf | line | delay_min_cold | at most 575 | ps | 561.8 pass | 333.2 pass | 537.4 pass | 267.1 pass |
-| cosal_rx to cosal_outbuf | line | fine_lsb | at most 13 | ps | 8.22 pass | 6.65 pass | 8.46 pass | 6.53 pass |
-| cosal_pd | pd | pd_offset_nominal | -15 to 15 | ps | -7.83 pass | 0.963 pass | 1.69 pass | 0.046 pass |
-| cosal_pd | pd | pd_deadzone_nominal | at most 15 | ps | 0.684 pass | 1.07 pass | 1.56 pass | 0.779 pass |
+| cosal_rx to cosal_outbuf | line | delay_min | at most 575 | ps | 544.7 pass | 312.8 pass | 465.2 pass | 253.0 pass |
+| cosal_rx to cosal_outbuf | line | delay_max | at least 1100 | ps | 3314.1 pass | 2436.4 pass | 3412.0 pass | 1957.2 pass |
+| cosal_rx to cosal_outbuf | line | fine_range | at least 1.2 | steps | 1.35 pass | 1.27 pass | 1.15 **fail** | 1.66 pass |
+| cosal_rx to cosal_outbuf | supply | supply_jitter | at most 30 | ps | 48.2 **fail** | 21.5 pass | 28.8 pass | 21.4 pass |
+| cosal_rx to cosal_outbuf | supply | supply_jitter_cold | at most 30 | ps | 48.2 **fail** | 30.1 **fail** | 48.2 **fail** | 21.4 pass |
+| cosal_rx | line | rx_half_period | at most 4 | ps | 0.653 pass | 0.205 pass | 0.058 pass | 0.413 pass |
+| cosal_rx | line | rx_half_period_code0 | at most 4 | ps | 0.857 pass | 0.072 pass | 0.358 pass | 0.359 pass |
+| cosal_rx | line | rx_clk_move | at most 1 | ps | 0.201 pass | 0.133 pass | 0.299 pass | 0.054 pass |
+| cosal_rx | line | rx_half_period_input | at most 4 | ps | 0.653 pass | 0.205 pass | 0.217 pass | 0.413 pass |
+| cosal_rx | line | rx_clk_move_input | at most 1 | ps | 0.254 pass | 0.148 pass | 0.37 pass | 0.057 pass |
+| cosal_rx to cosal_outbuf | line | delay_min_input | at most 575 | ps | 544.7 pass | 312.8 pass | 465.2 pass | 253.0 pass |
+| cosal_rx | line | rx_half_period_cold | at most 4 | ps | 0.653 pass | 0.065 pass | 0.392 pass | 0.413 pass |
+| cosal_rx | line | rx_clk_move_cold | at most 1 | ps | 0.254 pass | 0.083 pass | 0.31 pass | 0.057 pass |
+| cosal_rx to cosal_outbuf | line | delay_min_cold | at most 575 | ps | 544.7 pass | 305.6 pass | 522.6 pass | 253.0 pass |
+| cosal_rx to cosal_outbuf | line | smp_rise | at most 150 | ps | 1250.0 **fail** | 97.7 pass | 1250.0 **fail** | 85.4 pass |
+| cosal_rx to cosal_outbuf | line | smp_fall | at most 150 | ps | 1250.0 **fail** | 102.5 pass | 1250.0 **fail** | 80.9 pass |
+| cosal_rx to cosal_outbuf | line | smp_duty | at most 5 | % | 14.1 **fail** | 2.1 pass | 3.34 pass | 3.14 pass |
+| cosal_rx to cosal_outbuf | line | smp_peak | at least 90 | % of vdd | 0.316 **fail** | 101.0 pass | 1.07 **fail** | 101.3 pass |
+| cosal_rx to cosal_outbuf | line | smp_dip | at least 90 | % of vdd | 100.5 pass | 100.1 pass | 100.2 pass | 100.3 pass |
+| cosal_rx to cosal_outbuf | line | smp_rise_cold | at most 150 | ps | 1250.0 **fail** | 87 pass | 1250.0 **fail** | 85.5 pass |
+| cosal_rx to cosal_outbuf | line | smp_fall_cold | at most 150 | ps | 1250.0 **fail** | 74.9 pass | 1250.0 **fail** | 80.9 pass |
+| cosal_rx to cosal_outbuf | line | smp_duty_cold | at most 5 | % | 14.1 **fail** | 5.07 **fail** | 13.3 **fail** | 3.14 pass |
+| cosal_rx to cosal_outbuf | line | smp_peak_cold | at least 90 | % of vdd | 0.316 **fail** | 101.8 pass | 0.963 **fail** | 101.3 pass |
+| cosal_rx to cosal_outbuf | line | smp_dip_cold | at least 90 | % of vdd | 100.5 pass | 100.3 pass | 100.8 pass | 100.3 pass |
+| cosal_pd | pd | pd_offset_budget | -5 to 5 | ps | -6.4 **fail** | -0.846 pass | -2.42 pass | -0.707 pass |
+| cosal_rx to cosal_outbuf | line | fine_lsb | at most 13 | ps | 8.34 pass | 6.69 pass | 8.3 pass | 6.66 pass |
+| cosal_pd | pd | pd_offset_nominal | -15 to 15 | ps | -6.4 pass | -0.846 pass | -2.42 pass | -0.707 pass |
+| cosal_pd | pd | pd_deadzone_nominal | at most 15 | ps | 0.841 pass | 0.941 pass | 0.291 pass | 0.385 pass |
 | cosal_pd | pd | pd_decisions | at least 1 | flag | 1 pass | 1 pass | 1 pass | 1 pass |
 | cosal_tdc | tdc_block | tdc_transition | at least 1 | flag | 1 pass | 1 pass | 1 pass | 1 pass |
 | cosal_tdc | tdc_block | tdc_wrong_bits | at most 0 | bits | 0 pass | 0 pass | 0 pass | 0 pass |
 | cosal_tdc | tdc_block | tdc_runts | at most 0 | pulses | 0 pass | 0 pass | 0 pass | 0 pass |
 | cosal_tdc | tdc_aperture | tdc_aperture_resolved | at least 1 | flag | 1 pass | 1 pass | 1 pass | 1 pass |
-| cosal_codereg | codereg_block | codereg_init_800 | at most 0 | errors | no value **fail** | no value **fail** | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_init_500 | at most 0 | errors | no value **fail** | no value **fail** | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_loads_800 | at most 0 | loads | no value **fail** | no value **fail** | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_loads_500 | at most 0 | loads | no value **fail** | no value **fail** | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_captures_min_800 | at least 1 | captures | no value **fail** | no value **fail** | 1 pass | 1 pass |
-| cosal_codereg | codereg_block | codereg_captures_max_800 | at most 1 | captures | no value **fail** | no value **fail** | 1 pass | 1 pass |
-| cosal_codereg | codereg_block | codereg_captures_min_500 | at least 1 | captures | no value **fail** | no value **fail** | 1 pass | 1 pass |
-| cosal_codereg | codereg_block | codereg_captures_max_500 | at most 1 | captures | no value **fail** | no value **fail** | 1 pass | 1 pass |
-| cosal_codereg | codereg_block | codereg_glitches_800 | at most 0 | edges | no value **fail** | no value **fail** | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_glitches_500 | at most 0 | edges | no value **fail** | no value **fail** | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_clock_runts_800 | at most 0 | edges | no value **fail** | no value **fail** | 0 pass | 0 pass |
-| cosal_codereg | codereg_block | codereg_clock_runts_500 | at most 0 | edges | no value **fail** | no value **fail** | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_init_800 | at most 0 | errors | 0 pass | 0 pass | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_init_500 | at most 0 | errors | 0 pass | 0 pass | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_loads_800 | at most 0 | loads | 0 pass | 0 pass | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_loads_500 | at most 0 | loads | 0 pass | 0 pass | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_captures_min_800 | at least 1 | captures | 1 pass | 1 pass | 1 pass | 1 pass |
+| cosal_codereg | codereg_block | codereg_captures_max_800 | at most 1 | captures | 1 pass | 1 pass | 1 pass | 1 pass |
+| cosal_codereg | codereg_block | codereg_captures_min_500 | at least 1 | captures | 1 pass | 1 pass | 1 pass | 1 pass |
+| cosal_codereg | codereg_block | codereg_captures_max_500 | at most 1 | captures | 1 pass | 1 pass | 1 pass | 1 pass |
+| cosal_codereg | codereg_block | codereg_glitches_800 | at most 0 | edges | 0 pass | 0 pass | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_glitches_500 | at most 0 | edges | 0 pass | 0 pass | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_clock_runts_800 | at most 0 | edges | 0 pass | 0 pass | 0 pass | 0 pass |
+| cosal_codereg | codereg_block | codereg_clock_runts_500 | at most 0 | edges | 0 pass | 0 pass | 0 pass | 0 pass |
 | cosal_div8 | div8_block | div8_sequence | at most 0 | errors | 0 pass | 0 pass | 0 pass | 0 pass |
 | cosal_div8 | div8_block | div8_window | at most 0 | errors | 0 pass | 0 pass | 0 pass | 0 pass |
 
 ## Failures
 
-- ss_cold, `codereg_block`, codereg_init_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_init_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
-- ss_cold, `codereg_block`, codereg_init_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_init_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
-- ss_cold, `codereg_block`, codereg_loads_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_loads_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
-- ss_cold, `codereg_block`, codereg_loads_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_loads_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
-- ss_cold, `codereg_block`, codereg_captures_min_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_captures_min_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
-- ss_cold, `codereg_block`, codereg_captures_max_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_captures_max_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
-- ss_cold, `codereg_block`, codereg_captures_min_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_captures_min_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
-- ss_cold, `codereg_block`, codereg_captures_max_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_captures_max_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
-- ss_cold, `codereg_block`, codereg_glitches_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_glitches_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
-- ss_cold, `codereg_block`, codereg_glitches_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_glitches_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
-- ss_cold, `codereg_block`, codereg_clock_runts_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_clock_runts_800 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
-- ss_cold, `codereg_block`, codereg_clock_runts_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ss_cold, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_cold/spec/codereg_block/ss_cold/run.log
-- ff_hot_low, `codereg_block`, codereg_clock_runts_500 (cosal_codereg): not measured: 1 of 1 runs gave no value: at ff_hot_low, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ff_hot_low/spec/codereg_block/ff_hot_low/run.log
+- ss_rc_low, `line`, fine_range (cosal_rx to cosal_outbuf): missed on the schematic: 1.152539 steps (at least 1.2) at ss_rc_low
+- ss_cold, `supply`, supply_jitter (cosal_rx to cosal_outbuf): missed on the schematic: 48.228 ps (at most 30) at ss_cold
+- ss_cold, `supply`, supply_jitter_cold (cosal_rx to cosal_outbuf): missed on the schematic: 48.228 ps (at most 30) at ss_cold temp=-40
+- ff_hot_low, `supply`, supply_jitter_cold (cosal_rx to cosal_outbuf): missed on the schematic: 30.121 ps (at most 30) at ff_hot_low temp=-40
+- ss_rc_low, `supply`, supply_jitter_cold (cosal_rx to cosal_outbuf): missed on the schematic: 48.197 ps (at most 30) at ss_rc_low temp=-40
+- ss_cold, `line`, smp_rise (cosal_rx to cosal_outbuf): missed on the schematic: 1250 ps (at most 150) at ss_cold sweep=1
+- ss_rc_low, `line`, smp_rise (cosal_rx to cosal_outbuf): missed on the schematic: 1250 ps (at most 150) at ss_rc_low sweep=1
+- ss_cold, `line`, smp_fall (cosal_rx to cosal_outbuf): missed on the schematic: 1250 ps (at most 150) at ss_cold sweep=1
+- ss_rc_low, `line`, smp_fall (cosal_rx to cosal_outbuf): missed on the schematic: 1250 ps (at most 150) at ss_rc_low sweep=1
+- ss_cold, `line`, smp_duty (cosal_rx to cosal_outbuf): missed on the schematic: 14.0554 % (at most 5) at ss_cold sweep=1
+- ss_cold, `line`, smp_peak (cosal_rx to cosal_outbuf): missed on the schematic: 0.316104 % of vdd (at least 90) at ss_cold sweep=1
+- ss_rc_low, `line`, smp_peak (cosal_rx to cosal_outbuf): missed on the schematic: 1.0715 % of vdd (at least 90) at ss_rc_low sweep=1
+- ss_cold, `line`, smp_rise_cold (cosal_rx to cosal_outbuf): missed on the schematic: 1250 ps (at most 150) at ss_cold cm=0.6 sweep=1 swing=0.2 temp=-40; 6 values from 1250 to 1250, 6 outside
+- ss_rc_low, `line`, smp_rise_cold (cosal_rx to cosal_outbuf): missed on the schematic: 1250 ps (at most 150) at ss_rc_low cm=0.6 sweep=1 swing=0.2 temp=-40; 6 values from 1250 to 1250, 6 outside
+- ss_cold, `line`, smp_fall_cold (cosal_rx to cosal_outbuf): missed on the schematic: 1250 ps (at most 150) at ss_cold cm=0.6 sweep=1 swing=0.2 temp=-40; 6 values from 1250 to 1250, 6 outside
+- ss_rc_low, `line`, smp_fall_cold (cosal_rx to cosal_outbuf): missed on the schematic: 1250 ps (at most 150) at ss_rc_low cm=0.6 sweep=1 swing=0.2 temp=-40; 6 values from 1250 to 1250, 6 outside
+- ss_cold, `line`, smp_duty_cold (cosal_rx to cosal_outbuf): missed on the schematic: 14.0554 % (at most 5) at ss_cold cm=0.6 sweep=1 swing=0.4 temp=-40; 6 values from 11.453 to 14.055, 6 outside
+- ff_hot_low, `line`, smp_duty_cold (cosal_rx to cosal_outbuf): missed on the schematic: 5.0736 % (at most 5) at ff_hot_low cm=0.6 sweep=1 swing=0.4 temp=-40; 6 values from 3.4912 to 5.0736, 3 outside
+- ss_rc_low, `line`, smp_duty_cold (cosal_rx to cosal_outbuf): missed on the schematic: 13.2905 % (at most 5) at ss_rc_low cm=0.6 sweep=1 swing=0.4 temp=-40; 6 values from 10.913 to 13.29, 6 outside
+- ss_cold, `line`, smp_peak_cold (cosal_rx to cosal_outbuf): missed on the schematic: 0.316104 % of vdd (at least 90) at ss_cold cm=0.6 sweep=1 swing=0.4 temp=-40; 6 values from 0.3161 to 2.7949, 6 outside
+- ss_rc_low, `line`, smp_peak_cold (cosal_rx to cosal_outbuf): missed on the schematic: 0.963078 % of vdd (at least 90) at ss_rc_low cm=0.6 sweep=1 swing=0.4 temp=-40; 6 values from 0.96308 to 6.6249, 6 outside
+- ss_cold, `pd`, pd_offset_budget (cosal_pd): missed on the schematic: -6.39525 ps (at least -5, at most 5) at ss_cold
 
 ## Reading
 
-This run used the netlists of commit 59b83c6 (the second code register, the fine stage's NMOS at 3.5 um and the output stage's PMOS at 24 um), which are unchanged up to commit 84ff932, where this record was committed. Every row is met at ss_rc_low and ff_rc_high, and every line, detector, TDC and divider row is met at all four crossings.
+This run (`make crossings` on main, with the netlists of the CI run of commit 6b90dfd, which are unchanged up to commit c62fcd4) ran after that CI run, beside a release run of `signoff/cosal.toml` and no other. The code register's block bench finished at all four crossings within its 90-minute bound, and every code-register, TDC and divider row is met at all four. Every row is met at ff_rc_high.
 
-The code register's block bench did not finish within its time-out at ss_cold and ff_hot_low, so its 12 rows there have no value and stand as failed in this run. The bench shared the machine with a CI run and other simulations, and it needs about 25 minutes of one core at ss. It was run again alone at those two crossings with a 60-minute bound (`signoff sim benches/crossings.toml codereg_block --corner CROSSING --samples 0 -j 1`), but the logs of that rerun were not committed, so its result is not part of this record and the cells stay failed until the crossings are run again. In the earlier crossing record, committed with commit d790680 on the first code register, the register captured twice in one `ld` pulse at ss_cold.
+Failures that stand at ss in the specification's own corners, and are on the pending list there, fail here too: the rows at `clk_smp` (runts on the long line, `smp_rise`, `smp_fall`, `smp_peak` and their cold rows; the short high time at ss and -40 °C, `smp_duty_cold`) at ss_cold and ss_rc_low, and the supply jitter at ss and -40 °C (48.2 ps at ss_cold, the `supply_jitter_cold` row's own figure; the rows carrying -40 °C read the same there and at ss_rc_low).
 
-The minimum delay at ss_cold is 561 ps. The earlier crossing record gave 589 ps there, on the netlists before the stronger fine and output stages, and lost the clock in the case at 0.9 V and 200 mV, which now gives its rows (1.62 ps of half-period error and 0.39 ps of `clk` move at worst over the input cases). No limit covers the TDC aperture, but at ss_cold a falling tap's window is 60 ps, against 10 to 20 ps at the other crossings (`aperture_fall_ps`, printed in this run's logs but in none of the rows above). The detector's offset without mismatch is -7.8 ps at ss_cold. A run with 30 mismatch samples there (`signoff sim benches/crossings.toml pd --corner ss_cold -j 2`, schematic), whose log was not committed, gave a 3-sigma offset of -13.7 ps and a 3-sigma dead zone of 3.2 ps. Each is within its 15 ps limit, but together they make 16.9 ps, over the 15 ps goal for offset plus dead zone, at a corner outside the specification's three.
+Failures found here, each listed in `signoff/pending` as a finding, with no attempt yet:
+
+- `fine_range` at ss_rc_low: 1.15 steps against at least 1.2, at ss, 1.71 V, 125 °C with low resistors and capacitors. The cause was not studied in this run; at ss with the kit's high passives the row reads 1.28 steps (CI run of commit 6b90dfd), and at ss_cold 1.35.
+- `supply_jitter_cold` at ff_hot_low, which the row runs at ff, 1.71 V, -40 °C with low passives: 30.1 ps against 30. At ff and 125 °C it reads 21.5 ps.
+- `smp_duty_cold` at ff_hot_low (ff, 1.71 V, -40 °C, low passives): 5.07% against 5%, over at three of its six input points, worst at 400 mV a side and 0.6 V common mode.
+- `pd_offset_budget` at ss_cold: the drawn detector's nominal offset is -6.40 ps against the plan's 5 ps share (-4.52 ps at ss and 125 °C). It is the nominal part of the 3-sigma window `pd_window_cold`, pending at 16.24 ps.
+
+No limit covers the TDC's aperture, but at ss_cold a falling tap's window is 60 ps (`aperture_fall_ps`), against 10 to 20 ps at the other crossings, as in the record before. The minimum delay at ss_cold is 545 ps (561 ps in the record before, on older netlists).
