@@ -1,4 +1,4 @@
-* pd bench: offset and dead zone of cosal_pd by bisection over the fb phase, with the loop's edges
+* pd bench: offset and dead zone of cosal_pd by a search over the held fb phase, with the loop's edges
 .param per = 1.25n
 .param start = 300p
 .param ramp = 50p
@@ -12,6 +12,10 @@
 .param fb1 = {start + per + tdf}
 .param fb2 = {start + 2*per + tdf + jump}
 .param fb3 = {start + 3*per + tdf + jump}
+.param fb4 = {start + 4*per + tdf + jump}
+.param fb5 = {start + 5*per + tdf + jump}
+.param fb6 = {start + 6*per + tdf + jump}
+.param fb7 = {start + 7*per + tdf + jump}
 
 * supplies, the detector on its own source for power
 Vdd vdd 0 {vdd}
@@ -75,7 +79,11 @@ XMSw_n mux0 0 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 Vfb fb_src 0 PWL(0 0 {fb0} 0 {fb0+ramp} {vdd} {fb0+ramp+half} {vdd} {fb0+2*ramp+half} 0
 + {fb1} 0 {fb1+ramp} {vdd} {fb1+ramp+half} {vdd} {fb1+2*ramp+half} 0
 + {fb2} 0 {fb2+ramp} {vdd} {fb2+ramp+half} {vdd} {fb2+2*ramp+half} 0
-+ {fb3} 0 {fb3+ramp} {vdd} {fb3+ramp+half} {vdd} {fb3+2*ramp+half} 0)
++ {fb3} 0 {fb3+ramp} {vdd} {fb3+ramp+half} {vdd} {fb3+2*ramp+half} 0
++ {fb4} 0 {fb4+ramp} {vdd} {fb4+ramp+half} {vdd} {fb4+2*ramp+half} 0
++ {fb5} 0 {fb5+ramp} {vdd} {fb5+ramp+half} {vdd} {fb5+2*ramp+half} 0
++ {fb6} 0 {fb6+ramp} {vdd} {fb6+ramp+half} {vdd} {fb6+2*ramp+half} 0
++ {fb7} 0 {fb7+ramp} {vdd} {fb7+ramp+half} {vdd} {fb7+2*ramp+half} 0)
 XRfb fb_src fb_gate sky130_fd_pr__res_generic_po W=1 L=10
 XMg1p fb_mid fb_gate vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ line stage copy
 XMg1n fb_mid fb_gate 0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -124,11 +132,17 @@ XCl late 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 .csparam start = {start}
 .csparam hold = {hold}
 .control
-set span = 50e-12
+* The loop holds each code for eight reference cycles, and the detector's
+* thresholds move over the first five cycles at a new phase, so every
+* decision of the search is read in the sixth cycle of a held phase.
+set readcycle = 6
+set span = 25.6e-12
+set res = 0.2e-12
 let stop = start + 1.5*per + hold + 500e-12
-set tstop = "$&stop"
-let stop = stop + per
-set tstep = "$&stop"
+let tstep = stop + per
+set tstep = "$&tstep"
+let stop = start + ($readcycle - 0.5)*per + hold + 500e-12
+set tsearch = "$&stop"
 
 * measure the path skew at tdf = 0, the input edges and the power
 echo "pd: calibration run"
@@ -157,79 +171,15 @@ echo "fb_edge_ps = $&fb_edge_ps"
 echo "fb_fall_ps = $&fb_fall_ps"
 echo "power_uw = $&power_uw"
 
-* check both decisions at the ends of the search range
-set good = 0
-foreach side -1 1
-  let td = $side*$span - $base
-  alterparam tdf = $&td
-  reset
-  tran 5p $tstop
-  let vh = 0.5*v(vdd)[0]
-  meas tran ref_t when v(clkb)=vh rise=2
-  let sample_t = ref_t + per/2 + hold
-  meas tran early_v find v(early) at=$&sample_t
-  meas tran late_v find v(late) at=$&sample_t
-  let early_bit = early_v gt vh
-  let late_bit = late_v gt vh
-  let good = $good + (early_bit eq ($side lt 0)) + (late_bit eq ($side gt 0))
-  set good = "$&good"
-  echo "pd: end point $side, early $&early_bit late $&late_bit"
-end
-let ok = $good eq 4
-set ok = "$&ok"
-echo "decisions_ok = $ok"
-
-* bisect the early threshold: early is asserted below it
-echo "pd: early threshold"
-set low = -$span
-set high = $span
-repeat 10
-  let td = ($low + $high)/2 - $base
-  alterparam tdf = $&td
-  reset
-  tran 5p $tstop
-  let vh = 0.5*v(vdd)[0]
-  meas tran ref_t when v(clkb)=vh rise=2
-  let search_t = ref_t - per/4
-  meas tran fb_t when v(clk_smp)=vh rise=1 from=$&search_t
-  let sample_t = ref_t + per/2 + hold
-  meas tran early_v find v(early) at=$&sample_t
-  let delta = fb_t - ref_t
-  echo "dbg $&delta $&early_v"
-  if early_v gt vh
-    set low = "$&delta"
-  else
-    set high = "$&delta"
-  end
-end
-let early_ps = ($low + $high)/2*1e12
+* search both thresholds on held phases
+echo "pd: threshold search"
+source $ROOT/benches/pd_search.ctl
+set ok = $search_ok
+let early_ps = $early_th*1e12
+let late_ps = $late_th*1e12
 set early_ps = "$&early_ps"
-
-* bisect the late threshold: late is asserted above it
-echo "pd: late threshold"
-set low = -$span
-set high = $span
-repeat 10
-  let td = ($low + $high)/2 - $base
-  alterparam tdf = $&td
-  reset
-  tran 5p $tstop
-  let vh = 0.5*v(vdd)[0]
-  meas tran ref_t when v(clkb)=vh rise=2
-  let search_t = ref_t - per/4
-  meas tran fb_t when v(clk_smp)=vh rise=1 from=$&search_t
-  let sample_t = ref_t + per/2 + hold
-  meas tran late_v find v(late) at=$&sample_t
-  let delta = fb_t - ref_t
-  echo "dbg $&delta $&late_v"
-  if late_v gt vh
-    set high = "$&delta"
-  else
-    set low = "$&delta"
-  end
-end
-let late_ps = ($low + $high)/2*1e12
 set late_ps = "$&late_ps"
+echo "decisions_ok = $ok"
 echo "early_ps = $early_ps"
 echo "late_ps = $late_ps"
 
@@ -247,7 +197,7 @@ meas tran late_t when v(late)=vh rise=last
 let valid_ps = (max(early_t, late_t) - ref_t)*1e12
 echo "valid_ps = $&valid_ps"
 
-* report only when both ends decided correctly
+* report only when the search saw every decision and converged
 if $ok eq 1
   let early_ps = $early_ps
   let late_ps = $late_ps
@@ -261,7 +211,7 @@ if $ok eq 1
   echo "overlap_ps = $&overlap_ps"
   echo "offset_plus_deadzone_ps = $&offset_plus_deadzone_ps"
 else
-  echo "pd: a decision at the end of the search range is wrong, so no offset is reported"
+  echo "pd: the threshold search failed, so no offset is reported"
 end
 .endc
 .end

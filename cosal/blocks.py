@@ -372,7 +372,7 @@ def read_tdc(path, waves, vdd, period):
 
 def pd_deck(title, models):
     """The detector bench of the pd row, with the kit and cells given here."""
-    body = (ROOT / "benches" / "pd.sp").read_text().splitlines()[1:]
+    body = (ROOT / "benches" / "pd.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
     return "\n".join([title, ""] + list(models) + body) + "\n"
 
 
