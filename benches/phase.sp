@@ -1,7 +1,7 @@
 * Cosal static phase error testbench
 
 * The default swing, 200 mV a side, is the input at which the receiver skews most.
-.param period=1.25n code=1 fine=3 cm=0.9 swing=0.2 start=0.2n settle=4 cycles=2
+.param period=1.25n code=1 fine=3 cm=0.9 swing=0.2 start=0.2n settle=6 cycles=2
 .csparam period={period}
 .csparam supply={vdd}
 .csparam code={code}

@@ -157,7 +157,7 @@ XCsmp2 clk_smp 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 XCsmp3 clk_smp 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 Cwsmp clk_smp 0 20f $ wire, estimate
 Cwfb clk_smp 0 4f $ wire, estimate
-XMFb_p fb_copy clk_smp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMFb_p fb_copy clk_smp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.6 L=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMFb_n fb_copy clk_smp 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hold the codes with copies of the code register's output stages

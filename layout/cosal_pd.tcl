@@ -6,7 +6,7 @@
 #
 # The ref path is drawn on the left of x = 0 and the fb path as its mirror
 # image on the right, so each device, contact and wire of one path has its
-# twin at -x. Each path is one row of columns from the axis outwards: the
+# twin at -x, but for the input PMOS, which is narrower on fb. Each path is one row of columns from the axis outwards: the
 # window devices, the two latch halves, the output stages and the input chain,
 # with ref and fb entering at the outer edges. NMOS hang from y = 3.8 and PMOS
 # stand on y = 6.0. Every device is its own island with 0.29 um of diffusion
@@ -19,6 +19,8 @@ cellname rename (UNNAMED) cosal_pd
 set ntop 3.8
 set pbot 6.0
 set railw 0.48
+# the vss rail lies below y = 0, clear of the latch's 4 um NMOS
+set vssy -1.0
 set vddy [expr {$pbot+3.4}]
 set pitch 1.2
 set x00 0.3
@@ -76,9 +78,9 @@ proc mos {kind x0 w l} {
 
 # Tie a contact to its rail in li
 proc tie {x ylo yhi} {
-    global railw vddy
+    global railw vddy vssy
     if {$ylo < 4.6} {
-        rect li [expr {$x-0.085}] 0 [expr {$x+0.085}] $ylo
+        rect li [expr {$x-0.085}] $vssy [expr {$x+0.085}] $ylo
     } else {
         rect li [expr {$x-0.085}] $yhi [expr {$x+0.085}] [expr {$vddy+$railw}]
     }
@@ -152,8 +154,8 @@ set y_n [expr {$pbot+0.9}]
 proc latch_half {k wp top bottom} {
     global G D ntop pcy y_cross_x y_d y_prow
     set j [expr {$k+1}]
-    column $k r 2 $wp
-    column $j r 2 1.2
+    column $k r 4 $wp
+    column $j r 4 1.2
     tiecol $k n s
     tiecol $k p s
     tiecol $j p s
@@ -245,11 +247,11 @@ proc half {s} {
     strap 10 p d
     lane $D(10) [expr {$ntop-1}] [expr {$pbot+2}]
 
-    # input chain, drains towards the axis
+    # input chain, drains towards the axis; the fb input's PMOS is narrower
     column 11 l 1.5 3
     column 12 l 1.5 3
     column 13 l 0.84 1.68
-    column 14 l 3 1.26 plvt 0.35
+    column 14 l 3 [expr {$s > 0 ? 0.6 : 1.26}] plvt 0.35
     foreach k {11 12 13 14} {
         tiecol $k n s
         tiecol $k p s
@@ -288,11 +290,12 @@ bridge [expr {$pbot+1}] [expr {-[cx 0 p s]}] [cx 0 p s]
 # rails and taps
 set xe [expr {$G(14)+1.5}]
 set side 1
-rect psubdiff -$xe 0 $xe $railw
-rect psubdiffcont [expr {-$xe+0.2}] 0.155 [expr {$xe-0.2}] 0.325
-rect li -$xe 0 $xe $railw
-rect viali [expr {-$xe+0.2}] 0.155 [expr {$xe-0.2}] 0.325
-rect metal1 -$xe 0 $xe $railw
+set vst [expr {$vssy+$railw}]
+rect psubdiff -$xe $vssy $xe $vst
+rect psubdiffcont [expr {-$xe+0.2}] [expr {$vssy+0.155}] [expr {$xe-0.2}] [expr {$vssy+0.325}]
+rect li -$xe $vssy $xe $vst
+rect viali [expr {-$xe+0.2}] [expr {$vssy+0.155}] [expr {$xe-0.2}] [expr {$vssy+0.325}]
+rect metal1 -$xe $vssy $xe $vst
 set vt [expr {$vddy+$railw}]
 rect nwell [expr {-$xe-0.2}] [expr {$pbot-0.2}] [expr {$xe+0.2}] [expr {$vt+0.2}]
 rect nsubdiff -$xe $vddy $xe $vt
@@ -313,7 +316,7 @@ pin fb metal2 [expr {$xin-0.16}] [expr {$y_local-0.13}] [expr {$xin+0.16}] [expr
 pin early metal1 [expr {$D(10)-0.13}] [expr {$ntop-1}] [expr {$D(10)+0.13}] [expr {$pbot+2}]
 pin late metal1 [expr {-$D(10)-0.13}] [expr {$ntop-1}] [expr {-$D(10)+0.13}] [expr {$pbot+2}]
 pin vdd metal1 -$xe $vddy $xe $vt
-pin vss metal1 -$xe 0 $xe $railw
+pin vss metal1 -$xe $vssy $xe $vst
 
 # write
 file mkdir build/layout

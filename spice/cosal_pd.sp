@@ -1,23 +1,23 @@
 * Cosal phase detector
 .subckt cosal_pd ref fb early late vdd vss
 
-* Each input passes three inverters, alike for ref and fb. In the loop fb
-* (clk_smp) rises in 70 to 125 ps and ref (clkb) in 50 to 80 ps. An input
-* inverter that is slow against its input edge adds a delay that grows with the
-* edge, and with the earlier 1.5/0.35 um input NMOS the detector read 3.6 to
-* 8.5 ps of offset. The input NMOS is therefore wide and of minimum length,
-* with one small inverter as its only load, so it switches early in the slow
-* edge. Its trip point matters less than its speed, but a PMOS of three times
-* the minimum width lifts it enough to take 1.6 ps of offset off at ss. The first two stages
-* are sized for matching as well, since mismatch there is read against the slow
-* edge of fb. Keep the copies of the input inverter on clk and in the
-* receiver's mux0 load equal to it.
+* Each input passes four inverters, alike for ref and fb but for the input
+* PMOS. In the loop fb (clk_smp) rises in 70 to 125 ps and ref (clkb) in 50 to
+* 80 ps. An input inverter that is slow against its input edge adds a delay
+* that grows with the edge, so the input NMOS is wide and of minimum length,
+* with one small inverter as its only load, and switches early in the slow
+* edge. While the slow fb edge rises, the input PMOS still conducts against
+* that NMOS, so the fb input's PMOS is narrower than the ref input's. The
+* first two stages are sized for matching as well, since mismatch there is
+* read against the slow edge of fb. Keep the copies of the ref input inverter
+* on clk and in the receiver's mux0 load, and of the fb input inverter on
+* clk_smp in the benches, equal to them.
 
 * input inverters
 XMi1n ref_a ref vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast pull-down against the slow fb edge, 0.45 um2 for matching, 5.6 fF of input at tt
-XMi1p ref_a ref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ low threshold, restores ref_a between edges; three times the minimum width lifts the trip point towards mid-supply, so the slow fb edge against the fast ref edge reads 1.6 ps less offset at ss
+XMi1p ref_a ref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ low threshold, restores ref_a between edges; three times the minimum width, as its copies on clk and mux0
 XMi2n fb_a fb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMi1n
-XMi2p fb_a fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as XMi1p
+XMi2p fb_a fb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.6 L=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrower than XMi1p, so it fights the slow fb edge less; at 1.26 um the detector read -3.4 ps of offset at ss
 
 * second inverters, the only load of the input inverters
 XMj1n ref_b ref_a vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum, trip point sigma about 14 mV at ss and -40 C, still a light load
@@ -37,21 +37,21 @@ XMd1p ref_d ref_n vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=
 XMd2n fb_d fb_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMd1n
 XMd2p fb_d fb_n vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMd1p
 XXAa1a a_fb fb_d vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ latch a, resets a_fb while fb is low; 1.2 um brings the node back to the supply before the next edge at 800 MHz at ss with the drawn wire, where 0.7 um left it 0.14 V low and read 6.5 ps of offset
-XXAa1b a_fb a_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ cross-coupled, wider than XXAa2b so fb must lead by half the dead zone to win a
-XXAa1c a_fb fb_d a_fb_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-down, wide so the first input to rise wins quickly
-XXAa1d a_fb_s a_ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXAa1b a_fb a_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ cross-coupled, 0.7 um against 0.6 um in XXAa2b; with both at 0.65 um the dead zone at ss widened
+XXAa1c a_fb fb_d a_fb_s vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input and cross-coupled NMOS 4 um, so the pair regenerates within the window at ss; at 2 um a decision 0.1 ps from its threshold was still open when the window closed
+XXAa1d a_fb_s a_ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XXAa2a a_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XXAa1a
 XXAa2b a_ref a_fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the narrower of the pair
-XXAa2c a_ref ref_d a_ref_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XXAa1c
-XXAa2d a_ref_s a_fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXAa2c a_ref ref_d a_ref_s vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XXAa1c
+XXAa2d a_ref_s a_fb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XXAb1a b_fb fb_d vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XXAa1a
 XXAb1b b_fb b_ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ latch b, mirror of latch a: narrower on the fb side, so ref must lead to win b
-XXAb1c b_fb fb_d b_fb_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XXAa1c
-XXAb1d b_fb_s b_ref vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXAb1c b_fb fb_d b_fb_s vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XXAa1c
+XXAb1d b_fb_s b_ref vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XXAb2a b_ref ref_d vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as XXAa1a
 XXAb2b b_ref b_fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XXAa1b
-XXAb2c b_ref ref_d b_ref_s vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XXAa1c
-XXAb2d b_ref_s b_fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XXAb2c b_ref ref_d b_ref_s vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XXAa1c
+XXAb2d b_ref_s b_fb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMw1 window ref_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ window low while either inverted input is high, minimum for its small load
 XMw2 window fb_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMw3 window_s ref_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series PMOS pair raises the window once both inputs are high, four times XMw1
