@@ -410,6 +410,11 @@ A review of the landed receiver, drawn detector, flow and noise budget recompute
      - moderate
      - ``fine_polarity`` is aimed at ``lock_500_typical``, the same figure at tt alone, so it reruns the model bench once. The noise estimate stays in the ``model`` bench, because the locked row ``random_jitter`` reads ``model.rj_ps``. ``pd_layout_detour`` is aimed at a nominal offset row of the drawn detector in place of 30 samples at three corners. The CPU bound is set against the same machine's run before the change, in ``doc/ci-time.md``.
      - Faults ``fine_polarity`` (292 cycles at tt against 256, caught) and ``pd_layout_detour`` (caught at ss), and the CI run of commit 6b90dfd: 70 minutes and 30,497 s of CPU, against 158 minutes and 44,549 s for commit 2ebae84 on the same machine (``doc/ci-time.md``).
+   * - DR66
+     - Detector decisions read two cycles after start hid the settled dead zone (1.85 ps at ss).
+     - serious
+     - Decisions read after five held cycles; latch NMOS 4 um, ``fb`` input PMOS 0.6 um.
+     - Row ``pd_window_120``, ``doc/failures/detector-settling.md``.
 
 Logic cases shown to fail
 -------------------------

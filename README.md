@@ -83,13 +83,13 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Receiver delay, input pins to `clk` (over the input range; at ss and -40 C) | budget 200 ps at ss | 271 (271 to 278) | 358 (358 to 376; 387 to 399) | 193 (193 to 197) | `line` bench | schematic |
 | Receiver power, nominal input (over the input range) | 0.8 mW at tt | 1.53 (1.53 to 1.68), unmet | 1.34 (1.34 to 1.43) | 1.94 (1.94 to 2.20) | `rx` and `line` benches | schematic |
 | Receiver start after power-up, and after a clock stop (ns; at ss and -40 C) | 20 ns or less | 6.25, 10.0 | 6.25, 15.0 (5.0, 16.25) | 5.0, 3.75 | `rx` bench | schematic |
-| Detector offset and dead zone, 3 sigma of 30 samples about the mean | 15 ps or less each | -6.11, 3.04 | -11.32, 3.12 | 4.36, 2.23 | `pd` bench | schematic, extracted detector |
-| Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 16.24 (unmet) | | `pd` bench | schematic, extracted detector |
-| Detector offset, nominal | 5 ps or less either way | -1.01 | -4.52 | -0.09 | `pd` bench | schematic, extracted detector |
-| Detector offset plus dead zone, 3 sigma of 30 samples (`pd_window` at tt in `signoff/cosal_pd.toml`, `pd_window_corners` at every corner) | 15 ps or less | 6.32 | 11.98 | 4.79 | `pd` bench | extracted |
+| Detector offset and dead zone, 3 sigma of 30 samples about the mean | 15 ps or less each | 7.29, 2.97 | -9.32, 3.84 | 6.28, 2.25 | `pd` bench, commit 95cb97a | schematic, extracted detector |
+| Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 11.77 | | `pd` bench, commit 95cb97a | schematic, extracted detector |
+| Detector offset and dead zone, nominal | offset 5 ps or less either way | 1.46, 0.31 | -0.06, 0.62 | 1.98, 0.19 | `pd` bench, commit 95cb97a | schematic, extracted detector |
+| Detector offset plus dead zone, 3 sigma of 30 samples (`pd_window` at tt in `signoff/cosal_pd.toml`, `pd_window_corners` at every corner), and of 120 samples at ss (`pd_window_120`) | 15 ps or less | 8.03 | 9.89; 9.10 | 7.27 | `pd` bench, commit 95cb97a | extracted |
 | Supply jitter, 20 mV at 10 MHz, 500 MHz, at the bench's own lock code (deterministic, noiseless run) | 30 ps or less | 25.9 | 28.8 | 20.8 | `supply` bench, CI run of commit 6b90dfd | schematic |
 | Supply jitter at ss and -40 C, at the lock code | 30 ps or less | | 48.2 (unmet) | | `supply` bench, CI run of commit 6b90dfd | schematic |
-| Static phase error with mismatch, 3 sigma of 30 samples, at ss and at ss and -40 C | 25 ps or less | | 22.58, 25.22 (cold unmet) | | `phase` bench, CI run of commit 6b90dfd | schematic path, extracted detector |
+| Static phase error with mismatch, 3 sigma of 30 samples, at ss and at ss and -40 C | 25 ps or less | | 21.97, 26.72 (cold unmet) | | `phase` bench, commit 95cb97a | schematic path, extracted detector |
 | Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 1 | `steps` bench | schematic, extracted detector |
 | TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic, extracted detector |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic, extracted detector |
@@ -101,18 +101,18 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Loop bench CPU time, cold start and relock run | 30 minutes a run | 722 s, 970 s | 692 s, 958 s | 756 s, 1,076 s | `loop` bench | schematic, extracted detector |
 | Model bench CPU time, with the noise estimate | | 1,058 s | 963 s | 1,210 s | `model` bench | schematic, extracted detector, and model |
 
-Every figure is from the CI run of `.ci/run` on a clean clone of commit 6b90dfd, read from its run folders and its reports; each figure equals that of the CI run of commit 33c4a98 (or, for the random jitter estimate and the controller's rows, of `signoff sim signoff/cosal.toml model` on commit a1123b8 and `signoff sim signoff/cosal.toml flow` on commit 750e573), except the CPU times and the rows added since. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy, with nothing else running (`doc/ci-time.md`). `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
+Every figure is from the CI run of `.ci/run` on a clean clone of commit 6b90dfd, read from its run folders and its reports; each figure equals that of the CI run of commit 33c4a98 (or, for the random jitter estimate and the controller's rows, of `signoff sim signoff/cosal.toml model` on commit a1123b8 and `signoff sim signoff/cosal.toml flow` on commit 750e573), except the CPU times, the rows added since, and the detector's and static phase error's rows, which name their own runs (`signoff sim signoff/cosal.toml pd -j 5` and `signoff sim signoff/cosal.toml phase --corner ss -j 3` on the tree of commit 95cb97a). The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy, with nothing else running (`doc/ci-time.md`). `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
 
 ### Static phase error with mismatch
 
-The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static phase error is timed from `clk`, so the receiver's skew between its halves, the detector's offset and the bang-bang residue of the fine code all reach the sampler one for one. The `phase` bench measures them together. It places the clock path at the 800 MHz lock code (receiver, the coarse line, mux, fine and output stages into the sampler load) and the extracted detector on its own edges, with mismatch on every device. For each of 30 samples it moves the fine code through the code register's output stages, the loop's own actuator, until two adjacent codes give different decisions, and prints `static_error_ps`, the larger magnitude over those two codes of the rise at `clk_smp` less the rise of `clk` plus half a period. The input is 200 mV a side, where the receiver skews most. The bench also prints each sample's receiver part (`rx_part_ps`, the rise of `clkb` less half a period after `clk`) and detector part (`pd_part_ps`, the rise of `clk_smp` less that of `clkb` at the code nearer balance), which split the error by block.
+The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static phase error is timed from `clk`, so the receiver's skew between its halves, the detector's offset and the bang-bang residue of the fine code all reach the sampler one for one. The `phase` bench measures them together. It places the clock path at the 800 MHz lock code (receiver, the coarse line, mux, fine and output stages into the sampler load) and the extracted detector on its own edges, with mismatch on every device. For each of 30 samples it moves the fine code through the code register's output stages, the loop's own actuator, until two adjacent codes give different decisions, each read after the code has been held for six cycles, and prints `static_error_ps`, the larger magnitude over those two codes of the rise at `clk_smp` less the rise of `clk` plus half a period. The input is 200 mV a side, where the receiver skews most. The bench also prints each sample's receiver part (`rx_part_ps`, the rise of `clkb` less half a period after `clk`) and detector part (`pd_part_ps`, the rise of `clk_smp` less that of `clkb` at the code nearer balance), which split the error by block.
 
 | Row | Limit | 3 sigma about the mean | Mean, sigma | Receiver part, sigma | Detector part, sigma |
 |---|---|---|---|---|---|
-| `static_error`, ss | 25 ps or less | 22.58 ps | 10.33 ps, 4.08 ps | 5.29 ps | 3.36 ps |
-| `static_error_cold`, ss at -40 C | 25 ps or less | 25.22 ps (unmet) | 9.17 ps, 5.35 ps | 7.05 ps | 3.40 ps |
+| `static_error`, ss | 25 ps or less | 21.97 ps | 9.74 ps, 4.08 ps | 5.29 ps | 2.93 ps |
+| `static_error_cold`, ss at -40 C | 25 ps or less | 26.72 ps (unmet) | 9.43 ps, 5.76 ps | 7.06 ps | 2.39 ps |
 
-The figures are from `signoff sim signoff/cosal.toml phase --corner ss -j 2`, which runs both rows, on the tree of commit 9700cb4, with the same row figures in the CI run of commit 6b90dfd (schematic path, extracted detector). The receiver's part is the largest, and its sigma at ss matches the `rx` bench's 5.27 ps at 200 mV a side. The shares come from the split of each sample's own error, not from runs with mismatch on one block at a time. The cold row starts its search from that case's nominal lock code, (0, 8). A run costs about 31 s of CPU, 2.3 transients on average at ss and 2.7 at ss with -40 C.
+The figures are from `signoff sim signoff/cosal.toml phase --corner ss -j 3`, which runs both rows, on the tree of commit 95cb97a (schematic path, extracted detector). The receiver's part is the largest, and its sigma at ss matches the `rx` bench's 5.27 ps at 200 mV a side. The shares come from the split of each sample's own error, not from runs with mismatch on one block at a time. The cold row starts its search from that case's nominal lock code, (0, 8). A run took about 17 s of ngspice analysis time and 2.4 transients on average at ss, and 16 s and 2.7 transients at ss with -40 C, in those runs.
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. "Extracted" means the detector's Magic extraction (capacitance only) in place of its schematic, with the other blocks as schematic; every bench that holds the detector simulates it so. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -245,32 +245,34 @@ The power-up run passes through the state in which both tails carry no current (
 
 ## Detector bench
 
-`benches/pd.sp` drives the detector with the loop's own edges. `ref` is `clkb` from a receiver with the chip's `clkb` load, and `fb` is `clk_smp` from the fine stage at code 8 and the output stage into the 200 fF sampler load, with the fine stage's input driven like the multiplexer output. A bisection over the `fb` phase finds the early and late thresholds, and the bench prints `offset_ps`, `deadzone_ps`, `offset_plus_deadzone_ps`, `decisions_ok`, `valid_ps`, `power_uw` and both inputs' edges (`ref_edge_ps`, `fb_edge_ps`, `fb_fall_ps`). The model bench fits the stand-in detector from the same deck (`doc/failures/detector-inputs.md`).
+`benches/pd.sp` drives the detector with the loop's own edges. `ref` is `clkb` from a receiver with the chip's `clkb` load, and `fb` is `clk_smp` from the fine stage at code 8 and the output stage into the 200 fF sampler load, with the fine stage's input driven like the multiplexer output. A search over the `fb` phase finds the early and late thresholds (`benches/pd_search.ctl`, which the unit tests run on ideal edges). Each probe is a run of its own with the phase held from the start, and its decisions are read in the sixth cycle, after the detector has settled at that phase, as it does while the loop holds a code for eight cycles. Every probe narrows both thresholds, to 0.2 ps. The bench prints `offset_ps`, `deadzone_ps`, `offset_plus_deadzone_ps`, `decisions_ok`, `valid_ps`, `power_uw` and both inputs' edges (`ref_edge_ps`, `fb_edge_ps`, `fb_fall_ps`). The model bench fits the stand-in detector from the same deck (`doc/failures/detector-inputs.md`).
 
 ## Detector layout
 
-The detector is the one drawn block. `layout/cosal_pd.tcl` draws it in Magic from `spice/cosal_pd.sp` (`make layout`, into `build/layout/`), and both configurations simulate its extraction, capacitance only: `signoff/cosal.toml` gives `cosal_pd` its layout key, and `signoff/cosal_pd.toml` (kind analog) holds the detector alone with the `pd` bench, its locked row `pd_window` at tt and a nominal offset row `pd_offset_budget_drawn` at every corner, at which the planted detour is aimed. Row `pd_window_corners`, the same window at tt, ss and ff, stands in `signoff/cosal.toml` on the runs of `pd_offset`. The other blocks of the `pd` bench stay schematic there and are judged in `signoff/cosal.toml`.
+The detector is the one drawn block. `layout/cosal_pd.tcl` draws it in Magic from `spice/cosal_pd.sp` (`make layout`, into `build/layout/`), and both configurations simulate its extraction, capacitance only: `signoff/cosal.toml` gives `cosal_pd` its layout key, and `signoff/cosal_pd.toml` (kind analog) holds the detector alone with the `pd` bench, its locked row `pd_window` at tt and a nominal offset row `pd_offset_budget_drawn` at every corner, at which the planted detour is aimed. With the detector's offset centred, the detour's 4 ps at ss stays inside that row's 5 ps, so the fault is not caught and stands in `signoff/pending`. Row `pd_window_corners`, the same window at tt, ss and ff, stands in `signoff/cosal.toml` on the runs of `pd_offset`. The other blocks of the `pd` bench stay schematic there and are judged in `signoff/cosal.toml`.
 
 ![Detector layout](doc/cosal_pd-layout.png)
 
-The `ref` path is drawn left of the axis and the `fb` path as its mirror image on the right, so every device, contact and wire of one path has its twin. Each path is one row of columns from the axis outwards: the window devices, the two latch halves, the NC2MOS stages and the output inverter, then the four input inverters, with `ref` and `fb` entering on equal short wires at the outer edges. NMOS hang from one line and PMOS stand on another above the gap, between a substrate-tapped `vss` rail and a well-tapped `vdd` rail that both halves share. Every device is its own island with 0.29 um of diffusion each side, the junction areas of the schematic. The latches' cross-coupling crosses the axis on four metal 2 tracks, in an order that gives each node and its mirror image the same neighbours. Every port is labelled on metal in the top cell. The plot above is drawn from the GDS by `layout/plot_layout.py` (`make layout-plot`), and is committed with it.
+The `ref` path is drawn left of the axis and the `fb` path as its mirror image on the right, so every device, contact and wire of one path has its twin, except the input inverter's PMOS, which is 0.6 um on `fb` against 1.26 um on `ref`. Each path is one row of columns from the axis outwards: the window devices, the two latch halves, the NC2MOS stages and the output inverter, then the four input inverters, with `ref` and `fb` entering on equal short wires at the outer edges. NMOS hang from one line and PMOS stand on another above the gap, between a substrate-tapped `vss` rail and a well-tapped `vdd` rail that both halves share. Every device is its own island with 0.29 um of diffusion each side, the junction areas of the schematic. The latches' cross-coupling crosses the axis on four metal 2 tracks, in an order that gives each node and its mirror image the same neighbours. Every port is labelled on metal in the top cell. The plot above is drawn from the GDS by `layout/plot_layout.py` (`make layout-plot`), and is committed with it.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (`cosal_pd.area_um2`) | 400 um2 (39.2 by 10.2 um) | `signoff run signoff/cosal_pd.toml`, CI run of commit 6b90dfd |
-| Wiring capacitance (`cosal_pd.wiring_fF`) | 72.8 fF | `signoff run signoff/cosal_pd.toml`, CI run of commit 6b90dfd |
-| DRC (KLayout deck and Magic's full rules), LVS | clean, match | `signoff run` on both configurations, CI run of commit 6b90dfd |
-| Offset plus dead zone, 3 sigma of 30 samples (`pd_window`, `pd_window_corners`) | 6.32, 11.98, 4.79 ps at tt, ss, ff | `pd_window` in `signoff run signoff/cosal_pd.toml` and `pd_window_corners` in `signoff run signoff/cosal.toml`, CI run of commit 6b90dfd |
+| Area (`cosal_pd.area_um2`) | 439 um2 (39.2 by 11.2 um) | `signoff run signoff/cosal_pd.toml --only drc,lvs,pex` on the tree of commit 95cb97a |
+| Wiring capacitance (`cosal_pd.wiring_fF`) | 75.1 fF | the same run |
+| DRC (KLayout deck and Magic's full rules), LVS | clean, match | the same run |
+| Offset plus dead zone, 3 sigma of 30 samples (`pd_window`, `pd_window_corners`) | 8.03, 9.89, 7.27 ps at tt, ss, ff | `signoff sim signoff/cosal_pd.toml pd --corner tt` and `signoff sim signoff/cosal.toml pd -j 5` on the tree of commit 95cb97a |
+| Offset plus dead zone, 3 sigma of 120 samples at ss (`pd_window_120`) | 9.10 ps | `signoff sim signoff/cosal.toml pd -j 5` on the tree of commit 95cb97a |
+| Offset plus dead zone at ss and -40 C, 3 sigma of 30 samples (`pd_window_cold`) | 11.77 ps | the same run |
 
-Extraction moved the detector's offset more than its mismatch did. The table gives the `pd` bench's nominal offset and dead zone (`signoff sim signoff/cosal_pd.toml pd --samples 0` at each corner, with and without `--schematic`, on the netlists of commit 33c4a98):
+The table gives the `pd` bench's nominal offset and dead zone on the schematic and on the extraction (`signoff sim signoff/cosal_pd.toml pd --samples 0` at each corner, with and without `--schematic`, on the tree of commit 95cb97a). Every decision is read after the phase has been held for five cycles.
 
 | Corner | Offset, schematic | Offset, extracted | Dead zone, schematic | Dead zone, extracted |
 |---|---|---|---|---|
-| tt | -0.03 ps | -1.01 ps | 0.18 ps | 0.34 ps |
-| ss | -2.08 ps | -4.52 ps | 0.22 ps | 0.40 ps |
-| ff | 0.51 ps | -0.09 ps | 0.00 ps | 0.14 ps |
+| tt | 1.87 ps | 1.46 ps | 0.18 ps | 0.31 ps |
+| ss | 0.73 ps | -0.06 ps | 0.19 ps | 0.62 ps |
+| ff | 2.15 ps | 1.98 ps | 0.52 ps | 0.19 ps |
 
-The first drawn cell read -8.72 ps at ss, because the latch node that won one cycle was still recharging at the next edge. The reset PMOS of the latches were widened and the cross-coupling tracks reordered (`doc/failures/detector-layout.md`). The wiring also raised the detector's power at tt from 291 to 417 uW. At ss with -40 C the offset plus dead zone reads 16.24 ps at 3 sigma against the project's 15 ps row `pd_window_cold`, which is pending.
+The first drawn cell read -8.72 ps at ss, because the latch node that won one cycle was still recharging at the next edge, so the reset PMOS of the latches were widened and the cross-coupling tracks reordered (`doc/failures/detector-layout.md`). Read after five held cycles, the 2 um latch NMOS then left decisions near either threshold open when the window closed (a settled dead zone of 1.85 ps at ss), and the input PMOS fought the slow `fb` edge (-3.4 ps of offset at ss). The latch NMOS are now 4 um and the `fb` input's PMOS 0.6 um (`doc/failures/detector-settling.md`). The wiring raises the detector's power at tt from 349 to 476 uW.
 
 ## Supply bench
 

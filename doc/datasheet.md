@@ -116,10 +116,11 @@ Every figure below is printed by a bench and judged by `signoff run` against the
 | `delay_max`: loop delay at maximum code | 1,100 ps or more | 2,580 | 3,437 | 1,941 | `line` | schematic |
 | `fine_range`: fine range over the largest coarse step | 1.2 steps or more | 1.50 | 1.28 | 1.55 | `line` | schematic |
 | `phase_error`: static phase error at `clk_smp`, 800 MHz, no trim | 25 ps or less | 3.96 | 3.01 | 3.12 | `loop`, cold start | schematic, extracted detector |
-| `pd_offset`: detector offset, 3 sigma of 30 samples about the mean | 15 ps or less | -6.11 | -11.32 | 4.36 | `pd` | extracted |
-| `pd_deadzone`: detector dead zone, 3 sigma of 30 samples | 15 ps or less | 3.04 | 3.12 | 2.23 | `pd` | extracted |
-| goal: offset plus dead zone (the two rows above) | 15 ps or less | 14.44 (worst corner, ss) | | | `pd` | extracted |
-| `pd_window` (`signoff/cosal_pd.toml`): offset plus dead zone of each sample, 3 sigma | 15 ps or less | 6.32 | 11.98 | 4.79 | `pd`, analog configuration | extracted |
+| `pd_offset`: detector offset, 3 sigma of 30 samples about the mean | 15 ps or less | 7.29 | -9.32 | 6.28 | `pd`, commit 95cb97a | extracted |
+| `pd_deadzone`: detector dead zone, 3 sigma of 30 samples | 15 ps or less | 2.97 | 3.84 | 2.25 | `pd`, commit 95cb97a | extracted |
+| goal: offset plus dead zone (the two rows above) | 15 ps or less | 13.16 (worst corner, ss) | | | `pd`, commit 95cb97a | extracted |
+| `pd_window` (`signoff/cosal_pd.toml`): offset plus dead zone of each sample, 3 sigma | 15 ps or less | 8.03 | (9.89) | (7.27) | `pd`, analog configuration, commit 95cb97a | extracted |
+| Offset plus dead zone of each sample, 3 sigma of 120 samples (`pd_window_120`) | 15 ps or less | | 9.10 | | `pd`, commit 95cb97a | extracted |
 | `supply_jitter`: 20 mV p-p at 10 MHz, 500 MHz, deterministic, at the bench's own lock code | 30 ps p-p or less | 25.9 | 28.8 | 20.8 | `supply`, CI run of commit 6b90dfd | schematic |
 | `random_jitter`: random jitter added, 10 kHz to 400 MHz, 800 MHz (estimate) | 3 ps rms or less | 0.27 | 0.61 | 0.20 | `model`, `signoff sim` at each corner on commit a1123b8 | estimate from the schematic's simulated sensitivities and device noise |
 | `random_jitter_stretch` | 1.5 ps rms or less (stretch) | 0.27 | 0.61 | 0.20 | as above | as above |
@@ -150,10 +151,10 @@ The project holds the blocks to further rows that the budgets rely on. The main 
 | Duty error at `clk_smp` at ss and -40 °C | 5% or less | | 14.1% (unmet) | | `line`, code sweep | schematic |
 | Lowest peak of `clk_smp` over every code | 90% of the supply or more | 101% | 0.5% (unmet) | 101% | `line`, code sweep | schematic |
 | Fine LSB | 13 ps or less | 7.9 | 8.8 | 6.5 | `line` | schematic |
-| Detector offset, nominal | 5 ps or less either way | -1.01 | -4.52 | -0.09 | `pd` | extracted |
-| Detector offset plus dead zone at ss and -40 °C, 3 sigma of 30 samples | 15 ps or less | | 16.24 (unmet) | | `pd` | extracted |
+| Detector offset and dead zone, nominal | offset 5 ps or less either way | 1.46, 0.31 | -0.06, 0.62 | 1.98, 0.19 | `pd`, commit 95cb97a | extracted |
+| Detector offset plus dead zone at ss and -40 °C, 3 sigma of 30 samples | 15 ps or less | | 11.77 | | `pd`, commit 95cb97a | extracted |
 | Supply jitter at ss and -40 °C, at the lock code | 30 ps p-p or less | | 48.2 (unmet) | | `supply`, CI run of commit 6b90dfd | schematic |
-| Static phase error at ss, and at ss and -40 °C, 3 sigma of 30 samples | 25 ps or less | | 22.58, 25.22 (cold unmet) | | `phase` | schematic path, extracted detector |
+| Static phase error at ss, and at ss and -40 °C, 3 sigma of 30 samples | 25 ps or less | | 21.97, 26.72 (cold unmet) | | `phase`, commit 95cb97a | schematic path, extracted detector |
 | Offset error, TDC reading less the lock code, against 9 taps | 1 tap or less | 1 | 1 | 1 | `steps` | schematic, extracted detector |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` | schematic, extracted detector |
 | Shortest pulse at `clk_smp` over the code loads | 0.4 of the period or more | 0.447 | 0.454 | 0.462 | `steps` | schematic, extracted detector |
@@ -169,10 +170,10 @@ The loop locks `clk_smp` to the rise of `clkb` at the detector, so the receiver'
 
 | Row | Limit | 3 sigma | Receiver part, sigma | Detector part, sigma | Source |
 |---|---|---|---|---|---|
-| `static_error`, ss | 25 ps or less | 22.58 ps | 5.29 ps | 3.36 ps | schematic path, extracted detector |
-| `static_error_cold`, ss at -40 °C | 25 ps or less | 25.22 ps (unmet) | 7.05 ps | 3.40 ps | schematic path, extracted detector |
+| `static_error`, ss | 25 ps or less | 21.97 ps | 5.29 ps | 2.93 ps | schematic path, extracted detector |
+| `static_error_cold`, ss at -40 °C | 25 ps or less | 26.72 ps (unmet) | 7.06 ps | 2.39 ps | schematic path, extracted detector |
 
-Both rows are from `signoff sim signoff/cosal.toml phase --corner ss -j 2` on the tree of commit 9700cb4, and the CI run of commit 6b90dfd gives the same two figures. The shares come from the split of each sample's own error into the receiver's skew and the detector's offset.
+Both rows are from `signoff sim signoff/cosal.toml phase --corner ss -j 3` on the tree of commit 95cb97a, with each decision read after the code has been held for six cycles. The shares come from the split of each sample's own error into the receiver's skew and the detector's offset.
 
 ## Random jitter
 
@@ -202,7 +203,7 @@ The loop bench gives the analog power of the whole DLL, locked at 800 MHz at tt:
 | `cosal_outbuf` | 0.70 | includes the 200 fF sampler load and its wire |
 | `cosal_tdc` | 0.24 | gated off, clock driver on `clkb` |
 | `cosal_codereg` | 0.07 | |
-| `cosal_pd` | 0.30 | schematic; 0.42 mW extracted (`pd` bench) |
+| `cosal_pd` | 0.30 | schematic, before the latches were widened; the `pd` bench reads 0.35 mW on the schematic and 0.48 mW extracted at tt (commit 95cb97a) |
 | `cosal_div8` | 0.15 | |
 | Input copies on `clk`, `clkb` and `clk_smp` | 0.04 | the deck's load copies |
 | `cosal_ctrl` | 5.61 (unmet) | `flow` bench, `signoff sim` on commit 750e573 |
@@ -223,7 +224,7 @@ Phase noise added at `clk_smp` by block at ss, 800 MHz (`make phase-noise`, from
 
 ![Detector layout](cosal_pd-layout.png)
 
-The detector as drawn by `layout/cosal_pd.tcl` (`make layout-plot`), 39.2 by 10.2 um.
+The detector as drawn by `layout/cosal_pd.tcl` (`make layout-plot`), 39.2 by 11.2 um.
 
 ## Integration
 
@@ -243,9 +244,8 @@ These rows are printed as unmet by every CI run and stand in `signoff/pending` w
 |---|---|---|---|
 | Receiver skew (`rx_skew`, `rx_skew_cold`) | -16.2 ps at ss, -21.8 ps at ss and -40 °C | 4 ps | the converters' offsets over the amplifier's output slope; meeting it needs several hundred microamps more or a skew trim |
 | Receiver power (`rx_power`) | 1.53 mW | 0.8 mW | most of it in the converters, whose current sets the skew |
-| Static phase error at ss and -40 °C (`static_error_cold`) | 25.22 ps at 3 sigma | 25 ps | the receiver's skew, 7.05 ps sigma of its 30 samples there; the row at ss with 125 °C reads 22.58 ps and is met |
+| Static phase error at ss and -40 °C (`static_error_cold`) | 26.72 ps at 3 sigma | 25 ps | the receiver's skew, 7.06 ps sigma of its 30 samples there; the row at ss with 125 °C reads 21.97 ps and is met |
 | Supply jitter at ss and -40 °C (`supply_jitter_cold`) | 48.2 ps p-p | 30 ps | slow, cold cells are most supply-sensitive; the receiver alone spreads 16.4 ps |
-| Detector window at ss and -40 °C (`pd_window_cold`) | 16.24 ps | 15 ps | the drawn wiring slows the latch, which reads the slow edge of `clk_smp` against the fast edge of `clkb` as offset |
 | Edge between codes (`step_single_edge`) | 7.64 ps at ss | 3 ps | the new select is still turning on as the new tap rises at ss |
 | `clk_smp` peak, rise and fall on the long line (`smp_peak`, `smp_rise`, `smp_fall` and their cold rows) | runts from coarse code 20 at 800 MHz at ss | 90%, 150 ps | each coarse stage takes about 10 ps of high time, so the pulse shrinks to a runt on the long line; the codes that lock are not affected |
 | Duty error at ss and -40 °C (`smp_duty_cold`) | 14.1% | 5% | a short high time at coarse codes 0 and 1, mostly from the receiver, the first coarse stage and the multiplexer |

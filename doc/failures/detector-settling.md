@@ -18,6 +18,10 @@ The latches' input and cross-coupled NMOS are 4 um in place of 2 um, which short
 
 The `phase` bench read its decisions in the fifth and sixth cycles of each code, and with the new detector 3 of its 60 runs found both outputs high in the fifth (a decision that flipped from the start-up's), so no static error was reported for them. Read in the seventh and eighth cycles, those three runs gave a clean decision that held, so its settle is now six cycles.
 
+On the tree of commit 95cb97a (`signoff sim signoff/cosal.toml pd -j 5`, extracted detector), `pd_window_120` reads 9.10 ps at ss over 120 samples, `pd_window_corners` 8.03, 9.89 and 7.27 ps at tt, ss and ff, and `pd_window_cold` 11.77 ps. On 59 samples at ss with -40 °C the 4 um latches alone read 14.58 ps against 15.72 ps for the 2 um ones (the same bench, stopped after 59 samples each). The `phase` bench reads 21.97 ps at ss and 26.72 ps at ss with -40 °C, against 22.58 and 25.22 ps before; the detector's part of each sample narrowed from 3.36 and 3.40 ps sigma to 2.93 and 2.39 ps, and the receiver's part is unchanged.
+
+With the offset centred, the planted detour on the `fb` input moves the nominal offset at ss from -0.06 to -4.11 ps, inside the 5 ps of `pd_offset_budget_drawn`, so that fault is no longer caught.
+
 ## Attempts
 
 Each attempt was simulated by ngspice on a copy of the `pd` bench's deck at ss (nominal, settled bench), with the device widths edited in the extracted netlist of the detector of commit d6eeae6. The valid time is `valid_ps`, which must stay well inside the 625 ps from the `clkb` rise to the capture edge less the divider's setup.
