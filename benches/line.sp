@@ -275,6 +275,7 @@ meas tran t_lo when v(clk_smp)=$&edge_lo rise=1 td=$&t_clk
 meas tran t_hi when v(clk_smp)=$&edge_hi rise=1 td=$&t_clk
 meas tran t_clkb when v(clkb)=$&half rise=1 td=$&t_clk
 let delay_min_ps = (t_smp - t_clk) * 1e12
+set delay_min = "$&delay_min_ps"
 let mux_ps = (t_mux - t_clk) * 1e12
 let fine_ps = (t_fine - t_mux) * 1e12
 let outbuf_ps = (t_smp - t_fine) * 1e12
@@ -336,10 +337,21 @@ meas tran t_in when in_diff=0 rise=6 td=0.1n
 meas tran t_clk when v(tap0)=$&half rise=1 td=$&t_in
 meas tran t_sel when v(tap1)=$&half rise=1 td=$&t_clk
 meas tran t_smp when v(clk_smp)=$&half rise=1 td=$&t_sel
-let fine_range_ps = (t_smp - t_clk - $path_fine_0) * 1e12
-let fine_lsb_ps = fine_range_ps / 15
-set fine_range = "$&fine_range_ps"
-print fine_range_ps fine_lsb_ps
+let range = (t_smp - t_clk - $path_fine_0) * 1e12
+set range_code1 = "$&range"
+
+* the fine loads at coarse code 0, where mux0 drives the fine stage
+echo "line: code 0, fine 15, 800 MHz"
+alterparam code=0
+reset
+tran 4p 8.95n
+let half = v(vdd)[0] / 2
+let in_diff = v(in_p) - v(in_n)
+meas tran t_in when in_diff=0 rise=6 td=0.1n
+meas tran t_clk when v(tap0)=$&half rise=1 td=$&t_in
+meas tran t_smp when v(clk_smp)=$&half rise=1 td=$&t_clk
+let range = (t_smp - t_clk) * 1e12 - $delay_min
+set range_code0 = "$&range"
 
 * run the maximum code at 500 MHz on the first edge
 echo "line: code 31, fine 15, 500 MHz"
@@ -380,8 +392,9 @@ while k < 30
 end
 let coarse_step_max_ps = step_max
 let coarse_step_min_ps = step_min
-let fine_range_steps = $fine_range / coarse_step_max_ps
-print coarse_step_max_ps coarse_step_min_ps fine_range_steps
+print coarse_step_max_ps coarse_step_min_ps
+set step_max = "$&step_max"
+source $ROOT/benches/line_fine.ctl
 * sweep the codes at clk_smp when the deck asks for it
 if sweep = 1
   set pass = 0
