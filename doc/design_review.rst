@@ -415,6 +415,11 @@ A review of the landed receiver, drawn detector, flow and noise budget recompute
      - serious
      - Decisions read after five held cycles; latch NMOS 4 um, ``fb`` input PMOS 0.6 um.
      - Row ``pd_window_120``, ``doc/failures/detector-settling.md``.
+   * - DR67
+     - Fine range judged at coarse code 1 and 400 mV only; coarse code 0 with 200 mV read 1.17 steps at ss.
+     - moderate
+     - Load transmission-gate PMOS 1.5 um, so the loads recharge in the short low phase.
+     - Row ``fine_range_input``, ``doc/failures/fine-range-input.md``.
 
 Logic cases shown to fail
 -------------------------

@@ -17,7 +17,7 @@ XMIP0 ftqb0 ftq0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMIN0 ftqb0 ftq0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS0 out ftq0 load0 vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ settles the load within the edge
 XMT0 out ftqb0 load0 vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ near the supply only the PMOS conducts, and at ss and 800 MHz the slow mux output leaves a short low phase; at 1 um the range at coarse code 0 with 200 mV a side was 1.17 coarse steps
-XMC0 vss load0 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 5 fF; the 15 loads give 1.29 coarse steps of range at ss and 800 MHz
+XMC0 vss load0 vss vss sky130_fd_pr__nfet_01v8 W=0.8 L=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 5 fF; the 15 loads give 1.33 coarse steps of range at ss and 800 MHz, 1.24 with 200 mV a side
 * load 1
 XMIP1 ftqb1 ftq1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN1 ftqb1 ftq1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -62,18 +62,18 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Controller worst hold slack, same libraries and derate | 0 ns or more | 0.055 (at ff_n40C_1v95) | | | `flow` bench | routed netlist with its parasitics |
 | Controller power at 100 MHz, tt_025C_1v80, stated activity | 1.5 mW or less (stretch) | 5.61 (unmet) | | | `flow` bench | routed netlist with its parasitics |
 | Analog and controller power | 8 mW or less | 11.85 (unmet) | | | `loop` and `flow` benches | as the two rows |
-| Loop delay at minimum code | 575 ps or less | 351 | 485 | 240 | `line` bench | schematic |
-| Loop delay at minimum code, 0.6 and 1.2 V common mode, 200 and 400 mV a side (worst) | 575 ps or less | 351 | 485 | 240 | `line` bench | schematic |
-| Loop delay at minimum code at ss and -40 C over the input range (worst) | 575 ps or less | | 545 | | `line` bench | schematic |
+| Loop delay at minimum code | 575 ps or less | 356 | 492 | 244 | `line` bench, commit 35e21ee | schematic |
+| Loop delay at minimum code, 0.6 and 1.2 V common mode, 200 and 400 mV a side (worst) | 575 ps or less | 356 | 492 | 244 | `line` bench, commit 35e21ee | schematic |
+| Loop delay at minimum code at ss and -40 C over the input range (worst) | 575 ps or less | | 551 | | `line` bench, commit 35e21ee | schematic |
 | Loop delay at maximum code, 500 MHz | 1,100 ps or more | 2,580 | 3,437 | 1,941 | `line` bench | schematic |
-| Fine range over the largest coarse step | 1.2 steps or more | 1.50 | 1.28 | 1.55 | `line` bench | schematic |
-| Fine range at the ends of the input range (least, not judged) | | 1.48 | 1.23 | 1.54 | `line` bench | schematic |
-| Fine LSB (mean) | 13 ps or less | 7.9 | 8.8 | 6.5 | `line` bench | schematic |
-| Largest coarse step | | 79 | 103 | 63 | `line` bench | schematic |
+| Fine range over the largest coarse step, the smaller of coarse codes 0 and 1 at 800 MHz, 400 mV a side | 1.2 steps or more | 1.60 | 1.33 | 1.65 | `line` bench, commit 35e21ee | schematic |
+| Fine range at 0.6 and 1.2 V common mode, 200 and 400 mV a side (least, at 200 mV) | 1.2 steps or more | 1.57 | 1.24 | 1.65 | `line` bench, commit 35e21ee | schematic |
+| Fine LSB (mean, the larger of coarse codes 0 and 1, 400 mV a side) | 13 ps or less | 8.4 | 9.5 | 7.1 | `line` bench, commit 35e21ee | schematic |
+| Largest coarse step | | 79 | 103 | 63 | `line` bench, commit 35e21ee | schematic |
 | Slowest rise and fall at `clk_smp`, fine code 8, every coarse code that crosses both levels | 150 ps or less | 96, 101 | runts from code 22 at 800 MHz (unmet); 126, 143 at the codes that lock | 76, 67 | `line` bench, code sweep | schematic |
-| Duty error at `clk_smp` at the codes that lock, 500 and 800 MHz (worst) | 5% or less | 4.0% | 3.8% | 2.5% | `line` bench, code sweep | schematic |
-| Duty error at `clk_smp` at ss and -40 C over the input range (worst) | 5% or less | | 14.1% (unmet) | | `line` bench, code sweep | schematic |
-| Lowest peak of `clk_smp` over every code, of the supply | 90% or more | 101% | 0.5% (runts from code 20 at 800 MHz, unmet) | 101% | `line` bench, code sweep | schematic |
+| Duty error at `clk_smp` at the codes that lock, 500 and 800 MHz (worst) | 5% or less | 4.2% | 4.0% | 2.8% | `line` bench, code sweep, commit 35e21ee | schematic |
+| Duty error at `clk_smp` at ss and -40 C over the input range (worst) | 5% or less | | 14.0% (unmet) | | `line` bench, code sweep, commit 35e21ee | schematic |
+| Lowest peak of `clk_smp` over every code, of the supply | 90% or more | 101% | 0.3% (runts from code 20 at 800 MHz, unmet) | 101% | `line` bench, code sweep, commit 35e21ee | schematic |
 | Receiver half-period error, code 1 and code 0 | 4 ps or less | 0.10, 0.01 | 0.00, 0.26 | 0.35, 0.29 | `line` bench | schematic |
 | Receiver half-period error over the input range, and at ss and -40 C (worst) | 4 ps or less | 0.12 | 0.31, 0.65 | 0.35 | `line` bench | schematic |
 | Move of `clk` between coarse codes 0 and 1 | 1 ps or less | 0.11 | 0.26 | 0.06 | `line` bench | schematic |
@@ -94,14 +94,14 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic, extracted detector |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic, extracted detector |
 | Shortest pulse at `clk_smp` over the code loads, of the period | 0.4 or more | 0.447 | 0.454 | 0.462 | `steps` bench | schematic, extracted detector |
-| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.33 | 7.64 (unmet) | 0.30 | `steps` bench | schematic, extracted detector |
+| Delay of an edge between the old and new code, away from both | 3 ps or less | 1.33 | 5.42 (unmet; ss on commit 35e21ee) | 0.30 | `steps` bench | schematic, extracted detector |
 | Late captures of the code register, `ld` swept at 800 MHz at ss, and the least margin before the fall of `rclk` | none | 0, 324 ps | 0, 197 ps | 0, 421 ps | `steps` bench | schematic, extracted detector |
 | Spread of the delay with no code load (the bench's floor) | 0.3 ps or less | 0.005 | 0.062 | 0.001 | `steps` bench | schematic, extracted detector |
 | Steps bench CPU time | | 1,656 s | 1,994 s | 1,748 s | `steps` bench | schematic, extracted detector |
 | Loop bench CPU time, cold start and relock run | 30 minutes a run | 722 s, 970 s | 692 s, 958 s | 756 s, 1,076 s | `loop` bench | schematic, extracted detector |
 | Model bench CPU time, with the noise estimate | | 1,058 s | 963 s | 1,210 s | `model` bench | schematic, extracted detector, and model |
 
-Every figure is from the CI run of `.ci/run` on a clean clone of commit 6b90dfd, read from its run folders and its reports; each figure equals that of the CI run of commit 33c4a98 (or, for the random jitter estimate and the controller's rows, of `signoff sim signoff/cosal.toml model` on commit a1123b8 and `signoff sim signoff/cosal.toml flow` on commit 750e573), except the CPU times, the rows added since, and the detector's and static phase error's rows, which name their own runs (`signoff sim signoff/cosal.toml pd -j 5` and `signoff sim signoff/cosal.toml phase --corner ss -j 3` on the tree of commit 95cb97a). The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy, with nothing else running (`doc/ci-time.md`). `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
+Every figure is from the CI run of `.ci/run` on a clean clone of commit 6b90dfd, read from its run folders and its reports; each figure equals that of the CI run of commit 33c4a98 (or, for the random jitter estimate and the controller's rows, of `signoff sim signoff/cosal.toml model` on commit a1123b8 and `signoff sim signoff/cosal.toml flow` on commit 750e573), except the CPU times, the rows added since, and the detector's and static phase error's rows, which name their own runs (`signoff sim signoff/cosal.toml pd -j 5` and `signoff sim signoff/cosal.toml phase --corner ss -j 3` on the tree of commit 95cb97a), and the rows that the fine stage of commit 35e21ee moved, which name `signoff sim signoff/cosal.toml line -j 5` and `signoff sim signoff/cosal.toml steps --corner ss` on that commit. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy, with nothing else running (`doc/ci-time.md`). `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
 
 ### Static phase error with mismatch
 
@@ -213,7 +213,7 @@ The `model` bench ends with an estimate of the random jitter that the DLL adds t
 
 ## Line bench
 
-`benches/line.sp` places the receiver, coarse line, multiplexer, fine stage and output stage with copies of every next stage's gates as loads, and holds the codes from sources through 1 kohm kit resistors. It runs code 0 and code 1 at 800 MHz, fine code 15, and the maximum code at 500 MHz, timing the 800 MHz runs at their sixth cycle, once the receiver's coupling has settled, and prints the minimum and maximum delay, the fine range and LSB, the coarse steps, the receiver's half-period error and delay, and each block's power (`rx_power_mw` and the others) at every input point it is run at.
+`benches/line.sp` places the receiver, coarse line, multiplexer, fine stage and output stage with copies of every next stage's gates as loads, and holds the codes from sources through 1 kohm kit resistors. It runs coarse codes 0 and 1 at 800 MHz at fine codes 0 and 15, and the maximum code at 500 MHz, timing the 800 MHz runs at their sixth cycle, once the receiver's coupling has settled, and prints the minimum and maximum delay, the coarse steps, the fine range at both coarse codes (`fine_range_code0_ps`, `fine_range_code1_ps`) with the smaller of the two over the largest coarse step (`fine_range_steps`) and the larger one's mean LSB (`fine_lsb_ps`, from `benches/line_fine.ctl`), the receiver's half-period error and delay, and each block's power (`rx_power_mw` and the others) at every input point it is run at.
 
 With the deck parameter `sweep` at 1, it also steps the codes in one transient a pass, each code held for two periods with the second one measured: fine codes 0 to 15 at coarse codes 0 and 1 (800 MHz), coarse codes 0 to 31 at fine code 8 (800 and 500 MHz), and coarse codes 0 to 31 at fine code 15 (800 MHz). It echoes every code's delay, edges, duty error and swing, names the codes that lock at each frequency (those whose delay, moved over the fine range, covers half a period), and prints these figures:
 

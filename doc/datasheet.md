@@ -112,9 +112,10 @@ Every figure below is printed by a bench and judged by `signoff run` against the
 | `lock_tt`, `lock`: lock after reset release, 800 MHz | 256 cycles or less | 98 | 98 | 98 | `loop`, cold start | schematic, extracted detector |
 | `lock_500`: lock after reset release, 500 MHz | 256 cycles or less | 100 | 100 | 100 | `model` | model |
 | `relock_agreement`: model against transistors, relock after an override 8 LSB off | 20% or less | 7.1% | 7.1% | 0% | `loop`, relock run and model replay | schematic, extracted detector, and model |
-| `delay_min`: loop delay at minimum code | 575 ps or less | 351 | 485 | 240 | `line` | schematic |
+| `delay_min`: loop delay at minimum code | 575 ps or less | 356 | 492 | 244 | `line`, commit 35e21ee | schematic |
 | `delay_max`: loop delay at maximum code | 1,100 ps or more | 2,580 | 3,437 | 1,941 | `line` | schematic |
-| `fine_range`: fine range over the largest coarse step | 1.2 steps or more | 1.50 | 1.28 | 1.55 | `line` | schematic |
+| `fine_range`: fine range over the largest coarse step, the smaller of coarse codes 0 and 1 at 800 MHz, 400 mV a side | 1.2 steps or more | 1.60 | 1.33 | 1.65 | `line`, commit 35e21ee | schematic |
+| `fine_range_input`: the same at 0.6 and 1.2 V common mode, 200 and 400 mV a side (least, at 200 mV) | 1.2 steps or more | 1.57 | 1.24 | 1.65 | `line`, commit 35e21ee | schematic |
 | `phase_error`: static phase error at `clk_smp`, 800 MHz, no trim | 25 ps or less | 3.96 | 3.01 | 3.12 | `loop`, cold start | schematic, extracted detector |
 | `pd_offset`: detector offset, 3 sigma of 30 samples about the mean | 15 ps or less | 7.29 | -9.32 | 6.28 | `pd`, commit 95cb97a | extracted |
 | `pd_deadzone`: detector dead zone, 3 sigma of 30 samples | 15 ps or less | 2.97 | 3.84 | 2.25 | `pd`, commit 95cb97a | extracted |
@@ -145,12 +146,12 @@ The project holds the blocks to further rows that the budgets rely on. The main 
 | Receiver skew at ss and -40 °C | 4 ps or less | | -21.8 | | `rx` | schematic (unmet) |
 | Receiver power, nominal input | 0.8 mW at tt | 1.53 | | | `rx` | schematic (unmet) |
 | Receiver start and return after a stop | 20 ns or less | 6.25, 10.0 | 6.25, 15.0 | 5.0, 3.75 | `rx` | schematic |
-| Loop delay at minimum code at ss and -40 °C over the input range | 575 ps or less | | 545 | | `line` | schematic |
+| Loop delay at minimum code at ss and -40 °C over the input range | 575 ps or less | | 551 | | `line`, commit 35e21ee | schematic |
 | Slowest rise and fall at `clk_smp`, every coarse code at fine code 8 | 150 ps or less | 96, 101 | runts from code 22 (unmet) | 76, 67 | `line`, code sweep | schematic |
-| Duty error at `clk_smp` at the codes that lock | 5% or less | 4.0% | 3.8% | 2.5% | `line`, code sweep | schematic |
-| Duty error at `clk_smp` at ss and -40 °C | 5% or less | | 14.1% (unmet) | | `line`, code sweep | schematic |
-| Lowest peak of `clk_smp` over every code | 90% of the supply or more | 101% | 0.5% (unmet) | 101% | `line`, code sweep | schematic |
-| Fine LSB | 13 ps or less | 7.9 | 8.8 | 6.5 | `line` | schematic |
+| Duty error at `clk_smp` at the codes that lock | 5% or less | 4.2% | 4.0% | 2.8% | `line`, code sweep, commit 35e21ee | schematic |
+| Duty error at `clk_smp` at ss and -40 °C | 5% or less | | 14.0% (unmet) | | `line`, code sweep, commit 35e21ee | schematic |
+| Lowest peak of `clk_smp` over every code | 90% of the supply or more | 101% | 0.3% (unmet) | 101% | `line`, code sweep, commit 35e21ee | schematic |
+| Fine LSB, mean, the larger of coarse codes 0 and 1, 400 mV a side | 13 ps or less | 8.4 | 9.5 | 7.1 | `line`, commit 35e21ee | schematic |
 | Detector offset and dead zone, nominal | offset 5 ps or less either way | 1.46, 0.31 | -0.06, 0.62 | 1.98, 0.19 | `pd`, commit 95cb97a | extracted |
 | Detector offset plus dead zone at ss and -40 °C, 3 sigma of 30 samples | 15 ps or less | | 11.77 | | `pd`, commit 95cb97a | extracted |
 | Supply jitter at ss and -40 °C, at the lock code | 30 ps p-p or less | | 48.2 (unmet) | | `supply`, CI run of commit 6b90dfd | schematic |
@@ -158,7 +159,7 @@ The project holds the blocks to further rows that the budgets rely on. The main 
 | Offset error, TDC reading less the lock code, against 9 taps | 1 tap or less | 1 | 1 | 1 | `steps` | schematic, extracted detector |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` | schematic, extracted detector |
 | Shortest pulse at `clk_smp` over the code loads | 0.4 of the period or more | 0.447 | 0.454 | 0.462 | `steps` | schematic, extracted detector |
-| Delay of an edge between the old and new code | 3 ps or less | 1.33 | 7.64 (unmet) | 0.30 | `steps` | schematic, extracted detector |
+| Delay of an edge between the old and new code | 3 ps or less | 1.33 | 5.42 (unmet; commit 35e21ee) | 0.30 | `steps` | schematic, extracted detector |
 | Late captures of the code register | none | 0 | 0 | 0 | `steps` | schematic, extracted detector |
 | Relock distance, searches, and step difference | 6 to 10 LSB, none, 1 | 7, 0, 1 | 7, 0, 1 | 8, 0, 0 | `loop` | schematic, extracted detector, and model |
 
@@ -246,7 +247,7 @@ These rows are printed as unmet by every CI run and stand in `signoff/pending` w
 | Receiver power (`rx_power`) | 1.53 mW | 0.8 mW | most of it in the converters, whose current sets the skew |
 | Static phase error at ss and -40 °C (`static_error_cold`) | 26.72 ps at 3 sigma | 25 ps | the receiver's skew, 7.06 ps sigma of its 30 samples there; the row at ss with 125 °C reads 21.97 ps and is met |
 | Supply jitter at ss and -40 °C (`supply_jitter_cold`) | 48.2 ps p-p | 30 ps | slow, cold cells are most supply-sensitive; the receiver alone spreads 16.4 ps |
-| Edge between codes (`step_single_edge`) | 7.64 ps at ss | 3 ps | the new select is still turning on as the new tap rises at ss |
+| Edge between codes (`step_single_edge`) | 5.42 ps at ss | 3 ps | the new select is still turning on as the new tap rises at ss |
 | `clk_smp` peak, rise and fall on the long line (`smp_peak`, `smp_rise`, `smp_fall` and their cold rows) | runts from coarse code 20 at 800 MHz at ss | 90%, 150 ps | each coarse stage takes about 10 ps of high time, so the pulse shrinks to a runt on the long line; the codes that lock are not affected |
-| Duty error at ss and -40 °C (`smp_duty_cold`) | 14.1% | 5% | a short high time at coarse codes 0 and 1, mostly from the receiver, the first coarse stage and the multiplexer |
+| Duty error at ss and -40 °C (`smp_duty_cold`) | 14.0% | 5% | a short high time at coarse codes 0 and 1, mostly from the receiver, the first coarse stage and the multiplexer |
 | Controller power (`logic_power`, stretch) and the goal `power_total_mw` | 5.61 mW, total 11.85 mW | 1.5 mW, 8 mW | pclk at 200 MHz and a stated activity of one cycle in ten on every register; the clock tree and the pclk-domain registers, which change only on a write, take most of it, and clock gating them is not built yet |
