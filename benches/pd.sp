@@ -136,7 +136,9 @@ XCl late 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * thresholds move over the first five cycles at a new phase, so every
 * decision of the search is read in the sixth cycle of a held phase.
 set readcycle = 6
-set span = 25.6e-12
+* about twice the offset's sigma at ss; a threshold outside widens the search
+set span = 6.4e-12
+set spanmax = 25.6e-12
 set res = 0.2e-12
 let stop = start + 1.5*per + hold + 500e-12
 let tstep = stop + per

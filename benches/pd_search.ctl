@@ -1,13 +1,20 @@
 *ng_script detector threshold search
 * The first line makes ngspice run this file as commands on the current circuit.
 * It reads the deck's parameter tdf (the fb source's delay), the vectors per
-* and hold, and the variables base (fb less ref at tdf = 0), span, res,
-* tsearch (a probe's stop time) and readcycle (the ref edge whose decision is
-* read), all in seconds but the last, and sets the variables early_th and
-* late_th (seconds of fb after ref) and search_ok. Each probe is a new run with the fb phase held from the
-* start, so the decision read follows readcycle - 1 cycles at the same phase.
+* and hold, and the variables base (fb less ref at tdf = 0), span (the first
+* half-width searched), spanmax (the widest), res, tsearch (a probe's stop
+* time) and readcycle (the ref edge whose decision is read), all in seconds
+* but the last, and sets the variables early_th and late_th (seconds of fb
+* after ref) and search_ok. Each probe is a new run with the fb phase held
+* from the start, so the decision read follows readcycle - 1 cycles at the
+* same phase.
 * Early is asserted below its threshold and late above its own, so every probe
 * narrows both brackets, and the next one goes to the middle of the wider one.
+* A bracket's end stands on a probe once that probe has read the state of its
+* output on that side; until then it is the span's edge. When both brackets
+* have narrowed to res and an end still stands on the edge, the threshold may
+* lie outside, so that end moves out to twice the span, up to spanmax, and the
+* search goes on.
 * Values that outlive a run are kept in variables, since each run makes a new
 * current plot and the vectors of the last one are out of reach.
 
@@ -33,7 +40,9 @@ while more
   set td = "$&td"
   alterparam tdf = $td
   reset
-  tran 5p $tsearch
+  * steps of 8 ps at most: against 5 ps, 13 runs at ss moved the offset by
+  * 0.13 ps or less and the dead zone by 0.17 ps or less, the search's own grain
+  tran 8p $tsearch
 
   * time both inputs in the read cycle and read the decisions
   * A failed meas keeps its old value, so preset each result to count as bad.
@@ -105,6 +114,28 @@ while more
   end
   let converged = (ehi - elo le $res) and (lhi - llo le $res)
   set converged = "$&converged"
+
+  * an end that no probe has reached: widen the span on that side
+  let unseen = ($early_on eq 0) or ($early_off eq 0) or ($late_on eq 0) or ($late_off eq 0)
+  let nextspan = 2*$span
+  let wider = converged and unseen and ($both_on eq 0) and ($stuck eq 0) and (nextspan le $spanmax*1.001)
+  if wider
+    echo "pd: a threshold may lie outside +-$span s, the search widens to twice that"
+    set span = "$&nextspan"
+    if $early_on eq 0
+      set elo = -$span
+    end
+    if $early_off eq 0
+      set ehi = $span
+    end
+    if $late_off eq 0
+      set llo = -$span
+    end
+    if $late_on eq 0
+      set lhi = $span
+    end
+    set converged = 0
+  end
   let more = ($converged eq 0) and ($probes lt 40) and ($stuck eq 0)
 end
 
@@ -116,5 +147,5 @@ set early_th = "$&early_th"
 set late_th = "$&late_th"
 set search_ok = "$&ok"
 if ok eq 0
-  echo "pd: search failed (early seen on $early_on off $early_off, late seen on $late_on off $late_off, both at once $both_on, stuck $stuck, converged $converged, $probes probes)"
+  echo "pd: search failed (early seen on $early_on off $early_off, late seen on $late_on off $late_off, both at once $both_on, stuck $stuck, converged $converged, $probes probes, half-width $span s)"
 end

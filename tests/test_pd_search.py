@@ -30,12 +30,31 @@ def search(folder, early_at, late_at, edit=None):
     (-1.2, 2.6),
     (3.1, 3.7),
     (-17.5, -8.0),
-], ids=["both negative", "about zero", "both positive", "far out"])
+    (-2.0, 9.1),
+    (13.3, 21.7),
+], ids=["both negative", "about zero", "both positive", "far out", "late outside the first span",
+        "both past twice the first span"])
 def test_known_thresholds(tmp_path, early_at, late_at):
     figures, log = search(tmp_path, early_at, late_at)
     assert figures["search_ok"] == 1, log
     assert figures["early_th"] == pytest.approx(early_at * PS, abs=RESOLUTION / 2)
     assert figures["late_th"] == pytest.approx(late_at * PS, abs=RESOLUTION / 2)
+
+
+def test_widens_only_when_a_threshold_is_outside(tmp_path):
+    (tmp_path / "inside").mkdir()
+    (tmp_path / "outside").mkdir()
+    _, inside = search(tmp_path / "inside", -4.3, -1.9)
+    _, outside = search(tmp_path / "outside", -2.0, 9.1)
+    assert "the search widens" not in inside
+    assert outside.count("the search widens") == 1
+
+
+def test_threshold_past_the_widest_span_fails(tmp_path):
+    figures, log = search(tmp_path, -2.0, 27.0)
+    assert figures.get("search_ok") == 0, log
+    assert "search failed" in log
+    assert log.count("the search widens") == 2
 
 
 def test_reads_the_sixth_cycle(tmp_path):

@@ -17,7 +17,8 @@ Blate late 0 V = time > {start + 5*per} ? {vdd*(skew + tdf > late_at)} : 0
 
 .control
 set readcycle = 6
-set span = 25.6e-12
+set span = 6.4e-12
+set spanmax = 25.6e-12
 set res = 0.2e-12
 * the calibration run's skew, which the search corrects from its probes
 set base = -38.3e-12

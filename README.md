@@ -89,7 +89,7 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Detector offset plus dead zone, 3 sigma of 30 samples (`pd_window` at tt in `signoff/cosal_pd.toml`, `pd_window_corners` at every corner), and of 120 samples at ss (`pd_window_120`) | 15 ps or less | 8.03 | 9.89; 9.10 | 7.27 | `pd` bench, commit 95cb97a | extracted |
 | Supply jitter, 20 mV at 10 MHz, 500 MHz, at the bench's own lock code (deterministic, noiseless run) | 30 ps or less | 25.9 | 28.8 | 20.8 | `supply` bench, CI run of commit 6b90dfd | schematic |
 | Supply jitter at ss and -40 C, at the lock code | 30 ps or less | | 48.2 (unmet) | | `supply` bench, CI run of commit 6b90dfd | schematic |
-| Static phase error with mismatch, 3 sigma of 30 samples, at ss and at ss and -40 C | 25 ps or less | | 21.97, 26.72 (cold unmet) | | `phase` bench, commit 95cb97a | schematic path, extracted detector |
+| Static phase error with mismatch, 3 sigma of 30 samples, at ss and at ss and -40 C | 25 ps or less | | 23.25, 27.78 (cold unmet) | | `phase` bench, commit f69e154 | schematic path, extracted detector |
 | Offset error, TDC reading less the lock code, against 9 taps, 500 to 800 MHz | 1 tap or less | 1 | 1 | 1 | `steps` bench | schematic, extracted detector |
 | TDC reach past its sampling instant, 500 MHz | 2 taps or more | 15 | 19 | 11 | `steps` bench | schematic, extracted detector |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` bench | schematic, extracted detector |
@@ -101,7 +101,7 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Loop bench CPU time, cold start and relock run | 30 minutes a run | 722 s, 970 s | 692 s, 958 s | 756 s, 1,076 s | `loop` bench | schematic, extracted detector |
 | Model bench CPU time, with the noise estimate | | 1,058 s | 963 s | 1,210 s | `model` bench | schematic, extracted detector, and model |
 
-Every figure is from the CI run of `.ci/run` on a clean clone of commit 6b90dfd, read from its run folders and its reports; each figure equals that of the CI run of commit 33c4a98 (or, for the random jitter estimate and the controller's rows, of `signoff sim signoff/cosal.toml model` on commit a1123b8 and `signoff sim signoff/cosal.toml flow` on commit 750e573), except the CPU times, the rows added since, and the detector's and static phase error's rows, which name their own runs (`signoff sim signoff/cosal.toml pd -j 5` and `signoff sim signoff/cosal.toml phase --corner ss -j 3` on the tree of commit 95cb97a), and the rows that the fine stage of commit 35e21ee moved, which name `signoff sim signoff/cosal.toml line -j 5` and `signoff sim signoff/cosal.toml steps --corner ss` on that commit. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy, with nothing else running (`doc/ci-time.md`). `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
+Every figure is from the CI run of `.ci/run` on a clean clone of commit 6b90dfd, read from its run folders and its reports; each figure equals that of the CI run of commit 33c4a98 (or, for the random jitter estimate and the controller's rows, of `signoff sim signoff/cosal.toml model` on commit a1123b8 and `signoff sim signoff/cosal.toml flow` on commit 750e573), except the CPU times, the rows added since, and the detector's and static phase error's rows, which name their own runs (`signoff sim signoff/cosal.toml pd -j 5` on the tree of commit 95cb97a and `signoff sim signoff/cosal.toml phase --corner ss -j 3` on commit f69e154), and the rows that the fine stage of commit 35e21ee moved, which name `signoff sim signoff/cosal.toml line -j 5` and `signoff sim signoff/cosal.toml steps --corner ss` on that commit. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy, with nothing else running (`doc/ci-time.md`). `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
 
 ### Static phase error with mismatch
 
@@ -109,10 +109,10 @@ The loop locks `clk_smp` to the rise of `clkb` at the detector, while the static
 
 | Row | Limit | 3 sigma about the mean | Mean, sigma | Receiver part, sigma | Detector part, sigma |
 |---|---|---|---|---|---|
-| `static_error`, ss | 25 ps or less | 21.97 ps | 9.74 ps, 4.08 ps | 5.29 ps | 2.93 ps |
-| `static_error_cold`, ss at -40 C | 25 ps or less | 26.72 ps (unmet) | 9.43 ps, 5.76 ps | 7.06 ps | 2.39 ps |
+| `static_error`, ss | 25 ps or less | 23.25 ps | 10.52 ps, 4.24 ps | 5.29 ps | 3.61 ps |
+| `static_error_cold`, ss at -40 C | 25 ps or less | 27.78 ps (unmet) | 10.20 ps, 5.86 ps | 7.05 ps | 2.75 ps |
 
-The figures are from `signoff sim signoff/cosal.toml phase --corner ss -j 3`, which runs both rows, on the tree of commit 95cb97a (schematic path, extracted detector). The receiver's part is the largest, and its sigma at ss matches the `rx` bench's 5.27 ps at 200 mV a side. The shares come from the split of each sample's own error, not from runs with mismatch on one block at a time. The cold row starts its search from that case's nominal lock code, (0, 8). A run took about 17 s of ngspice analysis time and 2.4 transients on average at ss, and 16 s and 2.7 transients at ss with -40 C, in those runs.
+The figures are from `signoff sim signoff/cosal.toml phase --corner ss -j 3`, which runs both rows, on commit f69e154 (schematic path, extracted detector); the CI run of commit 35e21ee read the same 27.78 ps for the cold row. The receiver's part is the largest, and its sigma at ss matches the `rx` bench's 5.27 ps at 200 mV a side. The shares come from the split of each sample's own error, not from runs with mismatch on one block at a time. The cold row starts its search from that case's nominal lock code, (0, 8). A run took about 14 s of ngspice analysis time and 2.2 transients on average at ss, and 12 s and 2.6 transients at ss with -40 C, in those runs.
 
 Every figure names the run that made it. "Schematic" means the hand-written transistor netlists with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130 models. "Model" means the behavioural stand-ins fitted to the block benches of the same run. "Extracted" means the detector's Magic extraction (capacitance only) in place of its schematic, with the other blocks as schematic; every bench that holds the detector simulates it so. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -245,7 +245,7 @@ The power-up run passes through the state in which both tails carry no current (
 
 ## Detector bench
 
-`benches/pd.sp` drives the detector with the loop's own edges. `ref` is `clkb` from a receiver with the chip's `clkb` load, and `fb` is `clk_smp` from the fine stage at code 8 and the output stage into the 200 fF sampler load, with the fine stage's input driven like the multiplexer output. A search over the `fb` phase finds the early and late thresholds (`benches/pd_search.ctl`, which the unit tests run on ideal edges). Each probe is a run of its own with the phase held from the start, and its decisions are read in the sixth cycle, after the detector has settled at that phase, as it does while the loop holds a code for eight cycles. Every probe narrows both thresholds, to 0.2 ps. The bench prints `offset_ps`, `deadzone_ps`, `offset_plus_deadzone_ps`, `decisions_ok`, `valid_ps`, `power_uw` and both inputs' edges (`ref_edge_ps`, `fb_edge_ps`, `fb_fall_ps`). The model bench fits the stand-in detector from the same deck (`doc/failures/detector-inputs.md`).
+`benches/pd.sp` drives the detector with the loop's own edges. `ref` is `clkb` from a receiver with the chip's `clkb` load, and `fb` is `clk_smp` from the fine stage at code 8 and the output stage into the 200 fF sampler load, with the fine stage's input driven like the multiplexer output. A search over the `fb` phase finds the early and late thresholds (`benches/pd_search.ctl`, which the unit tests run on ideal edges). Each probe is a run of its own with the phase held from the start, and its decisions are read in the sixth cycle, after the detector has settled at that phase, as it does while the loop holds a code for eight cycles. Every probe narrows both thresholds, to 0.2 ps. The search starts 6.4 ps either side of equal edges, and where a threshold's bracket still ends on that edge once both have narrowed, it moves that end out to twice the span, up to 25.6 ps, which saves about two probes a run against a 25.6 ps start. The bench prints `offset_ps`, `deadzone_ps`, `offset_plus_deadzone_ps`, `decisions_ok`, `valid_ps`, `power_uw` and both inputs' edges (`ref_edge_ps`, `fb_edge_ps`, `fb_fall_ps`). The model bench fits the stand-in detector from the same deck (`doc/failures/detector-inputs.md`).
 
 ## Detector layout
 

@@ -155,7 +155,7 @@ The project holds the blocks to further rows that the budgets rely on. The main 
 | Detector offset and dead zone, nominal | offset 5 ps or less either way | 1.46, 0.31 | -0.06, 0.62 | 1.98, 0.19 | `pd`, commit 95cb97a | extracted |
 | Detector offset plus dead zone at ss and -40 °C, 3 sigma of 30 samples | 15 ps or less | | 11.77 | | `pd`, commit 95cb97a | extracted |
 | Supply jitter at ss and -40 °C, at the lock code | 30 ps p-p or less | | 48.2 (unmet) | | `supply`, CI run of commit 6b90dfd | schematic |
-| Static phase error at ss, and at ss and -40 °C, 3 sigma of 30 samples | 25 ps or less | | 21.97, 26.72 (cold unmet) | | `phase`, commit 95cb97a | schematic path, extracted detector |
+| Static phase error at ss, and at ss and -40 °C, 3 sigma of 30 samples | 25 ps or less | | 23.25, 27.78 (cold unmet) | | `phase`, commit f69e154 | schematic path, extracted detector |
 | Offset error, TDC reading less the lock code, against 9 taps | 1 tap or less | 1 | 1 | 1 | `steps` | schematic, extracted detector |
 | Edges missing or extra at `clk_smp` over 48 code loads | none | 0 | 0 | 0 | `steps` | schematic, extracted detector |
 | Shortest pulse at `clk_smp` over the code loads | 0.4 of the period or more | 0.447 | 0.454 | 0.462 | `steps` | schematic, extracted detector |
@@ -171,10 +171,10 @@ The loop locks `clk_smp` to the rise of `clkb` at the detector, so the receiver'
 
 | Row | Limit | 3 sigma | Receiver part, sigma | Detector part, sigma | Source |
 |---|---|---|---|---|---|
-| `static_error`, ss | 25 ps or less | 21.97 ps | 5.29 ps | 2.93 ps | schematic path, extracted detector |
-| `static_error_cold`, ss at -40 °C | 25 ps or less | 26.72 ps (unmet) | 7.06 ps | 2.39 ps | schematic path, extracted detector |
+| `static_error`, ss | 25 ps or less | 23.25 ps | 5.29 ps | 3.61 ps | schematic path, extracted detector |
+| `static_error_cold`, ss at -40 °C | 25 ps or less | 27.78 ps (unmet) | 7.05 ps | 2.75 ps | schematic path, extracted detector |
 
-Both rows are from `signoff sim signoff/cosal.toml phase --corner ss -j 3` on the tree of commit 95cb97a, with each decision read after the code has been held for six cycles. The shares come from the split of each sample's own error into the receiver's skew and the detector's offset.
+Both rows are from `signoff sim signoff/cosal.toml phase --corner ss -j 3` on commit f69e154, with each decision read after the code has been held for six cycles. The shares come from the split of each sample's own error into the receiver's skew and the detector's offset.
 
 ## Random jitter
 
@@ -245,7 +245,7 @@ These rows are printed as unmet by every CI run and stand in `signoff/pending` w
 |---|---|---|---|
 | Receiver skew (`rx_skew`, `rx_skew_cold`) | -16.2 ps at ss, -21.8 ps at ss and -40 °C | 4 ps | the converters' offsets over the amplifier's output slope; meeting it needs several hundred microamps more or a skew trim |
 | Receiver power (`rx_power`) | 1.53 mW | 0.8 mW | most of it in the converters, whose current sets the skew |
-| Static phase error at ss and -40 °C (`static_error_cold`) | 26.72 ps at 3 sigma | 25 ps | the receiver's skew, 7.06 ps sigma of its 30 samples there; the row at ss with 125 °C reads 21.97 ps and is met |
+| Static phase error at ss and -40 °C (`static_error_cold`) | 27.78 ps at 3 sigma | 25 ps | the receiver's skew, 7.05 ps sigma of its 30 samples there; the row at ss with 125 °C reads 23.25 ps and is met |
 | Supply jitter at ss and -40 °C (`supply_jitter_cold`) | 48.2 ps p-p | 30 ps | slow, cold cells are most supply-sensitive; the receiver alone spreads 16.4 ps |
 | Edge between codes (`step_single_edge`) | 5.42 ps at ss | 3 ps | the new select is still turning on as the new tap rises at ss |
 | `clk_smp` peak, rise and fall on the long line (`smp_peak`, `smp_rise`, `smp_fall` and their cold rows) | runts from coarse code 20 at 800 MHz at ss | 90%, 150 ps | each coarse stage takes about 10 ps of high time, so the pulse shrinks to a runt on the long line; the codes that lock are not affected |
