@@ -40,9 +40,7 @@ while more
   set td = "$&td"
   alterparam tdf = $td
   reset
-  * steps of 8 ps at most: against 5 ps, 13 runs at ss moved the offset by
-  * 0.13 ps or less and the dead zone by 0.17 ps or less, the search's own grain
-  tran 8p $tsearch
+  tran 5p $tsearch
 
   * time both inputs in the read cycle and read the decisions
   * A failed meas keeps its old value, so preset each result to count as bad.
