@@ -83,10 +83,10 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Receiver delay, input pins to `clk` (over the input range; at ss and -40 C) | budget 200 ps at ss | 271 (271 to 278) | 358 (358 to 376; 387 to 399) | 193 (193 to 197) | `line` bench | schematic |
 | Receiver power, nominal input (over the input range) | 0.8 mW at tt | 1.53 (1.53 to 1.68), unmet | 1.34 (1.34 to 1.43) | 1.94 (1.94 to 2.20) | `rx` and `line` benches | schematic |
 | Receiver start after power-up, and after a clock stop (ns; at ss and -40 C) | 20 ns or less | 6.25, 10.0 | 6.25, 15.0 (5.0, 16.25) | 5.0, 3.75 | `rx` bench | schematic |
-| Detector offset and dead zone, 3 sigma of 30 samples about the mean | 15 ps or less each | 7.29, 2.97 | -9.32, 3.84 | 6.28, 2.25 | `pd` bench, commit 95cb97a | schematic, extracted detector |
-| Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 11.77 | | `pd` bench, commit 95cb97a | schematic, extracted detector |
-| Detector offset and dead zone, nominal | offset 5 ps or less either way | 1.46, 0.31 | -0.06, 0.62 | 1.98, 0.19 | `pd` bench, commit 95cb97a | schematic, extracted detector |
-| Detector offset plus dead zone, 3 sigma of 30 samples (`pd_window` at tt in `signoff/cosal_pd.toml`, `pd_window_corners` at every corner), and of 120 samples at ss (`pd_window_120`) | 15 ps or less | 8.03 | 9.89; 9.10 | 7.27 | `pd` bench, commit 95cb97a | extracted |
+| Detector offset and dead zone, 3 sigma of 30 samples about the mean | 15 ps or less each | 7.25, 3.03 | -9.35, 3.89 | 6.24, 2.18 | `pd` bench, commit 4db261d | schematic, extracted detector |
+| Detector offset plus dead zone at ss and -40 C, 3 sigma of 30 samples | 15 ps or less | | 11.75 | | `pd` bench, commit 4db261d | schematic, extracted detector |
+| Detector offset and dead zone, nominal | offset 5 ps or less either way | 1.44, 0.25 | -0.06, 0.56 | 1.96, 0.30 | `pd` bench, commit 4db261d | schematic, extracted detector |
+| Detector offset plus dead zone, 3 sigma of 30 samples (`pd_window` at tt in `signoff/cosal_pd.toml`, `pd_window_corners` at every corner), and of 120 samples at ss (`pd_window_120`) | 15 ps or less | 8.06 | 9.96; 9.08 | 7.14 | `pd` bench, commit 4db261d | extracted |
 | Supply jitter, 20 mV at 10 MHz, 500 MHz, at the bench's own lock code (deterministic, noiseless run) | 30 ps or less | 25.9 | 28.8 | 20.8 | `supply` bench, CI run of commit 6b90dfd | schematic |
 | Supply jitter at ss and -40 C, at the lock code | 30 ps or less | | 48.2 (unmet) | | `supply` bench, CI run of commit 6b90dfd | schematic |
 | Static phase error with mismatch, 3 sigma of 30 samples, at ss and at ss and -40 C | 25 ps or less | | 23.25, 27.78 (cold unmet) | | `phase` bench, commit f69e154 | schematic path, extracted detector |
@@ -101,7 +101,7 @@ Lock is declared after four alternating decisions, holds counted alike, and a st
 | Loop bench CPU time, cold start and relock run | 30 minutes a run | 722 s, 970 s | 692 s, 958 s | 756 s, 1,076 s | `loop` bench | schematic, extracted detector |
 | Model bench CPU time, with the noise estimate | | 1,058 s | 963 s | 1,210 s | `model` bench | schematic, extracted detector, and model |
 
-Every figure is from the CI run of `.ci/run` on a clean clone of commit 6b90dfd, read from its run folders and its reports; each figure equals that of the CI run of commit 33c4a98 (or, for the random jitter estimate and the controller's rows, of `signoff sim signoff/cosal.toml model` on commit a1123b8 and `signoff sim signoff/cosal.toml flow` on commit 750e573), except the CPU times, the rows added since, and the detector's and static phase error's rows, which name their own runs (`signoff sim signoff/cosal.toml pd -j 5` on the tree of commit 95cb97a and `signoff sim signoff/cosal.toml phase --corner ss -j 3` on commit f69e154), and the rows that the fine stage of commit 35e21ee moved, which name `signoff sim signoff/cosal.toml line -j 5` and `signoff sim signoff/cosal.toml steps --corner ss` on that commit. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy, with nothing else running (`doc/ci-time.md`). `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
+Every figure is from the CI run of `.ci/run` on a clean clone of commit 6b90dfd, read from its run folders and its reports; each figure equals that of the CI run of commit 33c4a98 (or, for the random jitter estimate and the controller's rows, of `signoff sim signoff/cosal.toml model` on commit a1123b8 and `signoff sim signoff/cosal.toml flow` on commit 750e573), except the CPU times, the rows added since, and the detector's and static phase error's rows, which name their own runs (`signoff sim signoff/cosal.toml pd -j 8` and `signoff sim signoff/cosal_pd.toml pd -j 8` on commit 4db261d, and `signoff sim signoff/cosal.toml phase --corner ss -j 3` on commit f69e154), and the rows that the fine stage of commit 35e21ee moved, which name `signoff sim signoff/cosal.toml line -j 5` and `signoff sim signoff/cosal.toml steps --corner ss` on that commit. The receiver skew and the detector's 3-sigma figures are the rows' statistic (the mean plus or less 3 sigma of the 30 samples, the worse side), as the run's report gives them; the receiver delay and power over the input range come from the line bench's runs at the input points of that run. The CPU times are of a machine whose 8 cores the run kept busy, with nothing else running (`doc/ci-time.md`). `doc/lock-transient.png` draws the relock at tt of `signoff sim signoff/cosal.toml loop --corner tt` on commit fffb99d against the model (`make lock-transient` after that run), whose figures equal those of the CI run of commit 33c4a98.
 
 ### Static phase error with mismatch
 
@@ -260,19 +260,19 @@ The `ref` path is drawn left of the axis and the `fb` path as its mirror image o
 | Area (`cosal_pd.area_um2`) | 439 um2 (39.2 by 11.2 um) | `signoff run signoff/cosal_pd.toml --only drc,lvs,pex` on the tree of commit 95cb97a |
 | Wiring capacitance (`cosal_pd.wiring_fF`) | 75.1 fF | the same run |
 | DRC (KLayout deck and Magic's full rules), LVS | clean, match | the same run |
-| Offset plus dead zone, 3 sigma of 30 samples (`pd_window`, `pd_window_corners`) | 8.03, 9.89, 7.27 ps at tt, ss, ff | `signoff sim signoff/cosal_pd.toml pd --corner tt` and `signoff sim signoff/cosal.toml pd -j 5` on the tree of commit 95cb97a |
-| Offset plus dead zone, 3 sigma of 120 samples at ss (`pd_window_120`) | 9.10 ps | `signoff sim signoff/cosal.toml pd -j 5` on the tree of commit 95cb97a |
-| Offset plus dead zone at ss and -40 C, 3 sigma of 30 samples (`pd_window_cold`) | 11.77 ps | the same run |
+| Offset plus dead zone, 3 sigma of 30 samples (`pd_window`, `pd_window_corners`) | 8.06, 9.96, 7.14 ps at tt, ss, ff | `signoff sim signoff/cosal_pd.toml pd -j 8` and `signoff sim signoff/cosal.toml pd -j 8` on commit 4db261d |
+| Offset plus dead zone, 3 sigma of 120 samples at ss (`pd_window_120`) | 9.08 ps | `signoff sim signoff/cosal.toml pd -j 8` on commit 4db261d |
+| Offset plus dead zone at ss and -40 C, 3 sigma of 30 samples (`pd_window_cold`) | 11.75 ps | the same run |
 
-The table gives the `pd` bench's nominal offset and dead zone on the schematic and on the extraction (`signoff sim signoff/cosal_pd.toml pd --samples 0` at each corner, with and without `--schematic`, on the tree of commit 95cb97a). Every decision is read after the phase has been held for five cycles.
+The table gives the `pd` bench's nominal offset and dead zone on the schematic and on the extraction (`signoff sim signoff/cosal_pd.toml pd --samples 0` at each corner, with and without `--schematic`, on commit 4db261d). Every decision is read after the phase has been held for five cycles.
 
 | Corner | Offset, schematic | Offset, extracted | Dead zone, schematic | Dead zone, extracted |
 |---|---|---|---|---|
-| tt | 1.87 ps | 1.46 ps | 0.18 ps | 0.31 ps |
-| ss | 0.73 ps | -0.06 ps | 0.19 ps | 0.62 ps |
-| ff | 2.15 ps | 1.98 ps | 0.52 ps | 0.19 ps |
+| tt | 1.82 ps | 1.44 ps | 0.15 ps | 0.25 ps |
+| ss | 0.69 ps | -0.06 ps | 0.26 ps | 0.56 ps |
+| ff | 2.16 ps | 1.96 ps | 0.45 ps | 0.30 ps |
 
-The first drawn cell read -8.72 ps at ss, because the latch node that won one cycle was still recharging at the next edge, so the reset PMOS of the latches were widened and the cross-coupling tracks reordered (`doc/failures/detector-layout.md`). Read after five held cycles, the 2 um latch NMOS then left decisions near either threshold open when the window closed (a settled dead zone of 1.85 ps at ss), and the input PMOS fought the slow `fb` edge (-3.4 ps of offset at ss). The latch NMOS are now 4 um and the `fb` input's PMOS 0.6 um (`doc/failures/detector-settling.md`). The wiring raises the detector's power at tt from 349 to 476 uW.
+The first drawn cell read -8.72 ps at ss, because the latch node that won one cycle was still recharging at the next edge, so the reset PMOS of the latches were widened and the cross-coupling tracks reordered (`doc/failures/detector-layout.md`). Read after five held cycles, the 2 um latch NMOS then left decisions near either threshold open when the window closed (a settled dead zone of 1.85 ps at ss), and the input PMOS fought the slow `fb` edge (-3.4 ps of offset at ss). The latch NMOS are now 4 um and the `fb` input's PMOS 0.6 um (`doc/failures/detector-settling.md`). The wiring raises the detector's power at tt from 351 to 481 uW.
 
 ## Supply bench
 

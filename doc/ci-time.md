@@ -145,3 +145,19 @@ A first attempt at this run (commit a8cb0a6) did not finish: the crossings ran b
 - Moving the noise estimate into a bench of its own. The locked row `random_jitter` reads `model.rj_ps`, which only a bench named `model` can print, and in the fault's rerun the estimate does not run anyway.
 - Restoring trtol to 7 in the transistor loop with `xtrtol`. At the loop's step cap the step is already set by the cap (`doc/loop-time-step.md`).
 - Running the `steps` bench's ld sweep at ss beside its three load runs, which need only the TDC readings that the sweep also starts from. It would take the sweep, about 8 to 10 minutes, off the slow corner's chain; the run above was under 80 minutes without it, so it was written and put back untested.
+
+## Fifth round: the detector bench read after six held cycles
+
+The detector bench reads every decision of its threshold search in the sixth cycle of a held phase, so each probe is a run of about 7.8 ns in place of about 3 ns, and row `pd_window_120` adds 90 samples at ss. The CI run of commit 35e21ee, as the project's CI printed it, took 5,718 s (95 minutes) and 44,530 s of CPU, against 4,215 s and 30,497 s for commit 6b90dfd. In the CI run of commit eabaca8 on this machine (a clean clone, empty HOME, while other runs shared the machine; 6,139 s and 44,056 s of CPU), the detector's 90 runs at the three corners ran from 4 to 42 minutes, so the `steps` bench started 42 minutes in, and the 90 further samples at ss ran from 82 to 91 minutes, with the cold row's 30 after them. A run of the detector bench at ss takes 38.5 s of CPU without mismatch on a quiet machine (`signoff sim signoff/cosal.toml pd --corner ss --samples 0`), 12 probes of about 3 s.
+
+### Lever taken
+
+| Lever | Saving | Accuracy check |
+|---|---|---|
+| The search starts 6.4 ps either side of equal edges, and moves a bracket's end out to twice the span, up to 25.6 ps, only where that end still stands on the edge once both brackets have narrowed | 11.9 probes a run on average over the 213 detector runs of the CI run of commit eabaca8, 9.9 over the same 213 runs of `signoff sim signoff/cosal.toml pd -j 8` on commit 4db261d, of which 10 widened; about a sixth of the detector's CPU | The search still ends at 0.2 ps. At tt, ss and ff without mismatch the offset reads 1.44, -0.06 and 1.96 ps (1.46, -0.06 and 1.98 ps on the tree of commit 95cb97a, with the fine stage before its load PMOS went to 1.5 um). The unit tests run the search on ideal edges with a threshold outside the first span, both past twice it, and one past the widest span, which fails. |
+
+### Tried and not taken
+
+- Probes at steps of 8 ps at most. On 13 runs at ss the offset moved by 0.13 ps or less and the dead zone by 0.17 ps or less against 5 ps, and the runs took 298 s of CPU in place of 444 s. On all 213 runs, though, 4 realised a probe about 0.2 ps away from its aim and outside both brackets, and the search stopped as stuck, so the probes keep 5 ps. 10 ps moved the offset by up to 0.23 ps on the same 13 runs.
+- Reading each decision sooner than the sixth cycle, or several phases in one run. The thresholds move for five cycles at a new phase, which is the fault that the bench reads after.
+- A coarser search grain. 0.4 ps would save one probe a threshold, but the nominal dead zones are 0.25 to 0.56 ps.

@@ -117,11 +117,11 @@ Every figure below is printed by a bench and judged by `signoff run` against the
 | `fine_range`: fine range over the largest coarse step, the smaller of coarse codes 0 and 1 at 800 MHz, 400 mV a side | 1.2 steps or more | 1.60 | 1.33 | 1.65 | `line`, commit 35e21ee | schematic |
 | `fine_range_input`: the same at 0.6 and 1.2 V common mode, 200 and 400 mV a side (least, at 200 mV) | 1.2 steps or more | 1.57 | 1.24 | 1.65 | `line`, commit 35e21ee | schematic |
 | `phase_error`: static phase error at `clk_smp`, 800 MHz, no trim | 25 ps or less | 3.96 | 3.01 | 3.12 | `loop`, cold start | schematic, extracted detector |
-| `pd_offset`: detector offset, 3 sigma of 30 samples about the mean | 15 ps or less | 7.29 | -9.32 | 6.28 | `pd`, commit 95cb97a | extracted |
-| `pd_deadzone`: detector dead zone, 3 sigma of 30 samples | 15 ps or less | 2.97 | 3.84 | 2.25 | `pd`, commit 95cb97a | extracted |
-| goal: offset plus dead zone (the two rows above) | 15 ps or less | 13.16 (worst corner, ss) | | | `pd`, commit 95cb97a | extracted |
-| `pd_window` (`signoff/cosal_pd.toml`): offset plus dead zone of each sample, 3 sigma | 15 ps or less | 8.03 | (9.89) | (7.27) | `pd`, analog configuration, commit 95cb97a | extracted |
-| Offset plus dead zone of each sample, 3 sigma of 120 samples (`pd_window_120`) | 15 ps or less | | 9.10 | | `pd`, commit 95cb97a | extracted |
+| `pd_offset`: detector offset, 3 sigma of 30 samples about the mean | 15 ps or less | 7.25 | -9.35 | 6.24 | `pd`, commit 4db261d | extracted |
+| `pd_deadzone`: detector dead zone, 3 sigma of 30 samples | 15 ps or less | 3.03 | 3.89 | 2.18 | `pd`, commit 4db261d | extracted |
+| goal: offset plus dead zone (the two rows above) | 15 ps or less | 13.24 (worst corner, ss) | | | `pd`, commit 4db261d | extracted |
+| `pd_window` (`signoff/cosal_pd.toml`): offset plus dead zone of each sample, 3 sigma | 15 ps or less | 8.06 | (9.96) | (7.14) | `pd`, analog configuration, commit 4db261d | extracted |
+| Offset plus dead zone of each sample, 3 sigma of 120 samples (`pd_window_120`) | 15 ps or less | | 9.08 | | `pd`, commit 4db261d | extracted |
 | `supply_jitter`: 20 mV p-p at 10 MHz, 500 MHz, deterministic, at the bench's own lock code | 30 ps p-p or less | 25.9 | 28.8 | 20.8 | `supply`, CI run of commit 6b90dfd | schematic |
 | `random_jitter`: random jitter added, 10 kHz to 400 MHz, 800 MHz (estimate) | 3 ps rms or less | 0.27 | 0.61 | 0.20 | `model`, `signoff sim` at each corner on commit a1123b8 | estimate from the schematic's simulated sensitivities and device noise |
 | `random_jitter_stretch` | 1.5 ps rms or less (stretch) | 0.27 | 0.61 | 0.20 | as above | as above |
@@ -152,8 +152,8 @@ The project holds the blocks to further rows that the budgets rely on. The main 
 | Duty error at `clk_smp` at ss and -40 °C | 5% or less | | 14.0% (unmet) | | `line`, code sweep, commit 35e21ee | schematic |
 | Lowest peak of `clk_smp` over every code | 90% of the supply or more | 101% | 0.3% (unmet) | 101% | `line`, code sweep, commit 35e21ee | schematic |
 | Fine LSB, mean, the larger of coarse codes 0 and 1, 400 mV a side | 13 ps or less | 8.4 | 9.5 | 7.1 | `line`, commit 35e21ee | schematic |
-| Detector offset and dead zone, nominal | offset 5 ps or less either way | 1.46, 0.31 | -0.06, 0.62 | 1.98, 0.19 | `pd`, commit 95cb97a | extracted |
-| Detector offset plus dead zone at ss and -40 °C, 3 sigma of 30 samples | 15 ps or less | | 11.77 | | `pd`, commit 95cb97a | extracted |
+| Detector offset and dead zone, nominal | offset 5 ps or less either way | 1.44, 0.25 | -0.06, 0.56 | 1.96, 0.30 | `pd`, commit 4db261d | extracted |
+| Detector offset plus dead zone at ss and -40 °C, 3 sigma of 30 samples | 15 ps or less | | 11.75 | | `pd`, commit 4db261d | extracted |
 | Supply jitter at ss and -40 °C, at the lock code | 30 ps p-p or less | | 48.2 (unmet) | | `supply`, CI run of commit 6b90dfd | schematic |
 | Static phase error at ss, and at ss and -40 °C, 3 sigma of 30 samples | 25 ps or less | | 23.25, 27.78 (cold unmet) | | `phase`, commit f69e154 | schematic path, extracted detector |
 | Offset error, TDC reading less the lock code, against 9 taps | 1 tap or less | 1 | 1 | 1 | `steps` | schematic, extracted detector |
@@ -204,7 +204,7 @@ The loop bench gives the analog power of the whole DLL, locked at 800 MHz at tt:
 | `cosal_outbuf` | 0.70 | includes the 200 fF sampler load and its wire |
 | `cosal_tdc` | 0.24 | gated off, clock driver on `clkb` |
 | `cosal_codereg` | 0.07 | |
-| `cosal_pd` | 0.30 | schematic, before the latches were widened; the `pd` bench reads 0.35 mW on the schematic and 0.48 mW extracted at tt (commit 95cb97a) |
+| `cosal_pd` | 0.30 | schematic, before the latches were widened; the `pd` bench reads 0.35 mW on the schematic and 0.48 mW extracted at tt (commit 4db261d) |
 | `cosal_div8` | 0.15 | |
 | Input copies on `clk`, `clkb` and `clk_smp` | 0.04 | the deck's load copies |
 | `cosal_ctrl` | 5.61 (unmet) | `flow` bench, `signoff sim` on commit 750e573 |
